@@ -1,0 +1,325 @@
+#!/usr/bin/env python3
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import waveform  # noqa: E402
+from model.waveform import WaveformError  # noqa: E402
+
+F_CLOCK = 8.448e9                 # VCO tank, into qdiv
+F_CTRL = 66e6                     # ctrl_clk, ref_clk / 4
+T_CTRL = 1 / F_CTRL
+CLOCK_DELAY = 2e-9                # first ctrl_clk rise starts here
+RELEASE = CLOCK_DELAY + 1.25 * T_CTRL  # rst_n rises between a rising and a falling edge
+DECISIONS = 32
+SETTLE_HOLD = 8                   # decisions that show the final dither band
+RANGE_SETTLE, RANGE_WINDOW = 6e-9, 6e-9
+MEASURE_SETTLE, MEASURE_WINDOW = 6e-9, 30e-9
+CODE_BITS = 7
+REQUIRED = ("qdiv", "obuf", "iqdet", "comp", "div4", "qload")
+SOURCES = [ROOT / "rtl" / "iq_cosim.sv", ROOT / "rtl" / "iq_integrator.sv"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# DECK
+def deck(title, header, netlist, cells, tstop, step, code_lines, saves, control, tstep=None):
+    """An ngspice deck of qdiv, both buffers with their pin loads, iqdet, comp, qload and div4."""
+    if "bias" in cells:
+        bias = ["xbias vbn iref vdda vdd 0 bias",
+                "xiref iref iref 0 0 sg13_lv_nmos w=4u l=1u $ pump reference input"]
+    else:
+        bias = ["* unit tail from 250 uA until bias.spice exists",
+                "ibias vdda vbn 250u",
+                "xq_bias vbn vbn bias_e 0 npn13G2 Nx=1",
+                "xr_bias bias_e 0 0 rppd w=1u l=3u"]
+    if "c2c" in cells:
+        feedback = ["xc2c d4_p d4_n f1056 vbn vdda vdd 0 c2c",
+                    "c_tspc f1056 0 3f $ tspc clock gate"]
+    else:
+        feedback = ["* follower pair of c2c's input until c2c.spice exists",
+                    "xq_c2c_p vdda d4_p c2c_p 0 npn13G2 Nx=1",
+                    "xq_c2c_n vdda d4_n c2c_n 0 npn13G2 Nx=1",
+                    "xr_c2c_p c2c_p 0 0 rhigh w=1u l=9u",
+                    "xr_c2c_n c2c_n 0 0 rhigh w=1u l=9u"]
+    pin_loads = []
+    for pin in ("lo_ip", "lo_in", "lo_qp", "lo_qn"):
+        pin_loads += [f"xsw_{pin}_a mixer {pin} mixer 0 sg13_lv_nmos w=20u l=0.13u ng=10",
+                      f"xsw_{pin}_b mixer {pin} mixer 0 sg13_lv_nmos w=20u l=0.13u ng=10",
+                      f"c_{pin} {pin} 0 10f $ wire to the mixer"]
+    lines = [
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        ".option warn=1 method=trap",
+        "",
+        "* SUPPLIES",
+        "vsup_a vdda 0 {vdda}",
+        "vsup_d vdd 0 {vdd}",
+        "vmixer mixer 0 0.6",
+        "",
+        "* BIAS",
+        *bias,
+        "",
+        "* CLOCK FROM THE TANK",
+        f"vck_p ck_src_p 0 sin({{vdda}} 0.5 {F_CLOCK:.6g})",
+        f"vck_n ck_src_n 0 sin({{vdda}} -0.5 {F_CLOCK:.6g})",
+        "rck_p ck_src_p ck_p 50",
+        "rck_n ck_src_n ck_n 50",
+        "",
+        "* QUADRATURE DIVIDER AND ITS LOADS",
+        "xqdiv ck_p ck_n i_p i_n q_p q_n " + " ".join(f"iq{bit}" for bit in range(CODE_BITS)) + " vbn vdda vdd 0 qdiv",
+        "xdiv4 i_p i_n d4_p d4_n vbn vdda 0 div4",
+        *feedback,
+        "xqload q_p q_n vbn vdda 0 qload",
+        "",
+        "* OUTPUT BUFFERS AND PIN LOADS",
+        "xobuf_i i_p i_n bi_p bi_n lo_ip lo_in vbn vdda vdd 0 obuf",
+        "xobuf_q q_p q_n bq_p bq_n lo_qp lo_qn vbn vdda vdd 0 obuf",
+        *pin_loads,
+        "",
+        "* DETECTOR AND COMPARATOR",
+        "xiqdet bi_p bi_n bq_p bq_n det_p det_n vbn vdda vdd 0 iqdet",
+        "xcomp det_p det_n ctrl_clk d vdd 0 comp",
+        "c_d d 0 3f $ flip-flop input and wire",
+        f"vclk clk_src 0 pulse(0 {{vdd}} {CLOCK_DELAY:.6g} 100p 100p {T_CTRL / 2 - 100e-12:.6g} {T_CTRL:.6g})",
+        "rclk clk_src ctrl_clk 100",
+        "",
+        "* CORRECTOR CODE",
+        *code_lines,
+        "",
+        f".tran {tstep or 10 * step:.6g} {tstop:.6g} 0 {step:.6g}",
+        ".save " + " ".join(saves),
+        "",
+        ".control",
+        "set num_threads=1",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def fixed_code_lines():
+    lines = []
+    for bit in range(CODE_BITS):
+        lines += [f"vcode{bit} code_src{bit} 0 {{bit{bit}*vdd}}", f"rcode{bit} code_src{bit} iq{bit} 500"]
+    return lines
+
+
+def cosim_code_lines(vvp):
+    digital = " ".join(f"dig{bit}" for bit in reversed(range(CODE_BITS)))
+    driven = " ".join(f"drv{bit}" for bit in reversed(range(CODE_BITS)))
+    lines = [
+        f"vrst rst_src 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 100e-12:.6g} {{vdd}})",
+        "rrst rst_src rst_n 100",
+        "ven en_src 0 {vdd}",
+        "ren en_src enable 100",
+        "abridge_in [ctrl_clk rst_n enable d] [dig_clk dig_rst dig_en dig_d] to_digital",
+        ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
+        f"aintegrator [dig_clk dig_rst dig_en dig_d] [{digital}] integrator",
+        f'.model integrator d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        f"abridge_out [{digital}] [{driven}] to_analog",
+        ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
+    ]
+    lines += [f"rcode{bit} drv{bit} iq{bit} 500" for bit in range(CODE_BITS)]
+    return lines
+
+
+# MEASUREMENTS
+def code_trace(time, bits, vdd, sample_times):
+    """Code read from the bit voltages (iq6 first) at each sample time. A bit between 20% and
+    80% of vdd at a sample time, or a sample time outside the trace, is an error."""
+    time = np.asarray(time, float)
+    if len(bits) != CODE_BITS:
+        raise WaveformError(f"{len(bits)} code bits, not {CODE_BITS}")
+    sample_times = np.asarray(sample_times, float)
+    if sample_times.size == 0 or time.size < 2 or sample_times.min() < time[0] or sample_times.max() > time[-1]:
+        raise WaveformError("a code sample lies outside the trace")
+    codes = np.zeros(sample_times.size, int)
+    for bit in bits:
+        level = np.interp(sample_times, time, np.asarray(bit, float)) / vdd
+        if np.any((level > 0.2) & (level < 0.8)):
+            raise WaveformError("a code bit is between levels at a sample time")
+        codes = 2 * codes + (level >= 0.8)
+    return [int(code) for code in codes]
+
+
+def settled_code(codes, hold=SETTLE_HOLD, span=2):
+    """The code the integrator holds most often over its last `hold` decisions (the latest of a
+    tie), and the number of decisions after which every code stays within that final band,
+    which may span at most `span` LSB."""
+    codes = [int(code) for code in codes]
+    if len(codes) < hold:
+        raise WaveformError(f"{len(codes)} decisions, fewer than the {hold} that show a settled code")
+    tail = codes[-hold:]
+    low, high = min(tail), max(tail)
+    if high - low > span:
+        raise WaveformError(f"the code has not settled: {tail} in the last {hold} decisions")
+    start = len(codes)
+    while start > 0 and low <= codes[start - 1] <= high:
+        start -= 1
+    latest = {code: index for index, code in enumerate(tail)}
+    code = max(latest, key=lambda value: (tail.count(value), latest[value]))
+    return code, start + 1
+
+
+def pin_figures(columns, after):
+    """Skew in degrees and duty cycle of I in percent at the pins, after a time."""
+    time = columns["time"]
+    i_diff = columns["v(lo_ip)"] - columns["v(lo_in)"]
+    q_diff = columns["v(lo_qp)"] - columns["v(lo_qn)"]
+    keep = time >= after
+    skew = waveform.skew_deg(time, i_diff, q_diff, after=after)
+    duty = waveform.duty_pct(time[keep], i_diff[keep])
+    return skew, duty
+
+
+def failures(log):
+    """Lines of an ngspice log that void its run."""
+    pattern = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                         r"unable to open|no such command|cannot open|couldn't be loaded", re.I)
+    return [line.strip() for line in log.splitlines() if pattern.search(line)]
+
+
+# RUNS
+def ngspice(folder, name, text, tstop):
+    """Run one deck and return its CPU seconds. Every data file it writes must reach tstop."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or failures(log):
+        found = failures(log) or [f"exit code {done.returncode}"]
+        raise BenchError(f"{name}: ngspice failed ({found[0]}); see {folder / name}.log")
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def read_run(path, tstop):
+    columns = waveform.read_wrdata(path)
+    if columns["time"][-1] < tstop * 0.999:
+        raise WaveformError(f"{path.name} ends at {columns['time'][-1]:.4g} s, before {tstop:.4g} s")
+    return columns
+
+
+def write_line(name, columns):
+    return f"wrdata {name} " + " ".join(columns)
+
+
+PIN_SAVES = ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)", "i(vsup_a)", "i(vsup_d)"]
+
+
+def range_run(folder, header, netlist, cells, vdd):
+    tstop = RANGE_SETTLE + RANGE_WINDOW
+    control = ["set wr_vecnames", "set wr_singlescale", "run", write_line("range_low.txt", PIN_SAVES)]
+    control += [f"alterparam bit{bit}=1" for bit in range(CODE_BITS)]
+    control += ["reset", "run", write_line("range_high.txt", PIN_SAVES), "rusage totalcputime"]
+    code_lines = [f".param bit{bit}=0" for bit in range(CODE_BITS)] + fixed_code_lines()
+    text = deck("iq corrector range, codes 0 and 127", header, netlist, cells, tstop,
+                1 / F_CLOCK / 200, code_lines, PIN_SAVES, control)
+    cpu = ngspice(folder, "iq_range", text, tstop)
+    low = pin_figures(read_run(folder / "range_low.txt", tstop), RANGE_SETTLE)[0]
+    high = pin_figures(read_run(folder / "range_high.txt", tstop), RANGE_SETTLE)[0]
+    return low, high, cpu
+
+
+def trim_run(folder, header, netlist, cells, vdd):
+    vvp = folder / "iq_cosim.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *map(str, SOURCES)], capture_output=True, text=True)
+    if built.returncode != 0:
+        raise BenchError(f"iverilog failed: {built.stderr.strip()}")
+    # The first decision after reset is taken on the falling edge at 1.5 periods. Each code is
+    # read 1 ns before the next rising edge.
+    tstop = CLOCK_DELAY + (DECISIONS + 1) * T_CTRL - 0.5e-9
+    sample_times = CLOCK_DELAY + np.arange(2, DECISIONS + 2) * T_CTRL - 1e-9
+    saves = [f"v(iq{bit})" for bit in range(CODE_BITS)] + ["v(d)", "v(det_p)", "v(det_n)"]
+    control = ["set wr_vecnames", "set wr_singlescale", "run", "linearize",
+               write_line("trim.txt", saves), "rusage totalcputime"]
+    text = deck("iq background trim with the integrator in Icarus", header, netlist, cells, tstop,
+                1 / F_CLOCK / 50, cosim_code_lines(vvp), saves, control, tstep=0.5e-9)
+    cpu = ngspice(folder, "iq_trim", text, tstop)
+    columns = read_run(folder / "trim.txt", tstop * 0.99)
+    bits = [columns[f"v(iq{bit})"] for bit in reversed(range(CODE_BITS))]
+    codes = code_trace(columns["time"], bits, vdd, sample_times[sample_times <= columns["time"][-1]])
+    code, decisions = settled_code(codes)
+    return code, decisions, codes, cpu
+
+
+def measure_run(folder, header, netlist, cells, code):
+    tstop = MEASURE_SETTLE + MEASURE_WINDOW
+    code_lines = [f".param bit{bit}={(code >> bit) & 1}" for bit in range(CODE_BITS)] + fixed_code_lines()
+    control = ["set wr_vecnames", "set wr_singlescale", "run", write_line("measure.txt", PIN_SAVES),
+               "rusage totalcputime"]
+    text = deck(f"iq skew and duty at code {code}", header, netlist, cells, tstop,
+                1 / F_CLOCK / 200, code_lines, PIN_SAVES, control)
+    cpu = ngspice(folder, "iq_measure", text, tstop)
+    columns = read_run(folder / "measure.txt", tstop)
+    skew, duty = pin_figures(columns, MEASURE_SETTLE)
+    current_a = -waveform.mean_over(columns["time"], columns["i(vsup_a)"], MEASURE_SETTLE)
+    current_d = -waveform.mean_over(columns["time"], columns["i(vsup_d)"], MEASURE_SETTLE)
+    return skew, duty, current_a, current_d, cpu
+
+
+def subcircuits(netlist):
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist.read_text())}
+
+
+def parameter(header, name):
+    found = re.findall(rf"(?im)^\s*\.param\s+.*\b{name}\s*=\s*([0-9.eE+-]+)", header.read_text())
+    if not found:
+        raise BenchError(f"{header} sets no {name}")
+    return float(found[-1])
+
+
+def main():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set")
+    cells = subcircuits(netlist)
+    if absent := [cell for cell in REQUIRED if cell not in cells]:
+        raise BenchError(f"{netlist} holds no subcircuit {', '.join(absent)}")
+    vdd = parameter(header, "vdd")
+
+    low, high, cpu_range = range_run(folder, header, netlist, cells, vdd)
+    print(f"skew_low_deg = {low:.4f}")
+    print(f"skew_high_deg = {high:.4f}")
+    print(f"cpu_s_range = {cpu_range:.1f}")
+
+    code, decisions, codes, cpu_trim = trim_run(folder, header, netlist, cells, vdd)
+    print(f"trim_code = {code}")
+    print(f"trim_decisions = {decisions}")
+    print(f"cpu_s_trim = {cpu_trim:.1f}")
+    print("code trace: " + " ".join(map(str, codes)), file=sys.stderr)
+
+    skew, duty, current_a, current_d, cpu_measure = measure_run(folder, header, netlist, cells, code)
+    print(f"skew_trimmed_deg = {skew:.4f}")
+    print(f"phase_error_deg = {abs(skew):.4f}")
+    print(f"duty_pct = {duty:.3f}")
+    print(f"i_vdda_ma = {current_a * 1e3:.3f}")
+    print(f"i_vdd_ma = {current_d * 1e3:.3f}")
+    print(f"cpu_s_measure = {cpu_measure:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, WaveformError, OSError) as error:
+        print(f"iq bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,42 @@
+.subckt bias vbn iref vdda vdd vss
+
+* BANDGAP CORE
+* A Brokaw cell with a PMOS mirror for its amplifier. Equal collector currents put
+* VT*ln(8) across xr_delta, and xr_ptat scales that PTAT part so the base node sits
+* near 1.09 V with the slope that cancels the tempco of rppd in xr_out.
+xp_mirror mirror mirror vdda vdda sg13_hv_pmos w=20u l=1u ng=2     $ 25 uA a side, VSG near 0.95 V
+xp_sense drive mirror vdda vdda sg13_hv_pmos w=20u l=1u ng=2
+xq_unit mirror bandgap emitter vss npn13G2 Nx=1
+xq_wide drive bandgap emitter_wide vss npn13G2 Nx=8
+xr_delta emitter_wide emitter vss rppd w=1u l=8.1u                $ 2.15 kOhm, 25 uA at 27 C
+xr_ptat emitter vss vss rppd w=1u l=25u                            $ 6.5 kOhm, set for a flat iref
+
+* OUTPUT CURRENTS
+* iref is V/R of the same rppd as the filter's R2, so I_CP*R2 tracks the sheet resistance.
+xp_out bandgap drive vdda vdda sg13_hv_pmos w=40u l=1u ng=4
+xr_out bandgap vss vss rppd w=1u l=84.6u                           $ 21.8 kOhm, 50 uA
+xp_iref iref drive vdda vdda sg13_hv_pmos w=40u l=1u ng=4
+xp_tail replica_feed drive vdda vdda sg13_hv_pmos w=200u l=1u ng=20  $ 250 uA into the replica
+
+* START-UP
+* Pulls the mirror gate down until the core carries current. It is released by the
+* emitter node and not by the base node, because the base can rise with the
+* core still off and stop the start.
+xm_start drive start_gate vss vss sg13_hv_nmos w=1u l=1u
+xm_release start_gate emitter vss vss sg13_lv_nmos w=10u l=0.5u
+xr_start vdd start_gate vss rhigh w=0.5u l=500u                    $ 1.6 MOhm, under 1 uA from vdd
+
+* TAIL REPLICA
+* A unit tail driven by a follower, so vbn is whatever base voltage makes the unit
+* tail sink the 250 uA fed to it.
+xr_shift replica_feed replica_collector vss rppd w=1u l=9.85u      $ 0.65 V drop keeps V_CE near 1 V
+xq_replica replica_collector vbn replica_emitter vss npn13G2 Nx=1
+xr_replica replica_emitter vss vss rppd w=1u l=3u
+xq_follow follower_collector replica_feed vbn vss npn13G2 Nx=2
+xr_follow vdda follower_collector vss rppd w=1u l=7.5u             $ 2 kOhm keeps V_CE under 1.6 V
+xr_sink vbn vss vss rppd w=1u l=38.7u                              $ 100 uA standing follower current
+
+* WIRE ESTIMATES
+c_w1 vbn vss 100f                                                  $ 1 mm of metal 2 to the tails, estimate
+c_w2 iref vss 10f                                                  $ 100 um of metal 2 to the pump, estimate
+.ends

@@ -1,0 +1,57 @@
+.subckt pfd ref fb up dn vdd vss
+
+* INPUT BUFFERS
+xp1 refb ref vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn1 refb ref vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp2 refk refb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn2 refk refb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp3 fbb fb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn3 fbb fb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp4 fbk fbb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn4 fbk fbb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* UP FLIP-FLOP
+* ux is armed while refk is low and cleared by rst. uy holds the state
+* between edges on a weak keeper, so up stays high across the low half of
+* ref when fb lags by more than half a period.
+xp10 ua refk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xp11 ux rst ua vdd sg13_lv_pmos w=0.8u l=0.13u
+xn10 ux rst vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp12 uy rstb vdd vdd sg13_lv_pmos w=3u l=0.13u
+xn11 uy ux ub vss sg13_lv_nmos w=3u l=0.13u
+xn12 ub refk vss vss sg13_lv_nmos w=3u l=0.13u
+xp13 uy up vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper
+xn13 uy up vss vss sg13_lv_nmos w=0.15u l=0.5u
+xp14 up uy vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ the pump switches load up with about 80 fF
+xn14 up uy vss vss sg13_lv_nmos w=4u l=0.13u
+
+* DOWN FLIP-FLOP
+xp20 da fbk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xp21 dx rst da vdd sg13_lv_pmos w=0.8u l=0.13u
+xn20 dx rst vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp22 dy rstb vdd vdd sg13_lv_pmos w=3u l=0.13u
+xn21 dy dx db vss sg13_lv_nmos w=3u l=0.13u
+xn22 db fbk vss vss sg13_lv_nmos w=3u l=0.13u
+xp23 dy dn vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper
+xn23 dy dn vss vss sg13_lv_nmos w=0.15u l=0.5u
+xp24 dn dy vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ and dn with about 60 fF
+xn24 dn dy vss vss sg13_lv_nmos w=4u l=0.13u
+
+* RESET PATH
+xp30 rn up vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xp31 rn dn vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xn30 rn up rm vss sg13_lv_nmos w=1u l=0.13u
+xn31 rm dn vss vss sg13_lv_nmos w=1u l=0.13u
+* When up and dn fall together the stack dumps its channel charge on rm,
+* which then floats near -0.3 V and puts 1.5 V across xn30. The capacitor
+* holds that step to about 0.15 V.
+xc30 rm vss cap_cmim w=2u l=2u
+xp32 rst rn vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn32 rst rn vss vss sg13_lv_nmos w=1u l=0.13u
+xp33 rstb rst vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn33 rstb rst vss vss sg13_lv_nmos w=1u l=0.13u
+
+* WIRE ESTIMATES
+c_w1 up vss 3f $ 30 um of metal 2 to the pump, estimate
+c_w2 dn vss 3f $ 30 um of metal 2 to the pump, estimate
+.ends

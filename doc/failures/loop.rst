@@ -1,0 +1,37 @@
+Loop bench failures
+===================
+
+Operating point lost with the filter held
+-----------------------------------------
+
+The loop bench first set ``.ic`` on all three filter nodes (C1, C2 and C3) at
+the measured lock voltage. With the whole top in the deck, ngspice then failed
+the operating point in every stepping method and stopped with "timestep too
+small". Holding only C2's node (nz) converges, and because no DC current
+flows through R2 and R3, C1 and C3 come out within 0.1 mV of it. The bench
+now holds nz alone. The direct operating-point iteration also fails on the
+whole top, so the decks set ``.option noopiter`` and give the bandgap a
+``.nodeset`` near its working point.
+
+Behavioural oscillator stalled the transient
+--------------------------------------------
+
+The behavioural stand-in oscillator integrated its phase deviation on a
+capacitor and drove the tank through a sine of it. At any tuning voltage away
+from the stand-in's centre the transient stopped advancing (13 CPU-minutes
+for under 2 ns), which we did not trace further. The real blocks were all in
+place by then, so the swap went straight to transistors, and the stand-ins
+stay in benches/standins.spice for runs by hand.
+
+Feedback phase depends on the start
+-----------------------------------
+
+The bench aligns the reference to the divided clock measured in a probe run
+with the pump off. A reference running from t = 0 adds breakpoints during the
+dividers' start-up, and a divider that leaves its balanced start on numerical
+noise may then settle in another state than in the probe. The reference is
+now held low until the dividers have run for 15 ns, so the probe and the loop
+run are the same deck until the first reference edge. A lone reference edge
+then clears the down pulse that the divided clock has set, so that every
+later reference edge pairs with the divided edge after it. The bench checks
+that the loop run's divided edges match the probe's before the loop closes.

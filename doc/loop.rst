@@ -1,0 +1,61 @@
+Loop benches
+============
+
+The command bench ``model/characterise.py`` serves two signoff benches. Both
+measure the blocks at the corner through the netlist and header that signoff
+gives, so every figure belongs to that corner's schematic.
+
+Characterisation
+----------------
+
+- The bank search repeats the logic's successive approximation on the
+  oscillator at the preset voltage (0.575 V), then keeps the nearer of codes
+  k and k+1. Each point is a 6 ns transient of the oscillator with the coil,
+  the quadrature divider, both output buffers with their pin loads, div4, qload,
+  c2c and the bias, read from 3 to 6 ns.
+- The lock voltage and K_VCO come from two points 50 mV either side of the
+  preset at the chosen code.
+- The pump current is read at the lock voltage with up, then down, held on at
+  the nominal code (k = 7).
+
+The ``model`` bench then gives the closed-loop bandwidth and peaking of the
+linearised loop, with half a reference period of sampling delay.
+
+Closed loop on transistors
+--------------------------
+
+The ``loop`` bench runs the analog top (``circuits/mahiq_top.spice``) with every
+block as transistors and the stated mixer-switch load on each pin. The
+reference is a PWL source through 50 Ohm with 50 ps edges, and the logic clock
+a 66 MHz pulse through 100 Ohm. The logic's outputs are held at their preset
+values (bank code from the search, pump code 7, corrector code 64), because
+in the first 0.5 us no part of the logic acts: the I/Q integrator waits for
+lock, which the lock detector declares after four windows of 256 reference
+cycles.
+
+- C2's node is held at the measured lock voltage by ``.ic``, and the tank is
+  started by a 4 mV imbalance.
+- A probe run with the pump off finds the divided clock's phase after 15 ns.
+- The loop run is the same deck up to the first reference edge. That edge
+  clears the pending down pulse, the pump is enabled, and the next reference
+  edge leads its divided edge by 0.025 of a period (95 ps).
+- lock_ppm is the worst error of the divided clock against 264 MHz, averaged
+  over each 8 reference cycles of the last 64.
+- step_error_pct compares v_tune at each reference edge with the event-driven
+  model (``model/loop.py``) started from the same voltage and measured phase
+  error, with the measured K_VCO and pump current, as a share of the model's
+  peak excursion.
+- swing_vpp is the smaller differential peak-to-peak of I and Q at the pins
+  over the last 3 ns, and power_mw the mean power from both rails over the
+  last 100 ns.
+
+CPU
+---
+
+The whole top holds 95 npn13G2, 180 MOS devices, 119 kit resistors and 55 MIM
+capacitors. At 2.4 ps steps it needs about 3.8 Newton iterations a time point
+and about 6 CPU-seconds a simulated ns, so 0.5 us of closed loop costs close to
+an hour, about twice the 30 minutes that the plan allowed. The run is held to
+0.5 us (the model settles within 25 ppm by then), and CI closes the transistor
+loop at typ only. The slow and fast corners need the specification's two-run
+form, which is not built yet.

@@ -1,0 +1,133 @@
+"""Waveforms written by ngspice's wrdata, and the edge times measured on them."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveformError(ValueError):
+    pass
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+    lines = path.read_text().strip().split("\n")
+    if len(lines) < 3:
+        raise WaveformError(f"{path}: fewer than two samples")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise WaveformError(f"{path}: unreadable sample ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise WaveformError(f"{path}: {len(names)} names but rows of another width")
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: a sample is not a number")
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise WaveformError(f"{path}: time goes back")
+    # ngspice writes a breakpoint twice; the second sample stands.
+    data = data[np.concatenate([steps > 0, [True]])]
+    return {name.lower(): data[:, column] for column, name in enumerate(names)}
+
+
+def crossings(time, value, level=0.0, edge="rise"):
+    """Times at which value crosses level, by linear interpolation. edge is rise or fall."""
+    if edge not in ("rise", "fall"):
+        raise WaveformError(f"edge must be rise or fall, not {edge!r}")
+    time, value = np.asarray(time, float), np.asarray(value, float) - level
+    if time.shape != value.shape or time.size < 2:
+        raise WaveformError("time and value need the same length of two or more")
+    before, after = value[:-1], value[1:]
+    found = (before < 0) & (after >= 0) if edge == "rise" else (before > 0) & (after <= 0)
+    index = np.nonzero(found)[0]
+    share = before[index] / (before[index] - after[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def duty_pct(time, value, level=0.0):
+    """Share of each whole period that value spends above level, averaged, in percent."""
+    rises, falls = crossings(time, value, level, "rise"), crossings(time, value, level, "fall")
+    if rises.size < 2:
+        raise WaveformError("fewer than two rising edges, so no whole period")
+    high = [falls[(falls > start) & (falls < end)] for start, end in zip(rises[:-1], rises[1:])]
+    if any(len(fall) != 1 for fall in high):
+        raise WaveformError("a period without exactly one falling edge")
+    shares = [(fall[0] - start) / (end - start) for fall, start, end in zip(high, rises[:-1], rises[1:])]
+    return 100.0 * float(np.mean(shares))
+
+
+def frequency(time, value, level=0.0, after=0.0):
+    """Mean frequency from the rising edges after a time."""
+    rises = crossings(time, value, level, "rise")
+    rises = rises[rises > after]
+    if rises.size < 2:
+        raise WaveformError("fewer than two rising edges")
+    return (rises.size - 1) / (rises[-1] - rises[0])
+
+
+def worst_window_ppm(edges, f_ref, cycles=8, last=64):
+    """Worst frequency error, in ppm of f_ref, of the edge rate averaged over each run of
+    `cycles` periods within the last `last` periods."""
+    edges = np.asarray(edges, float)
+    if edges.size < last + 1:
+        raise WaveformError(f"{edges.size} edges, but the last {last} periods need {last + 1}")
+    if f_ref <= 0 or cycles < 1 or last % cycles:
+        raise WaveformError("f_ref must be positive and last a whole number of windows")
+    tail = edges[-(last + 1):]
+    starts, ends = tail[:-cycles:cycles], tail[cycles::cycles]
+    errors = (cycles / (ends - starts)) / f_ref - 1.0
+    return float(np.max(np.abs(errors)) * 1e6)
+
+
+def skew_deg(time, i_diff, q_diff, after=0.0):
+    """Skew of Q against I from 90 degrees, from the rising zero crossings:
+    (t_Q - t_I) / T * 360 - 90, with each Q edge taken as the first after an I edge.
+    Positive when Q lags I by more than a quarter period."""
+    rises_i = crossings(time, i_diff, 0.0, "rise")
+    rises_q = crossings(time, q_diff, 0.0, "rise")
+    rises_i = rises_i[rises_i > after]
+    if rises_i.size < 2 or rises_q.size < 1:
+        raise WaveformError("too few edges of I or Q for a skew")
+    values = []
+    for start, end in zip(rises_i[:-1], rises_i[1:]):
+        inside = rises_q[(rises_q >= start) & (rises_q < end)]
+        if inside.size != 1:
+            raise WaveformError("a period of I without exactly one rising edge of Q")
+        values.append((inside[0] - start) / (end - start) * 360.0 - 90.0)
+    return float(np.mean(values))
+
+
+def peak_to_peak(time, value, after=0.0):
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    window = value[time > after]
+    if window.size < 2:
+        raise WaveformError("no samples after the start of the window")
+    return float(window.max() - window.min())
+
+
+def mean_over(time, value, after=0.0):
+    """Time average of value after a time, by the trapezoid rule."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    keep = time >= after
+    if np.count_nonzero(keep) < 2:
+        raise WaveformError("no samples after the start of the window")
+    span = time[keep][-1] - time[keep][0]
+    area = float(np.sum(0.5 * (value[keep][1:] + value[keep][:-1]) * np.diff(time[keep])))
+    return area / span if span > 0 else math.nan
+
+
+def step_error_pct(measured, model):
+    """Largest difference of two responses sampled at the same instants, as a share of
+    the model's peak excursion from its first sample."""
+    measured, model = np.asarray(measured, float), np.asarray(model, float)
+    if measured.shape != model.shape or measured.size < 2:
+        raise WaveformError("the two responses need the same length of two or more")
+    excursion = np.max(np.abs(model - model[0]))
+    if excursion == 0:
+        raise WaveformError("the model does not move, so there is no excursion to compare against")
+    return float(100 * np.max(np.abs(measured - model)) / excursion)

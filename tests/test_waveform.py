@@ -1,0 +1,138 @@
+import numpy as np
+import pytest
+
+from model import waveform
+from model.waveform import WaveformError
+
+
+def square(frequency, duty, span, step=1e-12, delay=0.0):
+    time = np.arange(0.0, span, step)
+    phase = ((time - delay) * frequency) % 1.0
+    return time, np.where(phase < duty, 1.0, -1.0)
+
+
+def sine(frequency, span, step=1e-12, delay=0.0):
+    time = np.arange(0.0, span, step)
+    return time, np.sin(2 * np.pi * frequency * (time - delay))
+
+
+def test_crossings_interpolate_a_ramp():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([-1.0, 1.0, 3.0])
+    assert waveform.crossings(time, value, 0.0, "rise") == pytest.approx([0.5])
+    assert waveform.crossings(time, value, 2.0, "rise") == pytest.approx([1.5])
+    assert waveform.crossings(time, value, 0.0, "fall").size == 0
+
+
+def test_crossings_reject_an_unknown_edge():
+    with pytest.raises(WaveformError):
+        waveform.crossings([0, 1], [0, 1], 0.5, "up")
+
+
+def test_frequency_of_a_sine():
+    time, value = sine(1e9, 20e-9)
+    assert waveform.frequency(time, value) == pytest.approx(1e9, rel=1e-4)
+
+
+def test_duty_of_a_square():
+    time, value = square(1e9, 0.3, 20e-9, delay=0.1e-9)
+    assert waveform.duty_pct(time, value) == pytest.approx(30.0, abs=0.2)
+    assert waveform.duty_pct(time, -value) == pytest.approx(70.0, abs=0.2)
+
+
+def test_skew_has_the_sign_of_a_late_q():
+    period = 1 / 4.224e9
+    time, i_diff = sine(4.224e9, 5e-9, step=0.1e-12)
+    late = period * (0.25 + 5.0 / 360)
+    _, q_late = sine(4.224e9, 5e-9, step=0.1e-12, delay=late)
+    early = period * (0.25 - 3.0 / 360)
+    _, q_early = sine(4.224e9, 5e-9, step=0.1e-12, delay=early)
+    assert waveform.skew_deg(time, i_diff, q_late, after=0.5e-9) == pytest.approx(5.0, abs=0.05)
+    assert waveform.skew_deg(time, i_diff, q_early, after=0.5e-9) == pytest.approx(-3.0, abs=0.05)
+
+
+def window_edges(f_ref, errors):
+    """80 periods; the windows of the last 64 start at periods 16, 24 .. 72."""
+    periods = np.full(80, 1 / f_ref)
+    for start, ppm in errors.items():
+        periods[start:start + 8] /= 1 + ppm * 1e-6
+    return np.concatenate([[0.0], np.cumsum(periods)])
+
+
+def test_worst_window_finds_the_worst_in_either_order():
+    f_ref = 264e6
+    assert waveform.worst_window_ppm(window_edges(f_ref, {24: 50.0, 64: -20.0}), f_ref) == pytest.approx(50.0, rel=1e-3)
+    assert waveform.worst_window_ppm(window_edges(f_ref, {24: -20.0, 64: 50.0}), f_ref) == pytest.approx(50.0, rel=1e-3)
+    assert waveform.worst_window_ppm(window_edges(f_ref, {24: 20.0, 64: -50.0}), f_ref) == pytest.approx(50.0, rel=1e-3)
+
+
+def test_worst_window_ignores_what_came_before_the_last_64():
+    f_ref = 264e6
+    assert waveform.worst_window_ppm(window_edges(f_ref, {0: 500.0, 40: 10.0}), f_ref) == pytest.approx(10.0, rel=1e-3)
+
+
+def test_worst_window_sees_a_factor_of_two():
+    f_ref = 264e6
+    edges = np.arange(100) / (2 * f_ref)
+    assert waveform.worst_window_ppm(edges, f_ref) == pytest.approx(1e6, rel=1e-6)
+
+
+def test_worst_window_needs_enough_edges():
+    with pytest.raises(WaveformError):
+        waveform.worst_window_ppm(np.arange(30) / 264e6, 264e6)
+
+
+def test_peak_to_peak_and_mean():
+    time, value = sine(1e9, 10e-9)
+    assert waveform.peak_to_peak(time, 0.6 * value, after=1e-9) == pytest.approx(1.2, rel=1e-3)
+    assert waveform.mean_over(time, value + 0.7, after=1e-9) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_read_wrdata_by_name(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(a) v(b)\n 0 1 2\n 1e-12 3 4\n 2e-12 5 6\n")
+    columns = waveform.read_wrdata(path)
+    assert list(columns["v(b)"]) == [2, 4, 6]
+
+
+@pytest.mark.parametrize("text", ["", " time v(a)\n 0 1\n", " time v(a)\n 0 1\n 1e-12 x\n",
+                                  " time v(a)\n 0 1\n 2e-12 2\n 1e-12 3\n", " time v(a)\n 0 1 2\n 1e-12 3 4\n"])
+def test_read_wrdata_refuses_a_garbled_file(tmp_path, text):
+    path = tmp_path / "run.txt"
+    path.write_text(text)
+    with pytest.raises(WaveformError):
+        waveform.read_wrdata(path)
+
+
+def test_read_wrdata_keeps_the_last_of_a_repeated_time(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(a)\n 0 1\n 1e-12 2\n 1e-12 3\n 2e-12 4\n")
+    columns = waveform.read_wrdata(path)
+    assert list(columns["time"]) == [0, 1e-12, 2e-12]
+    assert list(columns["v(a)"]) == [1, 3, 4]
+
+
+def test_read_wrdata_refuses_a_missing_file(tmp_path):
+    with pytest.raises(WaveformError):
+        waveform.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_step_error_is_a_share_of_the_model_excursion():
+    model = np.array([0.6, 0.65, 0.62, 0.6])
+    assert waveform.step_error_pct(model + np.array([0, 0.01, 0, 0]), model) == pytest.approx(20.0)
+    assert waveform.step_error_pct(model, model) == 0.0
+
+
+def test_step_error_sees_a_response_of_the_wrong_sign_or_size():
+    model = np.array([0.6, 0.65, 0.62, 0.6])
+    mirrored = 2 * 0.6 - model
+    doubled = 0.6 + 2 * (model - 0.6)
+    assert waveform.step_error_pct(mirrored, model) == pytest.approx(200.0)
+    assert waveform.step_error_pct(doubled, model) == pytest.approx(100.0)
+
+
+def test_step_error_refuses_unequal_or_flat_inputs():
+    with pytest.raises(WaveformError):
+        waveform.step_error_pct([0.6, 0.7], [0.6, 0.7, 0.8])
+    with pytest.raises(WaveformError):
+        waveform.step_error_pct([0.6, 0.7], [0.6, 0.6])
