@@ -43,15 +43,14 @@ def deck(title, header, netlist, cells, tstop, step, code_lines, saves, control,
                 "ibias vdda vbn 250u",
                 "xq_bias vbn vbn bias_e 0 npn13G2 Nx=1",
                 "xr_bias bias_e 0 0 rppd w=1u l=3u"]
-    if "c2c" in cells:
-        feedback = ["xc2c d4_p d4_n f1056 vbn vdda vdd 0 c2c",
-                    "c_tspc f1056 0 3f $ tspc clock gate"]
-    else:
-        feedback = ["* follower pair of c2c's input until c2c.spice exists",
-                    "xq_c2c_p vdda d4_p c2c_p 0 npn13G2 Nx=1",
-                    "xq_c2c_n vdda d4_n c2c_n 0 npn13G2 Nx=1",
-                    "xr_c2c_p c2c_p 0 0 rhigh w=1u l=9u",
-                    "xr_c2c_n c2c_n 0 0 rhigh w=1u l=9u"]
+    # c2c's input followers load div4 in place of the whole converter, whose switching
+    # would only cost time here.
+    feedback = ["xq_c2c_p vdda d4_p c2c_shift_p 0 npn13G2 Nx=1",
+                "xq_c2c_n vdda d4_n c2c_shift_n 0 npn13G2 Nx=1",
+                "xr_c2c_shift_p c2c_shift_p c2c_base_p 0 rppd w=1u l=7.5u",
+                "xr_c2c_shift_n c2c_shift_n c2c_base_n 0 rppd w=1u l=7.5u",
+                "xr_c2c_sink_p c2c_base_p 0 0 rhigh w=1u l=9u $ 0.1 mA, as in c2c",
+                "xr_c2c_sink_n c2c_base_n 0 0 rhigh w=1u l=9u"]
     pin_loads = []
     for pin in ("lo_ip", "lo_in", "lo_qp", "lo_qn"):
         pin_loads += [f"xsw_{pin}_a mixer {pin} mixer 0 sg13_lv_nmos w=20u l=0.13u ng=10",
@@ -194,8 +193,8 @@ def failures(log):
 
 
 # RUNS
-def ngspice(folder, name, text, tstop):
-    """Run one deck and return its CPU seconds. Every data file it writes must reach tstop."""
+def ngspice(folder, name, text):
+    """Run one deck and return its CPU seconds, the Icarus run inside it included."""
     path = folder / f"{name}.sp"
     path.write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -223,7 +222,7 @@ def write_line(name, columns):
 PIN_SAVES = ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)", "i(vsup_a)", "i(vsup_d)"]
 
 
-def range_run(folder, header, netlist, cells, vdd):
+def range_run(folder, header, netlist, cells):
     tstop = RANGE_SETTLE + RANGE_WINDOW
     control = ["set wr_vecnames", "set wr_singlescale", "run", write_line("range_low.txt", PIN_SAVES)]
     control += [f"alterparam bit{bit}=1" for bit in range(CODE_BITS)]
@@ -231,7 +230,7 @@ def range_run(folder, header, netlist, cells, vdd):
     code_lines = [f".param bit{bit}=0" for bit in range(CODE_BITS)] + fixed_code_lines()
     text = deck("iq corrector range, codes 0 and 127", header, netlist, cells, tstop,
                 1 / F_CLOCK / 200, code_lines, PIN_SAVES, control)
-    cpu = ngspice(folder, "iq_range", text, tstop)
+    cpu = ngspice(folder, "iq_range", text)
     low = pin_figures(read_run(folder / "range_low.txt", tstop), RANGE_SETTLE)[0]
     high = pin_figures(read_run(folder / "range_high.txt", tstop), RANGE_SETTLE)[0]
     return low, high, cpu
@@ -251,10 +250,10 @@ def trim_run(folder, header, netlist, cells, vdd):
                write_line("trim.txt", saves), "rusage totalcputime"]
     text = deck("iq background trim with the integrator in Icarus", header, netlist, cells, tstop,
                 1 / F_CLOCK / 50, cosim_code_lines(vvp), saves, control, tstep=0.5e-9)
-    cpu = ngspice(folder, "iq_trim", text, tstop)
-    columns = read_run(folder / "trim.txt", tstop * 0.99)
+    cpu = ngspice(folder, "iq_trim", text)
+    columns = read_run(folder / "trim.txt", tstop - 0.5e-9)  # linearized on a 0.5 ns grid
     bits = [columns[f"v(iq{bit})"] for bit in reversed(range(CODE_BITS))]
-    codes = code_trace(columns["time"], bits, vdd, sample_times[sample_times <= columns["time"][-1]])
+    codes = code_trace(columns["time"], bits, vdd, sample_times)
     code, decisions = settled_code(codes)
     return code, decisions, codes, cpu
 
@@ -266,7 +265,7 @@ def measure_run(folder, header, netlist, cells, code):
                "rusage totalcputime"]
     text = deck(f"iq skew and duty at code {code}", header, netlist, cells, tstop,
                 1 / F_CLOCK / 200, code_lines, PIN_SAVES, control)
-    cpu = ngspice(folder, "iq_measure", text, tstop)
+    cpu = ngspice(folder, "iq_measure", text)
     columns = read_run(folder / "measure.txt", tstop)
     skew, duty = pin_figures(columns, MEASURE_SETTLE)
     current_a = -waveform.mean_over(columns["time"], columns["i(vsup_a)"], MEASURE_SETTLE)
@@ -297,15 +296,17 @@ def main():
         raise BenchError(f"{netlist} holds no subcircuit {', '.join(absent)}")
     vdd = parameter(header, "vdd")
 
-    low, high, cpu_range = range_run(folder, header, netlist, cells, vdd)
+    low, high, cpu_range = range_run(folder, header, netlist, cells)
     print(f"skew_low_deg = {low:.4f}")
     print(f"skew_high_deg = {high:.4f}")
     print(f"cpu_s_range = {cpu_range:.1f}")
+    print(f"sim_ns_range = {2 * (RANGE_SETTLE + RANGE_WINDOW) * 1e9:.1f}")
 
     code, decisions, codes, cpu_trim = trim_run(folder, header, netlist, cells, vdd)
     print(f"trim_code = {code}")
     print(f"trim_decisions = {decisions}")
     print(f"cpu_s_trim = {cpu_trim:.1f}")
+    print(f"sim_ns_trim = {(CLOCK_DELAY + (DECISIONS + 1) * T_CTRL - 0.5e-9) * 1e9:.1f}")
     print("code trace: " + " ".join(map(str, codes)), file=sys.stderr)
 
     skew, duty, current_a, current_d, cpu_measure = measure_run(folder, header, netlist, cells, code)
@@ -315,11 +316,12 @@ def main():
     print(f"i_vdda_ma = {current_a * 1e3:.3f}")
     print(f"i_vdd_ma = {current_d * 1e3:.3f}")
     print(f"cpu_s_measure = {cpu_measure:.1f}")
+    print(f"sim_ns_measure = {(MEASURE_SETTLE + MEASURE_WINDOW) * 1e9:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, WaveformError, OSError) as error:
+    except (BenchError, WaveformError, OSError, KeyError) as error:
         print(f"iq bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -49,13 +49,33 @@ cycles.
   over the last 3 ns, and power_mw the mean power from both rails over the
   last 100 ns.
 
+Model comparison
+----------------
+
+The model starts from the filter's three voltages and the oscillator's
+free-running frequency read from the loop run just before the loop closes,
+with the measured K_VCO, pump current and the pump's net charge a cycle at zero
+phase error (``pump_offset``, PFD and pump into a held output). That charge is
+large in this first cut: about 29 fC at typ, which the loop answers with a
+static phase offset near -76 ps (``static_phase_ps``). Without it the model
+saw a step of 95 ps where the transistors saw about 170 ps.
+
+What is left of the difference is a slow drift of the oscillator after
+start-up. The transistor loop settles 10 mV above the voltage at which the
+model's oscillator, anchored at the close, reaches 8.448 GHz. The slow RC
+networks on and around the tuning node (vmon's input filter of 240 kOhm and
+2 pF, the bank drains' bias resistors) are the likely cause, and the
+model_agreement row stays open until the drift is found.
+
 CPU
 ---
 
 The whole top holds 95 npn13G2, 180 MOS devices, 119 kit resistors and 55 MIM
-capacitors. At 2.4 ps steps it needs about 3.8 Newton iterations a time point
-and about 6 CPU-seconds a simulated ns, so 0.5 us of closed loop costs close to
-an hour, about twice the 30 minutes that the plan allowed. The run is held to
-0.5 us (the model settles within 25 ppm by then), and CI closes the transistor
-loop at typ only. The slow and fast corners need the specification's two-run
-form, which is not built yet.
+capacitors. At 2.4 ps steps it takes about 3.8 Newton iterations a time point.
+In the ``signoff sim`` run of the loop bench at typ, the 0.5 us closed-loop run
+took 1721 CPU-seconds (28.7 minutes) and the whole bench, with the search and
+the probe, 1939 CPU-seconds. The plan's 0.8 us would take about 46 minutes, so
+the run is held to 0.5 us: by then the model is within about 25 ppm, and the
+transistor loop within 43 ppm. CI closes the transistor loop at typ only.
+The slow and fast corners need the specification's two-run form, which is not
+built yet.

@@ -179,12 +179,37 @@ class Corner:
         return i_up, i_dn
 
 
+    def pump_offset(self, v_out, cycles=12, kept=8):
+        """Net charge a reference cycle from the PFD and pump into a held output at v_out,
+        with the reference and the divided clock in phase (positive: into the filter)."""
+        s = self.setting
+        edges = f"pulse(0 {s.vdd} 1n 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})"
+        stop = 1e-9 + cycles * T_REF
+        deck = "\n".join([
+            "pump offset in phase", f'.include "{s.header}"', f'.include "{s.netlist}"',
+            "vsup_a vdda 0 {vdda}", "vsup_d vdd 0 {vdd}", "xbias vbn iref vdda vdd 0 bias",
+            f"vref ref_src 0 {edges}", "rref ref_src ref 100", f"vfb fb_src 0 {edges}", "rfb fb_src fb 100",
+            *[f"vicp{n} icp{n} 0 {level * s.vdd}" for n, level in enumerate(bits(ICP_CODE, 4))],
+            f"ven en 0 {s.vdd}", "xpfd ref fb up dn vdd 0 pfd", "xcp up dn out icp0 icp1 icp2 icp3 en iref vdd 0 cp",
+            f"vout out 0 {v_out}", ".option noopiter", ".nodeset v(vbn)=1.03 v(xbias.bandgap)=1.09",
+            f".tran 2p {stop:.6e} 0 5p", ".control", "set num_threads=1", "run",
+            f"meas tran i_mean avg i(vout) from={stop - kept * T_REF:.6e} to={stop:.6e}",
+            f"let q_cycle = i_mean * {T_REF:.6e}", 'echo "q_cycle = $&q_cycle"', ".endc", ".end"])
+        log = self.spice("pump_offset", deck)
+        charge = spice.values(log).get("q_cycle")
+        if charge is None:
+            raise SpiceError("the pump offset bench printed no charge")
+        return charge
+
+
 def characterise(corner):
     """The blocks' figures that the model needs, at this corner."""
     code, measured = corner.search()
     v_lock, k_vco = corner.lock_point(code)
     i_up, i_dn = corner.pump_current(v_lock)
-    return {"code": code, "v_lock": v_lock, "k_vco": k_vco, "i_up": i_up, "i_dn": i_dn, "bank": measured}
+    q_offset = corner.pump_offset(v_lock)
+    return {"code": code, "v_lock": v_lock, "k_vco": k_vco, "i_up": i_up, "i_dn": i_dn, "q_offset": q_offset,
+            "bank": measured}
 
 
 def report(name, value):
@@ -200,6 +225,7 @@ def model_bench(corner):
     report("k_vco_mhz_per_v", found["k_vco"] / 1e6)
     report("i_cp_ua", i_cp * 1e6)
     report("pump_mismatch_pct", 100 * (found["i_up"] - found["i_dn"]) / i_cp)
+    report("q_offset_fc", found["q_offset"] * 1e15)
     report("bandwidth_mhz", bandwidth / 1e6)
     report("peaking_db", peaking)
     report("model_cpu_s", corner.cpu)
@@ -239,7 +265,8 @@ def loop_bench(corner, span, closed_corners):
     cp_en_at = late[1] + 0.75 * fb_period
 
     # CLOSED LOOP
-    saves = ["v(fb)", "v(ref_clk)", "v(xtop.vtune)", "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"]
+    saves = ["v(fb)", "v(ref_clk)", "v(xtop.cp_out)", "v(xtop.xlpf.nz)", "v(xtop.vtune)", "v(lo_ip)", "v(lo_in)",
+             "v(lo_qp)", "v(lo_qn)"]
     deck = top_deck(s, "closed loop from a phase error", code, v_lock, span, cp_en_at=cp_en_at, ref_pulses=ref_pulses,
                     saves=saves, extra=corner.kick)
     before = corner.cpu
@@ -260,23 +287,33 @@ def loop_bench(corner, span, closed_corners):
               + s.vdd * waveform.mean_over(time, waves["i(vsup_d)"], after=settled))
 
     # MODEL FROM THE SAME START
+    # The model starts from the filter's voltages and the oscillator's free-running
+    # frequency just before the loop closes, both read from this run, with the
+    # pump's measured offset charge.
     enabled = ref_edges[ref_edges > cp_en_at]
     probe_fb = fb_edges[(fb_edges > late[0] - 1e-12)][:2]
     if np.max(np.abs(probe_fb - late[:2])) > 1e-12:
         raise SpiceError("the divided clock of the closed-loop run left the probe's phase before the loop closed")
     start_fb = fb_edges[fb_edges > cp_en_at][0]
     start_error = start_fb - enabled[0]
-    cycles = enabled.size
-    i_cp = 0.5 * (found["i_up"] + found["i_dn"])
-    _, _, v_model = loop.settle(v_lock, start_error, i_cp, found["k_vco"], v_lock, cycles)
+    before = enabled[0] - 0.3e-9
+    v_close = np.array([np.interp(before, time, waves[name]) for name in ("v(xtop.cp_out)", "v(xtop.xlpf.nz)", "v(xtop.vtune)")])
+    free = fb_edges[fb_edges < start_fb][-2:]
+    f_close = loop.N_DIV / (free[1] - free[0])
+    i_cp, k_vco = 0.5 * (found["i_up"] + found["i_dn"]), found["k_vco"]
+    _, _, v_model = loop.settle(v_close, start_error, i_cp, k_vco, v_close[2], enabled.size,
+                                vco=lambda v: f_close + k_vco * (v - v_close[2]), q_offset=found["q_offset"])
     v_transistor = np.interp(enabled - 20e-12, time, waves["v(xtop.vtune)"])
     step_error = waveform.step_error_pct(v_transistor, v_model)
+    static_phase = waveform.mean_phase(ref_edges[-16:], fb_edges)
 
     report("lock_code", code)
     report("lock_v", v_lock)
     report("k_vco_mhz_per_v", found["k_vco"] / 1e6)
     report("i_cp_ua", i_cp * 1e6)
+    report("q_offset_fc", found["q_offset"] * 1e15)
     report("start_error_ps", start_error * 1e12)
+    report("static_phase_ps", static_phase * 1e12)
     report("vtune_peak_v", float(np.max(v_transistor)))
     report("lock_ppm", lock_ppm)
     report("swing_vpp", swing)

@@ -96,29 +96,32 @@ def phase_margin(i_cp, k_vco):
 
 
 def settle(v_start, t_start_error, i_cp, k_vco, v_lock, cycles, f_lock=F_LOCK, f_ref=F_REF, n_div=N_DIV, vco=None,
-           pieces=32):
+           pieces=32, q_offset=0.0):
     """Event-driven model of the loop with a tristate PFD, from a preset tuning voltage and a phase error.
 
-    Every filter capacitor starts at v_start, and the first divided edge comes
-    t_start_error after the first reference edge (positive: divider late, so up).
-    The oscillator follows vco(v) in Hz, or f_lock + k_vco (v - v_lock).
+    v_start is one voltage for every filter capacitor, or the three of (C1, C2, C3).
+    The first divided edge comes t_start_error after the first reference edge
+    (positive: divider late, so up). The oscillator follows vco(v) in Hz, or
+    f_lock + k_vco (v - v_lock). q_offset is the pump's net charge into the filter
+    at each reference edge with no phase error, from its mismatch and switching.
     Returns the reference edge times, the divided edge times and v_tune at each
     reference edge.
     """
     vco = vco or (lambda v: f_lock + k_vco * (v - v_lock))
     loop_filter, period, tau_max = Filter(), 1 / f_ref, 1 / f_ref / pieces
-    x = np.full(3, float(v_start))
+    x = np.broadcast_to(np.asarray(v_start, float), (3,)).copy()
     # The divided phase is set so that the first divided edge falls at t_start_error.
-    phase = n_div - vco(v_start) * t_start_error if t_start_error > 0 else None
+    phase = n_div - vco(x[2]) * t_start_error if t_start_error > 0 else None
     up = dn = False
     t, t_fb, v_tune, n = 0.0, [], [], 0
     if phase is None:
         t_fb.append(t_start_error)
-        phase, dn = vco(v_start) * -t_start_error, True
+        phase, dn = vco(x[2]) * -t_start_error, True
     while n < cycles:
         t_ref = n * period
         if t >= t_ref:
             v_tune.append(x[2])
+            x[0] += q_offset / C1
             if dn:
                 dn = False
             else:

@@ -131,3 +131,12 @@ def step_error_pct(measured, model):
     if excursion == 0:
         raise WaveformError("the model does not move, so there is no excursion to compare against")
     return float(100 * np.max(np.abs(measured - model)) / excursion)
+
+
+def mean_phase(reference, divided):
+    """Mean time from each reference edge to the nearest divided edge (positive: divided late)."""
+    reference, divided = np.asarray(reference, float), np.asarray(divided, float)
+    if reference.size < 1 or divided.size < 2:
+        raise WaveformError("too few edges for a phase")
+    nearest = divided[np.abs(divided[None, :] - reference[:, None]).argmin(axis=1)]
+    return float(np.mean(nearest - reference))

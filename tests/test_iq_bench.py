@@ -1,4 +1,5 @@
 import importlib.util
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,7 @@ from model.waveform import WaveformError
 
 SPEC = importlib.util.spec_from_file_location("iq_bench", Path(__file__).resolve().parents[1] / "benches" / "iq.py")
 iq = importlib.util.module_from_spec(SPEC)
+sys.dont_write_bytecode = True  # benches/ is no package
 SPEC.loader.exec_module(iq)
 
 VDD = 1.2

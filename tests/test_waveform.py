@@ -136,3 +136,14 @@ def test_step_error_refuses_unequal_or_flat_inputs():
         waveform.step_error_pct([0.6, 0.7], [0.6, 0.7, 0.8])
     with pytest.raises(WaveformError):
         waveform.step_error_pct([0.6, 0.7], [0.6, 0.6])
+
+
+def test_mean_phase_keeps_the_sign_of_a_late_divider():
+    reference = np.arange(10) / 264e6
+    assert waveform.mean_phase(reference, reference + 76e-12) == pytest.approx(76e-12)
+    assert waveform.mean_phase(reference, reference - 40e-12) == pytest.approx(-40e-12)
+
+
+def test_mean_phase_needs_edges():
+    with pytest.raises(WaveformError):
+        waveform.mean_phase([], [0.0, 1e-9])

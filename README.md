@@ -20,7 +20,34 @@ ref_clk 264M ─► PFD ─► CP ─► LPF ─► VCO 8.448G ─► QDIV ÷2 �
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematics (no block is drawn yet), each from the run named
+beside it. `sim` is `signoff sim signoff/mahiq.toml BENCH --corner CORNER`, run
+by hand on 2026-12-20 with the committed circuits.
+
+| Row | Limit | typ | slow | fast | Run |
+|---|---|---|---|---|---|
+| Lock on transistors (lock_typical, lock_corners) | ≤ 100 ppm | 43.4 ppm | not run | not run | sim loop |
+| Output swing at the pins | ≥ 1.2 V | 1.69 V | not run | not run | sim loop |
+| Power, both rails | ≤ 98 mW | 54.5 mW | | | sim loop |
+| Model against transistors (model_agreement) | ≤ 20 % | 63 %, model without the pump offset | not run | not run | sim loop |
+| Closed-loop bandwidth, nominal pump code | 3 to 6 MHz | 5.79 MHz | 4.49 MHz | 6.27 MHz | sim model |
+| Closed-loop peaking | ≤ 1.5 dB | 0.79 dB | 0.86 dB | 0.83 dB | sim model |
+| I/Q skew at codes 0 and 127 | ≤ -6°, ≥ 6° | -6.48° / +6.60° | not run | not run | sim iq |
+| I/Q phase error after trim, no mismatch | ≤ 1.5° | 0.027° (trimmed to code 64) | not run | not run | sim iq |
+| Duty cycle of I | 49 to 51 % | 50.01 % | not run | not run | sim iq |
+| Mixer switch gate-source voltage, high / low (own rows) | ≥ 0.6 V / ≤ 0.2 V | 0.82 / -0.03 V | 0.77 / -0.08 V | 0.87 / 0.02 V | sim obuf_load |
+| Mixer switch gate peak (own row) | ≤ 1.5 V | 1.42 V | 1.37 V | 1.47 V | sim obuf_load |
+
+The bank search picks code 32 at typ, 13 at slow and 54 at fast, with the
+lock point at 0.608, 0.536 and 0.563 V (sim model). The oscillator gain at that
+code is 188, 164 and 178 MHz/V. The I/Q rows come from the schematic divider
+with no mismatch; the rows as specified need the extracted divider and ten
+mismatch samples. Bands, relock, jitter, reference spur, supply ripple and the
+logic's rows are not built yet.
+
+![Oscillator bands at typ](doc/plots/tuning_typ.png)
+
+![Closed loop at typ](doc/plots/lock_typ.png)
 
 Every row of the specification that is not met, and every part not built yet,
 is listed with its reason in [signoff/pending](signoff/pending), which CI
