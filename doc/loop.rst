@@ -58,7 +58,11 @@ with the measured K_VCO, pump current and the pump's net charge a cycle at zero
 phase error (``pump_offset``, PFD and pump into a held output). That charge is
 large in this first cut: about 29 fC at typ, which the loop answers with a
 static phase offset near -76 ps (``static_phase_ps``). Without it the model
-saw a step of 95 ps where the transistors saw about 170 ps.
+saw a step of 95 ps where the transistors saw about 170 ps. The offset bench
+is read only where the loop closes: its operating point, with the PFD's
+flip-flops, does not converge at slow, and a start from ramped supplies
+showed the charge moving from -8 fC to +29 fC within 40 cycles at typ, so the
+PFD's in-phase behaviour needs a closer look before the figure is trusted.
 
 What is left of the difference is a slow drift of the oscillator after
 start-up. The transistor loop settles 10 mV above the voltage at which the

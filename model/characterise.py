@@ -207,9 +207,7 @@ def characterise(corner):
     code, measured = corner.search()
     v_lock, k_vco = corner.lock_point(code)
     i_up, i_dn = corner.pump_current(v_lock)
-    q_offset = corner.pump_offset(v_lock)
-    return {"code": code, "v_lock": v_lock, "k_vco": k_vco, "i_up": i_up, "i_dn": i_dn, "q_offset": q_offset,
-            "bank": measured}
+    return {"code": code, "v_lock": v_lock, "k_vco": k_vco, "i_up": i_up, "i_dn": i_dn, "bank": measured}
 
 
 def report(name, value):
@@ -225,7 +223,6 @@ def model_bench(corner):
     report("k_vco_mhz_per_v", found["k_vco"] / 1e6)
     report("i_cp_ua", i_cp * 1e6)
     report("pump_mismatch_pct", 100 * (found["i_up"] - found["i_dn"]) / i_cp)
-    report("q_offset_fc", found["q_offset"] * 1e15)
     report("bandwidth_mhz", bandwidth / 1e6)
     report("peaking_db", peaking)
     report("model_cpu_s", corner.cpu)
@@ -243,6 +240,7 @@ def loop_bench(corner, span, closed_corners):
         return
     if not WINDOW[0] <= v_lock <= WINDOW[1]:
         raise SpiceError(f"lock voltage {v_lock:.3f} V at code {code} is outside the window")
+    found["q_offset"] = corner.pump_offset(v_lock)
 
     # FEEDBACK PHASE WITH THE PUMP OFF
     # The probe and the closed-loop run are the same deck up to the first reference
