@@ -37,7 +37,7 @@ signoff: deps
 	signoff run $(CONFIG)
 
 plots: deps
-	$(PYTHON) doc/plots.py --tuning typ --lock build/signoff/mahiq.sim.loop/spec/loop/typ
+	$(PYTHON) doc/plots.py --tuning typ --lock build/signoff/mahiq.sim.loop/spec/loop/typ --run "signoff sim loop"
 
 clean:
 	rm -rf build

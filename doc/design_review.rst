@@ -42,7 +42,7 @@ signoff/pending.
      - The corrector range falls to +-5.1 degrees at fast
      - serious
      - +-8.5 degrees at typical over 7 bits, steering current from the tail reference
-     - qdiv bench: -8.50 and +8.57 degrees at codes 0 and 127. The fast corner is pending
+     - qdiv bench: -8.50 and +8.57 degrees at the divider's outputs. The iq bench at the pins gives +-6.5 degrees at typ, +-12.1 at slow and only +-4.4 at fast, so the finding still holds at fast (pending)
    * - 5
      - A 0.1-period start clips the pump, and 0.85 us ends before the slow settling
      - serious
@@ -67,7 +67,7 @@ signoff/pending.
      - CI does not fit a 2-core machine
      - serious
      - Loop run held short, loop devices counted, iq runs trimmed at 50 steps a cycle
-     - ``loop`` bench prints loop_cpu_s. The whole top costs about 6 CPU-seconds a simulated ns, so the closed loop runs at typical only in CI (see doc/loop.rst)
+     - ``loop`` bench prints loop_cpu_s: 0.5 us of closed loop took 29 CPU-minutes at typ, so CI closes the loop at typ only (doc/loop.rst). The iq bench prints its CPU: about 19 minutes a run against the planned 5, and its 13 runs are the larger part of CI
    * - 10
      - CML pins at 2.06 to 2.31 V hold the mixer's thin-oxide gates on
      - serious

@@ -46,15 +46,15 @@ near one NMOS threshold with a diode-connected device to vss.
 Signal levels
 -------------
 
-========================= ==========================================================
-Net                       Level
-========================= ==========================================================
-tank_p, tank_n            DC at vdda (coil centre tap), 8.448 GHz
-CML between blocks        high near vdda, single-ended swing 0.25 to 0.4 V peak-to-peak
-c2c out, tspc out, fb      1.2 V CMOS
-ref_clk, up, dn, clk      1.2 V CMOS
-vtune                     0.40 to 0.75 V window, lock point near 0.575 V
-pin_p, pin_n              AC-coupled, biased at lo_bias
-========================= ==========================================================
+=========================== ============================================================
+Net                         Level
+=========================== ============================================================
+tank_p, tank_n              DC at vdda (coil centre tap), 8.448 GHz
+CML between blocks          high near vdda, single-ended swing 0.25 to 0.4 V peak-to-peak
+c2c out, tspc out, fb       1.2 V CMOS
+ref_clk, up, dn, clk        1.2 V CMOS
+vtune                       0.40 to 0.75 V window, lock point near 0.575 V
+pin_p, pin_n                AC-coupled, biased near 1.0 V from vdd inside obuf
+=========================== ============================================================
 
 Each receiving block shifts the level of its own inputs where its stack needs it.

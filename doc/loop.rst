@@ -78,7 +78,9 @@ The whole top holds 95 npn13G2, 180 MOS devices, 119 kit resistors and 55 MIM
 capacitors. At 2.4 ps steps it takes about 3.8 Newton iterations a time point.
 In the ``signoff sim`` run of the loop bench at typ, the 0.5 us closed-loop run
 took 1721 CPU-seconds (28.7 minutes) and the whole bench, with the search and
-the probe, 1939 CPU-seconds. The plan's 0.8 us would take about 46 minutes, so
+the probe, 1939 CPU-seconds. In CI, with seven other runs sharing the machine,
+the same run took 1909 CPU-seconds (31.8 minutes, 1.8 over the 30 that the
+plan allows) and the bench 2151. The plan's 0.8 us would take about 46 minutes, so
 the run is held to 0.5 us: by then the model is within about 25 ppm, and the
 transistor loop within 43 ppm. CI closes the transistor loop at typ only.
 The slow and fast corners need the specification's two-run form, which is not

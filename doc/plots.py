@@ -41,7 +41,7 @@ def tuning(corner_name):
     figure.savefig(FOLDER / f"tuning_{corner_name}.png")
 
 
-def lock(folder):
+def lock(folder, run=None):
     """Tuning voltage and divided-clock frequency of a closed-loop run, with the model from the same start."""
     folder = Path(folder)
     waves = waveform.read_wrdata(folder / "waves.txt")
@@ -64,7 +64,7 @@ def lock(folder):
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("fb error over 8 cycles (ppm)")
     bottom.grid(alpha=0.3)
-    figure.suptitle(f"Closed loop on transistors, schematic at typ ({folder.name})", fontsize=9)
+    figure.suptitle(f"Closed loop on transistors, schematic at typ ({run or folder.name})", fontsize=9)
     figure.tight_layout()
     figure.savefig(FOLDER / "lock_typ.png")
 
@@ -73,6 +73,7 @@ def main():
     parser = argparse.ArgumentParser(description="The plots in doc/plots, generated from simulations.")
     parser.add_argument("--tuning", metavar="CORNER", help="sweep the bank by hand at this corner")
     parser.add_argument("--lock", metavar="FOLDER", help="plot the closed-loop run left in this folder")
+    parser.add_argument("--run", help="the run's name for the title of the lock plot")
     arguments = parser.parse_args()
     if not (arguments.tuning or arguments.lock):
         parser.error("give --tuning, --lock or both")
@@ -80,7 +81,7 @@ def main():
     if arguments.tuning:
         tuning(arguments.tuning)
     if arguments.lock:
-        lock(arguments.lock)
+        lock(arguments.lock, arguments.run)
 
 
 if __name__ == "__main__":

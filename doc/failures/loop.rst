@@ -35,3 +35,16 @@ run are the same deck until the first reference edge. A lone reference edge
 then clears the down pulse that the divided clock has set, so that every
 later reference edge pairs with the divided edge after it. The bench checks
 that the loop run's divided edges match the probe's before the loop closes.
+
+Pump offset bench without an operating point at slow
+----------------------------------------------------
+
+The bench that reads the pump's net charge a cycle (PFD and pump into a held
+output, reference and divided clock in phase) found no operating point at
+slow, in every stepping method, with or without hints on the PFD's
+flip-flops. The PFD's keepers and reset loop leave more than one DC
+solution. Started instead from ramped supplies it converges at every corner,
+but the charge then moved from -8 fC to +29 fC within 40 cycles at typ. The
+bench is now read only where the loop closes (typ), from the operating-point
+start that agrees with the loop's own static phase offset, and the PFD's
+in-phase behaviour stays open.

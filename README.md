@@ -20,30 +20,37 @@ ref_clk 264M ─► PFD ─► CP ─► LPF ─► VCO 8.448G ─► QDIV ÷2 �
 
 ## Results
 
-Figures from the schematics (no block is drawn yet), each from the run named
-beside it. `sim` is `signoff sim signoff/mahiq.toml BENCH --corner CORNER`, run
-by hand on 2026-12-20 with the committed circuits.
+Figures from the schematics (no block is drawn yet), from the `signoff run` of
+`.ci/run` on a clean clone of commit bea7726, 2026-12-20. Benches are named
+after signoff's: `loop` and `model` are `model/characterise.py`, `iq` is
+`benches/iq.py`, `obuf_load` is `benches/obuf_load.sp`.
 
-| Row | Limit | typ | slow | fast | Run |
+| Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Lock on transistors (lock_typical, lock_corners) | ≤ 100 ppm | 43.4 ppm | not run | not run | sim loop |
-| Output swing at the pins | ≥ 1.2 V | 1.69 V | not run | not run | sim loop |
-| Power, both rails | ≤ 98 mW | 54.5 mW | | | sim loop |
-| Model against transistors (model_agreement) | ≤ 20 % | 63 %, model without the pump offset | not run | not run | sim loop |
-| Closed-loop bandwidth, nominal pump code | 3 to 6 MHz | 5.79 MHz | 4.49 MHz | 6.27 MHz | sim model |
-| Closed-loop peaking | ≤ 1.5 dB | 0.79 dB | 0.86 dB | 0.83 dB | sim model |
-| I/Q skew at codes 0 and 127 | ≤ -6°, ≥ 6° | -6.48° / +6.60° | not run | not run | sim iq |
-| I/Q phase error after trim, no mismatch | ≤ 1.5° | 0.027° (trimmed to code 64) | not run | not run | sim iq |
-| Duty cycle of I | 49 to 51 % | 50.01 % | not run | not run | sim iq |
-| Mixer switch gate-source voltage, high / low (own rows) | ≥ 0.6 V / ≤ 0.2 V | 0.82 / -0.03 V | 0.77 / -0.08 V | 0.87 / 0.02 V | sim obuf_load |
-| Mixer switch gate peak (own row) | ≤ 1.5 V | 1.42 V | 1.37 V | 1.47 V | sim obuf_load |
+| Lock on transistors (lock_typical, lock_corners) | ≤ 100 ppm | 43.4 ppm | not run | not run | loop |
+| Output swing at the pins | ≥ 1.2 V | 1.69 V | not run | not run | loop |
+| Power, both rails | ≤ 98 mW | 54.5 mW | | | loop |
+| Model against transistors (model_agreement) | ≤ 20 % | 27.0 % | not run | not run | loop |
+| Closed-loop bandwidth, nominal pump code | 3 to 6 MHz | 5.80 MHz | 4.49 MHz | 6.27 MHz | model |
+| Closed-loop peaking | ≤ 1.5 dB | 0.79 dB | 0.86 dB | 0.83 dB | model |
+| I/Q skew at corrector codes 0 and 127 | ≤ -6°, ≥ 6° | -6.48° / +6.60° | -12.1° / +12.1° | -4.43° / +4.60° | iq |
+| I/Q phase error after trim, no mismatch | ≤ 1.5° | 0.027° | 0.13° | 0.073° | iq |
+| I/Q phase error after trim, 10 mismatch samples | ≤ 1.5° (stretch 0.5°) | worst 0.93° | | | iq |
+| Duty cycle of I, no mismatch / 10 samples | 49 to 51 % | 50.01 / 49.91 to 50.11 % | 50.00 % | 50.00 % | iq |
+| Mixer switch gate-source voltage, high / low (own rows) | ≥ 0.6 V / ≤ 0.2 V | 0.82 / -0.03 V | 0.77 / -0.08 V | 0.87 / 0.02 V | obuf_load |
+| Mixer switch gate peak (own row) | ≤ 1.5 V | 1.42 V | 1.37 V | 1.47 V | obuf_load |
 
-The bank search picks code 32 at typ, 13 at slow and 54 at fast, with the
-lock point at 0.608, 0.536 and 0.563 V (sim model). The oscillator gain at that
-code is 188, 164 and 178 MHz/V. The I/Q rows come from the schematic divider
-with no mismatch; the rows as specified need the extracted divider and ten
-mismatch samples. Bands, relock, jitter, reference spur, supply ripple and the
-logic's rows are not built yet.
+The bank search picks code 32 at typ, 13 at slow and 54 at fast, with the lock
+point at 0.608, 0.536 and 0.563 V and an oscillator gain of 188, 164 and
+178 MHz/V at that code. The I/Q rows are met on the schematic divider; the
+specification judges them on the extracted divider, which is not drawn yet.
+The stretch goal of 0.5° is missed by four of the ten samples. Bands, relock,
+jitter, reference spur, supply ripple and the logic's rows are not built yet.
+The 0.5 us closed-loop run at typ took 1909 CPU-seconds in that CI run
+(1721 when run alone), and the whole of `.ci/run` took 61 minutes on 8 cores.
+
+The two plots are made by `doc/plots.py` (`make plots`): the bands from a
+sweep of 13 codes at typ by hand, the lock from the CI run above.
 
 ![Oscillator bands at typ](doc/plots/tuning_typ.png)
 
@@ -60,7 +67,7 @@ ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog and
 Python 3.11. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
 off.
 
-Lock the loop on transistors at the typical corner (about an hour of CPU):
+Lock the loop on transistors at the typical corner (about half an hour of CPU):
 
     make lock
 
