@@ -67,7 +67,7 @@ signoff/pending.
      - CI does not fit a 2-core machine
      - serious
      - Loop run held short, loop devices counted, iq runs trimmed at 50 steps a cycle
-     - ``loop`` bench prints loop_cpu_s: 0.5 us of closed loop took 29 CPU-minutes at typ, so CI closes the loop at typ only (doc/loop.rst). The iq bench prints its CPU: about 19 minutes a run against the planned 5, and its 13 runs are the larger part of CI
+     - ``loop`` bench prints loop_cpu_s: 0.5 us of closed loop took 29 CPU-minutes at typ in a ``signoff sim`` run and 32 in CI, so CI closes the loop at typ only (doc/loop.rst). The iq bench prints its CPU: 19 to 30 minutes a run in CI against the planned 5, and its 13 runs are the larger part of CI
    * - 10
      - CML pins at 2.06 to 2.31 V hold the mixer's thin-oxide gates on
      - serious

@@ -60,8 +60,9 @@ large in this first cut: about 29 fC at typ, which the loop answers with a
 static phase offset near -76 ps (``static_phase_ps``). Without it the model
 saw a step of 95 ps where the transistors saw about 170 ps. The offset bench
 is read only where the loop closes: its operating point, with the PFD's
-flip-flops, does not converge at slow, and a start from ramped supplies
-showed the charge moving from -8 fC to +29 fC within 40 cycles at typ, so the
+flip-flops, does not converge at slow, and a start from ramped supplies (a
+scratch run by hand, not a project bench) showed the charge moving from -8 fC
+to +29 fC within 40 cycles at typ, so the
 PFD's in-phase behaviour needs a closer look before the figure is trusted.
 
 What is left of the difference is a slow drift of the oscillator after
@@ -75,7 +76,8 @@ CPU
 ---
 
 The whole top holds 95 npn13G2, 180 MOS devices, 119 kit resistors and 55 MIM
-capacitors. At 2.4 ps steps it takes about 3.8 Newton iterations a time point.
+capacitors. In a 3 ns run of the whole top by hand at typ, at 2.4 ps steps, it took
+about 3.8 Newton iterations a time point.
 In the ``signoff sim`` run of the loop bench at typ, the 0.5 us closed-loop run
 took 1721 CPU-seconds (28.7 minutes) and the whole bench, with the search and
 the probe, 1939 CPU-seconds. In CI, with seven other runs sharing the machine,

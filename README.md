@@ -47,7 +47,7 @@ specification judges them on the extracted divider, which is not drawn yet.
 The stretch goal of 0.5° is missed by four of the ten samples. Bands, relock,
 jitter, reference spur, supply ripple and the logic's rows are not built yet.
 The 0.5 us closed-loop run at typ took 1909 CPU-seconds in that CI run
-(1721 when run alone), and the whole of `.ci/run` took 61 minutes on 8 cores.
+(1721 in a `signoff sim` run by hand with the machine otherwise idle), and the whole of `.ci/run` took 61 minutes on 8 cores.
 
 The two plots are made by `doc/plots.py` (`make plots`): the bands from a
 sweep of 13 codes at typ by hand, the lock from the CI run above.
