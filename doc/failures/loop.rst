@@ -48,3 +48,26 @@ but the charge then moved from -8 fC to +29 fC within 40 cycles at typ. The
 bench is now read only where the loop closes (typ), from the operating-point
 start that agrees with the loop's own static phase offset, and the PFD's
 in-phase behaviour stays open.
+
+Event model lost the first pulse on an early start
+--------------------------------------------------
+
+The event-driven model started at t = 0 even when the divided clock came
+first. The down pulse that the early divided edge had set was then cleared at
+the first reference edge without being integrated, so a -5 ps start lagged by
+a cycle and was 24% of its peak away from the exact response (design review,
+Review of the first cut, F10). The model now starts at the earlier of the two
+first edges and places the first divided edge exactly. Starts of +5 ps and
+-5 ps now mirror each other and agree with the linear sampled form within
+0.2% of the peak.
+
+Half-period delay in place of the sampling
+------------------------------------------
+
+The bandwidth and peaking came from the s-domain loop with half a reference
+period of delay, which gives 4.45 MHz at nominal gain where the exact
+impulse-sampled loop gives 4.28 MHz (F8 in the same review). The model now
+steps the filter over one reference period by its matrix exponential and
+reads bandwidth, peaking and the noise transfer from that sampled form. The
+model also takes the filter elements at the corner (F7), which the ``model``
+bench must measure and pass in.
