@@ -1,93 +1,95 @@
-pfd phase sweep at the typical corner
-
-.lib cornerMOSlv.lib mos_tt
-.lib cornerMOShv.lib mos_tt
-.lib cornerHBT.lib hbt_typ
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vdd=1.2 vdda=2.5
-.param period=3.78788n edge=50p
-.option warn=1 method=trap
+pfd reset pulse, dead zone and hold into the charge pump
 
 .include ../circuits/pfd.spice
 .include ../circuits/cp.spice
+.option warn=1 reltol=2e-4
+.param period=3.78788n edge=50p
+.param fb_start=1n
 
-* SUPPLIES
-vpfd vdd_pfd 0 {vdd}
+* SUPPLY AND PUMP REFERENCE
+vsup vdd 0 {vdd}
+iiref vdd iref 50u
+riref vdd iref 10meg
 
-* REFERENCE AND FEEDBACK
-* fb starts 1 ns after ref so that a negative delay needs no negative time.
+* REFERENCE AND DIVIDED CLOCK
 vref ref_src 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
 rref ref_src ref 100
-vfb fb_src 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
+vfb fb_src 0 pulse(0 {vdd} {fb_start} {edge} {edge} {period/2-edge} {period})
 rfb fb_src fb 100
 
-* DEVICE UNDER TEST
-xdut ref fb up dn vdd_pfd 0 pfd
-
-* PUMP AS THE LOAD
-* Nominal current setting (icp 0111), vout held at the lock point.
-vcp vdd_cp 0 {vdd}
-iiref vdd_cp iref 50u
+* DEVICE UNDER TEST AND PUMP LOAD
 vk0 icp0 0 {vdd}
 vk1 icp1 0 {vdd}
 vk2 icp2 0 {vdd}
 vk3 icp3 0 0
 ven en 0 {vdd}
-vout vout 0 0.575
-xcp up dn vout icp0 icp1 icp2 icp3 en iref vdd_cp 0 cp
+xdut ref fb up dn vdd 0 pfd
+xcp up dn vout icp0 icp1 icp2 icp3 en iref vdd 0 cp
+vhold hold 0 0.575
+rhold hold vout 1
 
-.tran 1p 20n 0 18.9p
+.tran 5p 23.8n 0 20p
 
 .control
 set num_threads=1
-let delays = vector(5)
-let delays[0] = -200p
-let delays[1] = -50p
-let delays[2] = 0
-let delays[3] = 50p
-let delays[4] = 200p
-let start = 4*3.78788n + 0.5n
-let index = 0
-while index lt length(delays)
-  let delay = delays[index]
-  let fb_delay = 1n + delay
-  alter @vfb[pulse] = [ 0 1.2 $&fb_delay 50p 50p 1.84394n 3.78788n ]
-  run
-  let up_width = 0
-  let dn_width = 0
-  meas tran up_width trig v(up) val=0.6 rise=1 td=$&start targ v(up) val=0.6 fall=1 td=$&start
-  meas tran dn_width trig v(dn) val=0.6 rise=1 td=$&start targ v(dn) val=0.6 fall=1 td=$&start
-  meas tran i_avg avg i(vpfd) from=$&start to=$&start+3.78788n
-  let delay_ps = delay*1e12
-  let up_ps = up_width*1e12
-  let dn_ps = dn_width*1e12
-  let difference_ps = up_ps - dn_ps
-  let idd_ua = -i_avg*1e6
-  echo "fb_delay_ps = $&delay_ps"
-  echo "up_width_ps = $&up_ps"
-  echo "dn_width_ps = $&dn_ps"
-  echo "up_minus_dn_ps = $&difference_ps"
-  let reset_ps = (up_ps lt dn_ps)*up_ps + (up_ps ge dn_ps)*dn_ps
-  echo "reset_width_ps = $&reset_ps"
-  echo "idd_pfd_ua = $&idd_ua"
-  rusage time
-  let index = index + 1
-end
+let period = 3.78788e-9
+let found = vector(7)
+let from = 1e-9 + 3*period - 0.5e-9
+let to = from + 3*period
+let edge_at = 1e-9 + 5*period - 0.5e-9
 
-* INPUT CAPACITANCE
-* Charge drawn through the source resistor over one rising edge, the
-* Miller charge of the first inverter included.
-let edge_start = 1n + 4*3.78788n
-let edge_stop = edge_start + 400p
-meas tran q_ref integ i(vref) from=$&edge_start to=$&edge_stop
-meas tran q_fb integ i(vfb) from=$&edge_start+200p to=$&edge_stop+200p
-let c_ref_ff = -q_ref/1.2*1e15
-let c_fb_ff = -q_fb/1.2*1e15
-echo "c_ref_ff = $&c_ref_ff"
-echo "c_fb_ff = $&c_fb_ff"
-let sim_time_ns = length(delays)*20
-echo "sim_time_ns = $&sim_time_ns"
-rusage totalcputime
+* DIVIDED CLOCK 10 PS LATE
+alterparam fb_start = 1.01n
+reset
+run
+let half = 0.5*v(vdd)[0]
+meas tran q_late integ i(vhold) from=$&from to=$&to
+meas tran dn_late trig v(dn) val=$&half rise=1 td=$&edge_at targ v(dn) val=$&half fall=1 td=$&edge_at
+let found[0] = q_late
+let found[1] = dn_late
+
+* DIVIDED CLOCK 10 PS EARLY
+alterparam fb_start = 0.99n
+reset
+run
+let half = 0.5*v(vdd)[0]
+meas tran q_early integ i(vhold) from=$&from to=$&to
+meas tran up_early trig v(up) val=$&half rise=1 td=$&edge_at targ v(up) val=$&half fall=1 td=$&edge_at
+let found[2] = q_early
+let found[3] = up_early
+
+* FIRST THREE DIVIDED EDGES MISSING
+* up is set by the first reference edge and must hold for three periods until
+* the divided clock arrives. The pump's turn-on is read on the same edge.
+alterparam fb_start = 12.36364n
+reset
+run
+let half = 0.5*v(vdd)[0]
+meas tran up_set when v(up)=$&half rise=1
+let up_set_start = up_set + 0.5e-9
+let up_set_end = 1e-9 + 3*period
+meas tran up_hold min v(up) from=$&up_set_start to=$&up_set_end
+meas tran i_full find i(vhold) at=2.5e-9
+let i_90 = 0.9*i_full
+meas tran pump_on when i(vhold)=$&i_90 rise=1
+let found[4] = pump_on - up_set
+let found[5] = up_hold
+let found[6] = i_full
+
+* FIGURES
+let widths = vector(2)
+let widths[0] = found[1]
+let widths[1] = found[3]
+let reset_width_ps = 1e12*vecmin(widths)
+let turn_on_ps = 1e12*found[4]
+let reset_margin_ps = reset_width_ps - turn_on_ps
+let small_error_gain = (found[0] - found[2])/(20e-12*3*found[6])
+let up_hold_v = found[5]
+echo "reset_width_ps = $&reset_width_ps"
+echo "turn_on_ps = $&turn_on_ps"
+echo "reset_margin_ps = $&reset_margin_ps"
+echo "small_error_gain = $&small_error_gain"
+echo "up_hold_v = $&up_hold_v"
+rusage everything
 .endc
 .end

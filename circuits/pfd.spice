@@ -11,18 +11,21 @@ xp4 fbk fbb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xn4 fbk fbb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * UP FLIP-FLOP
-* ux is armed while refk is low and cleared by rst. uy holds the state
-* between edges on a weak keeper, so up stays high across the low half of
-* ref when fb lags by more than half a period.
+* ux is armed while refk is low and cleared by rst. uy has no keeper, so the
+* cell has one DC state (up and dn low) at any input levels. A set uy is pulled
+* low again on every high half of refk and rests on its own capacitance in
+* between, against the weak pull-up xp13. The weaker pull-down xn13 only
+* decides ux at DC with ref held high. A stronger one (l = 8 um) pulled ux down
+* during the set at ss and -40 C and stalled uy half-way.
 xp10 ua refk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xp11 ux rst ua vdd sg13_lv_pmos w=0.8u l=0.13u
 xn10 ux rst vss vss sg13_lv_nmos w=0.5u l=0.13u
 xp12 uy rstb vdd vdd sg13_lv_pmos w=3u l=0.13u
 xn11 uy ux ub vss sg13_lv_nmos w=3u l=0.13u
 xn12 ub refk vss vss sg13_lv_nmos w=3u l=0.13u
-xp13 uy up vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper
-xn13 uy up vss vss sg13_lv_nmos w=0.15u l=0.5u
-xp14 up uy vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ the pump switches load up with about 80 fF
+xp13 uy vss vdd vdd sg13_lv_pmos w=0.15u l=8u
+xn13 ux vdd vss vss sg13_lv_nmos w=0.15u l=40u
+xp14 up uy vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ the pump gives up and dn equal loads
 xn14 up uy vss vss sg13_lv_nmos w=4u l=0.13u
 
 * DOWN FLIP-FLOP
@@ -32,9 +35,9 @@ xn20 dx rst vss vss sg13_lv_nmos w=0.5u l=0.13u
 xp22 dy rstb vdd vdd sg13_lv_pmos w=3u l=0.13u
 xn21 dy dx db vss sg13_lv_nmos w=3u l=0.13u
 xn22 db fbk vss vss sg13_lv_nmos w=3u l=0.13u
-xp23 dy dn vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper
-xn23 dy dn vss vss sg13_lv_nmos w=0.15u l=0.5u
-xp24 dn dy vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ and dn with about 60 fF
+xp23 dy vss vdd vdd sg13_lv_pmos w=0.15u l=8u
+xn23 dx vdd vss vss sg13_lv_nmos w=0.15u l=40u
+xp24 dn dy vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xn24 dn dy vss vss sg13_lv_nmos w=4u l=0.13u
 
 * RESET PATH
@@ -46,6 +49,7 @@ xn31 rm dn vss vss sg13_lv_nmos w=1u l=0.13u
 * which then floats near -0.3 V and puts 1.5 V across xn30. The capacitor
 * holds that step to about 0.15 V.
 xc30 rm vss cap_cmim w=2u l=2u
+xn34 rm vdd vss vss sg13_lv_nmos w=0.15u l=2u              $ gives rm a DC path while up and dn are low
 xp32 rst rn vdd vdd sg13_lv_pmos w=2u l=0.13u
 xn32 rst rn vss vss sg13_lv_nmos w=1u l=0.13u
 xp33 rstb rst vdd vdd sg13_lv_pmos w=2u l=0.13u

@@ -48,3 +48,163 @@ below it at 0.75 V. The input pair was widened to 16 um and the tail doubled
 to half the reference, which leaves 9 mV at 0.575 V and 35 mV at 0.75 V. The
 tail still runs short of headroom at 0.75 V, and the pair adds about 12 fF to
 the output.
+
+Top code short and end codes off at every corner
+------------------------------------------------
+
+The current DAC sat in the reference path, so the reference current, the
+cascode bias drop and the DAC drain voltage all moved with the code. At the top
+code the legs ran out of headroom at the slow corner (768 to 794 uA against
+900 uA), and at k = 0 every corner read 11 to 14% high (166 to 181 uA against
+150 uA) because the legs' drains sat 0.3 V above the diode.
+
+We now keep the reference fixed at one 50 uA unit and switch the output
+instead. Each side has a standing segment of three units and binary segments
+of one, two, four and eight units. A segment is turned off by pulling its
+source gates to the rail through its own pass gate, and every segment has its
+own cascode, so every unit that is on runs at the reference current density
+whatever the code. The cascode gates and references never move with the code.
+To hold the up side in saturation at vout 0.75 V and vdd 1.14 V, the up
+switches were widened to 80 um (70 mV at 900 uA), the p-channel units to
+16 um and their cascodes to 32 um by 0.3 um. The n-channel cascodes were
+lengthened to 0.4 um for output resistance.
+
+Up side 2% short at 0.75 V, slow corner
+---------------------------------------
+
+With 48 um switches and 18 um cascodes the up switch dropped 108 mV at
+855 uA, the cascode was left with 77 mV, and the top code read 855 uA against
+900 uA at vout 0.75 V (5.1% worst mismatch). The wider switch, units and
+cascodes above brought the worst mismatch at slow to 1.7%.
+
+In-phase charge of the first cut
+--------------------------------
+
+With the reference and divided clock in phase, +29 fC a cycle went into the
+filter and depended on how the run started. Four causes were found, and each
+was taken out in turn.
+
+- The up switch was driven through one inverter and the down switch directly,
+  and each PFD output saw a different load. The down output of the PFD rose
+  23 ps before the up output. The up path now has one inverter and the down
+  path one pass gate, and load-matching devices give both PFD outputs the same
+  load. The two outputs now rise within 2 ps of each other.
+- The dummy-side up switch turned off about 30 ps before the output-side
+  switch turned on. In that gap the up source charged its drain node to 0.85 V
+  and then emptied it into the filter. The dummy-side switch of each pair is
+  now driven one stage later than its output-side switch, so it turns off only
+  after the output-side switch is on.
+- Note that a charge-cancelling dummy on vout cannot help here, because a
+  capacitor's net charge over a cycle is zero once the node is periodic. The net
+  charge comes from the sources' mean currents and the dummy buffer's mean
+  output, so it follows the timing of the output-side switches.
+- With the on-times matched, about +7 fC a cycle remained at every corner. We
+  null it with the pull-down of the up inverter (5.7 um, which shortens the up
+  on-time by about 15 ps). The trim is a timing trim, so it must be checked
+  again whenever the PFD or the switch drivers change.
+
+After a long one-sided pulse the cascode gate bus pcas, which sits at the
+bottom of a 3 kOhm resistor with about 2 pF of gates, takes about 8 ns to
+settle. A start with a whole period missing reached the steady charge only
+after about 14 cycles. The bench therefore starts with the first edge 0.5 ns
+late and measures the sixth and seventh cycles. The steady value does not depend
+on the start. The dummy capacitor was raised to 1 pF, which halves the dummy
+node's excursion after each pulse.
+
+The attempts, all at k = 7 with vout held at 0.575 V (schematic, PFD and pump):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - typ (fC)
+     - slow (fC)
+     - fast (fC)
+     - ss, -40 C, 1.14 V (fC)
+   * - New DAC, first-cut drivers
+     - +36.5
+     -
+     -
+     -
+   * - Inverter and pass gate, PFD loads unequal, up pull-down 8 um
+     - +11.5
+     -
+     -
+     -
+   * - The same, up pull-down 4.5 um
+     - +1.4
+     - -0.9
+     - -0.8
+     - +12.1
+   * - PFD loads matched, up pull-down 8 um
+     - +6.9
+     -
+     -
+     - +6.4
+   * - PFD loads matched, up pull-down 5.7 um (present)
+     - +0.05
+     - +0.31
+     - -1.25
+     - -0.29
+
+Pump noise
+----------
+
+With the output now ten units above its reference, the reference devices'
+noise reaches the output with more gain. At 1 MHz and typ, the up source
+gave 34.8 pA/sqrt(Hz) with a one-unit p-channel reference against
+15.9 pA/sqrt(Hz) in the first cut, and the down source 20.0 against
+19.9 pA/sqrt(Hz) (.noise, schematic, k = 7, vout 0.575 V). A two-unit
+p-channel reference (100 uA) brought the up side to 29.4 pA/sqrt(Hz). With
+both sources on for 260 ps of each 3.79 ns cycle, that estimates the pump's
+in-band noise at the oscillator at about -111 dBc/Hz (first cut about
+-114 dBc/Hz) against the -108 dBc/Hz budget. The estimate assumes the noise
+only reaches the filter while a switch is on. An RC filter between the
+reference diodes and the segment gate buses would recover the margin, at the
+cost of slower settling after a one-sided pulse.
+
+Results after the repairs
+-------------------------
+
+All figures are from the schematic with iref an ideal 50 uA behind 10 MOhm.
+The first three columns are the signed-off corners. The last is the slow
+process and supply at -40 C, run by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - typ
+     - slow
+     - fast
+     - ss, -40 C, 1.14 V
+   * - worst up/down mismatch, 0.40 to 0.75 V, k = 7 and 15 (cp)
+     - 0.59%
+     - 1.73%
+     - 1.01%
+     - 0.89%
+   * - mismatch at k = 0 (cp)
+     - 0.80%
+     - 1.88%
+     - 1.01%
+     - 1.05%
+   * - current at k = 0, 7, 15 (cp), uA
+     - 151, 503, 904
+     - 151, 501, 899
+     - 152, 505, 908
+     - 150, 498, 895
+   * - lowest top-code current over the window (cp), uA
+     - 899
+     - 887
+     - 901
+     - 890
+   * - in-phase charge, in phase from the start (cp_offset), fC
+     - +0.05
+     - +0.31
+     - -1.25
+     - -0.29
+   * - spread over the three starts (cp_offset), fC
+     - 0.14
+     - 1.19
+     - 0.31
+     - 0.37

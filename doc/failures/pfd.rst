@@ -44,3 +44,75 @@ the pump's netlist was in, its inputs measured 79 fF on up and 59 fF on dn
 (charge drawn over one edge), six to eight times that. The output inverters were enlarged to
 8 um and 4 um, with the state-node pull-down and the reset pull-up enlarged to
 3 um to drive them. The reset pulse at zero phase error settled near 245 ps.
+
+More than one DC state
+----------------------
+
+The weak keepers on the state nodes made each flip-flop a latch, so the cell
+had three stable DC states at rest (neither, up or dn set) and a metastable
+one, and the decks needed hints to find their operating point. The node
+between the reset NAND's pull-down devices had no DC path at all with up and
+dn low, and at ss and -40 C the direct operating point and both stepping
+methods failed on it.
+
+The keepers were removed. A set state node is pulled low again by its stack on
+every high half of its clock and rests on its own capacitance in between, so
+up still holds across several reference periods while the reference runs
+(1.14 V after three periods at slow). A 0.15 um by 8 um p-channel device pulls
+each state node toward the reset state, a 0.15 um by 40 um n-channel device
+defines the armed node when its clock is held high, and a 0.15 um by 2 um
+n-channel device gives the NAND's inner node a DC path. The cell now has one
+DC state (up and dn low) for every combination of static ref and fb levels,
+found by the direct operating point at typ, slow, fast and at ss with -40 C
+and 1.14 V, with no hints.
+
+A first version used l = 8 um for the armed-node pull-down and doubled the
+output inverters. At ss and -40 C the set then stalled. The falling state node
+coupled the dynamic armed node down, the pull-down drained it further, and the
+state node stopped near 0.47 V. up rose to 0.85 V only slowly, and the pump's
+turn-on (408 ps) outlasted the reset pulse (389 ps). The pull-down was made
+five times weaker and the output inverters were left at 8 um and 4 um.
+
+Reset pulse against the pump's turn-on
+--------------------------------------
+
+The pump's inputs now carry matched loads, so the reset pulse grew from about
+245 ps to 260 ps at typ. We measure it as the shorter output pulse at a 10 ps
+phase error, and the pump's turn-on as the time from up crossing mid-rail to
+90% of the pump current. The small-error gain is the change of the pump
+charge between errors of -10 ps and +10 ps over I_CP times 20 ps, which is
+1 with no dead zone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (pfd bench, schematic)
+     - typ
+     - slow
+     - fast
+     - ss, -40 C, 1.14 V
+   * - reset pulse (ps)
+     - 260
+     - 366
+     - 190
+     - 361
+   * - pump turn-on (ps)
+     - 145
+     - 196
+     - 111
+     - 209
+   * - margin (ps)
+     - 116
+     - 170
+     - 79
+     - 153
+   * - small-error gain
+     - 0.96
+     - 0.90
+     - 0.88
+     - 0.88
+   * - up after three periods without fb (V)
+     - 1.20
+     - 1.14
+     - 1.26
+     - 1.14
