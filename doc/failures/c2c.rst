@@ -24,3 +24,12 @@ c2c together rose from -0.011 to -0.057 ps/mV. The thin-oxide mirror output
 sees a V_SD that follows vdda one for one, and its channel-length modulation
 moves the mirrored current. We kept the thick-oxide mirror, whose longer
 channel holds the current against vdda.
+
+Current over its budget
+-----------------------
+
+c2c draws 0.70 mA at typ, 0.65 mA at slow and 0.79 mA at fast from vdda,
+and 0.16 to 0.21 mA from vdd, against the 0.5 mA planned (div4 bench,
+schematic). The followers take 0.2 mA and the thick-oxide mirrors carry the
+pair's 0.25 mA into the difference node a second time. A smaller tail would
+slow the mirrors further, so the block is left as it is.
