@@ -1,181 +1,208 @@
-qdiv with its corrector, loaded by obuf, div4 and qload, at the typical corner
-.lib cornerMOSlv.lib mos_tt
-.lib cornerMOShv.lib mos_tt
-.lib cornerHBT.lib hbt_typ
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vdd=1.2 vdda=2.5
+qdiv corrector range, mid-code skew and duty, loaded by obuf, div4 and qload
 .param fin=8.448e9
-.include ../circuits/qdiv.spice
-.include ../circuits/bias.spice
-.include ../circuits/obuf.spice
-.include ../circuits/div4.spice
-.include ../circuits/qload.spice
-
+.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0 bit6=0
 .option warn=1 method=trap
 
 * SUPPLIES
 vsup_a vdda 0 {vdda}
 vsup_d vdd 0 {vdd}
 vi_qdiv vdda vdda_qdiv 0
-vi_qdiv_d vdd vdd_qdiv 0
+vmixer mixer 0 0.6
 
-* TAIL BIAS
-* One bias block serves the divider and its loads, as in the top. iref goes
-* into a diode like the pump's input.
+* BIAS
 xbias vbn iref vdda vdd 0 bias
-xm_iref iref iref 0 0 sg13_lv_nmos w=2u l=1u
+xm_iref iref iref 0 0 sg13_lv_nmos w=32u l=2u ng=4           $ the pump's reference diode
 
 * CLOCK FROM THE TANK
-* Both sides ride on vdda, the coil's centre tap.
-vck_p src_p vdda sin(0 0.5 {fin})
-vck_n src_n vdda sin(0 -0.5 {fin})
+* Both sides swing about the coil's centre tap at vdda.
+vck_p src_p 0 sin({vdda} 0.5 {fin})
+vck_n src_n 0 sin({vdda} -0.5 {fin})
 rck_p src_p ck_p 50
 rck_n src_n ck_n 50
 
 * CORRECTOR CODE
-viq0 iq0_src 0 0
-viq1 iq1_src 0 0
-viq2 iq2_src 0 0
-viq3 iq3_src 0 0
-viq4 iq4_src 0 0
-viq5 iq5_src 0 0
-viq6 iq6_src 0 0
-riq0 iq0_src iq0 1k
-riq1 iq1_src iq1 1k
-riq2 iq2_src iq2 1k
-riq3 iq3_src iq3 1k
-riq4 iq4_src iq4 1k
-riq5 iq5_src iq5 1k
-riq6 iq6_src iq6 1k
+vcode0 code0 0 {bit0*vdd}
+vcode1 code1 0 {bit1*vdd}
+vcode2 code2 0 {bit2*vdd}
+vcode3 code3 0 {bit3*vdd}
+vcode4 code4 0 {bit4*vdd}
+vcode5 code5 0 {bit5*vdd}
+vcode6 code6 0 {bit6*vdd}
+rcode0 code0 iq0 500
+rcode1 code1 iq1 500
+rcode2 code2 iq2 500
+rcode3 code3 iq3 500
+rcode4 code4 iq4 500
+rcode5 code5 iq5 500
+rcode6 code6 iq6 500
 
 * DIVIDER
-xqdiv ck_p ck_n i_p i_n q_p q_n iq0 iq1 iq2 iq3 iq4 iq5 iq6 vbn vdda_qdiv vdd_qdiv 0 qdiv
+xqdiv ck_p ck_n i_p i_n q_p q_n iq0 iq1 iq2 iq3 iq4 iq5 iq6 vbn vdda_qdiv vdd 0 qdiv
 
-* LOADS
-* I drives an output buffer and div4, Q an output buffer and qload. Each pin
-* carries the stated mixer load, two switch gates and 10 fF of wire.
+* NEXT STAGES
 xobuf_i i_p i_n bi_p bi_n pin_ip pin_in vbn vdda vdd 0 obuf
 xobuf_q q_p q_n bq_p bq_n pin_qp pin_qn vbn vdda vdd 0 obuf
 xdiv4 i_p i_n d4_p d4_n vbn vdda 0 div4
 xqload q_p q_n vbn vdda 0 qload
-vmix mix 0 0.6
-xmix1 mix pin_ip mix 0 sg13_lv_nmos w=20u l=0.13u ng=10
-xmix2 mix pin_ip mix 0 sg13_lv_nmos w=20u l=0.13u ng=10
-xmix3 mix pin_in mix 0 sg13_lv_nmos w=20u l=0.13u ng=10
-xmix4 mix pin_in mix 0 sg13_lv_nmos w=20u l=0.13u ng=10
-xmix5 mix pin_qp mix 0 sg13_lv_nmos w=20u l=0.13u ng=10
-xmix6 mix pin_qp mix 0 sg13_lv_nmos w=20u l=0.13u ng=10
-xmix7 mix pin_qn mix 0 sg13_lv_nmos w=20u l=0.13u ng=10
-xmix8 mix pin_qn mix 0 sg13_lv_nmos w=20u l=0.13u ng=10
-c_pin1 pin_ip 0 10f
-c_pin2 pin_in 0 10f
-c_pin3 pin_qp 0 10f
-c_pin4 pin_qn 0 10f
+c_bi_p bi_p 0 30f                                            $ detector inputs
+c_bi_n bi_n 0 30f
+c_bq_p bq_p 0 30f
+c_bq_n bq_n 0 30f
+c_d4_p d4_p 0 20f                                            $ c2c followers and wire
+c_d4_n d4_n 0 20f
+
+* MIXER SWITCHES ON THE PINS
+xsw_ip_a mixer pin_ip mixer 0 sg13_lv_nmos w=20u l=0.13u ng=10
+xsw_ip_b mixer pin_ip mixer 0 sg13_lv_nmos w=20u l=0.13u ng=10
+xsw_in_a mixer pin_in mixer 0 sg13_lv_nmos w=20u l=0.13u ng=10
+xsw_in_b mixer pin_in mixer 0 sg13_lv_nmos w=20u l=0.13u ng=10
+xsw_qp_a mixer pin_qp mixer 0 sg13_lv_nmos w=20u l=0.13u ng=10
+xsw_qp_b mixer pin_qp mixer 0 sg13_lv_nmos w=20u l=0.13u ng=10
+xsw_qn_a mixer pin_qn mixer 0 sg13_lv_nmos w=20u l=0.13u ng=10
+xsw_qn_b mixer pin_qn mixer 0 sg13_lv_nmos w=20u l=0.13u ng=10
+c_pin_ip pin_ip 0 10f
+c_pin_in pin_in 0 10f
+c_pin_qp pin_qp 0 10f
+c_pin_qn pin_qn 0 10f
 
 * START
-* A small imbalance on I starts the divider from its balanced operating point.
-.ic v(i_p)=2.4 v(i_n)=2.3
+* A 2 fF step couples a 10 mV kick into i_p at 20 ps and starts the divider off
+* its balanced operating point. Every output carries the same 2 fF, because
+* 4 fF more on I alone moves the skew by about 0.6 degrees.
+vkick kick 0 pulse(0 1 20p 20p)
+c_kick_ip kick i_p 2f
+c_kick_in i_n 0 2f
+c_kick_qp q_p 0 2f
+c_kick_qn q_n 0 2f
 
-.save v(src_p) v(ck_p) v(i_p) v(i_n) v(q_p) v(q_n) i(vi_qdiv) i(vi_qdiv_d)
+.save v(i_p) v(i_n) v(q_p) v(q_n) v(pin_ip) v(pin_in) v(pin_qp) v(pin_qn) i(vi_qdiv) v(vbn)
+.save v(xqdiv.tail_master_track) v(xqdiv.degen_master_track) v(xqdiv.tail_master_hold) v(xqdiv.degen_master_hold)
+.save v(xqdiv.tail_slave_track) v(xqdiv.degen_slave_track) v(xqdiv.tail_slave_hold) v(xqdiv.degen_slave_hold)
 
 .control
 set num_threads=1
-* The buffers' input coupling and the HBTs' self-heating take about 1 ns and
-* 5 ns to settle, and the skew drifts by 0.7 degrees meanwhile, so nothing is
-* read before 8 ns.
-let settle = 8e-9
-let periods = 20
+let settle = 3e-9
+let cycles = 3
+let t_clock = 1 / 8.448e9
+set tail_vce = 10
+set tail_vce_peak = 0
+set tail_vbc = -10
 
-* SKEW OVER THE CODE
-* skew_deg = (t_Q - t_I) / T_out * 360 - 90 from rising zero crossings of the
-* differential outputs, t_Q being the first Q edge after the I edge. It is
-* positive when Q lags I by more than 90 degrees, and it rises with the code.
-foreach code 0 64 127
-  let bit_index = 0
-  while bit_index < 7
-    let bit = floor($code / 2^bit_index) - 2 * floor($code / 2^(bit_index + 1))
-    let bit_volts = bit * 1.2
-    let index = bit_index
-    alter viq$&index dc = $&bit_volts
-    let bit_index = bit_index + 1
+* CODES 0, 127 AND 64
+foreach code 0 127 64
+  if $code = 127
+    alterparam bit0=1
+    alterparam bit1=1
+    alterparam bit2=1
+    alterparam bit3=1
+    alterparam bit4=1
+    alterparam bit5=1
+    alterparam bit6=1
+    reset
   end
+  if $code = 64
+    alterparam bit0=0
+    alterparam bit1=0
+    alterparam bit2=0
+    alterparam bit3=0
+    alterparam bit4=0
+    alterparam bit5=0
+    reset
+  end
+  let t_step = t_clock / 50
+  let t_stop = settle + (2 * cycles + 3) * t_clock
+  tran $&t_step $&t_stop 0 $&t_step
 
-  let t_in = 1 / 8.448e9
-  let t_step = t_in / 200
-  let t_stop = settle + periods * t_in
-  tran $&t_step $&t_stop $&settle $&t_step
-
+  * SKEW AT THE DIVIDER AND AT THE PINS
+  * Rising and falling edges are averaged, so a slowly settling offset on the
+  * AC-coupled pins moves both alike and drops out.
   let v_i = v(i_p) - v(i_n)
   let v_q = v(q_p) - v(q_n)
-  meas tran i_first when v_i=0 rise=1
-  meas tran i_last when v_i=0 rise=8
-  meas tran q_next when v_q=0 rise=1 td=i_first
-  let t_out = (i_last - i_first) / 7
-  let skew_deg = (q_next - i_first) / t_out * 360 - 90
-  echo "skew_deg_code$code = $&skew_deg"
+  let p_i = v(pin_ip) - v(pin_in)
+  let p_q = v(pin_qp) - v(pin_qn)
+  let sum_div = 0
+  let sum_pin = 0
+  let sum_duty = 0
+  let edge = 1
+  while edge <= cycles
+    meas tran i_rise when v_i=0 rise=$&edge td=$&settle
+    meas tran i_fall when v_i=0 fall=1 td=i_rise
+    meas tran i_next when v_i=0 rise=1 td=i_fall
+    meas tran q_rise when v_q=0 rise=1 td=i_rise
+    meas tran q_fall when v_q=0 fall=1 td=i_fall
+    let period = i_next - i_rise
+    let sum_div = sum_div + ((q_rise - i_rise) + (q_fall - i_fall)) / (2 * period)
+    let sum_duty = sum_duty + (i_fall - i_rise) / period
+    meas tran pi_rise when p_i=0 rise=$&edge td=$&settle
+    meas tran pi_fall when p_i=0 fall=1 td=pi_rise
+    meas tran pq_rise when p_q=0 rise=1 td=pi_rise
+    meas tran pq_fall when p_q=0 fall=1 td=pi_fall
+    let sum_pin = sum_pin + ((pq_rise - pi_rise) + (pq_fall - pi_fall)) / (2 * period)
+    let edge = edge + 1
+  end
+  let skew_div = sum_div / cycles * 360 - 90
+  let skew_pin = sum_pin / cycles * 360 - 90
+  let duty = sum_duty / cycles * 100
 
-  meas tran i_high max v(i_p)
-  meas tran i_low min v(i_p)
-  meas tran q_high max v(q_p)
-  meas tran q_low min v(q_p)
-  let swing_i = i_high - i_low
-  let swing_q = q_high - q_low
-  echo "swing_i_v_code$code = $&swing_i"
-  echo "swing_q_v_code$code = $&swing_q"
+  * TAIL HEADROOM
+  let vce_low = $tail_vce
+  let vce_high = $tail_vce_peak
+  let vbc_high = $tail_vbc
+  foreach tail master_track master_hold slave_track slave_hold
+    let vce = v(xqdiv.tail_$tail) - v(xqdiv.degen_$tail)
+    let vbc = v(vbn) - v(xqdiv.tail_$tail)
+    meas tran vce_tail min vce from=$&settle
+    meas tran vce_tail_peak max vce from=$&settle
+    meas tran vbc_tail max vbc from=$&settle
+    if vce_tail < vce_low
+      let vce_low = vce_tail
+    end
+    if vce_tail_peak > vce_high
+      let vce_high = vce_tail_peak
+    end
+    if vbc_tail > vbc_high
+      let vbc_high = vbc_tail
+    end
+  end
+  set tail_vce = "$&vce_low"
+  set tail_vce_peak = "$&vce_high"
+  set tail_vbc = "$&vbc_high"
 
-  meas tran supply_a avg i(vi_qdiv)
-  meas tran supply_d avg i(vi_qdiv_d)
-  let i_vdda_ma = supply_a * 1e3
-  let i_vdd_ua = supply_d * 1e6
-  echo "i_vdda_ma_code$code = $&i_vdda_ma"
-  echo "i_vdd_ua_code$code = $&i_vdd_ua"
-
+  * RESULTS KEPT ACROSS PLOTS
+  if $code = 0
+    set skew_low = "$&skew_div"
+    set pin_low = "$&skew_pin"
+  end
+  if $code = 127
+    set skew_high = "$&skew_div"
+    set pin_high = "$&skew_pin"
+  end
   if $code = 64
-    let f_out_ghz = 1e-9 / t_out
-    echo "f_out_ghz = $&f_out_ghz"
-    meas tran i_fall when v_i=0 fall=1 td=i_first
-    let duty_pct = (i_fall - i_first) / t_out * 100
-    echo "duty_pct = $&duty_pct"
-    echo "skew_deg = $&skew_deg"
-    echo "i_vdda_ma = $&i_vdda_ma"
-
-    * large-signal input capacitance of ck_p, from the fundamental of the pin
-    * voltage and of the current in the source resistor over whole periods
-    linearize v(src_p) v(ck_p)
-    let omega = 2 * pi * 8.448e9
-    let v_pin = v(ck_p) - mean(v(ck_p))
-    let i_pin = (v(src_p) - v(ck_p)) / 50
-    let v_cos = mean(v_pin * cos(omega * time))
-    let v_sin = mean(v_pin * sin(omega * time))
-    let i_cos = mean(i_pin * cos(omega * time))
-    let i_sin = mean(i_pin * sin(omega * time))
-    let cin_ff = 1e15 * (i_cos * v_sin - i_sin * v_cos) / ((v_cos^2 + v_sin^2) * omega)
-    let rin_kohm = 1e-3 * (v_cos^2 + v_sin^2) / (i_cos * v_cos + i_sin * v_sin)
-    echo "cin_ff = $&cin_ff"
-    echo "rin_kohm = $&rin_kohm"
+    set skew_mid = "$&skew_div"
+    set duty_mid = "$&duty"
+    meas tran i_supply avg i(vi_qdiv) from=$&settle
+    let i_qdiv = i_supply * 1e3
+    set supply = "$&i_qdiv"
   end
 end
 
-* DIVISION AT THE RANGE ENDS
-* Each figure is tagged with the input frequency in MHz.
-foreach f_mhz 7400 9600
-  let f_in = $f_mhz * 1e6
-  alter @vck_p[sin] = [ 0 0.5 $&f_in ]
-  alter @vck_n[sin] = [ 0 -0.5 $&f_in ]
-  let t_in = 1e-6 / $f_mhz
-  let t_step = t_in / 50
-  let t_stop = settle + periods * t_in
-  tran $&t_step $&t_stop $&settle $&t_step
-
-  let v_i = v(i_p) - v(i_n)
-  meas tran i_first when v_i=0 rise=1
-  meas tran i_last when v_i=0 rise=8
-  let f_out_ghz = 7e-9 / (i_last - i_first)
-  echo "f_out_ghz_at_fin_$f_mhz = $&f_out_ghz"
+let skew_low_deg = $skew_low
+let skew_high_deg = $skew_high
+let skew_range_deg = abs(skew_low_deg)
+if abs(skew_high_deg) < skew_range_deg
+  let skew_range_deg = abs(skew_high_deg)
 end
-
-rusage
-rusage trantime tranpoints
+echo "skew_low_deg = $skew_low"
+echo "skew_high_deg = $skew_high"
+echo "skew_range_deg = $&skew_range_deg"
+echo "pin_skew_low_deg = $pin_low"
+echo "pin_skew_high_deg = $pin_high"
+echo "skew_mid_deg = $skew_mid"
+echo "duty_pct = $duty_mid"
+echo "tail_vce_min_v = $tail_vce"
+echo "tail_vce_max_v = $tail_vce_peak"
+echo "vbc_max_v = $tail_vbc"
+echo "i_qdiv_ma = $supply"
+rusage everything
 .endc
 .end

@@ -1,93 +1,113 @@
 .subckt qdiv ck_p ck_n i_p i_n q_p q_n iq0 iq1 iq2 iq3 iq4 iq5 iq6 vbn vdda vdd vss
 
 * CLOCK INPUT
-* The tank sits at vdda, so each side is AC-coupled and the clock bases are
-* rebiased from clock_bias.
-xc1 ck_p clock_p cap_cmim w=5u l=5u                    $ 38 fF, about 10 fF of load on each tank side
+* Each side is AC-coupled, so the tank's common mode does not matter, and
+* rebiased at vdda, the latch high level, where the clock devices take over
+* from the latch pairs.
+xc1 ck_p clock_p cap_cmim w=5u l=5u                    $ 38 fF
 xc2 ck_n clock_n cap_cmim w=5u l=5u
-xr1 clock_bias clock_p vss rppd w=0.5u l=10u           $ 5.3 kOhm, 0.2 ns high-pass with the coupling cap
-xr2 clock_bias clock_n vss rppd w=0.5u l=10u
+xr1 vdda clock_p vss rppd w=0.5u l=10u                 $ 5.3 kOhm, 0.2 ns high-pass with the coupling cap
+xr2 vdda clock_n vss rppd w=0.5u l=10u
 
-* BIAS LADDER
-xq1 vdda vdda cascode_bias vss npn13G2 Nx=1
-xr3 cascode_bias clock_bias vss rppd w=1u l=2.2u       $ 160 mV at one unit, clock bases near 1.5 V
-xq2 clock_bias vbn ladder_degen vss npn13G2 Nx=1
-xr4 ladder_degen vss vss rppd w=1u l=3u
+* CASCODE BIAS
+* The cascode bases sit a fixed drop below vdda. That drop is the current of
+* two unit tails in 2.9 unit degenerations, so it holds over the corners and
+* keeps every tail's base-collector junction under 0.2 V forward at slow and
+* cold.
+xr3 vdda cascode_bias vss rppd w=2u l=8.7u              $ 1.2 kOhm, 0.58 V
+xq1 cascode_bias cascode_bias cascode_diode vss npn13G2 Nx=2
+xq2 cascode_diode vbn degen_cascode vss npn13G2 Nx=2
+xr4 degen_cascode vss vss rppd w=2u l=3u
+xc3 cascode_bias vss cap_cmim w=26u l=26u              $ 1 pF
 
 * MASTER LATCH (I)
-* Tracks while ck_p is high.
-xr5 vdda i_p vss rppd w=2u l=2.04u                     $ 300 Ohm, 0.25 to 0.4 V swing over the trim range
+* Each pair has its own cascoded tail, and a clock device on the same emitters
+* takes that tail while its base is above vdda. The track pair runs while ck_p
+* is high.
+xr5 vdda i_p vss rppd w=2u l=2.04u                     $ 300 Ohm
 xr6 vdda i_n vss rppd w=2u l=2.04u
 xq3 i_n q_n master_track vss npn13G2 Nx=1
 xq4 i_p q_p master_track vss npn13G2 Nx=1
 xq5 i_n i_p master_hold vss npn13G2 Nx=1
 xq6 i_p i_n master_hold vss npn13G2 Nx=1
-xq7 master_track clock_p master_tail vss npn13G2 Nx=1
-xq8 master_hold clock_n master_tail vss npn13G2 Nx=1
-xq9 master_tail vbn master_degen vss npn13G2 Nx=3      $ three units, 0.75 mA
-xr7 master_degen vss vss rppd w=3u l=3u
+xq7 vdda clock_n master_track vss npn13G2 Nx=1
+xq8 vdda clock_p master_hold vss npn13G2 Nx=1
+xq9 master_track cascode_bias tail_master_track vss npn13G2 Nx=3
+xq10 tail_master_track vbn degen_master_track vss npn13G2 Nx=3   $ three units, 0.75 mA
+xr7 degen_master_track vss vss rppd w=3u l=3u
+xq11 master_hold cascode_bias tail_master_hold vss npn13G2 Nx=2
+xq12 tail_master_hold vbn degen_master_hold vss npn13G2 Nx=2     $ two units, 0.5 mA before the corrector
+xr8 degen_master_hold vss vss rppd w=2u l=3u
 
 * SLAVE LATCH (Q)
 * Tracks while ck_n is high and copies I, so Q lags I by a quarter period.
-xr8 vdda q_p vss rppd w=2u l=2.04u
-xr9 vdda q_n vss rppd w=2u l=2.04u
-xq10 q_n i_p slave_track vss npn13G2 Nx=1
-xq11 q_p i_n slave_track vss npn13G2 Nx=1
-xq12 q_n q_p slave_hold vss npn13G2 Nx=1
-xq13 q_p q_n slave_hold vss npn13G2 Nx=1
-xq14 slave_track clock_n slave_tail vss npn13G2 Nx=1
-xq15 slave_hold clock_p slave_tail vss npn13G2 Nx=1
-xq16 slave_tail vbn slave_degen vss npn13G2 Nx=3
-xr10 slave_degen vss vss rppd w=3u l=3u
+xr9 vdda q_p vss rppd w=2u l=2.04u
+xr10 vdda q_n vss rppd w=2u l=2.04u
+xq13 q_n i_p slave_track vss npn13G2 Nx=1
+xq14 q_p i_n slave_track vss npn13G2 Nx=1
+xq15 q_n q_p slave_hold vss npn13G2 Nx=1
+xq16 q_p q_n slave_hold vss npn13G2 Nx=1
+xq17 vdda clock_p slave_track vss npn13G2 Nx=1
+xq18 vdda clock_n slave_hold vss npn13G2 Nx=1
+xq19 slave_track cascode_bias tail_slave_track vss npn13G2 Nx=3
+xq20 tail_slave_track vbn degen_slave_track vss npn13G2 Nx=3
+xr11 degen_slave_track vss vss rppd w=3u l=3u
+xq21 slave_hold cascode_bias tail_slave_hold vss npn13G2 Nx=2
+xq22 tail_slave_hold vbn degen_slave_hold vss npn13G2 Nx=2
+xr12 degen_slave_hold vss vss rppd w=2u l=3u
 
-* CORRECTOR CASCODES
-* Current added to a hold pair slows that latch. The cascodes keep the MOS
-* switches below 1.5 V from the 1.6 V hold nodes.
-xq17 master_hold cascode_bias steer_master vss npn13G2 Nx=1
-xq18 slave_hold cascode_bias steer_slave vss npn13G2 Nx=1
+* CORRECTOR REFERENCE
+* The cell gate is set by a resistor from vdda, so the steered current follows
+* the tails' 1/R over the corners and moves only 6% with vdda.
+xr13 vdda dac_gate vss rppd w=1u l=30u                  $ 8 kOhm, 0.25 mA
+xm1 dac_gate dac_gate vss vss sg13_lv_nmos w=128u l=1u ng=32       $ 32 cell fingers
 
 * CORRECTOR DAC
-* Each bit is an npn13G2 on vbn over its own rppd, like the unit tail, so the
-* steered current follows the latch tails over the corners. A set bit turns on
-* the nmos and sends its current to the slave, a clear bit the pmos and the
-* master, so the skew rises with the code. The resistors below the MSB are
-* lengthened for the lower Vbe at lower current density, to keep the weights
-* binary.
-xm1 steer_slave iq6 cell6 vss sg13_lv_nmos w=16u l=0.13u ng=8
-xm2 cell6 iq6 steer_master vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xq19 cell6 vbn degen6 vss npn13G2 Nx=1                 $ 250 uA, one unit
-xr11 degen6 vss vss rppd w=1u l=3u
-xm3 steer_slave iq5 cell5 vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm4 cell5 iq5 steer_master vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xq20 cell5 vbn degen5 vss npn13G2 Nx=1
-xr12 degen5 vss vss rppd w=0.5u l=3.39u
-xm5 steer_slave iq4 cell4 vss sg13_lv_nmos w=4u l=0.13u ng=2
-xm6 cell4 iq4 steer_master vdd sg13_lv_pmos w=2u l=0.13u
-xq21 cell4 vbn degen4 vss npn13G2 Nx=1
-xr13 degen4 vss vss rppd w=0.5u l=7.71u
-xm7 steer_slave iq3 cell3 vss sg13_lv_nmos w=2u l=0.13u
-xm8 cell3 iq3 steer_master vdd sg13_lv_pmos w=1u l=0.13u
-xq22 cell3 vbn degen3 vss npn13G2 Nx=1
-xr14 degen3 vss vss rppd w=0.5u l=16.93u
-xm9 steer_slave iq2 cell2 vss sg13_lv_nmos w=0.5u l=0.13u
-xm10 cell2 iq2 steer_master vdd sg13_lv_pmos w=0.5u l=0.13u
-xq23 cell2 vbn degen2 vss npn13G2 Nx=1
-xr15 degen2 vss vss rppd w=0.5u l=36.52u
-xm11 steer_slave iq1 cell1 vss sg13_lv_nmos w=0.5u l=0.13u
-xm12 cell1 iq1 steer_master vdd sg13_lv_pmos w=0.5u l=0.13u
-xq24 cell1 vbn degen1 vss npn13G2 Nx=1
-xr16 degen1 vss vss rppd w=0.5u l=78.02u
-xm13 steer_slave iq0 cell0 vss sg13_lv_nmos w=0.5u l=0.13u
-xm14 cell0 iq0 steer_master vdd sg13_lv_pmos w=0.5u l=0.13u
-xq25 cell0 vbn degen0 vss npn13G2 Nx=1                 $ 3.9 uA, 1/64 of the MSB
-xr17 degen0 vss vss rppd w=0.5u l=165.67u
+* Current added to a hold tail slows that latch. A set bit sends its cell
+* current to the slave, a clear bit to the master, so the skew rises with the
+* code. The switches join the tails below the cascodes, where the node stays
+* near 1 V and within the thin-oxide limit.
+xm2 dac6 dac_gate vss vss sg13_lv_nmos w=256u l=1u ng=64           $ 0.5 mA
+xm3 tail_master_hold iq6_n dac6 vss sg13_lv_nmos w=16u l=0.13u ng=4
+xm4 tail_slave_hold iq6 dac6 vss sg13_lv_nmos w=16u l=0.13u ng=4
+xm5 dac5 dac_gate vss vss sg13_lv_nmos w=128u l=1u ng=32
+xm6 tail_master_hold iq5_n dac5 vss sg13_lv_nmos w=8u l=0.13u ng=2
+xm7 tail_slave_hold iq5 dac5 vss sg13_lv_nmos w=8u l=0.13u ng=2
+xm8 dac4 dac_gate vss vss sg13_lv_nmos w=64u l=1u ng=16
+xm9 tail_master_hold iq4_n dac4 vss sg13_lv_nmos w=4u l=0.13u
+xm10 tail_slave_hold iq4 dac4 vss sg13_lv_nmos w=4u l=0.13u
+xm11 dac3 dac_gate vss vss sg13_lv_nmos w=32u l=1u ng=8
+xm12 tail_master_hold iq3_n dac3 vss sg13_lv_nmos w=2u l=0.13u
+xm13 tail_slave_hold iq3 dac3 vss sg13_lv_nmos w=2u l=0.13u
+xm14 dac2 dac_gate vss vss sg13_lv_nmos w=16u l=1u ng=4
+xm15 tail_master_hold iq2_n dac2 vss sg13_lv_nmos w=1u l=0.13u
+xm16 tail_slave_hold iq2 dac2 vss sg13_lv_nmos w=1u l=0.13u
+xm17 dac1 dac_gate vss vss sg13_lv_nmos w=8u l=1u ng=2
+xm18 tail_master_hold iq1_n dac1 vss sg13_lv_nmos w=0.5u l=0.13u
+xm19 tail_slave_hold iq1 dac1 vss sg13_lv_nmos w=0.5u l=0.13u
+xm20 dac0 dac_gate vss vss sg13_lv_nmos w=4u l=1u                  $ 7.8 uA, one finger
+xm21 tail_master_hold iq0_n dac0 vss sg13_lv_nmos w=0.5u l=0.13u
+xm22 tail_slave_hold iq0 dac0 vss sg13_lv_nmos w=0.5u l=0.13u
+xm23 tail_master_hold dac_gate vss vss sg13_lv_nmos w=4u l=1u      $ one finger always on the master, so code 64 splits 64 to 64
+
+* CODE INVERTERS
+xm24 iq6_n iq6 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm25 iq6_n iq6 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm26 iq5_n iq5 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm27 iq5_n iq5 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm28 iq4_n iq4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm29 iq4_n iq4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm30 iq3_n iq3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm31 iq3_n iq3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm32 iq2_n iq2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm33 iq2_n iq2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm34 iq1_n iq1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm35 iq1_n iq1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm36 iq0_n iq0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm37 iq0_n iq0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * BIAS DECOUPLING
-* The tails couple their 2f ripple into vbn through Cbc, and the DAC cells turn
-* it into about 0.6 degrees of skew at mid code. Both bias nodes are held
-* locally.
-xc3 vbn vss cap_cmim w=26u l=26u                       $ 1 pF, 10 Ohm at 17 GHz
-xc4 clock_bias vss cap_cmim w=18u l=18u                $ 0.5 pF
+xc4 vbn vss cap_cmim w=26u l=26u                       $ 1 pF, the tails kick vbn through Cbc
 
 * WIRE ESTIMATES
 c_w1 clock_p vss 3f                                    $ 30 um of metal 2 to both latches, estimate
@@ -96,6 +116,6 @@ c_w3 i_p vss 3f                                        $ 30 um of metal 2 betwee
 c_w4 i_n vss 3f                                        $ 30 um of metal 2 between the latches, estimate
 c_w5 q_p vss 3f                                        $ 30 um of metal 2 between the latches, estimate
 c_w6 q_n vss 3f                                        $ 30 um of metal 2 between the latches, estimate
-c_w7 master_hold vss 2f                                $ 20 um of metal 2 to the cascode, estimate
-c_w8 slave_hold vss 2f                                 $ 20 um of metal 2 to the cascode, estimate
+c_w7 tail_master_hold vss 4f                           $ 40 um of metal 2 to the corrector switches, estimate
+c_w8 tail_slave_hold vss 4f                            $ 40 um of metal 2 to the corrector switches, estimate
 .ends
