@@ -7,38 +7,62 @@ xc1 tank_n base_p cap_cmim w=11.4u l=11.4u              $ 0.2 pF, base swing 0.9
 xc2 tank_p base_n cap_cmim w=11.4u l=11.4u
 
 * BASE BIAS
-* The collectors swing to 2 V above the emitters, past vce_max, so the bases
-* are held from a stiff divider (under 4 kOhm at DC) rather than left floating.
-xr1 vdda base_bias vss rppd w=1u l=15.1u                $ 4 kOhm, 0.25 mA
-xr2 base_bias vss vss rppd w=1u l=22.8u                 $ 6 kOhm, bases at 0.6 vdda (1.48 V)
-xr3 base_bias base_p vss rppd w=1u l=5.5u               $ 1.5 kOhm, about 4 kOhm across the tank
-xr4 base_bias base_n vss rppd w=1u l=5.5u
+* The bases sit one PMOS V_SG below vdda and follow it, which keeps the pair's
+* peak V_CE near 1.5 V and the tail collectors above vbn. A divider of the same
+* low impedance would cost milliamps.
+xp_base base_bias base_bias vdda vdda sg13_lv_pmos w=160u l=0.5u ng=32  $ V_SG about 0.5 V at 0.25 mA
+xr_drop base_bias base_sink vss rppd w=1u l=7.6u        $ 2 kOhm keeps the sink's V_CE under 1.6 V
+xq_sink base_sink vbn sink_emitter vss npn13G2 Nx=1
+xr_sink sink_emitter vss vss rppd w=1u l=3u
+xc_base base_bias vdda cap_cmim w=20u l=20u             $ 0.6 pF, bases follow vdda steps
+xr1 base_bias base_p vss rppd w=2u l=3.8u               $ 0.5 kOhm
+xr2 base_bias base_n vss rppd w=2u l=3.8u
 
 * TAIL
 xq3 tail vbn tail_e1 vss npn13G2 Nx=10                  $ 10 units of vbn, 2.5 mA
 xr5 tail_e1 vss vss rppd w=10u l=3u
-xq4 tail vbn tail_e2 vss npn13G2 Nx=10                  $ 10 units of vbn, 2.5 mA
+xq4 tail vbn tail_e2 vss npn13G2 Nx=10
 xr6 tail_e2 vss vss rppd w=10u l=3u
 
 * FIXED TANK CAPACITANCE
-xc3 tank_p tank_n cap_cmim w=15.9u l=15.9u              $ 0.38 pF, puts code 0 at 9.1 GHz
+xc3 tank_p tank_n cap_cmim w=16.15u l=16.15u
 
 * VARACTOR
-* Gates take the tank swing and sit at the replica voltage, and the joined
-* sources and drains follow vtune, so the C-V edge moves with the threshold.
-* The gates already peak near 1.48 V against vss, so the coupling caps must
-* not grow without lowering the replica voltage.
-xc4 tank_p gate_p cap_cmim w=8.25u l=8.25u               $ 0.1 pF, 0.35 V gate swing keeps the C-V smooth
-xc5 tank_n gate_n cap_cmim w=8.25u l=8.25u
-xm1 channel gate_p channel vss sg13_lv_nmos w=5.9u l=0.5u ng=6 rfmode=1   $ 2.5 bank steps over the tuning window
-xm2 channel gate_n channel vss sg13_lv_nmos w=5.9u l=0.5u ng=6 rfmode=1
+* Inversion-mode sg13_lv_nmos in two halves whose C-V edges sit about 0.27 V
+* apart in vtune, so their gains add to a K_VCO that varies less over the
+* window. The joined sources and drains follow vtune. The high half takes a
+* smaller share of the tank swing to keep its gates under 1.5 V at slow and
+* cold.
+xc4 tank_p gate_low_p cap_cmim w=6.41u l=6.41u
+xc5 tank_n gate_low_n cap_cmim w=6.41u l=6.41u
+xc6 tank_p gate_high_p cap_cmim w=3.85u l=3.85u
+xc7 tank_n gate_high_n cap_cmim w=3.85u l=3.85u
+xm1 channel gate_low_p channel vss sg13_lv_nmos w=8.94u l=0.5u ng=3 rfmode=1
+xm2 channel gate_low_n channel vss sg13_lv_nmos w=8.94u l=0.5u ng=3 rfmode=1
+xm3 channel gate_high_p channel vss sg13_lv_nmos w=8.1u l=0.5u ng=3 rfmode=1
+xm4 channel gate_high_n channel vss sg13_lv_nmos w=8.1u l=0.5u ng=3 rfmode=1
 xr7 vtune channel vss rppd w=0.5u l=19u                 $ 10 kOhm keeps vtune high impedance
-xr8 replica gate_p vss rppd w=0.5u l=38u                $ 20 kOhm, over 50 kOhm across the tank
-xr9 replica gate_n vss rppd w=0.5u l=38u
+xr8 replica_low gate_low_p vss rppd w=0.5u l=9.5u       $ 5 kOhm, gate bias settles within 1 ns
+xr9 replica_low gate_low_n vss rppd w=0.5u l=9.5u
+xr10 replica_high gate_high_p vss rppd w=0.5u l=9.5u
+xr11 replica_high gate_high_n vss rppd w=0.5u l=9.5u
 
 * REPLICA
-xm3 replica replica vss vss sg13_lv_nmos w=0.3u l=0.5u  $ same length as the varactor
-xr10 vdda replica vss rppd w=0.5u l=52u                 $ 27 kOhm, replica at 1.08 V and 52 uA
+* A unit tail on vbn sets 0.25 mA, mirrored down to 25 uA so that the replica
+* runs near threshold from a current that does not depend on vdda. The source
+* is lifted to about 0.45 V, so the replica's threshold carries the body effect
+* of the varactor's channel in the middle of the window. Part of that lift is
+* rhigh, whose negative tempco lowers the gates by about 0.7 mV/C to cancel the
+* tank's own drift, which would otherwise move the lock point 0.16 V from -40
+* to 125 C.
+xq_replica replica_mirror vbn replica_emitter vss npn13G2 Nx=1
+xr_replica replica_emitter vss vss rppd w=1u l=3u
+xp_mirror replica_mirror replica_mirror vdda vdda sg13_hv_pmos w=80u l=1u ng=8
+xp_feed replica_high replica_mirror vdda vdda sg13_hv_pmos w=8u l=1u
+xr_offset replica_high replica_low vss rppd w=0.5u l=24.5u   $ edge offset of the high half
+xm_replica replica_low replica_low replica_source vss sg13_lv_nmos w=10u l=0.5u ng=2
+xr_body replica_source body_tap vss rppd w=0.5u l=16.3u
+xr_body_tempco body_tap vss vss rhigh w=0.5u l=3u
 
 * BANK
 * Each bit is a cap_cmim from each side to a series switch, with its drains
