@@ -1,11 +1,4 @@
-tspc and sdiv feedback dividers at the typical corner
-
-.lib cornerMOSlv.lib mos_tt
-.lib cornerMOShv.lib mos_tt
-.lib cornerHBT.lib hbt_typ
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vdd=1.2 vdda=2.5
+tspc and sdiv feedback dividers driven by the converter's output stage
 .option warn=1 method=trap
 
 .include ../circuits/tspc.spice
@@ -13,84 +6,82 @@ tspc and sdiv feedback dividers at the typical corner
 .include ../circuits/pfd.spice
 
 * SUPPLIES
+vdriver vdd_driver 0 {vdd}
 vtspc vdd_tspc 0 {vdd}
 vsdiv vdd_sdiv 0 {vdd}
 vpfd vdd_pfd 0 {vdd}
 
 * CLOCK FROM THE CML-TO-CMOS CONVERTER
-* The control loop below rewrites the pulse for each clock frequency.
-vck ck_src 0 pulse(0 {vdd} 0 60p 60p 413.5p 947p)
-rck ck_src ck 100
+* The two output inverters of c2c, at their own sizes, give the real edge and source
+* impedance. The control loop below rewrites the pulse for each clock frequency.
+vck ck_src 0 pulse(0 {vdd} 0 100p 100p 373.5p 947p)
+xdrive_p1 mid ck_src vdd_driver vdd_driver sg13_lv_pmos w=2u l=0.13u
+xdrive_n1 mid ck_src 0 0 sg13_lv_nmos w=1u l=0.13u
+xdrive_p2 ck mid vdd_driver vdd_driver sg13_lv_pmos w=4u l=0.13u
+xdrive_n2 ck mid 0 0 sg13_lv_nmos w=2u l=0.13u
+c_wire ck 0 3f                                            $ 30 um of metal 2 from c2c, estimate
 
 * DIVIDERS
 xtspc ck half vdd_tspc 0 tspc
 xsdiv half fb vdd_sdiv 0 sdiv
 
 * PFD AS THE LOAD ON FB
-* ref is held low, so dn latches high once and only the fb buffer keeps
-* switching.
+* ref is held low, so dn latches high once and only the fb buffer keeps switching.
 xpfd 0 fb up dn vdd_pfd 0 pfd
 
 .control
 set num_threads=1
-let frequencies = vector(4)
-let frequencies[0] = 1.056e9
-let frequencies[1] = 1.5e9
-let frequencies[2] = 2.0e9
-let frequencies[3] = 2.5e9
-let highest_ghz = 0
-let sim_time = 0
-let index = 0
-while index lt length(frequencies)
-  let period = 1/frequencies[index]
-  let high_time = period/2 - 60p
+op
+set supply = "$&v(vdd_tspc)"
+set fmax_ghz = 0
+set dividing = 1
+foreach mhz 1056 1300 2000
+  let period = 1e-6/$mhz
+  let high_time = period/2 - 100p
   let max_step = period/50
-  let stop = 44*period
-  let start = 12*period
-  alter @vck[pulse] = [ 0 1.2 0 60p 60p $&high_time $&period ]
-  tran 1p $&stop 0 $&max_step
-  let sim_time = sim_time + stop
+  let stop = 26*period
+  let start = 10*period
+  set stop = "$&stop"
+  set start = "$&start"
+  set max_step = "$&max_step"
+  alter @vck[pulse] = [ 0 $supply 0 100p 100p $&high_time $&period ]
+  tran 1p $stop 0 $max_step
 
-* Eight output periods of tspc and four of sdiv, after twelve clock cycles.
-* The spans are cleared first because a failed measurement keeps its old value.
+* Four output periods of tspc and two of sdiv after ten clock cycles. The spans are
+* cleared first because a failed measurement keeps its old value.
+  let threshold = $supply/2
   let half_span = 0
   let fb_span = 0
-  meas tran half_span trig v(half) val=0.6 rise=1 td=$&start targ v(half) val=0.6 rise=9 td=$&start
-  meas tran fb_span trig v(fb) val=0.6 rise=1 td=$&start targ v(fb) val=0.6 rise=5 td=$&start
-  meas tran half_max max v(half) from=$&start to=$&stop
-  meas tran half_min min v(half) from=$&start to=$&stop
-  meas tran q_ck integ i(vck) from=$&start to=$&start+period/2
-  meas tran i_tspc avg i(vtspc) from=$&start to=$&stop
-  meas tran i_sdiv avg i(vsdiv) from=$&start to=$&stop
-  let ck_ghz = frequencies[index]*1e-9
-  let half_ghz = 8e-9/half_span
-  let fb_mhz = 4e-6/fb_span
-  let half_ratio = frequencies[index]*half_span/8
-  let fb_ratio = frequencies[index]*fb_span/4
-  let c_ck_ff = -q_ck/1.2*1e15
-  let idd_tspc_ua = -i_tspc*1e6
-  let idd_sdiv_ua = -i_sdiv*1e6
-  echo "ck_ghz = $&ck_ghz"
-  echo "tspc_out_ghz = $&half_ghz"
-  echo "tspc_ratio = $&half_ratio"
-  echo "fb_mhz = $&fb_mhz"
-  echo "fb_ratio = $&fb_ratio"
-  echo "tspc_swing_max_v = $&half_max"
-  echo "tspc_swing_min_v = $&half_min"
-  echo "c_ck_ff = $&c_ck_ff"
-  echo "idd_tspc_ua = $&idd_tspc_ua"
-  echo "idd_sdiv_ua = $&idd_sdiv_ua"
+  meas tran half_span trig v(half) val=$&threshold rise=1 td=$start targ v(half) val=$&threshold rise=5 td=$start
+  meas tran fb_span trig v(fb) val=$&threshold rise=1 td=$start targ v(fb) val=$&threshold rise=3 td=$start
+  meas tran half_max max v(half) from=$start to=$stop
+  meas tran half_min min v(half) from=$start to=$stop
+  let half_ratio = $mhz*1e6*half_span/4
+  let fb_ratio = $mhz*1e6*fb_span/2
 
-* tspc divides when its output runs at exactly half the clock with full swing
-  if abs(half_ratio - 2) lt 0.01 & half_max gt 1.0 & half_min lt 0.2
-    let highest_ghz = ck_ghz
+* A divider works when its output runs at exactly half its clock with full swing.
+  let swing_ok = (half_max gt 0.85*$supply) & (half_min lt 0.15*$supply)
+  let works = (abs(half_ratio - 2) lt 0.01) & (abs(fb_ratio - 4) lt 0.01) & swing_ok
+  let ghz = $mhz*1e-3
+  echo "tspc_ratio_$mhz = $&half_ratio"
+  echo "sdiv_ratio_$mhz = $&fb_ratio"
+  if $mhz eq 1056
+    meas tran i_tspc avg i(vtspc) from=$start to=$stop
+    meas tran i_sdiv avg i(vsdiv) from=$start to=$stop
+    let tspc_ua = -i_tspc*1e6
+    let sdiv_ua = -i_sdiv*1e6
+    echo "idd_tspc_ua = $&tspc_ua"
+    echo "idd_sdiv_ua = $&sdiv_ua"
   end
-  let index = index + 1
+
+* The figure is the highest frequency below which every step divided.
+  let still = $dividing & works
+  set dividing = "$&still"
+  if still
+    set fmax_ghz = "$&ghz"
+  end
 end
-echo "tspc_highest_dividing_ghz = $&highest_ghz"
-let sim_time_ns = sim_time*1e9
-echo "sim_time_ns = $&sim_time_ns"
-rusage time
-rusage totalcputime
+echo "tspc_fmax_ghz = $fmax_ghz"
+rusage everything
 .endc
 .end

@@ -13,18 +13,28 @@ xr_ptat emitter vss vss rppd w=1u l=25u                            $ 6.5 kOhm, s
 
 * OUTPUT CURRENTS
 * iref is V/R of the same rppd as the filter's R2, so I_CP*R2 tracks the sheet resistance.
-xp_out bandgap drive vdda vdda sg13_hv_pmos w=40u l=1u ng=4
+* The output devices are degenerated to bound what xp_out can force into the base while
+* the operating point is sought. Without it the whole top found no operating point.
+xp_out bandgap drive out_source vdda sg13_hv_pmos w=40u l=1u ng=4
+xr_out_source vdda out_source vss rppd w=2u l=38u                  $ 4.9 kOhm, 0.25 V at 50 uA
 xr_out bandgap vss vss rppd w=1u l=84.6u                           $ 21.8 kOhm, 50 uA
-xp_iref iref drive vdda vdda sg13_hv_pmos w=40u l=1u ng=4
-xp_tail replica_feed drive vdda vdda sg13_hv_pmos w=200u l=1u ng=20  $ 250 uA into the replica
+xp_iref iref drive iref_source vdda sg13_hv_pmos w=40u l=1u ng=4
+xr_iref_source vdda iref_source vss rppd w=2u l=38u
+xp_tail replica_feed drive tail_source vdda sg13_hv_pmos w=200u l=1u ng=20  $ 250 uA into the replica
+xr_tail_source vdda tail_source vss rppd w=10u l=38u               $ 0.98 kOhm, the same 0.25 V keeps the ratio
 
 * START-UP
-* Pulls the mirror gate down until the core carries current. It is released by the
-* emitter node and not by the base node, because the base can rise with the
-* core still off and stop the start.
-xm_start drive start_gate vss vss sg13_hv_nmos w=1u l=1u
-xm_release start_gate emitter vss vss sg13_lv_nmos w=10u l=0.5u
-xr_start vdd start_gate vss rhigh w=0.5u l=500u                    $ 1.6 MOhm, under 1 uA from vdd
+* While the core is off, xr_start holds xm_start on and it pulls the mirror gate down.
+* A 1/20 copy of the output current into xr_sense releases it. That node reaches
+* about 1.5 V at every corner, so the release is firm even at -40 C, where the
+* emitter node that used to release it sits near 0.26 V. The start-up runs from vdda,
+* so vdd is no longer connected inside the block.
+xm_start drive start_gate vss vss sg13_hv_nmos w=1u l=2u
+xr_start vdda start_gate vss rhigh w=0.5u l=600u                   $ 2 MOhm, about 1 uA
+xm_release start_gate sense vss vss sg13_hv_nmos w=2u l=1u
+xp_copy sense drive copy_source vdda sg13_hv_pmos w=2u l=1u
+xr_copy_source vdda copy_source vss rppd w=1u l=388u               $ 100 kOhm, as xr_out_source at 1/20
+xr_sense sense vss vss rppd w=1u l=2328u                           $ 600 kOhm
 
 * TAIL REPLICA
 * A unit tail driven by a follower, so vbn is whatever base voltage makes the unit

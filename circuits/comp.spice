@@ -1,9 +1,9 @@
-.subckt comp in_p in_n clk d vdd vss
+.subckt comp in_p in_n clk d vdd vss pair_w=16u pair_l=1u pair_ng=4
 
 * INPUT PAIR
-* Pelgrom estimate: sigma(dVT) = sqrt(2) * 3.9 mV um / sqrt(16 um * 1 um) = 1.4 mV for the pair
-xm1 fall_p in_p tail vss sg13_lv_nmos w=16u l=1u ng=4     $ long channel for matching, see estimate above
-xm2 fall_n in_n tail vss sg13_lv_nmos w=16u l=1u ng=4
+* Pelgrom estimate at the default size: sqrt(2) * 3.9 mV um / sqrt(16 um * 1 um) = 1.4 mV for the pair
+xm1 fall_p in_p tail vss sg13_lv_nmos w={pair_w} l={pair_l} ng={pair_ng}   $ long channel for matching, see estimate above
+xm2 fall_n in_n tail vss sg13_lv_nmos w={pair_w} l={pair_l} ng={pair_ng}
 xm0 tail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * REGENERATION

@@ -27,3 +27,78 @@ replica mirrors. The HBT collectors now sit near 1.57 V, above their bases.
 The PMOS devices were widened to bring their V_SG down to about 0.95 V, since
 at 125 C the narrow ones let the unit HBT saturate and the core settled at a
 false point with 77 uA of iref.
+
+Operating point only with hints
+-------------------------------
+
+The whole top found no operating point without a ``.nodeset`` on the bandgap
+base and vbn and ``.option noopiter``, and the bias block alone needed true
+gmin stepping. With an ideal vbn and iref in place of the bias block the same
+top deck converged at typ in dynamic gmin stepping, so the block was the
+cause. In the failing runs every node was NaN after the first Newton
+iteration.
+
+We changed two things, and kept the core and the tail replica:
+
+- The PMOS output devices (xp_out, xp_iref, xp_tail and the new copy) have
+  rppd source degeneration of 0.25 V. This bounds the current they can force
+  while the solver searches. The degeneration has the same drop on every
+  output so the mirror ratios hold.
+- The start-up is released by a 1/20 copy of the output current into 600 kOhm
+  (about 1.5 V at every corner) and not by the emitter node, which sits near
+  0.26 V at -40 C. The start device is now held on from vdda through 2 MOhm of
+  rhigh, so the block no longer uses vdd.
+
+Attempts that did not hold, in the top deck at the three corners and the
+crossings (schematic, all runs by hand with the corner libraries):
+
+- Degenerating the mirror pair as well took headroom from the HBT collectors.
+  The operating point then landed at slow, fast and hot in a false state with
+  both HBTs saturated and the base at 1.5 to 1.9 V.
+- ``selft=0`` on the bias HBTs, or an NMOS follower in place of the HBT
+  follower, each moved which off-grid points failed without curing them.
+- Keeping the old start-up with the degenerated outputs converged the bias
+  bench everywhere but not the top at typ, slow and fast.
+
+Results of the kept design (schematic):
+
+=================================== ========= ===================================
+Deck and condition                  Converges Method
+=================================== ========= ===================================
+top, typ, slow, fast                yes       dynamic gmin
+top, slow and cold (ss, -40 C,      yes       source stepping
+2.375 V, 1.14 V)
+top, fast and hot at low supply     yes       dynamic gmin
+top, ff -40 C low supply, ss 125 C  yes       dynamic gmin
+high supply
+top, typ at vdda 2.475 and 2.525 V  yes       dynamic gmin
+bias bench, tt/ss/ff at -40, 27,    17 of 18  ff at -40 C and 2.375 V fails
+125 C and both supply ends
+=================================== ========= ===================================
+
+The bias bench at the three corners:
+
+====== ====== ======= ======= ======= ========== ==========
+Corner vbn    tail    iref    current start-up   iref drift
+====== ====== ======= ======= ======= ========== ==========
+typ    1.027  248 uA  50.0 uA 0.54 mA 881 ns     0.45 %
+slow   0.946  227 uA  45.7 uA 0.56 mA 864 ns     0.43 %
+fast   1.080  274 uA  55.1 uA 0.56 mA 881 ns     0.67 %
+====== ====== ======= ======= ======= ========== ==========
+
+The start-up time is counted from the start of the 1 us supply ramp, so the
+references settle before the ramp ends. The iref drift is taken over -40 to
+125 C against 27 C at each corner's process.
+
+The top's convergence is not robust away from the points in the table. With
+the start resistor at 3.9 MOhm, one step before the kept 2 MOhm, the top
+failed at tt and -40 C, and at ss and at ff at 27 C with low supplies, while
+it passed every point in the table. The kept sizing was run only at the
+points in the table. At ss, -40 C and low supplies the top did not converge
+with an ideal vbn and iref either, so another block takes part there. Small
+changes of the start-up moved the failures from point to point, so we take
+these results as a margin that is still thin.
+
+At the slow and cold crossing (ss, wcs, -40 C, 2.375 V and 1.14 V, run by
+hand) the bias bench gives vbn 1.086 V, a unit tail of 224 uA, iref 45.6 uA,
+0.48 mA, a start-up within 973 ns of the ramp start and 0.43% of iref drift.

@@ -18,3 +18,28 @@ the tail delivered about 250 uA and C2 was still 54 mV away from 0.575 V at
 the end of the 100 ns preset. A 200 um input pair keeps the tail in
 saturation, and the tail was raised to 550 uA. C2 now settles within 1 mV by
 100 ns.
+
+Preset switches and buffer at slow
+----------------------------------
+
+The lpf bench now runs under signoff at every corner. At slow the preset
+switches measure 71 Ohm at worst over 0.40 to 0.80 V against the 50 Ohm of
+the plan, and C2 is still 5.1 mV from the buffer's output at the end of the
+100 ns preset (0.15 mV at typ, under 0.01 mV at fast). Both come from the
+thin-oxide switches and the vpre buffer at ss, 125 C and 1.14 V. They are not
+mended yet and have no rows.
+
+=========== =============== ================
+Corner      worst switch    C2 at 100 ns
+            resistance      from vpre
+=========== =============== ================
+typ         47 Ohm          0.15 mV
+slow        71 Ohm          5.1 mV
+fast        27 Ohm          0.01 mV
+=========== =============== ================
+
+At the slow and cold crossing (ss, wcs, -40 C, 1.14 V, run by hand) the
+preset fails outright. The switches measure 330 Ohm at worst and C2 ends the
+100 ns preset 44 mV from vpre. The thin-oxide switches run out of gate drive
+at 1.14 V with the cold threshold, so a wider switch alone will not reach
+50 Ohm there. Switches with a boosted gate or from vdda are the likely fix.
