@@ -4,7 +4,7 @@ CORNER ?= typ
 CONFIG := signoff/mahiq.toml
 BENCHES := vco qdiv div4 tspc pfd cp lpf obuf iqdet comp vmon bias
 
-.PHONY: deps lock model iq test benches signoff plots clean
+.PHONY: deps lock model iq test benches signoff cpu plots clean
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -17,7 +17,7 @@ model: deps
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 iq: deps
-	signoff sim $(CONFIG) iq --corner $(CORNER)
+	signoff sim $(CONFIG) iq --corner $(CORNER) --samples 0
 
 # TESTS
 test: deps
@@ -35,6 +35,10 @@ benches:
 
 signoff: deps
 	signoff run $(CONFIG)
+
+# CPU OF THE LAST SIGNOFF RUN
+cpu:
+	$(PYTHON) benches/cpu.py --sum build/signoff/mahiq
 
 plots: deps
 	$(PYTHON) doc/plots.py --tuning typ --lock build/signoff/mahiq.sim.loop/spec/loop/typ --run "signoff sim loop"

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-import os
+import argparse
 import re
 import resource
 import subprocess
@@ -11,7 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import waveform  # noqa: E402
+from model import spice, waveform  # noqa: E402
+from model.spice import SpiceError  # noqa: E402
 from model.waveform import WaveformError  # noqa: E402
 
 F_CLOCK = 8.448e9                 # VCO tank, into qdiv
@@ -19,13 +20,22 @@ F_CTRL = 66e6                     # ctrl_clk, ref_clk / 4
 T_CTRL = 1 / F_CTRL
 CLOCK_DELAY = 2e-9                # first ctrl_clk rise starts here
 RELEASE = CLOCK_DELAY + 1.25 * T_CTRL  # rst_n rises between a rising and a falling edge
-DECISIONS = 32
+FIRST_DECISION = CLOCK_DELAY + 1.5 * T_CTRL
+DECISIONS = 24                    # settled within 17, then the final dither band
 SETTLE_HOLD = 8                   # decisions that show the final dither band
-RANGE_SETTLE, RANGE_WINDOW = 6e-9, 6e-9
-MEASURE_SETTLE, MEASURE_WINDOW = 6e-9, 30e-9
+STEPS = 50                        # time steps an input cycle
+TRIM_STEPS = 25                   # the trim only needs the right decisions
+SETTLE = 6e-9
+WINDOW = T_CTRL                   # one comparator period, so its kickback averages out
+PLANT = 7.5e-15                   # on each side of Q, corner runs only
 CODE_BITS = 7
 REQUIRED = ("qdiv", "obuf", "iqdet", "comp", "div4", "qload")
 SOURCES = [ROOT / "rtl" / "iq_cosim.sv", ROOT / "rtl" / "iq_integrator.sv"]
+PIN_SAVES = ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)", "i(vsup_a)", "i(vsup_d)"]
+
+# The integrator drives mid code about 1.5 ns into the trim run, so the untrimmed skew is
+# read over the comparator period that ends 0.5 ns before the first decision.
+UNTRIMMED = (FIRST_DECISION - 0.5e-9 - WINDOW, FIRST_DECISION - 0.5e-9)
 
 
 class BenchError(RuntimeError):
@@ -33,8 +43,9 @@ class BenchError(RuntimeError):
 
 
 # DECK
-def deck(title, header, netlist, cells, tstop, step, code_lines, saves, control, tstep=None):
+def deck(title, setting, tstop, steps, code_lines, saves, control, plant=False, divider=True, tstep=None):
     """An ngspice deck of qdiv, both buffers with their pin loads, iqdet, comp, qload and div4."""
+    cells = spice_cells(setting)
     if "bias" in cells:
         bias = ["xbias vbn iref vdda vdd 0 bias",
                 "xiref iref iref 0 0 sg13_lv_nmos w=4u l=1u $ pump reference input"]
@@ -45,21 +56,25 @@ def deck(title, header, netlist, cells, tstop, step, code_lines, saves, control,
                 "xr_bias bias_e 0 0 rppd w=1u l=3u"]
     # c2c's input followers load div4 in place of the whole converter, whose switching
     # would only cost time here.
-    feedback = ["xq_c2c_p vdda d4_p c2c_shift_p 0 npn13G2 Nx=1",
+    feedback = ["xdiv4 i_p i_n d4_p d4_n vbn vdda 0 div4",
+                "xq_c2c_p vdda d4_p c2c_shift_p 0 npn13G2 Nx=1",
                 "xq_c2c_n vdda d4_n c2c_shift_n 0 npn13G2 Nx=1",
                 "xr_c2c_shift_p c2c_shift_p c2c_base_p 0 rppd w=1u l=7.5u",
                 "xr_c2c_shift_n c2c_shift_n c2c_base_n 0 rppd w=1u l=7.5u",
                 "xr_c2c_sink_p c2c_base_p 0 0 rhigh w=1u l=9u $ 0.1 mA, as in c2c",
                 "xr_c2c_sink_n c2c_base_n 0 0 rhigh w=1u l=9u"]
-    pin_loads = []
-    for pin in ("lo_ip", "lo_in", "lo_qp", "lo_qn"):
-        pin_loads += [f"xsw_{pin}_a mixer {pin} mixer 0 sg13_lv_nmos w=20u l=0.13u ng=10",
-                      f"xsw_{pin}_b mixer {pin} mixer 0 sg13_lv_nmos w=20u l=0.13u ng=10",
-                      f"c_{pin} {pin} 0 10f $ wire to the mixer"]
+    # The trim run loads I with a copy of qload, which is div4's input stage, because both
+    # stages of div4 switch in every step and cost a third of the run.
+    if not divider:
+        feedback = ["xqload_i i_p i_n vbn vdda 0 qload $ div4's input stage"]
+    # The planted skew is a plain load on Q in the bench only. It delays both edges of
+    # Q alike, so the trim must move the code by about 3 deg at the pins.
+    planted = [f"c_plant_p q_p 0 {PLANT:.3g}", f"c_plant_n q_n 0 {PLANT:.3g}"] if plant else []
+    step = 1 / F_CLOCK / steps
     lines = [
         title,
-        f".include {header}",
-        f".include {netlist}",
+        f'.include "{setting.header}"',
+        f'.include "{setting.netlist}"',
         ".option warn=1 method=trap",
         "",
         "* SUPPLIES",
@@ -78,14 +93,14 @@ def deck(title, header, netlist, cells, tstop, step, code_lines, saves, control,
         "",
         "* QUADRATURE DIVIDER AND ITS LOADS",
         "xqdiv ck_p ck_n i_p i_n q_p q_n " + " ".join(f"iq{bit}" for bit in range(CODE_BITS)) + " vbn vdda vdd 0 qdiv",
-        "xdiv4 i_p i_n d4_p d4_n vbn vdda 0 div4",
         *feedback,
         "xqload q_p q_n vbn vdda 0 qload",
+        *planted,
         "",
         "* OUTPUT BUFFERS AND PIN LOADS",
         "xobuf_i i_p i_n bi_p bi_n lo_ip lo_in vbn vdda vdd 0 obuf",
         "xobuf_q q_p q_n bq_p bq_n lo_qp lo_qn vbn vdda vdd 0 obuf",
-        *pin_loads,
+        *spice.mixer_load(mixer_node="mixer"),
         "",
         "* DETECTOR AND COMPARATOR",
         "xiqdet bi_p bi_n bq_p bq_n det_p det_n vbn vdda vdd 0 iqdet",
@@ -102,6 +117,8 @@ def deck(title, header, netlist, cells, tstop, step, code_lines, saves, control,
         "",
         ".control",
         "set num_threads=1",
+        "set wr_vecnames",
+        "set wr_singlescale",
         *control,
         ".endc",
         ".end",
@@ -110,14 +127,19 @@ def deck(title, header, netlist, cells, tstop, step, code_lines, saves, control,
     return "\n".join(lines)
 
 
-def fixed_code_lines():
-    lines = []
+def spice_cells(setting):
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", setting.netlist_text)}
+
+
+def fixed_code_lines(code):
+    lines = [f".param bit{bit}={(code >> bit) & 1}" for bit in range(CODE_BITS)]
     for bit in range(CODE_BITS):
         lines += [f"vcode{bit} code_src{bit} 0 {{bit{bit}*vdd}}", f"rcode{bit} code_src{bit} iq{bit} 500"]
     return lines
 
 
 def cosim_code_lines(vvp):
+    # ngspice lowers the case of sim_args, so the file is named from the run folder.
     digital = " ".join(f"dig{bit}" for bit in reversed(range(CODE_BITS)))
     driven = " ".join(f"drv{bit}" for bit in reversed(range(CODE_BITS)))
     lines = [
@@ -128,7 +150,7 @@ def cosim_code_lines(vvp):
         "abridge_in [ctrl_clk rst_n enable d] [dig_clk dig_rst dig_en dig_d] to_digital",
         ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
         f"aintegrator [dig_clk dig_rst dig_en dig_d] [{digital}] integrator",
-        f'.model integrator d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        f'.model integrator d_cosim simulation="ivlng" sim_args=["./{vvp.name}"]',
         f"abridge_out [{digital}] [{driven}] to_analog",
         ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
     ]
@@ -174,38 +196,21 @@ def settled_code(codes, hold=SETTLE_HOLD, span=2):
     return code, start + 1
 
 
-def pin_figures(columns, after):
-    """Skew in degrees and duty cycle of I in percent at the pins, after a time."""
+def decision_times(count=DECISIONS):
+    """Where each code is read: 1 ns before the rising edge that follows its decision."""
+    return CLOCK_DELAY + np.arange(2, count + 2) * T_CTRL - 1e-9
+
+
+def pin_figures(columns, after, before=None):
+    """Skew in degrees and duty cycle of I in percent at the pins, between two times."""
     time = columns["time"]
-    i_diff = columns["v(lo_ip)"] - columns["v(lo_in)"]
-    q_diff = columns["v(lo_qp)"] - columns["v(lo_qn)"]
-    keep = time >= after
+    keep = (time >= after) & (time <= (before if before is not None else time[-1]))
+    time = time[keep]
+    i_diff = columns["v(lo_ip)"][keep] - columns["v(lo_in)"][keep]
+    q_diff = columns["v(lo_qp)"][keep] - columns["v(lo_qn)"][keep]
     skew = waveform.skew_deg(time, i_diff, q_diff, after=after)
-    duty = waveform.duty_pct(time[keep], i_diff[keep])
+    duty = waveform.duty_pct(time, i_diff)
     return skew, duty
-
-
-def failures(log):
-    """Lines of an ngspice log that void its run."""
-    pattern = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                         r"unable to open|no such command|cannot open|couldn't be loaded", re.I)
-    return [line.strip() for line in log.splitlines() if pattern.search(line)]
-
-
-# RUNS
-def ngspice(folder, name, text):
-    """Run one deck and return its CPU seconds, the Icarus run inside it included."""
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or failures(log):
-        found = failures(log) or [f"exit code {done.returncode}"]
-        raise BenchError(f"{name}: ngspice failed ({found[0]}); see {folder / name}.log")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
 def read_run(path, tstop):
@@ -219,109 +224,108 @@ def write_line(name, columns):
     return f"wrdata {name} " + " ".join(columns)
 
 
-PIN_SAVES = ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)", "i(vsup_a)", "i(vsup_d)"]
-
-
-def range_run(folder, header, netlist, cells):
-    tstop = RANGE_SETTLE + RANGE_WINDOW
-    control = ["set wr_vecnames", "set wr_singlescale", "run", write_line("range_low.txt", PIN_SAVES)]
+# RUNS
+def range_run(setting, steps):
+    tstop = SETTLE + WINDOW
+    control = ["run", write_line("range_low.txt", PIN_SAVES)]
     control += [f"alterparam bit{bit}=1" for bit in range(CODE_BITS)]
-    control += ["reset", "run", write_line("range_high.txt", PIN_SAVES), "rusage totalcputime"]
-    code_lines = [f".param bit{bit}=0" for bit in range(CODE_BITS)] + fixed_code_lines()
-    text = deck("iq corrector range, codes 0 and 127", header, netlist, cells, tstop,
-                1 / F_CLOCK / 200, code_lines, PIN_SAVES, control)
-    cpu = ngspice(folder, "iq_range", text)
-    low = pin_figures(read_run(folder / "range_low.txt", tstop), RANGE_SETTLE)[0]
-    high = pin_figures(read_run(folder / "range_high.txt", tstop), RANGE_SETTLE)[0]
+    control += ["reset", "run", write_line("range_high.txt", PIN_SAVES)]
+    text = deck("iq corrector range, codes 0 and 127", setting, tstop, steps, fixed_code_lines(0), PIN_SAVES, control)
+    _, cpu = spice.run(setting, "iq_range", text)
+    low = pin_figures(read_run(setting.folder / "range_low.txt", tstop), SETTLE)[0]
+    high = pin_figures(read_run(setting.folder / "range_high.txt", tstop), SETTLE)[0]
     return low, high, cpu
 
 
-def trim_run(folder, header, netlist, cells, vdd):
-    vvp = folder / "iq_cosim.vvp"
+def trim_run(setting, plant):
+    vvp = setting.folder / "iq_cosim.vvp"
     built = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *map(str, SOURCES)], capture_output=True, text=True)
     if built.returncode != 0:
         raise BenchError(f"iverilog failed: {built.stderr.strip()}")
-    # The first decision after reset is taken on the falling edge at 1.5 periods. Each code is
-    # read 1 ns before the next rising edge.
+
     tstop = CLOCK_DELAY + (DECISIONS + 1) * T_CTRL - 0.5e-9
-    sample_times = CLOCK_DELAY + np.arange(2, DECISIONS + 2) * T_CTRL - 1e-9
-    saves = [f"v(iq{bit})" for bit in range(CODE_BITS)] + ["v(d)", "v(det_p)", "v(det_n)"]
-    control = ["set wr_vecnames", "set wr_singlescale", "run", "linearize",
-               write_line("trim.txt", saves), "rusage totalcputime"]
-    text = deck("iq background trim with the integrator in Icarus", header, netlist, cells, tstop,
-                1 / F_CLOCK / 50, cosim_code_lines(vvp), saves, control, tstep=0.5e-9)
-    cpu = ngspice(folder, "iq_trim", text)
-    columns = read_run(folder / "trim.txt", tstop - 0.5e-9)  # linearized on a 0.5 ns grid
-    bits = [columns[f"v(iq{bit})"] for bit in reversed(range(CODE_BITS))]
-    codes = code_trace(columns["time"], bits, vdd, sample_times)
+    bits = [f"v(iq{bit})" for bit in range(CODE_BITS)]
+    pins = PIN_SAVES[:4]
+    control = ["run", write_line("trim_pins.txt", pins), "linearize " + " ".join(bits), write_line("trim.txt", bits)]
+    text = deck("iq background trim with the integrator in Icarus", setting, tstop, TRIM_STEPS, cosim_code_lines(vvp),
+                bits + pins, control, plant=plant, divider=False, tstep=0.5e-9)
+    _, cpu = spice.run(setting, "iq_trim", text)
+
+    untrimmed = pin_figures(read_run(setting.folder / "trim_pins.txt", tstop), *UNTRIMMED)[0]
+    columns = read_run(setting.folder / "trim.txt", tstop - 0.5e-9)  # linearized on a 0.5 ns grid
+    codes = code_trace(columns["time"], [columns[name] for name in reversed(bits)], setting.vdd, decision_times())
     code, decisions = settled_code(codes)
-    return code, decisions, codes, cpu
+    return untrimmed, code, decisions, codes, cpu
 
 
-def measure_run(folder, header, netlist, cells, code):
-    tstop = MEASURE_SETTLE + MEASURE_WINDOW
-    code_lines = [f".param bit{bit}={(code >> bit) & 1}" for bit in range(CODE_BITS)] + fixed_code_lines()
-    control = ["set wr_vecnames", "set wr_singlescale", "run", write_line("measure.txt", PIN_SAVES),
-               "rusage totalcputime"]
-    text = deck(f"iq skew and duty at code {code}", header, netlist, cells, tstop,
-                1 / F_CLOCK / 200, code_lines, PIN_SAVES, control)
-    cpu = ngspice(folder, "iq_measure", text)
-    columns = read_run(folder / "measure.txt", tstop)
-    skew, duty = pin_figures(columns, MEASURE_SETTLE)
-    current_a = -waveform.mean_over(columns["time"], columns["i(vsup_a)"], MEASURE_SETTLE)
-    current_d = -waveform.mean_over(columns["time"], columns["i(vsup_d)"], MEASURE_SETTLE)
+def measure_run(setting, code, steps, plant):
+    tstop = SETTLE + WINDOW
+    control = ["run", write_line("measure.txt", PIN_SAVES)]
+    text = deck(f"iq skew and duty at code {code}", setting, tstop, steps, fixed_code_lines(code), PIN_SAVES,
+                control, plant=plant)
+    _, cpu = spice.run(setting, "iq_measure", text)
+    columns = read_run(setting.folder / "measure.txt", tstop)
+    skew, duty = pin_figures(columns, SETTLE)
+    current_a = -waveform.mean_over(columns["time"], columns["i(vsup_a)"], SETTLE)
+    current_d = -waveform.mean_over(columns["time"], columns["i(vsup_d)"], SETTLE)
     return skew, duty, current_a, current_d, cpu
 
 
-def subcircuits(netlist):
-    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist.read_text())}
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
-def parameter(header, name):
-    found = re.findall(rf"(?im)^\s*\.param\s+.*\b{name}\s*=\s*([0-9.eE+-]+)", header.read_text())
-    if not found:
-        raise BenchError(f"{header} sets no {name}")
-    return float(found[-1])
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="I/Q trim bench, run under signoff")
+    parser.add_argument("--steps", type=int, default=STEPS, help="time steps an input cycle in the range and measure runs")
+    parser.add_argument("--code", type=int, help="measure at this code and skip the trim (runs by hand)")
+    args = parser.parse_args(argv)
+    start = children_cpu()
 
+    setting = spice.Setting()
+    if absent := [cell for cell in REQUIRED if cell not in spice_cells(setting)]:
+        raise BenchError(f"{setting.netlist} holds no subcircuit {', '.join(absent)}")
+    corner_run = setting.sample is None
 
-def main():
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set")
-    cells = subcircuits(netlist)
-    if absent := [cell for cell in REQUIRED if cell not in cells]:
-        raise BenchError(f"{netlist} holds no subcircuit {', '.join(absent)}")
-    vdd = parameter(header, "vdd")
+    # RANGE
+    # Its rows are judged at the corners alone, and a mismatch sample would only repeat them.
+    if corner_run:
+        low, high, cpu_range = range_run(setting, args.steps)
+        print(f"skew_low_deg = {low:.4f}")
+        print(f"skew_high_deg = {high:.4f}")
+        print(f"cpu_s_range = {cpu_range:.1f}")
+    else:
+        print(f"note: no range run in mismatch sample {setting.sample}, as the range rows are judged at the corners")
 
-    low, high, cpu_range = range_run(folder, header, netlist, cells)
-    print(f"skew_low_deg = {low:.4f}")
-    print(f"skew_high_deg = {high:.4f}")
-    print(f"cpu_s_range = {cpu_range:.1f}")
-    print(f"sim_ns_range = {2 * (RANGE_SETTLE + RANGE_WINDOW) * 1e9:.1f}")
+    # TRIM
+    if args.code is None:
+        untrimmed, code, decisions, codes, cpu_trim = trim_run(setting, plant=corner_run)
+        print(f"skew_untrimmed_deg = {untrimmed:.4f}")
+        print(f"trim_code = {code}")
+        print(f"trim_decisions = {decisions}")
+        print(f"cpu_s_trim = {cpu_trim:.1f}")
+        print("code trace: " + " ".join(map(str, codes)))
+    else:
+        code = args.code
+        print(f"note: trim skipped, code {code} given")
 
-    code, decisions, codes, cpu_trim = trim_run(folder, header, netlist, cells, vdd)
-    print(f"trim_code = {code}")
-    print(f"trim_decisions = {decisions}")
-    print(f"cpu_s_trim = {cpu_trim:.1f}")
-    print(f"sim_ns_trim = {(CLOCK_DELAY + (DECISIONS + 1) * T_CTRL - 0.5e-9) * 1e9:.1f}")
-    print("code trace: " + " ".join(map(str, codes)), file=sys.stderr)
-
-    skew, duty, current_a, current_d, cpu_measure = measure_run(folder, header, netlist, cells, code)
+    # MEASURE
+    skew, duty, current_a, current_d, cpu_measure = measure_run(setting, code, args.steps, plant=corner_run)
     print(f"skew_trimmed_deg = {skew:.4f}")
     print(f"phase_error_deg = {abs(skew):.4f}")
+    if corner_run:
+        print(f"planted_error_deg = {abs(skew):.4f}")
     print(f"duty_pct = {duty:.3f}")
     print(f"i_vdda_ma = {current_a * 1e3:.3f}")
     print(f"i_vdd_ma = {current_d * 1e3:.3f}")
     print(f"cpu_s_measure = {cpu_measure:.1f}")
-    print(f"sim_ns_measure = {(MEASURE_SETTLE + MEASURE_WINDOW) * 1e9:.1f}")
+    print(f"cpu_s = {children_cpu() - start:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, WaveformError, OSError, KeyError) as error:
+    except (BenchError, SpiceError, WaveformError, OSError) as error:
         print(f"iq bench: {error}", file=sys.stderr)
         sys.exit(1)

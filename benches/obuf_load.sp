@@ -53,5 +53,6 @@ let switch_on = gate_high_v - 0.6
 let switch_off = gate_low_v - 0.6
 echo "switch_on_vgs = $&switch_on"
 echo "switch_off_vgs = $&switch_off"
+rusage everything
 .endc
 .end

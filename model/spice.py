@@ -9,7 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["vco", "coil", "qdiv", "qload", "div4", "c2c", "tspc", "sdiv", "pfd", "cp", "lpf", "vpre", "vmon",
          "obuf", "iqdet", "comp", "bias"]
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|^\s*error:|simulation\(s\) aborted|Timestep too small|"
-                   r"no such command|Unable to open|^Undefined parameter|Too (few|many) parameters|could not find", re.M)
+                   r"no such command|Unable to open|^Undefined parameter|Too (few|many) parameters|could not find|"
+                   r"(?i:timestep too small|cannot open|couldn't be loaded)", re.M)
+MIXER_PINS = ("lo_ip", "lo_in", "lo_qp", "lo_qn")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
 
 
@@ -41,6 +43,7 @@ class Setting:
                 raise SpiceError("stand-ins are for runs by hand only")
             self.netlist_text = self.netlist.read_text()
             self.standins = []
+            self.sample = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else None
         else:
             self._by_hand(by_hand, standins, folder)
         for path in (self.header, self.netlist):
@@ -54,6 +57,7 @@ class Setting:
             raise SpiceError(f"no corner {corner_name!r} in the limits; there are {', '.join(corners)}")
         corner = corners[corner_name]
         self.corner, self.vdd, self.vdda = corner_name, float(corner["vdd"]), float(corner["params"]["vdda"])
+        self.sample = None
         self.folder = Path(folder or ROOT / "build" / "by_hand" / corner_name)
         self.folder.mkdir(parents=True, exist_ok=True)
         kit_init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
@@ -90,6 +94,17 @@ def standin_text(cells):
     if missing:
         raise SpiceError(f"no stand-in for {', '.join(missing)}")
     return "\n".join(models + [bodies[cell] for cell in cells])
+
+
+def mixer_load(pins=MIXER_PINS, mixer_node="mixer"):
+    """Deck lines of the stated mixer-switch load on each pin: two sg13_lv_nmos switches with the
+    gate on the pin, drain and source on mixer_node (a 0.6 V source the deck provides), and 10 fF of wire."""
+    lines = []
+    for pin in pins:
+        lines += [f"xsw_{pin}_a {mixer_node} {pin} {mixer_node} 0 sg13_lv_nmos w=20u l=0.13u ng=10",
+                  f"xsw_{pin}_b {mixer_node} {pin} {mixer_node} 0 sg13_lv_nmos w=20u l=0.13u ng=10",
+                  f"c_w_{pin} {pin} 0 10f"]
+    return lines
 
 
 def run(setting, name, deck):

@@ -121,6 +121,30 @@ def mean_over(time, value, after=0.0):
     return area / span if span > 0 else math.nan
 
 
+def mean_between(time, value, start, stop):
+    """Time average of value from start to stop, by the trapezoid rule with both ends interpolated."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"the window {start:.4g} to {stop:.4g} s is not inside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start))
+
+
+def pin_skew_deg(time, i_p, i_n, q_p, q_n, after=0.0):
+    """skew_deg of the differential pin pairs, so that each edge is a crossing of p against n."""
+    i_p, i_n, q_p, q_n = (np.asarray(pin, float) for pin in (i_p, i_n, q_p, q_n))
+    return skew_deg(time, i_p - i_n, q_p - q_n, after=after)
+
+
+def pin_duty_pct(time, pin_p, pin_n, after=0.0):
+    """duty_pct of a differential pin pair after a time."""
+    time, difference = np.asarray(time, float), np.asarray(pin_p, float) - np.asarray(pin_n, float)
+    keep = time > after
+    return duty_pct(time[keep], difference[keep])
+
+
 def step_error_pct(measured, model):
     """Largest difference of two responses sampled at the same instants, as a share of
     the model's peak excursion from its first sample."""

@@ -147,3 +147,49 @@ def test_mean_phase_keeps_the_sign_of_a_late_divider():
 def test_mean_phase_needs_edges():
     with pytest.raises(WaveformError):
         waveform.mean_phase([], [0.0, 1e-9])
+
+
+def test_step_error_measures_the_excursion_from_the_first_sample():
+    # from the first sample the excursion is 0.1 V; from the last it would be 0.05 V
+    model = np.array([0.60, 0.70, 0.65])
+    assert waveform.step_error_pct(model + np.array([0, 0.01, 0]), model) == pytest.approx(10.0)
+    assert waveform.step_error_pct(model[::-1] + np.array([0, 0.01, 0]), model[::-1]) == pytest.approx(20.0)
+
+
+def test_worst_window_sees_the_last_window_alone():
+    f_ref = 264e6
+    assert waveform.worst_window_ppm(window_edges(f_ref, {72: 40.0}), f_ref) == pytest.approx(40.0, rel=1e-3)
+    assert waveform.worst_window_ppm(window_edges(f_ref, {16: -35.0}), f_ref) == pytest.approx(35.0, rel=1e-3)
+
+
+def pins(frequency, span, step=0.1e-12, delay=0.0, even=0.1):
+    """A differential pair around 0.7 V with a common second harmonic, which moves the crossing
+    of either pin with its own mean but leaves the difference a clean sine."""
+    time = np.arange(0.0, span, step)
+    phase = 2 * np.pi * frequency * (time - delay)
+    common = 0.7 + even * np.cos(2 * phase)
+    return time, common + 0.3 * np.sin(phase), common - 0.3 * np.sin(phase)
+
+
+def test_pin_duty_crosses_p_against_n():
+    time, pin_p, pin_n = pins(4.224e9, 5e-9)
+    assert waveform.pin_duty_pct(time, pin_p, pin_n, after=0.2e-9) == pytest.approx(50.0, abs=0.05)
+    # either pin alone is high for 59 % of the period about its mean
+    assert waveform.duty_pct(time, pin_p, 0.7) == pytest.approx(59.1, abs=0.3)
+
+
+def test_pin_skew_crosses_p_against_n():
+    period = 1 / 4.224e9
+    time, i_p, i_n = pins(4.224e9, 5e-9)
+    _, q_p, q_n = pins(4.224e9, 5e-9, delay=period * (0.25 + 4.0 / 360), even=-0.1)
+    assert waveform.pin_skew_deg(time, i_p, i_n, q_p, q_n, after=0.5e-9) == pytest.approx(4.0, abs=0.05)
+    assert waveform.pin_skew_deg(time, q_n, q_p, i_p, i_n, after=0.5e-9) == pytest.approx(-4.0, abs=0.05)
+
+
+def test_mean_between_interpolates_both_ends():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 2.0, 3.0])
+    assert waveform.mean_between(time, value, 0.5, 2.5) == pytest.approx(1.5)
+    assert waveform.mean_between(time, value ** 2, 1.0, 2.0) == pytest.approx(2.5)
+    with pytest.raises(WaveformError):
+        waveform.mean_between(time, value, -1.0, 2.0)

@@ -42,3 +42,156 @@ stand-in divider put div4 at roughly a third of that time, because both of its
 stages switch in every step. Loading I with a copy of qload (div4's input
 stage) in the trim run alone would bring it to roughly 400 s. The bench still
 loads I with the whole div4, so the budget is not met.
+
+Bench CPU against the plan
+--------------------------
+
+The first cut ran the range at 200 steps an input cycle in every run, trimmed
+for 32 decisions (501 ns) and measured 30 ns at 200 steps, which cost 19 to 41
+CPU-minutes a run in CI. The bench now works as follows:
+
+- The range run (codes 0 and 127) runs at the three corners only, because its
+  rows are judged there. A mismatch sample prints a note in its place.
+- Range and measure run at 50 steps a cycle, each over one comparator period
+  (15.15 ns) after 6 ns.
+- The trim stops after 24 decisions (380 ns). The traces enter their final band
+  within 17, and the last 8 show the dither band that gives the settled code.
+- The trim run loads I with a copy of qload in place of div4 and the c2c
+  followers. qload is div4's input stage, so the load on I is the same, while
+  both stages of div4 switched in every step. The measure run keeps div4.
+
+Before the step was changed we compared 50 and 200 steps a cycle on the same
+netlist (schematic, typical models, ``iq`` bench by hand):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 50 steps
+     - 200 steps
+     - Difference
+   * - skew at code 0, typ
+     - -6.519°
+     - -6.499°
+     - 0.020°
+   * - skew at code 127, typ
+     - +6.589°
+     - +6.577°
+     - 0.012°
+   * - skew at code 10, typ, 15 fF planted on Q
+     - -0.330°
+     - -0.322°
+     - 0.009°
+   * - phase error of mismatch sample 5 at its trimmed code 60
+     - 0.835°
+     - 0.858°
+     - 0.023°
+
+Every difference is below 0.05°, which is small against the 1.5° and 6° rows,
+so 50 steps a cycle is used. At 200 steps the range run took 431 CPU-seconds
+and the measure 221 to 238, against 109 and 52 to 61 at 50.
+
+The budget of the plan is not met. A time step costs two to three times the
+3 ms that the plan assumed, measured while the machine was shared by eight
+runs. The trim run holds 161 000 steps, and its CPU sets the figure:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (schematic, by hand or ``signoff sim``)
+     - Range
+     - Trim
+     - Measure
+     - Total
+   * - typ, wider corrector, qload on I in the trim
+     - 143 s
+     - 1182 s
+     - 83 s
+     - 23.5 min
+   * - fast, wider corrector, qload on I in the trim
+     - 197 s
+     - 1443 s
+     - 110 s
+     - 29.2 min
+   * - mismatch sample 5, first qdiv, div4 in the trim
+     - none
+     - 1049 s
+     - 61 s
+     - 18.5 min
+
+Thirteen runs at these rates take about 280 CPU-minutes against the 70 of
+the plan. A trim run at 25 steps a cycle at typ settled on the same code (45)
+and read the untrimmed skew 0.03° apart, in 673 CPU-seconds, but one corner is
+too little evidence to halve the step of the trim, so the bench keeps 50.
+
+Trim that could not fail
+------------------------
+
+The untrimmed skews of the first cut (-0.65° to +0.70°) already passed the
+1.5° rows, so a trim that did nothing would have passed as well, and mismatch
+sample 5 trimmed from 0.28° to 0.93°. The bench now prints the untrimmed skew
+(skew_untrimmed_deg), read at mid code over the comparator period that ends
+0.5 ns before the first decision of the trim run.
+
+The corner runs carry a planted skew, a plain 7.5 fF capacitor on each side of
+Q in the bench only. It delays Q by about 3° at the pins, which the trim must
+remove to pass the iq_planted row (planted_error_deg, at most 1.5°). The same
+trim serves the iq_phase_corners row. The range run and the mismatch samples
+carry no plant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (schematic)
+     - Plant
+     - Untrimmed
+     - Code
+     - Trimmed
+   * - typ, first qdiv
+     - 15 fF
+     - +5.91°
+     - 10
+     - -0.33°
+   * - typ, qdiv with the wider corrector
+     - 7.5 fF
+     - +3.12°
+     - 45
+     - -0.24°
+   * - fast, qdiv with the wider corrector
+     - 7.5 fF
+     - +2.98°
+     - 42
+     - +0.10°
+   * - slow, qdiv with the wider corrector
+     - 7.5 fF
+     - +3.03°
+     - 52
+     - -0.44°
+   * - mismatch sample 5, first qdiv
+     - none
+     - -0.42°
+     - 60
+     - -0.83°
+
+The three corner runs share one netlist. Sample 5 still trims away from zero, toward the offsets of the detector and
+the comparator, as the plan expects until both offsets are cancelled.
+
+Integrator file not found
+-------------------------
+
+A trim run in a folder with a capital letter in its name stopped with "Unable to
+open input file", because ngspice lowers the case of the d_cosim sim_args and
+Icarus then looked for another folder. The deck now names the compiled
+integrator as ./iq_cosim.vvp, relative to the run folder where ngspice starts.
+
+Trim cost
+---------
+
+The trim at 50 steps a cycle cost 1015 to 1443 CPU-seconds a run, so the 13
+runs of a signoff run came to about 280 CPU-minutes against the 70 planned. The
+trim only has to reach the right decisions, and the settled code is then
+measured at 50 steps a cycle. At typ a trim at 25 steps a cycle settled on the
+same code (45) as at 50 steps, in 673 CPU-seconds instead of 1182, so the trim
+now runs at 25 steps a cycle. This was compared at typ only. A code one step
+off would add at most one corrector step (about 0.2 degrees) to the measured
+error, which the measure run at 50 steps would show.
