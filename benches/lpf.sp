@@ -1,6 +1,7 @@
 lpf loop filter preset through vpre and the pull of vmon after release
 .include ../circuits/lpf.spice
 .include ../circuits/vpre.spice
+.include ../circuits/bias.spice
 .include ../circuits/vco.spice
 .include ../circuits/coil.spice
 .include ../circuits/vmon.spice
@@ -11,6 +12,10 @@ lpf loop filter preset through vpre and the pull of vmon after release
 vsup vdd 0 {vdd}
 vsupa vdda 0 {vdda}
 
+* BIAS
+xbias vbn iref vdda vdd 0 bias
+xpump iref iref 0 0 sg13_lv_nmos w=32u l=2u ng=4
+
 * CONTROL
 * preset is asserted from 0 to 100 ns behind a logic gate's output resistance.
 vpreset preset_src 0 pwl(0 0 0.1n {vdd} 100n {vdd} 100.1n 0)
@@ -18,6 +23,8 @@ rpreset preset_src preset 1k
 vsel sel_src 0 0
 rsel0 sel_src sel0 1k
 rsel1 sel_src sel1 1k
+rsel2 sel_src sel2 1k
+rsel3 sel_src sel3 1k
 vclk clk_src 0 pulse(0 {vdd} 7.5758n 100p 100p 7.4758n 15.1515n)
 rclk clk_src clk 100
 
@@ -26,10 +33,10 @@ rclk clk_src clk 100
 * difference of their tuning voltages after release is the pull of vmon alone.
 * The pump is off during a preset, so in is left open.
 xlpf in vtune preset vpre vdd 0 lpf
-xvpre sel0 sel1 vpre vdd 0 vpre
+xvpre sel0 sel1 sel2 sel3 vbn vpre vdd 0 vpre
 xvmon vtune clk above below vdd 0 vmon
 xlpf_bare in_bare vtune_bare preset vpre_bare vdd 0 lpf
-xvpre_bare sel0 sel1 vpre_bare vdd 0 vpre
+xvpre_bare sel0 sel1 sel2 sel3 vbn vpre_bare vdd 0 vpre
 
 * OSCILLATOR LOADS
 * The oscillators' tails are held off, so the tuning inputs see the varactor

@@ -1,5 +1,5 @@
 .subckt mahiq_top vdda vdd vss ref_clk ctrl_clk bank0 bank1 bank2 bank3 bank4 bank5
-+ icp0 icp1 icp2 icp3 iq0 iq1 iq2 iq3 iq4 iq5 iq6 cp_en preset psel0 psel1
++ icp0 icp1 icp2 icp3 iq0 iq1 iq2 iq3 iq4 iq5 iq6 cp_en preset psel0 psel1 psel2 psel3
 + fb iq_d above below lo_ip lo_in lo_qp lo_qn
 
 * BIAS
@@ -29,6 +29,6 @@ xsdiv f528 fb vdd vss sdiv
 xpfd ref_clk fb up dn vdd vss pfd
 xcp up dn cp_out icp0 icp1 icp2 icp3 cp_en iref vdd vss cp
 xlpf cp_out vtune preset vpre vdd vss lpf
-xvpre psel0 psel1 vpre vdd vss vpre
+xvpre psel0 psel1 psel2 psel3 vbn vpre vdd vss vpre
 xvmon vtune ctrl_clk above below vdd vss vmon
 .ends

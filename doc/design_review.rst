@@ -98,3 +98,225 @@ signoff/pending.
      - serious
      - vpre: three levels on a two-bit select, buffered into the preset switches
      - lpf bench (levels and settling at typical). The logic's select is not built yet (pending)
+
+Review of the preset-level change
+---------------------------------
+
+The change to a 4-bit preset level placed about the estimated lock point was
+reviewed by arithmetic alone, by one reviewer who had no part in it and read
+only the specification and the change. We worked the bank search residual, the
+level choice, the two counts and the pump code through lock points from 0.50 to
+0.64 V. Two shapes of K_VCO(v) were used. The first is a bell curve (ln K
+quadratic in v) through the first oscillator's 138, 189 and 168 MHz/V at 0.50,
+0.575 and 0.65 V, scaled by 164/188 and 178/188 for slow and fast. It gives a
+0.475 to 0.675 V secant of 167.8 MHz/V against the measured 171. The second is
+a curve that just meets the redesign's target, peaked at 1.15 times 148 MHz/V at
+0.575 V and falling to 0.85 times at 0.45 and 0.70 V. Each count was taken at
+both ends of its one-count quantisation, so a count difference is good to two
+counts. Gain is K_VCO times I_CP at the lock point over 170 MHz/V times 500 uA.
+
+We found no fault in the preset's settling. Even a 33 ns tail on vtune after the
+hold, as the lpf bench shows through vmon's input filter, moves the average over
+an 8192-cycle count (31 us) by about 0.2 mV on a 0.2 V step. The change does not
+name the level buffer's supply, so its headroom at 0.40 and 0.75 V was not
+checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - Centring the secant on the lock point removes the slope term but not the curvature term, which is about K'' h^2/6 for a half-span h of 0.1 V. At a typical lock of 0.575 V the levels are 0.475 and 0.675 V, the present plan's own points, and the measured secant of 171 against 188 MHz/V already sets the gain to 1.10 before any quantisation. The bell fit gives 1.13 at a lock of 0.59 V. The curve that meets the redesign's target still reads 159.8 against 170.2 MHz/V at 0.575 V, a gain of 1.065 from curvature alone.
+     - serious
+     - Halve the span to 0.1 V (levels k_c - 2 and k_c + 2). The curvature term falls by four, to a gain of 1.016 on the redesign's curve.
+     - A calibration sweep in the model with K_VCO(v) from the vco bench at each corner, lock points 0.50 to 0.64 V in 10 mV steps, printing the lowest and highest gain after calibration against 0.85 and 1.13
+   * - R2
+     - The count difference over 0.2 V is 25 to 34 counts of 1.031 MHz and is good to two counts, which is 6 to 8%. The pump code rounds by up to 25 uA, or 5% at 500 uA. Together they use the whole window before curvature. At a typical lock of 0.575 V (bell fit) the expected difference is 32.5 counts. A reading of 31 gives K_meas 159.8 MHz/V, a target of 532 uA, code 8 (550 uA) and a gain of 1.22. Even a straight K_VCO with a ±15% slope ends at 0.91 to 1.12.
+     - serious
+     - Count 65536 reference cycles at each level (0.129 MHz a count, 248 us). A 0.1 V difference is then at least 90 counts, so two counts are 2.2%. The counters need 17 bits.
+     - The same sweep with each count forced to both ends of its quantisation. A cocotb case that forces the count difference two low and two high and checks the pump code written
+   * - R3
+     - The lock point is estimated from a 2048-cycle residual (4.125 MHz, or 24 mV at 170 MHz/V, per count) and then rounded to a 25 mV level, so the secant can sit 25 to 37 mV off the lock point. On the redesign's curve at a lock of 0.55 V the true residual is 1.03 counts. A reading of 2 gives v_est 0.527 V, levels 0.425 and 0.625 V, and a secant of 153.2 against 168.2 MHz/V (158.1 when centred). A difference reading of 28 counts then gives code 9 (600 uA) and a gain of 1.19. On the first oscillator near 0.50 V the slope is about 980 MHz/V per volt, so 25 mV moves K_meas by 18%.
+     - moderate
+     - Recount the kept code at 0.575 V over 16384 cycles (0.516 MHz or 3 mV a count) and estimate the lock point from that count. With R1 and R2 this gives a gain of 0.94 to 1.08 on the redesign's curve (typical and slow) and 0.90 to 1.13 on the first oscillator's.
+     - Calibration sweep as in R1. A cocotb case at lock points of 0.55 and 0.60 V that checks the chosen levels are centred within 12.5 mV
+   * - R4
+     - Clipping each level separately shortens the span and moves its centre. At a typical lock of 0.50 V (bell fit) the residual of 3.06 counts can read 4, so v_est is 0.478 V and k_est is 3. The levels become 0 and 7 (0.400 and 0.575 V), a span of 0.175 V centred 12.5 mV below the lock point. The secant is 123.2 against 138 MHz/V, a reading of 19 counts gives code 12 (750 uA), and the gain is 1.22.
+     - moderate
+     - Clip the centre, not the ends. With a 0.1 V span, k_c is held at 4 to 10 (0.50 to 0.65 V), so both levels always exist and the span is always four steps.
+     - cocotb cases at lock points of 0.50 and 0.64 V with the residual one count off each way, checking levels 2 and 6 (0.45 and 0.55 V) and 8 and 12 (0.60 and 0.70 V)
+   * - R5
+     - A search that ends at an end code yields a residual far beyond half a bank step, and the change does not bound it. With the carrier 40 MHz below the bank, the search ends at code 63 with e = +10. Then v_est = 0.575 - 10 * 4.125 / 170 = 0.332 V and k_est = -3, which wraps to 13 in 4 bits. The calibration runs at 0.625 and 0.75 V and writes a pump code to every entry while the loop cannot lock. With the carrier above the bank, e = -10 gives k_est = 17, which wraps to 1 (levels 0.40 and 0.525 V).
+     - moderate
+     - If the residual exceeds 16.5 MHz (4 counts of 2048 cycles, or 32 of 16384), flag a search failure, skip the gain calibration and leave the table alone. Otherwise clip k_c as in R4.
+     - The logic bench's case where calibration cannot succeed, run with the carrier 40 MHz below and above the bank. It checks the failure flag, that the table is unchanged, and that psel never leaves its range
+   * - R6
+     - Levels below 0.45 V and above 0.70 V trip vmon, which the 0.475 and 0.675 V presets never did. A lock at 0.50 V (k_est 4) presets 0.400 V, and a lock at 0.64 V (k_est 10) presets 0.750 V. If the logic acts on vmon during calibration, a drift step changes the bank code between the two counts. The same levels sample K_VCO where the redesign promises nothing. At a lock of 0.50 V a quarter of the 0.40 to 0.60 V span lies below 0.45 V, where the bell fit gives 46 to 88 MHz/V. At a lock of 0.62 V a residual reading of -3 gives levels 0.55 and 0.75 V, and the gain reaches 1.31.
+     - moderate
+     - Keep every level within 0.45 to 0.70 V, which R1 and R4 already give. Ignore vmon and loss of lock while a preset is asserted.
+     - A cocotb case in which vmon asserts during a preset, checking that the bank code does not move. The calibration sweep prints the lowest and highest level used
+   * - R7
+     - The change does not say that the pump is held off while a preset is held. With the loop off frequency, a tristate PFD gives about half of I_CP on average toward lock. 250 uA through a 50 Ohm switch shifts each level by 12.5 mV toward the lock point, so the 0.2 V difference is really 0.175 V. K_meas then reads 14% high and the gain falls to 0.875 before quantisation, and to 0.83 with R2.
+     - moderate
+     - Hold up and down off, with the PFD in reset, whenever psel presets the filter. The bank search counts need the same.
+     - lpf bench with the pump running during a preset, printing the level offset. A cocotb assertion that up and down are never active while a preset is asserted
+   * - R8
+     - The new code 0000 is 0.400 V, where the old 00 was 0.575 V. The old codes 01 and 10 extended with zeros give 0.425 and 0.450 V instead of 0.475 and 0.675 V. A reset value of zero, or psel2 and psel3 tied low in an existing bench, runs the search at 0.400 V. The kept code then locks near 0.40 V, below vmon's window and at the end of the pump's matched range. Code 15 (0.775 V) lies outside that range and exists only to be clipped.
+     - moderate
+     - Offset the select so that 0000 is 0.575 V. One way is 0.575 + 0.025 k V for k = -7 to +7 in two's complement, with 1000 decoded as 0.575 V. Recode every bench that drives psel.
+     - The Icarus reset test checks that psel after reset is the 0.575 V code. vpre bench prints all levels at each corner
+   * - R9
+     - K_meas divides by the nominal level difference, so any error in the level step passes straight into the gain, and the change gives no tolerance for the new ladder. The present vpre gives 0.4786 and 0.6700 V for the 0.475 and 0.675 V points, 191.4 mV apart instead of 200 mV. The same error in the new ladder would read K_meas 4.3% low and raise the gain by 1.045 on its own. The rppd ratio holds over corners, but the reference's error and the buffer's gain error do not cancel.
+     - minor
+     - Hold the level step within 1% at every corner and temperature. If the buffer cannot, trim the reference.
+     - vpre bench prints each level and the largest step error at typical, slow and fast, with a limit of 1%
+
+Every fix in the table above was built as proposed, with the numbers of R1 to R9:
+a signed 4-bit level select with 0000 at 0.575 V, a 16384-cycle recount for the
+lock-point estimate, levels two steps either side of a centre clipped to 0.50 to
+0.65 V, 65536-cycle counts, the pump held off during every preset, and a failed
+search left uncalibrated. The longer counts put the cold start at about 606 us in
+the logic bench, against the plan's budget of 150 us, which the plan set before
+the counts were lengthened. No requirement of the specification bears on it.
+
+Findings on the first cut and the changed plan
+----------------------------------------------
+
+The plan's second and third review tables (F1 to F19 and P1 to P9) were taken
+into the design as below. Figures are from the schematic runs named, at typ,
+slow and fast unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - F1, P3
+     - VCO tails saturated and the pair's V_CE reached 1.92 V, with bases fed from about 4 kOhm
+     - serious
+     - Bases one PMOS V_SG below vdda, 0.84 kOhm at DC, tracking vdda. Pair peak V_CE 1.44, 1.34 and 1.48 V (1.55 V at slow and cold), tail V_BC at most -0.11 V (+0.20 V at slow and cold)
+     - vco bench rows vco_tail_vbc and vco_pair_vce at every corner; crossings by hand (doc/failures/vco.rst)
+   * - F2
+     - Replica followed vdda and temperature, giving -30 MHz/V of pushing and 0.19 V of lock-point drift
+     - serious
+     - Replica near threshold at 25 uA mirrored from vbn, with the varactor's body condition. Pushing -6.0, -7.4 and -5.9 MHz/V, lock point 0.578, 0.576 and 0.629 V at -40, 27 and 125 C
+     - vco bench row vco_pushing at every corner; supply_ripple through the model
+   * - F3, P2
+     - Corrector range ±4.4 degrees at the pins at fast
+     - serious
+     - Latches with cascoded tails beside the clock devices and a 1 mA corrector DAC. Pin range -13.7/+13.2, -21.3/+20.6 and -9.5/+9.1 degrees
+     - qdiv bench rows qdiv_pin_range_low and _high; iq bench rows iq_range_low, iq_range_high, skew_low_typ, skew_high_typ
+   * - F4
+     - +29 fC a cycle in phase, depending on the start
+     - moderate
+     - Up and down paths one stage deep each, dummy switches that turn off late, up inverter pull-down sized for zero charge. +0.05, +0.31 and -1.25 fC, under 1.2 fC of spread over three starts
+     - cp_offset bench rows pump_offset and pump_offset_start
+   * - F5
+     - Decks needed operating-point hints on the bandgap and the PFD
+     - moderate
+     - PFD with one DC state; bias start-up from vdda released by its own output. The decks carry no hints
+     - bias bench row bias_startup; every deck runs without hints. Points off the corner grid still fail (bias-op in signoff/pending)
+   * - F6
+     - vmon pulled vtune 19 mV after a preset
+     - moderate
+     - 8 MOhm input resistors and 0.25 pF. 0.41, 0.66 and 0.47 mV
+     - lpf bench row vmon_pull
+   * - F7
+     - Model used typical filter values at every corner
+     - serious
+     - The five elements measured through the netlist at each corner
+     - model bench; test that 10% on R2 moves the bandwidth; fault lpf_r2_half_length
+   * - F8
+     - Half-period delay overstated the bandwidth by 3 to 4%
+     - moderate
+     - Sampled z-domain loop over one reference period
+     - tests against an independent aliased-sum loop gain, within 1e-4
+   * - F9
+     - The trim could not fail and moved toward the offsets
+     - serious
+     - Untrimmed skew printed; a planted skew of about 3 degrees on the corner runs
+     - iq bench row iq_planted at every corner
+   * - F10
+     - Event model lost the first down pulse on an early start
+     - moderate
+     - Integration from the first edge of either sign
+     - tests at +5 and -5 ps against the sampled form
+   * - F11
+     - Model anchored on one divided period
+     - serious
+     - Anchors over 8 divided periods with the pump off
+     - loop bench, model_agreement
+   * - F12
+     - vpre levels followed vdd
+     - moderate
+     - Levels from a current made from vbn through an rppd ladder
+     - vpre bench rows
+   * - F13
+     - Pump top code 768 to 794 uA at slow
+     - minor
+     - Segmented DAC with its own cascodes. 904, 899 and 908 uA
+     - cp bench row pump_top_current; fault cp_up_segment_copy on pump_match
+   * - F14, P4
+     - Secant calibration at fixed levels missed the gain at lock
+     - serious
+     - Calibration about the estimated lock point (the preset-level change above) and a flatter varactor
+     - model bench prints the gain and bandwidth over the lock-point span; cocotb calibration cases
+   * - F15, P1
+     - CI did not fit a 2-core machine
+     - serious
+     - Range at the corners only, 50 steps a cycle for range and measure, trim by decision count at 25 steps a cycle, loop in the two-run form
+     - summed CPU printed by .ci/run. Still over 200 CPU-minutes (signoff/pending)
+   * - F16
+     - ngspice run two ways, mixer load written three times
+     - minor
+     - spice.run and spice.mixer_load serve every command bench
+     - tests/test_spice.py
+   * - F17
+     - Mutants of the measurements survived
+     - serious
+     - Known-answer tests for each named mutant
+     - tests/test_characterise.py, tests/test_iq_bench.py, tests/test_waveform.py
+   * - F18
+     - Pending rows hid regressions at typ
+     - moderate
+     - Own rows at typ for swing and skew, and a phase-drift row
+     - rows skew_low_typ, skew_high_typ, swing_typ, phase_drift
+   * - F19
+     - Block benches ran by hand at typ only
+     - moderate
+     - Every block bench is a signoff deck run at every corner, with rows where a figure guards a budget
+     - benches vco, qdiv, cp, cp_offset, pfd, bias, lpf, vmon, tspc, div4, obuf, iqdet, obuf_load
+   * - P5
+     - qdiv tails near 0.15 V at slow and cold
+     - serious
+     - Tails at 0.68 V or more at the crossing (0.76 V at slow)
+     - qdiv bench row qdiv_tail_vce; the crossing run by hand
+   * - P6
+     - Drift and loss of lock fired on the same samples
+     - moderate
+     - vmon out of window with the count in lock steps the code; a count three off relocks at the stored code
+     - cocotb railed-loop and relock cases
+   * - P7
+     - Calibration wrote one entry
+     - moderate
+     - Every entry the host has not overridden
+     - cocotb calibration case; fault logic_calibration_one_entry
+   * - P8
+     - Stretch row needs both offsets cancelled
+     - moderate
+     - Not built. The stretch row gates nothing
+     - iq_phase_stretch, printed
+   * - P9
+     - A layout fault of an asymmetric route is caught by nothing
+     - minor
+     - Comes with the drawn divider, which is not drawn yet
+     - the layout fault (signoff/pending)

@@ -23,13 +23,18 @@ sdiv     ck fb vdd vss                                                      vdd
 pfd      ref fb up dn vdd vss                                               vdd
 cp       up dn vout icp0 .. icp3 en iref vdd vss                            vdd
 lpf      in vtune preset vpre vdd vss                                       none
-vpre     sel0 sel1 out vdd vss                                              vdd
+vpre     sel0 .. sel3 vbn out vdd vss                                       vdd
 vmon     vtune clk above below vdd vss                                      vdd
 obuf     in_p in_n out_p out_n pin_p pin_n vbn vdda vdd vss                 vdda, vdd
 iqdet    i_p i_n q_p q_n out_p out_n vbn vdda vdd vss                       vdda, vdd
 comp     in_p in_n clk d vdd vss                                            vdd
 bias     vbn iref vdda vdd vss                                              vdda, vdd
 ======== ================================================================== ========
+
+The top, ``mahiq_top``, has these ports in this order::
+
+    vdda vdd vss ref_clk ctrl_clk bank0 .. bank5 icp0 .. icp3 iq0 .. iq6
+    cp_en preset psel0 .. psel3 fb iq_d above below lo_ip lo_in lo_qp lo_qn
 
 Shared bias
 -----------
@@ -39,6 +44,7 @@ that the unit tail, an npn13G2 with Nx=1 and an rppd emitter resistor of
 w=1u l=3u (841 Ohm at typical), sinks 0.25 mA. That puts vbn near 1.03 V at
 typical. A tail of n units is an npn13G2 with Nx=n and an emitter resistor of
 w=n*1u l=3u, or any other pair that a block states beside the device.
+vpre also takes vbn, as the reference for its preset levels.
 
 ``iref`` carries 50 uA from the bias block into the pump, which holds the node
 near one NMOS threshold with a diode-connected device to vss.

@@ -43,3 +43,25 @@ preset fails outright. The switches measure 330 Ohm at worst and C2 ends the
 100 ns preset 44 mV from vpre. The thin-oxide switches run out of gate drive
 at 1.14 V with the cold threshold, so a wider switch alone will not reach
 50 Ohm there. Switches with a boosted gate or from vdda are the likely fix.
+
+Preset switches still thin-oxide
+--------------------------------
+
+With the new vpre buffer the lpf bench gives these C2 errors at the end of
+the preset from 0.95 V to 0.575 V (schematic). The switches are unchanged.
+
+=========== =============== ================
+Corner      worst switch    C2 at 100 ns
+            resistance      from vpre
+=========== =============== ================
+typ         47 Ohm          0.08 mV
+slow        71 Ohm          1.2 mV
+fast        27 Ohm          0.002 mV
+slow, -40 C 330 Ohm         0.55 mV
+=========== =============== ================
+
+The switches still miss 50 Ohm at slow and at the slow and cold crossing.
+Thick-oxide switches with their gates driven from vdda would mend both, but
+lpf has no vdda port. Adding one changes the lpf instance in the analog top
+and in every deck that builds the filter, so the switches are left as they
+are until the port list is changed.
