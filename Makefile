@@ -2,9 +2,9 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= typ
 CONFIG := signoff/mahiq.toml
-BENCHES := vco qdiv div4 tspc pfd cp lpf obuf iqdet comp vmon bias
+BENCHES := vco qdiv cp cp_offset pfd bias lpf vpre vmon tspc comp div4 obuf iqdet obuf_load
 
-.PHONY: deps lock model iq test benches signoff cpu plots clean
+.PHONY: deps lock model iq logic synth test benches signoff cpu plots clean
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -23,15 +23,16 @@ iq: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# BLOCK BENCHES AT TYPICAL, BY HAND
+# BLOCK BENCHES AT ONE CORNER
 benches:
-	mkdir -p build/benches
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/benches/
-	set -o pipefail; for bench in $(BENCHES); do \
-	  echo "== $$bench"; \
-	  (cd build/benches && PDK=ihp-sg13g2 ngspice -b ../../benches/$$bench.sp > $$bench.log 2>&1) || exit 1; \
-	  grep -E '^[a-z_0-9]+ *= ' build/benches/$$bench.log || true; \
-	done
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER)
+
+# LOGIC
+logic: deps
+	$(PYTHON) tests/logic/run.py
+
+synth:
+	$(PYTHON) tests/logic/synth.py
 
 signoff: deps
 	signoff run $(CONFIG)

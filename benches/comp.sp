@@ -1,10 +1,4 @@
-comp clocked comparator at the typical corner
-.lib cornerMOSlv.lib mos_tt
-.lib cornerMOShv.lib mos_tt
-.lib cornerHBT.lib hbt_typ
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vdd=1.2 vdda=2.5
+comp clocked comparator
 .param period=15.1515n
 .include ../circuits/comp.spice
 
@@ -80,6 +74,6 @@ foreach dvmv -10 -1 1 10
   echo "idd_ua_$tag$&mag = $&idd_ua"
   echo "input_kick_mv_pp_$tag$&mag = $&kick_mv"
 end
-rusage
+rusage everything
 .endc
 .end
