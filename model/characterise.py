@@ -1,27 +1,429 @@
 import argparse
+import math
+import re
+import resource
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import loop, spice, waveform  # noqa: E402
+from model import loop, spice, spur, waveform  # noqa: E402
 from model.spice import ROOT, SpiceError  # noqa: E402
 
 F_TARGET = loop.F_LOCK
 T_REF = 1 / loop.F_REF
+T_CTRL = 4 * T_REF
+STEP = 1 / (50 * F_TARGET)                      # 50 steps an oscillator cycle
+COUNT_HZ = loop.N_DIV * loop.F_REF              # oscillator frequency of one count a reference cycle
+
+# SEARCH AND CALIBRATION
 V_PRESET = 0.575
-WINDOW = (0.40, 0.75)
-START_ERROR = 0.025 * T_REF
-ICP_CODE = 7
+LEVEL_STEP = 0.025
+CENTRE_LEVELS = (-3, 3)
+GAIN_LEVELS = 2                                 # levels either side of the centre for the gain counts
+RESIDUAL_CYCLES = 2048
+RESIDUAL_LIMIT = 4
+RECOUNT_CYCLES = 16384
+GAIN_CYCLES = 65536
+K_NOMINAL = 170e6
+I_NOMINAL = 500e-6
+PUMP_BASE = 150e-6
+PUMP_STEP = 50e-6
+PUMP_CODES = (0, 15)
+ICP_RESET = 7
 IQ_CODE = 64
-STEP = 2.4e-12
+PRESET_HOLD = 8 * T_CTRL
+RELOCK_CYCLES = 900                             # 3.4 us, past the 3 us limit
+
+# BANDS AND WINDOWS
+WINDOW = (0.40, 0.75)
+GAIN_WINDOW = (0.45, 0.70)
+COVER = (8.28e9, 8.62e9)
+START_ERROR = 0.025 * T_REF
+PROBE_ERROR = 30e-12                            # divided clock late in the transistor run
+PROBE_CYCLES = 10
+
+# OSCILLATOR RUNS
+START_UP = 3e-9
+SEARCH_MEASURE = 1e-9
+SWITCH_SETTLE = 0.25e-9
+SWITCH_MEASURE = 0.7e-9
+RAMP = 7e-9
+RAMP_HOLD = 1.5e-9
+RAMP_WINDOW = 4                                 # oscillator cycles a point of the tuning curve
+RAMP_ENDS = (0.35, 0.80)                        # beyond the window, for the varactor's lag
+TUNING_DEGREE = 5
+
+KICK = ".ic v({p})={{vdda-0.002}} v({n})={{vdda-0.006}}"
 
 
 def bits(value, count):
     return [(value >> bit) & 1 for bit in range(count)]
 
+
+def nearest(x):
+    """Rounding of the logic: halves go up."""
+    return math.floor(x + 0.5)
+
+
+def clip(x, bounds):
+    return min(max(x, bounds[0]), bounds[1])
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# SEARCH
+
+def search(frequency):
+    """The bank code the logic's search settles on, from frequency(code) at the preset voltage:
+    successive approximation (a higher code switches in more capacitance), then the nearer
+    of k and k + 1."""
+    code = 0
+    for bit in reversed(range(6)):
+        trial = code | (1 << bit)
+        if frequency(trial) > F_TARGET:
+            code = trial
+    if code < 63 and abs(frequency(code + 1) - F_TARGET) < abs(frequency(code) - F_TARGET):
+        code += 1
+    return code
+
+
+# GAIN CALIBRATION
+
+def count(f_osc, cycles):
+    """Divided edges that the logic's counter sees in `cycles` reference cycles."""
+    return math.floor(f_osc * cycles / COUNT_HZ)
+
+
+def level_voltage(level):
+    return V_PRESET + LEVEL_STEP * level
+
+
+def pump_code_current(code):
+    return PUMP_BASE + PUMP_STEP * code
+
+
+class Calibration(NamedTuple):
+    residual: int
+    failed: bool
+    error: int
+    v_estimate: float
+    centre: int
+    v_low: float
+    v_high: float
+    count_low: int
+    count_high: int
+    k_measured: float
+    pump_code: int
+
+
+def calibrate(f_preset, tuning):
+    """The logic's lock-point estimate and gain calibration at the searched code. f_preset is
+    the frequency with the preset at V_PRESET, tuning(v) the frequency at a preset level v.
+    Every count is an integer as the counters hold it."""
+    residual = count(f_preset, RESIDUAL_CYCLES) - RESIDUAL_CYCLES
+    failed = abs(residual) > RESIDUAL_LIMIT
+    error = count(f_preset, RECOUNT_CYCLES) - RECOUNT_CYCLES
+    v_estimate = V_PRESET - error * (COUNT_HZ / RECOUNT_CYCLES) / K_NOMINAL
+    centre = clip(nearest((v_estimate - V_PRESET) / LEVEL_STEP), CENTRE_LEVELS)
+    v_low, v_high = level_voltage(centre - GAIN_LEVELS), level_voltage(centre + GAIN_LEVELS)
+    count_low, count_high = count(tuning(v_low), GAIN_CYCLES), count(tuning(v_high), GAIN_CYCLES)
+    k_measured = (count_high - count_low) * (COUNT_HZ / GAIN_CYCLES) / (v_high - v_low)
+
+    # A flat or falling count asks for the most current the pump has.
+    if failed:
+        code = ICP_RESET
+    elif k_measured <= 0:
+        code = PUMP_CODES[1]
+    else:
+        code = clip(nearest((K_NOMINAL * I_NOMINAL / k_measured - PUMP_BASE) / PUMP_STEP), PUMP_CODES)
+    return Calibration(residual, failed, error, v_estimate, centre, v_low, v_high, count_low, count_high,
+                       k_measured, code)
+
+
+def loop_gain(k_vco, i_cp):
+    return k_vco * i_cp / (K_NOMINAL * I_NOMINAL)
+
+
+# TUNING CURVE
+
+class TuningCurve:
+    """Oscillator frequency (Hz) against tuning voltage (V) at one bank code, a least-squares polynomial."""
+
+    def __init__(self, v, f, degree=TUNING_DEGREE):
+        v, f = np.asarray(v, float), np.asarray(f, float)
+        if v.shape != f.shape or v.size < degree + 3:
+            raise ValueError(f"{v.size} points for a tuning curve of degree {degree}")
+        self.low, self.high = float(v.min()), float(v.max())
+        self.fit = np.polynomial.Polynomial.fit(v, f, degree)
+        self.slope_fit = self.fit.deriv()
+        self.residual = float(np.sqrt(np.mean((self.fit(v) - f) ** 2)))
+
+    def __call__(self, v):
+        # Outside the fitted range the curve goes on along its end tangent, because the
+        # polynomial itself runs off within tens of millivolts.
+        end = min(max(v, self.low), self.high)
+        return float(self.fit(end) + self.slope_fit(end) * (v - end))
+
+    def slope(self, v):
+        return float(self.slope_fit(min(max(v, self.low), self.high)))
+
+    def voltage(self, f, low=None, high=None):
+        """Tuning voltage at which the curve reaches f, by bisection inside the fitted range."""
+        low, high = self.low if low is None else low, self.high if high is None else high
+        f_low, f_high = self(low) - f, self(high) - f
+        if f_low * f_high > 0:
+            raise ValueError(f"{f / 1e9:.4f} GHz is outside {self(low) / 1e9:.4f} to {self(high) / 1e9:.4f} GHz")
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if (self(middle) - f) * f_low > 0:
+                low, f_low = middle, self(middle) - f
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+
+def curve_points(time, tank, bias, cycles=RAMP_WINDOW, after=0.0):
+    """(v, f) of each run of `cycles` oscillator cycles after a time: the mean of the varactor's
+    bias, as a tuning voltage, and the mean frequency over the same edges."""
+    edges = waveform.crossings(time, tank, 0.0, "rise")
+    edges = edges[edges > after]
+    if edges.size < 2 * cycles + 1:
+        raise waveform.WaveformError(f"{edges.size} oscillator edges, too few for a tuning curve")
+    starts, ends = edges[:-cycles:cycles], edges[cycles::cycles]
+    v = np.array([waveform.mean_between(time, bias, start, end) for start, end in zip(starts, ends)])
+    return v, cycles / (ends - starts)
+
+
+def varactor_nodes(netlist_text):
+    """The channel node of the oscillator's MOS varactors (rfmode=1) and their gate nodes,
+    grouped by the resistor's far end that holds them (their replica)."""
+    found = re.search(r"(?ms)^\.subckt\s+vco\b.*?^\.ends", netlist_text)
+    if not found:
+        raise SpiceError("no vco subcircuit in the netlist")
+    lines = [line.split("$")[0].split() for line in found.group(0).split("\n")]
+    devices = [words for words in lines if any(re.fullmatch(r"rfmode\s*=\s*1", word) for word in words)]
+    if not devices:
+        raise SpiceError("the vco subcircuit has no varactor (rfmode=1) to read its bias on")
+    channels = {words[1] for words in devices} | {words[3] for words in devices}
+    if len(channels) != 1:
+        raise SpiceError(f"the varactors do not share one channel node ({', '.join(sorted(channels))})")
+    groups = {}
+    for gate in sorted({words[2] for words in devices}):
+        feeds = [words[1] if words[2] == gate else words[2] for words in lines
+                 if len(words) > 4 and words[0].lower().startswith("xr") and gate in words[1:3]]
+        groups.setdefault(feeds[0] if len(feeds) == 1 else gate, []).append(gate)
+    if len(groups) > 2:
+        raise SpiceError(f"the varactor gates hang from {len(groups)} replicas; the bench reads one or two")
+    return channels.pop(), list(groups.values())
+
+
+def best_curve(time, tank, channel, shifts, weights=11):
+    """The tuning curve against the channel less the gates' shift. With two groups of gates the
+    shift is a weighted mean of theirs, and the weight with the smallest fit residual is kept."""
+    if len(shifts) == 1:
+        return TuningCurve(*curve_points(time, tank, channel - shifts[0], after=START_UP))
+    curves = [TuningCurve(*curve_points(time, tank, channel - share * shifts[0] - (1 - share) * shifts[1],
+                                        after=START_UP))
+              for share in np.linspace(0.0, 1.0, weights)]
+    return min(curves, key=lambda curve: curve.residual)
+
+
+# BANDS
+
+def estimated_frequencies(measured):
+    """Frequency of every code at the preset voltage, interpolated in 1/f^2 (linear in the
+    switched capacitance) between the measured codes, with the end slopes carried on."""
+    codes = np.array(sorted(measured), float)
+    inverse = np.array([measured[int(code)] ** -2 for code in codes])
+    if codes.size < 2:
+        raise ValueError("two or more measured codes are needed to place the bands")
+    every = np.arange(64, dtype=float)
+    result = np.interp(every, codes, inverse)
+    below, above = every < codes[0], every > codes[-1]
+    result[below] = inverse[0] + (every[below] - codes[0]) * (inverse[1] - inverse[0]) / (codes[1] - codes[0])
+    result[above] = inverse[-1] + (every[above] - codes[-1]) * (inverse[-1] - inverse[-2]) / (codes[-1] - codes[-2])
+    return result ** -0.5
+
+
+def band_codes(measured, below, above, span=COVER, margin=1):
+    """Codes whose band (f - below to f + above about the preset frequency) is estimated to
+    reach into the span, with `margin` more codes at each end."""
+    f = estimated_frequencies(measured)
+    inside = np.nonzero((f + above >= span[0]) & (f - below <= span[1]))[0]
+    if inside.size == 0:
+        raise ValueError("no bank code is estimated to reach the covered span")
+    return list(range(max(0, inside[0] - margin), min(63, inside[-1] + margin) + 1))
+
+
+def band_cover(bands, f_centre=F_TARGET, span=COVER):
+    """Covered range about f_centre and the smallest overlap of adjacent codes in the span.
+
+    bands maps each code to (f_low, f_high), its frequencies at the two ends of the tuning
+    window. Returns (cover low, cover high, smallest overlap, lower code of that pair). A
+    negative overlap is a gap."""
+    if not bands:
+        raise ValueError("no bands")
+    pieces = sorted((low, high) for low, high in bands.values())
+    merged = [list(pieces[0])]
+    for low, high in pieces[1:]:
+        if low <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    around = [piece for piece in merged if piece[0] <= f_centre <= piece[1]]
+    if not around:
+        raise ValueError(f"no band covers {f_centre / 1e9:.4f} GHz")
+    cover_low, cover_high = around[0]
+
+    overlap, pair = math.inf, None
+    for code in sorted(bands):
+        if code + 1 not in bands:
+            continue
+        (low_a, high_a), (low_b, high_b) = bands[code], bands[code + 1]
+        top, bottom = min(high_a, high_b), max(low_a, low_b)
+        if min(top, bottom) > span[1] or max(top, bottom) < span[0]:
+            continue
+        if top - bottom < overlap:
+            overlap, pair = top - bottom, code
+    if pair is None:
+        raise ValueError("no adjacent pair of measured codes meets in the span")
+    return cover_low, cover_high, overlap, pair
+
+
+def bands_complete(bands, span=COVER):
+    """Codes to add: the neighbour beyond each end of the measured run whose band still reaches the span."""
+    codes = sorted(bands)
+    more = []
+    first, last = codes[0], codes[-1]
+    if first > 0 and bands[first][0] <= span[1]:
+        more.append(first - 1)
+    if last < 63 and bands[last][1] >= span[0]:
+        more.append(last + 1)
+    return more
+
+
+# CLOSED-LOOP FIGURES
+
+def phase_drift(reference, divided, cycles=64):
+    """Drift (s) of the divided edges against the reference over the last `cycles` reference
+    cycles, from a straight line through each reference edge's phase (positive: divided falls behind)."""
+    reference, divided = np.asarray(reference, float), np.asarray(divided, float)
+    if reference.size < cycles + 1 or divided.size < 2:
+        raise waveform.WaveformError(f"{reference.size} reference edges, but {cycles} cycles need {cycles + 1}")
+    tail = reference[-(cycles + 1):]
+    nearest_edges = divided[np.abs(divided[None, :] - tail[:, None]).argmin(axis=1)]
+    slope = np.polyfit(tail - tail[0], nearest_edges - tail, 1)[0]
+    return float(slope * (tail[-1] - tail[0]))
+
+
+def settling_figures(waves, vdd, fb="v(fb)", ref="v(ref_clk)"):
+    """Lock and phase of a closed run from its divided and reference clocks."""
+    time = waves["time"]
+    fb_edges = waveform.crossings(time, waves[fb], vdd / 2, "rise")
+    ref_edges = waveform.crossings(time, waves[ref], vdd / 2, "rise")
+    return {
+        "lock_ppm": waveform.worst_window_ppm(fb_edges, loop.F_REF),
+        "phase_drift_ps": abs(phase_drift(ref_edges, fb_edges)) * 1e12,
+        "static_phase_ps": waveform.mean_phase(ref_edges[-16:], fb_edges) * 1e12,
+    }
+
+
+def pin_figures(waves, span):
+    """Swing, skew and duty at the output pins over the last 3 ns."""
+    time, tail = waves["time"], span - 3e-9
+    i_diff, q_diff = waves["v(lo_ip)"] - waves["v(lo_in)"], waves["v(lo_qp)"] - waves["v(lo_qn)"]
+    return {
+        "swing_vpp": min(waveform.peak_to_peak(time, i_diff, after=tail), waveform.peak_to_peak(time, q_diff, after=tail)),
+        "lo_skew_deg": waveform.pin_skew_deg(time, waves["v(lo_ip)"], waves["v(lo_in)"], waves["v(lo_qp)"],
+                                            waves["v(lo_qn)"], after=tail),
+        "lo_duty_pct": waveform.pin_duty_pct(time, waves["v(lo_ip)"], waves["v(lo_in)"], after=tail),
+    }
+
+
+def lock_figures(waves, vdd, span):
+    """Lock, phase and swing of a closed transistor loop from its saved waves."""
+    return settling_figures(waves, vdd) | pin_figures(waves, span)
+
+
+def count_error(reference, divided, cycles=PROBE_CYCLES, end=math.inf):
+    """Divided edges less reference edges over the first `cycles` reference cycles, each
+    cycle counted from half a period before its reference edge."""
+    reference, divided = np.asarray(reference, float), np.asarray(divided, float)
+    if reference.size < cycles:
+        raise waveform.WaveformError(f"{reference.size} reference edges, {cycles} needed for the count")
+    start, stop = reference[0] - T_REF / 2, reference[cycles - 1] + T_REF / 2
+    if stop > end:
+        raise waveform.WaveformError("the run ends before the last counted cycle")
+    return int(np.count_nonzero((divided >= start) & (divided < stop))) - cycles
+
+
+def correction_sign(charge, phase_error, k_vco):
+    """+1 when the pump's net charge moves the divided clock toward the reference, else -1.
+    phase_error is divided less reference (positive: divided late)."""
+    if phase_error == 0 or k_vco == 0:
+        raise ValueError("no phase error or no oscillator gain, so no sign to check")
+    return 1 if charge * phase_error * k_vco > 0 else -1
+
+
+def filter_charge(waves, values, start, stop, nodes):
+    """Net charge (C) that reached the three filter capacitors between two times, from the
+    change of their node voltages (nodes: C1, C2 and C3 in order)."""
+    time = waves["time"]
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise waveform.WaveformError(f"the window {start:.4g} to {stop:.4g} s is not inside the run")
+    change = [float(np.interp(stop, time, waves[name]) - np.interp(start, time, waves[name])) for name in nodes]
+    return values.c1 * change[0] + values.c2 * change[1] + values.c3 * change[2]
+
+
+class Anchor(NamedTuple):
+    f_close: float      # oscillator frequency with the pump off, Hz
+    v_close: np.ndarray  # C1, C2 and C3 node voltages with the pump off, V
+    start_error: float  # first divided edge after the close less its reference edge, s
+    enabled: np.ndarray  # reference edges with the pump on, s
+
+
+def anchor(waves, vdd, window_edges, cp_en_at, cycles=8):
+    """The closed run's state before the loop closes: frequency and filter voltages over the
+    last `cycles` divided periods before the pump is enabled, and the first phase error."""
+    time = waves["time"]
+    fb_edges = waveform.crossings(time, waves["v(fb)"], vdd / 2, "rise")
+    ref_edges = waveform.crossings(time, waves["v(ref_clk)"], vdd / 2, "rise")
+    held = fb_edges[fb_edges < cp_en_at][-(cycles + 1):]
+    if held.size < cycles + 1:
+        raise waveform.WaveformError(f"{held.size} divided edges before the close, {cycles + 1} needed")
+    if window_edges is not None and np.max(np.abs(held - window_edges)) > 1e-12:
+        raise waveform.WaveformError("the divided clock left the probe's phase before the loop closed")
+    f_close = cycles * loop.N_DIV / (held[-1] - held[0])
+    v_close = np.array([waveform.mean_between(time, waves[name], held[0], held[-1])
+                        for name in ("v(xtop.cp_out)", "v(xtop.xlpf.nz)", "v(xtop.vtune)")])
+    enabled = ref_edges[ref_edges > cp_en_at]
+    after = fb_edges[fb_edges > cp_en_at]
+    if enabled.size < 2 or after.size < 1:
+        raise waveform.WaveformError("no edges after the pump is enabled")
+    return Anchor(f_close, v_close, float(after[0] - enabled[0]), enabled)
+
+
+def model_agreement(waves, start, curve, i_up, i_dn, q_offset, values, vtune="v(xtop.vtune)"):
+    """Tuning voltage of the transistor loop and of the event model at each enabled reference
+    edge, the model started from the anchor, and their difference as a share of the model's excursion."""
+    v_tune = start.v_close[2]
+
+    def vco(v):
+        return start.f_close + curve(v) - curve(v_tune)
+
+    _, _, v_model = loop.settle(start.v_close, start.start_error, 0.5 * (i_up + i_dn), curve.slope(v_tune), v_tune,
+                                start.enabled.size, vco=vco, q_offset=q_offset, values=values, i_up=i_up, i_dn=i_dn)
+    v_transistor = np.interp(start.enabled - 20e-12, waves["time"], waves[vtune])
+    return v_transistor, v_model, waveform.step_error_pct(v_transistor, v_model)
+
+
+# DECKS
 
 def reference_source(vdd, pulses, stop, edge=50e-12):
     """A PWL reference, low until its first pulse; pulses are (rising edge, high time)."""
@@ -35,128 +437,280 @@ def reference_source(vdd, pulses, stop, edge=50e-12):
     return "vref ref_src 0 pwl(" + " ".join(points) + ")"
 
 
-def top_deck(setting, title, code, v_start, stop, cp_en_at=None, ref_pulses=(), saves=(), extra=""):
+def stepped_source(name, schedule, edge=50e-12):
+    """A held level through 1 kOhm, stepping at each (time, volts) of the schedule after the first."""
+    (_, first), points = schedule[0], []
+    for (start, level), (_, before) in zip(schedule[1:], schedule[:-1]):
+        if level != before:
+            points += [f"{start:.6e} {before}", f"{start + edge:.6e} {level}"]
+    source = f"pwl(0 {first} {' '.join(points)})" if points else f"{first}"
+    return [f"v{name} {name}_src 0 {source}", f"r{name} {name}_src {name} 1k"]
+
+
+def top_ports(text=None):
+    """Port names of mahiq_top, in order."""
+    text = (ROOT / "circuits/mahiq_top.spice").read_text() if text is None else text
+    found = re.search(r"(?ms)^\.subckt\s+mahiq_top\s+(.*?)\n(?!\+)", text)
+    if not found:
+        raise SpiceError("no .subckt mahiq_top in circuits/mahiq_top.spice")
+    return found.group(1).replace("\n+", " ").split()
+
+
+def top_deck(setting, title, code, pump_code, v_start, stop, cp_en_at=None, ref_pulses=(), saves=(), kick="", ports=None,
+             preset_until=None):
     """The analog top with its stated loads, held codes, a reference through 50 Ohm and the
-    filter capacitors preset to v_start. The pump is off until cp_en_at (never if None)."""
+    filter capacitors preset to v_start. The pump is off until cp_en_at (never if None), and
+    the preset input is asserted until preset_until (never if None)."""
     vdd = setting.vdd
+    ports = ports or top_ports()
     lines = [title, f'.include "{setting.header}"', f'.include "{setting.netlist}"',
              f'.include "{ROOT / "circuits/mahiq_top.spice"}"', "",
-             "* SUPPLIES", "vsup_a vdda 0 {vdda}", "vsup_d vdd 0 {vdd}", "vmix vmix 0 0.6", "",
+             "* SUPPLIES", "vsup_a vdda 0 {vdda}", "vsup_d vdd 0 {vdd}", "vmix mixer 0 0.6", "",
              "* REFERENCE AND LOGIC CLOCK",
              reference_source(vdd, ref_pulses, stop),
              "rref ref_src ref_clk 50",
-             f"vctl ctl_src 0 pulse(0 {vdd} 1n 100p 100p {2 * T_REF - 100e-12:.6e} {4 * T_REF:.6e})",
+             f"vctl ctl_src 0 pulse(0 {vdd} 1n 100p 100p {T_CTRL / 2 - 100e-12:.6e} {T_CTRL:.6e})",
              "rctl ctl_src ctrl_clk 100", "", "* HELD CODES"]
     held = {f"bank{n}": level for n, level in enumerate(bits(code, 6))}
-    held |= {f"icp{n}": level for n, level in enumerate(bits(ICP_CODE, 4))}
+    held |= {f"icp{n}": level for n, level in enumerate(bits(pump_code, 4))}
     held |= {f"iq{n}": level for n, level in enumerate(bits(IQ_CODE, 7))}
-    held |= {"preset": 0, "psel0": 0, "psel1": 0}
+    held |= {port: 0 for port in ports if port.startswith("psel")}
     for name, level in held.items():
         lines += [f"v{name} {name}_src 0 {level * vdd}", f"r{name} {name}_src {name} 1k"]
-    if cp_en_at is None:
-        lines += ["vcp_en cp_en_src 0 0"]
+    if preset_until is None:
+        lines += ["vpreset preset_src 0 0"]
+    else:
+        lines += [f"vpreset preset_src 0 pwl(0 {vdd} {preset_until:.6e} {vdd} {preset_until + 50e-12:.6e} 0)"]
+    lines += ["rpreset preset_src preset 1k"]
+    if cp_en_at is None or cp_en_at <= 0:
+        lines += [f"vcp_en cp_en_src 0 {0 if cp_en_at is None else vdd}"]
     else:
         lines += [f"vcp_en cp_en_src 0 pwl(0 0 {cp_en_at:.6e} 0 {cp_en_at + 50e-12:.6e} {vdd})"]
     lines += ["rcp_en cp_en_src cp_en 1k", "",
-              "xtop vdda vdd 0 ref_clk ctrl_clk bank0 bank1 bank2 bank3 bank4 bank5 icp0 icp1 icp2 icp3",
-              "+ iq0 iq1 iq2 iq3 iq4 iq5 iq6 cp_en preset psel0 psel1 fb iq_d above below lo_ip lo_in lo_qp lo_qn mahiq_top",
-              "", "* MIXER SWITCH LOADS"]
-    for pin in ("lo_ip", "lo_in", "lo_qp", "lo_qn"):
-        lines += [f"xsw_{pin}_a vmix {pin} vmix 0 sg13_lv_nmos w=20u l=0.13u ng=10",
-                  f"xsw_{pin}_b vmix {pin} vmix 0 sg13_lv_nmos w=20u l=0.13u ng=10",
-                  f"c_w_{pin} {pin} 0 10f"]
-    lines += ["", "* PRESET FILTER AND START THE TANK",
+              "xtop " + " ".join("0" if port == "vss" else port for port in ports) + " mahiq_top",
+              "", "* MIXER SWITCH LOADS", *spice.mixer_load(), "",
+              "* PRESET FILTER AND START THE TANK",
               "* Held on C2 alone, the operating point carries no current through R2 and R3, so C1",
               "* and C3 start at the same voltage. Holding their nodes as well stops the operating point.",
-              f".ic v(xtop.xlpf.nz)={v_start}",
-              extra, "* The direct operating-point iteration fails with the filter held; gmin stepping finds it.",
-              ".option noopiter", "* The bandgap's operating point needs a hint.",
-              ".nodeset v(xtop.vbn)=1.03 v(xtop.xbias.bandgap)=1.09", f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
+              f".ic v(xtop.xlpf.nz)={v_start}", kick, f".tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}",
               ".save " + " ".join(saves) + " i(vsup_a) i(vsup_d)",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata waves.txt " + " ".join(saves) + " i(vsup_a) i(vsup_d)", "rusage totcputime", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-KICK = ".ic v(xtop.tank_p)={vdda-0.002} v(xtop.tank_n)={vdda-0.006}"
+def curve_expression(curve, node):
+    """The tuning curve as an ngspice expression of a node voltage, in Hz: the fitted polynomial
+    in Horner form, carried on along its end tangents outside the fitted range."""
+    offset, scale = curve.fit.mapparms()
+    coefficients = curve.fit.coef
 
+    def horner(values, variable):
+        text = f"{values[-1]:.12e}"
+        for value in reversed(values[:-1]):
+            text = f"({value:.12e} + {variable} * {text})"
+        return text
+
+    inside = f"min(max({node}, {curve.low:.9e}), {curve.high:.9e})"
+    mapped = f"({offset:.12e} + {scale:.12e} * {inside})"
+    slope = np.polynomial.polynomial.polyder(coefficients) * scale
+    return f"({horner(coefficients, mapped)} + {horner(slope, mapped)} * ({node} - {inside}))"
+
+
+def subckt_ports(netlist_text, cell):
+    """Port names of a subcircuit in the netlist, in order."""
+    found = re.search(rf"(?m)^\.subckt\s+{cell}\s+(.*(?:\n\+.*)*)", netlist_text)
+    if not found:
+        raise SpiceError(f"no {cell} subcircuit in the netlist")
+    return found.group(1).replace("\n+", " ").split()
+
+
+def tuning_port(netlist_text):
+    """Instance words of the vco resistor between vtune and the varactor channel."""
+    channel, _ = varactor_nodes(netlist_text)
+    found = re.search(r"(?ms)^\.subckt\s+vco\b.*?^\.ends", netlist_text)
+    lines = [line.split("$")[0].split() for line in found.group(0).split("\n")]
+    resistors = [words for words in lines if len(words) > 4 and words[0].lower().startswith("xr")
+                 and {words[1], words[2]} == {"vtune", channel}]
+    if len(resistors) != 1:
+        raise SpiceError(f"{len(resistors)} resistors between vtune and the varactor channel, one expected")
+    return resistors[0]
+
+
+def settling_deck(setting, found, port_capacitance, stop, first_reference):
+    """PFD, pump, filter, vmon and bias on transistors, closed through a behavioural oscillator
+    and divider chain that follows the tuning curve, with the divided clock START_ERROR late."""
+    vdd = setting.vdd
+    first_divided = first_reference + START_ERROR
+    pulses = [(first_reference - 25e-12 + n * T_REF, 0.5 * T_REF) for n in range(int(stop / T_REF) + 1)]
+    port = tuning_port(setting.netlist_text)
+    selects = [name for name in subckt_ports(setting.netlist_text, "vpre") if name.startswith("sel")]
+    lines = ["closed loop with a behavioural oscillator and dividers", f'.include "{setting.header}"',
+             f'.include "{setting.netlist}"', "",
+             "* SUPPLIES", "vsup_a vdda 0 {vdda}", "vsup_d vdd 0 {vdd}", "",
+             "* REFERENCE AND LOGIC CLOCK", reference_source(vdd, pulses, stop), "rref ref_src ref_clk 50",
+             f"vctl ctl_src 0 pulse(0 {vdd} 1n 100p 100p {T_CTRL / 2 - 100e-12:.6e} {T_CTRL:.6e})",
+             "rctl ctl_src ctrl_clk 100", "", "* HELD CODES"]
+    held = {f"icp{n}": level for n, level in enumerate(bits(found["calibration"].pump_code, 4))}
+    held |= {"preset": 0, "cp_en": 1} | {f"p{name}": 0 for name in selects}
+    for name, level in held.items():
+        lines += [f"v{name} {name}_src 0 {level * vdd}", f"r{name} {name}_src {name} 1k"]
+    vpre = {"out": "vpre", "vbn": "vbn", "vdd": "vdd", "vss": "0"} | {name: f"p{name}" for name in selects}
+    vpre_line = "xvpre " + " ".join(vpre[name] for name in subckt_ports(setting.netlist_text, "vpre")) + " vpre"
+
+    # The pump is on from the operating point, where the PFD rests with up and dn low,
+    # because its up side takes about 30 ns to reach its current after cp_en.
+    lines += ["",
+              "* TRANSISTOR BLOCKS", "xbias vbn iref vdda vdd 0 bias", "xpfd ref_clk fb up dn vdd 0 pfd",
+              "xcp up dn cp_out icp0 icp1 icp2 icp3 cp_en iref vdd 0 cp", "xlpf cp_out vtune preset vpre vdd 0 lpf",
+              vpre_line, "xvmon vtune ctrl_clk above below vdd 0 vmon", "",
+              "* OSCILLATOR TUNING PORT",
+              " ".join([port[0] + "_port", "vtune", "varactor", "0", *port[4:]]),
+              f"c_port varactor 0 {port_capacitance:.6e}", "",
+              "* BEHAVIOURAL OSCILLATOR AND DIVIDERS",
+              "* The node holds the divided phase less the reference's, in cycles, so that its",
+              "* value stays small and the tolerances keep their meaning over the whole run.",
+              f"bphase 0 phase i = 1e-12 * ({curve_expression(found['curve'], 'v(varactor)')} / {loop.N_DIV} - {loop.F_REF:.9e})",
+              "cphase phase 0 1p", "rphase phase 0 1e12",
+              f"bfb fb_src 0 v = {vdd / 2} * (1 + tanh(33 * sin(6.283185307179586 * ({loop.F_REF:.9e} * "
+              f"(time - {first_divided:.6e}) + v(phase)))))",
+              "rfb fb_src fb 100", "c_w_fb fb 0 5f", "",
+              "* PRESET FILTER",
+              f".ic v(phase)=0 v(cp_out)={found['v_lock']:.6f} v(xlpf.nz)={found['v_lock']:.6f} "
+              f"v(vtune)={found['v_lock']:.6f} v(varactor)={found['v_lock']:.6f}",
+              f".tran 10p {stop:.6e} 0 10p"]
+    saves = ["v(fb)", "v(ref_clk)", "v(cp_out)", "v(xlpf.nz)", "v(vtune)", "v(phase)"]
+    lines += [".save " + " ".join(saves), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "run", "wrdata waves.txt " + " ".join(saves), "rusage totcputime", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def settling_anchor(waves, vdd, curve):
+    """The settling run's start: filter voltages just before the first reference edge, the
+    first phase error, and the oscillator on the tuning curve."""
+    time = waves["time"]
+    enabled = waveform.crossings(time, waves["v(ref_clk)"], vdd / 2, "rise")
+    after = waveform.crossings(time, waves["v(fb)"], vdd / 2, "rise")
+    if enabled.size < 2 or after.size < 1:
+        raise waveform.WaveformError("too few edges in the settling run")
+    v_start = np.array([float(np.interp(enabled[0] - 20e-12, time, waves[name]))
+                        for name in ("v(cp_out)", "v(xlpf.nz)", "v(vtune)")])
+    return Anchor(curve(v_start[2]), v_start, float(after[0] - enabled[0]), enabled)
+
+
+def lpf_elements(netlist_text):
+    """Instance lines of the filter's five elements and its C2 preset switches, from the lpf subcircuit."""
+    found = re.search(r"(?ms)^\.subckt\s+lpf\b.*?^\.ends", netlist_text)
+    if not found:
+        raise SpiceError("no lpf subcircuit in the netlist")
+    lines = {}
+    for line in found.group(0).split("\n"):
+        words = line.split("$")[0].split()
+        if words and words[0].lower() in ("xc1", "xr2", "xc2", "xr3", "xc3", "xsn2", "xsp2"):
+            lines[words[0].lower()] = words
+    missing = [name for name in ("xc1", "xr2", "xc2", "xr3", "xc3", "xsn2", "xsp2") if name not in lines]
+    if missing:
+        raise SpiceError(f"the lpf subcircuit has no {', '.join(missing)}")
+    return lines
+
+
+# BLOCK MEASUREMENTS
 
 class Corner:
     def __init__(self, setting):
         self.setting = setting
-        self.cpu = 0.0
         self.runs = 0
         # A behavioural oscillator is a source on the tank, which takes no initial condition.
-        self.kick = "" if "vco" in setting.standins else KICK
+        self.standin_vco = "vco" in setting.standins
 
     def spice(self, name, deck):
-        log, cpu = spice.run(self.setting, name, deck)
-        self.cpu += cpu
+        log, _ = spice.run(self.setting, name, deck)
         self.runs += 1
         return log
 
-    def oscillator(self, code, v_tune, span=6e-9, settle=3e-9):
-        """Oscillator frequency at a bank code with v_tune held, loaded as in the top:
-        the quadrature divider with both buffers, their pin loads, div4 and qload."""
+    def oscillator(self, name, bank, tune, span, saves=("v(tank_p)", "v(tank_n)")):
+        """One oscillator run loaded as in the top (the quadrature divider with both buffers,
+        their pin loads, div4, c2c and qload). bank and tune are (time, value) schedules."""
         s = self.setting
-        lines = [f"oscillator at code {code}", f'.include "{s.header}"', f'.include "{s.netlist}"',
-                 "vsup_a vdda 0 {vdda}", "vsup_d vdd 0 {vdd}", "vmix vmix 0 0.6",
-                 f"vtune_src tune_src 0 {v_tune}", "rtune tune_src vtune 1k"]
-        held = {f"bank{n}": level for n, level in enumerate(bits(code, 6))}
-        held |= {f"iq{n}": level for n, level in enumerate(bits(IQ_CODE, 7))}
-        for name, level in held.items():
-            lines += [f"v{name} {name}_src 0 {level * s.vdd}", f"r{name} {name}_src {name} 1k"]
+        lines = [f"oscillator {name}", f'.include "{s.header}"', f'.include "{s.netlist}"',
+                 "vsup_a vdda 0 {vdda}", "vsup_d vdd 0 {vdd}", "vmix mixer 0 0.6"]
+        source = f"pwl({' '.join(f'{start:.6e} {level}' for start, level in tune)})" if len(tune) > 1 else tune[0][1]
+        lines += [f"vtune tune_src 0 {source}", "rtune tune_src tune 1k"]
+        for bit in range(6):
+            lines += stepped_source(f"bank{bit}", [(start, ((code >> bit) & 1) * s.vdd) for start, code in bank])
+        for n, level in enumerate(bits(IQ_CODE, 7)):
+            lines += [f"viq{n} iq{n}_src 0 {level * s.vdd}", f"riq{n} iq{n}_src iq{n} 1k"]
         lines += ["xbias vbn iref vdda vdd 0 bias", "xiref iref iref 0 0 sg13_lv_nmos w=32u l=2u ng=4",
                   "xcoil tank_p tank_n vdda 0 coil",
-                  "xvco tank_p tank_n vtune bank0 bank1 bank2 bank3 bank4 bank5 vbn vdda 0 vco",
+                  "xvco tank_p tank_n tune bank0 bank1 bank2 bank3 bank4 bank5 vbn vdda 0 vco",
                   "xqdiv tank_p tank_n i_p i_n q_p q_n iq0 iq1 iq2 iq3 iq4 iq5 iq6 vbn vdda vdd 0 qdiv",
                   "xobuf_i i_p i_n bi_p bi_n lo_ip lo_in vbn vdda vdd 0 obuf",
                   "xobuf_q q_p q_n bq_p bq_n lo_qp lo_qn vbn vdda vdd 0 obuf",
                   "xqload q_p q_n vbn vdda 0 qload", "xdiv4 i_p i_n d4_p d4_n vbn vdda 0 div4",
-                  "xc2c d4_p d4_n f1056 vbn vdda vdd 0 c2c"]
-        for pin in ("lo_ip", "lo_in", "lo_qp", "lo_qn"):
-            lines += [f"xsw_{pin}_a vmix {pin} vmix 0 sg13_lv_nmos w=20u l=0.13u ng=10",
-                      f"xsw_{pin}_b vmix {pin} vmix 0 sg13_lv_nmos w=20u l=0.13u ng=10", f"c_w_{pin} {pin} 0 10f"]
-        lines += ["* The direct operating-point iteration can fail here; gmin stepping finds it.",
-                  ".option noopiter", ".nodeset v(vbn)=1.03 v(xbias.bandgap)=1.09",
-                  ".ic v(tank_p)={vdda-0.002} v(tank_n)={vdda-0.006}" if self.kick else "",
-                  f".tran {STEP:.3e} {span:.6e} 0 {STEP:.3e}", ".save v(tank_p) v(tank_n)",
+                  "xc2c d4_p d4_n f1056 vbn vdda vdd 0 c2c", *spice.mixer_load(),
+                  "" if self.standin_vco else KICK.format(p="tank_p", n="tank_n"),
+                  f".tran {STEP:.4e} {span:.6e} 0 {STEP:.4e}", ".save " + " ".join(saves),
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
-                  "wrdata waves.txt v(tank_p) v(tank_n)", ".endc", ".end"]
-        self.spice(f"vco_{code}_{round(v_tune * 1000)}", "\n".join(lines) + "\n")
-        waves = waveform.read_wrdata(s.folder / "waves.txt")
-        return waveform.frequency(waves["time"], waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, after=settle)
+                  "wrdata waves.txt " + " ".join(saves), ".endc", ".end"]
+        self.spice(name, "\n".join(lines) + "\n")
+        return waveform.read_wrdata(s.folder / "waves.txt")
 
-    def search(self):
-        """The bank code the logic's search settles on: successive approximation at the preset
-        voltage (a higher code switches in more capacitance), then the nearer of k and k + 1."""
-        measured = {}
+    def bank_sweep(self, name, codes, v_tune, measure=SWITCH_MEASURE):
+        """Frequency of each code with v_tune held, the codes switched in turn in one run."""
+        starts = [0.0] + [START_UP + measure + n * (SWITCH_SETTLE + measure) for n in range(len(codes) - 1)]
+        windows = [(START_UP, START_UP + measure)] + [(start + SWITCH_SETTLE, start + SWITCH_SETTLE + measure)
+                                                      for start in starts[1:]]
+        waves = self.oscillator(name, list(zip(starts, codes)), [(0.0, v_tune)], windows[-1][1])
+        edges = waveform.crossings(waves["time"], waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, "rise")
+        found = {}
+        for code, (start, stop) in zip(codes, windows):
+            inside = edges[(edges >= start) & (edges <= stop)]
+            if inside.size < 4:
+                raise waveform.WaveformError(f"{inside.size} oscillator edges at code {code} in {name}")
+            found[code] = (inside.size - 1) / (inside[-1] - inside[0])
+        return found
 
-        def f(code):
-            if code not in measured:
-                measured[code] = self.oscillator(code, V_PRESET)
-            return measured[code]
+    def tuning_curve(self, code):
+        """Frequency against the static tuning voltage at one code, from a ramp of vtune up
+        over the window, a short hold and a ramp back down."""
+        # The varactor's channel follows vtune through 10 kOhm and its gates are held from
+        # replicas, and during the ramp the gates move with it (by up to 150 mV). The
+        # frequency is therefore read against the channel less the gates' shift from their
+        # operating point, each averaged over the point, which is where the same bias falls
+        # in steady state. Gates of one replica move together. With two replicas their
+        # shifts differ, and the share of each is the one that fits the points best.
+        channel, gates = varactor_nodes(self.setting.netlist_text)
+        low, high = RAMP_ENDS
+        top = START_UP + RAMP
+        span = top + RAMP_HOLD + RAMP
+        saves = ("v(tank_p)", "v(tank_n)", f"v(xvco.{channel})", *(f"v(xvco.{gate})" for group in gates for gate in group))
+        tune = [(0.0, low), (START_UP, low), (top, high), (top + RAMP_HOLD, high), (span, low)]
+        waves = self.oscillator(f"ramp_{code}", [(0.0, code)], tune, span, saves=saves)
+        shifts = [np.mean([waves[f"v(xvco.{gate})"] - waves[f"v(xvco.{gate})"][0] for gate in group], axis=0)
+                  for group in gates]
+        tank, v_channel = waves["v(tank_p)"] - waves["v(tank_n)"], waves[f"v(xvco.{channel})"]
+        return best_curve(waves["time"], tank, v_channel, shifts)
 
-        code = 0
-        for bit in reversed(range(6)):
-            trial = code | (1 << bit)
-            if f(trial) > F_TARGET:
-                code = trial
-        if code < 63 and abs(f(code + 1) - F_TARGET) < abs(f(code) - F_TARGET):
-            code += 1
-        return code, measured
+    def port_capacitance(self, code, v_tune):
+        """Small-signal capacitance of the oscillator's tuning port at the operating point, from
+        one AC point at 1 MHz, where the channel resistor is negligible."""
+        s = self.setting
+        lines = ["oscillator tuning port", f'.include "{s.header}"', f'.include "{s.netlist}"',
+                 "vsup_a vdda 0 {vdda}", "vsup_d vdd 0 {vdd}", f"vport vtune 0 dc {v_tune} ac 1"]
+        for bit, level in enumerate(bits(code, 6)):
+            lines += [f"vbank{bit} bank{bit}_src 0 {level * s.vdd}", f"rbank{bit} bank{bit}_src bank{bit} 1k"]
+        lines += ["xbias vbn iref vdda vdd 0 bias", "xiref iref iref 0 0 sg13_lv_nmos w=32u l=2u ng=4",
+                  "xcoil tank_p tank_n vdda 0 coil",
+                  "xvco tank_p tank_n vtune bank0 bank1 bank2 bank3 bank4 bank5 vbn vdda 0 vco",
+                  ".control", "set num_threads=1", "ac lin 1 1e6 1e6",
+                  "let c_port = -imag(i(vport)) / (2 * pi * 1e6)", 'echo "c_port = $&c_port"', ".endc", ".end"]
+        capacitance = spice.values(self.spice("tuning_port", "\n".join(lines) + "\n")).get("c_port")
+        if capacitance is None or capacitance <= 0:
+            raise SpiceError("the tuning port deck printed no positive capacitance")
+        return capacitance
 
-    def lock_point(self, code):
-        """Lock voltage and oscillator gain at a code, from two points about the preset."""
-        low, high = V_PRESET - 0.05, V_PRESET + 0.05
-        f_low, f_high = self.oscillator(code, low), self.oscillator(code, high)
-        k_vco = (f_high - f_low) / (high - low)
-        if k_vco <= 0:
-            raise SpiceError(f"the oscillator gain at code {code} is {k_vco / 1e6:.1f} MHz/V, not positive")
-        return low + (F_TARGET - f_low) / k_vco, k_vco
-
-    def pump_current(self, v_out):
-        """Up and down currents of the pump into a held output at v_out."""
+    def pump_current(self, v_out, code):
+        """Up and down currents of the pump at a code into a held output at v_out."""
         s = self.setting
         results = {}
         for name, up, dn in (("up", 1, 0), ("dn", 0, 1)):
@@ -164,22 +718,21 @@ class Corner:
                 f"pump {name} current", f'.include "{s.header}"', f'.include "{s.netlist}"',
                 "vsup_a vdda 0 {vdda}", "vsup_d vdd 0 {vdd}", "xbias vbn iref vdda vdd 0 bias",
                 f"vup up_src 0 {up * s.vdd}", "rup up_src up 100", f"vdn dn_src 0 {dn * s.vdd}", "rdn dn_src dn 100",
-                *[f"vicp{n} icp{n} 0 {level * s.vdd}" for n, level in enumerate(bits(ICP_CODE, 4))],
+                *[f"vicp{n} icp{n} 0 {level * s.vdd}" for n, level in enumerate(bits(code, 4))],
                 f"ven en 0 {s.vdd}", "xcp up dn out icp0 icp1 icp2 icp3 en iref vdd 0 cp",
                 f"vout out 0 {v_out}", ".control", "set num_threads=1", "op",
                 "let i_out = i(vout)", 'echo "i_out = $&i_out"', ".endc", ".end"])
-            log = self.spice(f"pump_{name}", deck)
+            log = self.spice(f"pump_{code}_{name}", deck)
             current = spice.values(log).get("i_out")
             if current is None:
-                raise SpiceError(f"the pump bench printed no current for {name}")
+                raise SpiceError(f"the pump bench printed no current for {name} at code {code}")
             results[name] = current
         i_up, i_dn = results["up"], -results["dn"]
         if i_up <= 0 or i_dn <= 0:
-            raise SpiceError(f"the pump gives {i_up * 1e6:.1f} uA up and {i_dn * 1e6:.1f} uA down, not both positive")
+            raise SpiceError(f"the pump gives {i_up * 1e6:.1f} uA up and {i_dn * 1e6:.1f} uA down at code {code}")
         return i_up, i_dn
 
-
-    def pump_offset(self, v_out, cycles=12, kept=8):
+    def pump_offset(self, v_out, code, cycles=12, kept=8):
         """Net charge a reference cycle from the PFD and pump into a held output at v_out,
         with the reference and the divided clock in phase (positive: into the filter)."""
         s = self.setting
@@ -189,10 +742,9 @@ class Corner:
             "pump offset in phase", f'.include "{s.header}"', f'.include "{s.netlist}"',
             "vsup_a vdda 0 {vdda}", "vsup_d vdd 0 {vdd}", "xbias vbn iref vdda vdd 0 bias",
             f"vref ref_src 0 {edges}", "rref ref_src ref 100", f"vfb fb_src 0 {edges}", "rfb fb_src fb 100",
-            *[f"vicp{n} icp{n} 0 {level * s.vdd}" for n, level in enumerate(bits(ICP_CODE, 4))],
+            *[f"vicp{n} icp{n} 0 {level * s.vdd}" for n, level in enumerate(bits(code, 4))],
             f"ven en 0 {s.vdd}", "xpfd ref fb up dn vdd 0 pfd", "xcp up dn out icp0 icp1 icp2 icp3 en iref vdd 0 cp",
-            f"vout out 0 {v_out}", ".option noopiter", ".nodeset v(vbn)=1.03 v(xbias.bandgap)=1.09",
-            f".tran 2p {stop:.6e} 0 5p", ".control", "set num_threads=1", "run",
+            f"vout out 0 {v_out}", f".tran 2p {stop:.6e} 0 5p", ".control", "set num_threads=1", "run",
             f"meas tran i_mean avg i(vout) from={stop - kept * T_REF:.6e} to={stop:.6e}",
             f"let q_cycle = i_mean * {T_REF:.6e}", 'echo "q_cycle = $&q_cycle"', ".endc", ".end"])
         log = self.spice("pump_offset", deck)
@@ -201,126 +753,304 @@ class Corner:
             raise SpiceError("the pump offset bench printed no charge")
         return charge
 
+    def filter_values(self):
+        """The five filter elements at the corner, each alone from its lpf instance line (resistors
+        from the operating point, capacitors at 1 MHz), and the on-resistance of the C2 preset switch."""
+        s = self.setting
+        found = lpf_elements(s.netlist_text)
+        lines = ["filter elements", f'.include "{s.header}"', f'.include "{s.netlist}"',
+                 "vsup_d vdd 0 {vdd}", f"vlevel level 0 {V_PRESET}", f"vprobe probe 0 {V_PRESET + 0.01}"]
+        for name in ("xr2", "xr3"):
+            words = found[name]
+            lines += [f"v_{name} {name}_a 0 dc 1", " ".join([words[0], f"{name}_a", "0", "0", *words[4:]])]
+        for name in ("xc1", "xc2", "xc3"):
+            words = found[name]
+            lines += [f"v_{name} {name}_a 0 dc 0 ac 1", " ".join([words[0], f"{name}_a", "0", *words[3:]])]
+
+        # C2 preset switch between a probe 10 mV above the level and the level, gates driven on
+        sn, sp = found["xsn2"], found["xsp2"]
+        lines += [" ".join([sn[0], "probe", "vdd", "level", "0", *sn[5:]]),
+                  " ".join([sp[0], "probe", "0", "level", "vdd", *sp[5:]])]
+        lines += [".control", "set num_threads=1", "op",
+                  "let r2 = -1 / i(v_xr2)", "let r3 = -1 / i(v_xr3)", "let r_preset = -0.01 / i(vprobe)",
+                  'echo "r2 = $&r2"', 'echo "r3 = $&r3"', 'echo "r_preset = $&r_preset"',
+                  "ac lin 1 1e6 1e6"]
+        for name in ("c1", "c2", "c3"):
+            lines += [f"let {name} = -imag(i(v_x{name})) / (2 * pi * 1e6)", f'echo "{name} = $&{name}"']
+        lines += [".endc", ".end"]
+        log = self.spice("filter", "\n".join(lines) + "\n")
+        printed = spice.values(log)
+        names = ("c1", "r2", "c2", "r3", "c3", "r_preset")
+        missing = [name for name in names if name not in printed]
+        if missing:
+            raise SpiceError(f"the filter deck printed no {', '.join(missing)}")
+        if any(printed[name] <= 0 for name in names):
+            raise SpiceError("the filter deck measured an element that is not positive")
+        return loop.FilterValues(*(printed[name] for name in names[:5])), printed["r_preset"]
+
+
+# CHARACTERISATION
 
 def characterise(corner):
-    """The blocks' figures that the model needs, at this corner."""
-    code, measured = corner.search()
-    v_lock, k_vco = corner.lock_point(code)
-    i_up, i_dn = corner.pump_current(v_lock)
-    return {"code": code, "v_lock": v_lock, "k_vco": k_vco, "i_up": i_up, "i_dn": i_dn, "bank": measured}
+    """Filter, searched code, tuning curve, gain calibration and pump at this corner."""
+    values, r_preset = corner.filter_values()
+
+    measured = {}
+
+    def at_preset(code):
+        if code not in measured:
+            measured[code] = corner.bank_sweep(f"search_{code}", [code], V_PRESET, SEARCH_MEASURE)[code]
+        return measured[code]
+
+    code = search(at_preset)
+    curve = corner.tuning_curve(code)
+    # The logic recounts over 62 us, long after the start-up drift of the search runs.
+    calibration = calibrate(curve(V_PRESET), curve)
+    v_lock = curve.voltage(F_TARGET)
+    i_up, i_dn = corner.pump_current(v_lock, calibration.pump_code)
+    return {"values": values, "r_preset": r_preset, "measured": measured, "code": code, "curve": curve,
+            "calibration": calibration, "v_lock": v_lock, "k_vco": curve.slope(v_lock), "i_up": i_up, "i_dn": i_dn}
 
 
-def report(name, value):
-    print(f"{name} = {value:.6g}")
+def measure_bands(corner, found):
+    """Both ends of the tuning window for every code that reaches into the covered span."""
+    curve = found["curve"]
+    below, above = curve(V_PRESET) - curve(WINDOW[0]), curve(WINDOW[1]) - curve(V_PRESET)
+    codes = band_codes(found["measured"], below, above)
+    bands, batch = {}, 0
+    while codes:
+        low = corner.bank_sweep(f"band_low_{batch}", codes, WINDOW[0])
+        high = corner.bank_sweep(f"band_high_{batch}", codes, WINDOW[1])
+        bands |= {code: (low[code], high[code]) for code in codes}
+        codes, batch = bands_complete(bands), batch + 1
+    return bands
+
+
+def lock_span(curve, bands):
+    """Lock voltages the search can leave: half the largest code step in the span either side of the preset."""
+    steps = [0.5 * (bands[code][0] - bands[code + 1][0] + bands[code][1] - bands[code + 1][1])
+             for code in bands if code + 1 in bands and bands[code + 1][1] >= COVER[0] and bands[code][0] <= COVER[1]]
+    half = 0.5 * max(steps)
+    f_preset = curve(V_PRESET)
+    edges = curve(max(WINDOW[0], curve.low)), curve(min(WINDOW[1], curve.high))
+    low = curve.voltage(min(max(f_preset - half, edges[0]), edges[1]))
+    high = curve.voltage(min(max(f_preset + half, edges[0]), edges[1]))
+    return low, high, half
+
+
+def gain_over_span(corner, found, span, points=15):
+    """Loop gain and bandwidth over the span of lock voltages, each with the pump code that the
+    calibration would set for a part locking there at this code."""
+    curve, values, pumps = found["curve"], found["values"], {}
+    results = []
+    for v_lock in np.linspace(span[0], span[1], points):
+        shift = F_TARGET - curve(v_lock)
+        calibration = calibrate(curve(V_PRESET) + shift, lambda v: curve(v) + shift)
+        code = calibration.pump_code
+        if code not in pumps:
+            pumps[code] = 0.5 * sum(corner.pump_current(found["v_lock"], code))
+        k_vco = curve.slope(v_lock)
+        bandwidth, _ = loop.bandwidth_and_peaking(pumps[code], k_vco, values=values)
+        results.append((v_lock, code, loop_gain(k_vco, pumps[code]), bandwidth))
+    return results
+
+
+def relock(found, vdd):
+    """Worst relock time over starting filter voltages at both rails and a spread of phase errors."""
+    curve, calibration = found["curve"], found["calibration"]
+    worst = 0.0
+    for v_from in (0.0, vdd):
+        for share in (-0.4, 0.0, 0.4):
+            time = loop.relock_time(curve, level_voltage(calibration.centre), 0.5 * (found["i_up"] + found["i_dn"]),
+                                    share * T_REF, v_from=v_from, t_hold=PRESET_HOLD, r_switch=found["r_preset"],
+                                    cycles=RELOCK_CYCLES, values=found["values"], i_up=found["i_up"],
+                                    i_dn=found["i_dn"])
+            worst = max(worst, time)
+    return worst
+
+
+def reference_spur(corner, found):
+    """Spur at I at 264 MHz offset from the PFD and pump in lock at the calibrated code, in dBc."""
+    s = corner.setting
+    corner.spice("spur", spur.pump_deck(s.header, s.netlist, s.vdd, found["v_lock"], code=found["calibration"].pump_code))
+    time, current = spur.pump_current(waveform.read_wrdata(s.folder / "waves.txt"))
+    return spur.reference_spur_dbc(time, current, found["k_vco"], found["values"]._asdict())
+
+
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# BENCHES
+
+def report_common(found):
+    calibration, values = found["calibration"], found["values"]
+    i_cp = 0.5 * (found["i_up"] + found["i_dn"])
+    report("filter_c1_pf", values.c1 * 1e12)
+    report("filter_r2_kohm", values.r2 * 1e-3)
+    report("filter_c2_pf", values.c2 * 1e12)
+    report("filter_r3_kohm", values.r3 * 1e-3)
+    report("filter_c3_pf", values.c3 * 1e12)
+    report("preset_switch_ohm", found["r_preset"])
+    report("lock_code", found["code"])
+    report("lock_v", found["v_lock"])
+    report("k_vco_mhz_per_v", found["k_vco"] / 1e6)
+    report("curve_fit_rms_mhz", found["curve"].residual / 1e6)
+    report("search_offset_mhz", (found["measured"][found["code"]] - found["curve"](V_PRESET)) / 1e6)
+    report("cal_fail", int(calibration.failed))
+    report("cal_residual", calibration.residual)
+    report("cal_centre_level", calibration.centre)
+    report("cal_k_mhz_per_v", calibration.k_measured / 1e6)
+    report("pump_code", calibration.pump_code)
+    report("i_cp_ua", i_cp * 1e6)
+    report("pump_mismatch_pct", 100 * (found["i_up"] - found["i_dn"]) / i_cp)
+    return i_cp
 
 
 def model_bench(corner):
     found = characterise(corner)
-    i_cp = 0.5 * (found["i_up"] + found["i_dn"])
-    bandwidth, peaking = loop.bandwidth_and_peaking(i_cp, found["k_vco"])
-    report("lock_code", found["code"])
-    report("lock_v", found["v_lock"])
-    report("k_vco_mhz_per_v", found["k_vco"] / 1e6)
-    report("i_cp_ua", i_cp * 1e6)
-    report("pump_mismatch_pct", 100 * (found["i_up"] - found["i_dn"]) / i_cp)
+    curve, values = found["curve"], found["values"]
+    i_cp = report_common(found)
+    gains = [curve.slope(v) for v in np.linspace(GAIN_WINDOW[0], GAIN_WINDOW[1], 26)]
+    report("k_vco_low_mhz_per_v", min(gains) / 1e6)
+    report("k_vco_high_mhz_per_v", max(gains) / 1e6)
+
+    # LOOP AT THE SEARCHED CODE
+    bandwidth, peaking = loop.bandwidth_and_peaking(i_cp, found["k_vco"], values=values)
+    report("loop_gain", loop_gain(found["k_vco"], i_cp))
     report("bandwidth_mhz", bandwidth / 1e6)
     report("peaking_db", peaking)
-    report("model_cpu_s", corner.cpu)
-    return found
+
+    # BANDS
+    bands = measure_bands(corner, found)
+    cover_low, cover_high, overlap, pair = band_cover(bands)
+    report("band_codes", len(bands))
+    report("cover_low_ghz", cover_low / 1e9)
+    report("cover_high_ghz", cover_high / 1e9)
+    report("band_overlap_mhz", overlap / 1e6)
+    report("band_overlap_code", pair)
+
+    # GAIN OVER THE LOCK SPAN
+    low, high, half_step = lock_span(curve, bands)
+    spread = gain_over_span(corner, found, (low, high))
+    report("span_low_v", low)
+    report("span_high_v", high)
+    report("gain_low", min(row[2] for row in spread))
+    report("gain_high", max(row[2] for row in spread))
+    report("bandwidth_worst_low_mhz", min(row[3] for row in spread) / 1e6)
+    report("bandwidth_worst_high_mhz", max(row[3] for row in spread) / 1e6)
+
+    report("relock_us", relock(found, corner.setting.vdd) * 1e6)
+    report("ref_spur_dbc", reference_spur(corner, found))
+    report("cpu_s", cpu_seconds())
 
 
-def loop_bench(corner, span, closed_corners):
-    found = characterise(corner)
-    s, code, v_lock = corner.setting, found["code"], found["v_lock"]
-    if s.corner not in closed_corners:
-        report("lock_code", code)
-        report("lock_v", v_lock)
-        report("k_vco_mhz_per_v", found["k_vco"] / 1e6)
-        print(f"note: the closed transistor loop is not run at {s.corner}; it runs at {', '.join(closed_corners)}")
-        return
-    if not WINDOW[0] <= v_lock <= WINDOW[1]:
-        raise SpiceError(f"lock voltage {v_lock:.3f} V at code {code} is outside the window")
-    found["q_offset"] = corner.pump_offset(v_lock)
+def settling_run(corner, found, q_offset, span):
+    """The settling run, with a behavioural oscillator and dividers fitted at the corner."""
+    s = corner.setting
+    first_reference = 1e-9
+    stop = first_reference + span
+    c_port = corner.port_capacitance(found["code"], found["v_lock"])
+    before = cpu_seconds()
+    corner.spice("settling", settling_deck(s, found, c_port, stop, first_reference))
+    cpu = cpu_seconds() - before
+    waves = waveform.read_wrdata(s.folder / "waves.txt")
+    figures = settling_figures(waves, s.vdd)
+    start = settling_anchor(waves, s.vdd, found["curve"])
+    v_transistor, v_model, step_error = model_agreement(waves, start, found["curve"], found["i_up"], found["i_dn"],
+                                                        q_offset, found["values"], vtune="v(vtune)")
+    np.savetxt(s.folder / "step.txt", np.column_stack([start.enabled, v_transistor, v_model]),
+               header="reference edge s, vtune of the settling run V, vtune of the model V")
+    figures |= {"port_c_ff": c_port * 1e15, "start_error_ps": start.start_error * 1e12,
+                "v_start_offset_mv": (start.v_close[2] - found["v_lock"]) * 1e3,
+                "vtune_peak_v": float(np.max(v_transistor)), "step_error_pct": step_error, "settling_cpu_s": cpu}
+    return figures
 
-    # FEEDBACK PHASE WITH THE PUMP OFF
-    # The probe and the closed-loop run are the same deck up to the first reference
-    # edge, so the dividers come out of start-up in the same state in both.
-    probe_span = 24e-9
-    deck = top_deck(s, "feedback phase with the pump off", code, v_lock, probe_span, saves=["v(fb)"], extra=corner.kick)
+
+def transistor_run(corner, found):
+    """Ten reference cycles on the whole transistor top, started in lock with the
+    divided clock PROBE_ERROR late."""
+    s = corner.setting
+    code, pump_code, v_lock = found["code"], found["calibration"].pump_code, found["v_lock"]
+    kick = "" if corner.standin_vco else KICK.format(p="xtop.tank_p", n="xtop.tank_n")
+    before = cpu_seconds()
+
+    # FEEDBACK PHASE WITH THE FILTER PRESET
+    # The pump's up side needs about 30 ns after cp_en to reach its current, so the
+    # pump is enabled from the start and the preset holds C1 and C2 while the divided
+    # clock runs alone. The probe and the closed run are the same deck up to the first
+    # reference edge, so the dividers come out of start-up in the same state in both.
+    probe_span = 15.5e-9 + 3 * loop.N_DIV / F_TARGET
+    deck = top_deck(s, "feedback phase with the filter preset", code, pump_code, v_lock, probe_span, cp_en_at=0.0,
+                    saves=["v(fb)"], kick=kick, preset_until=2 * probe_span)
     corner.spice("phase", deck)
     waves = waveform.read_wrdata(s.folder / "waves.txt")
     fb_edges = waveform.crossings(waves["time"], waves["v(fb)"], s.vdd / 2, "rise")
-    late = fb_edges[fb_edges > 15e-9]
-    if late.size < 2:
-        raise SpiceError("the divided clock did not run in the phase probe")
-    fb_period = late[1] - late[0]
-    aim = late[1] + fb_period
-    # One lone edge clears the down pulse that the divided clock has set, so that
-    # each later reference edge pairs with the divided edge after it. The PWL edge
-    # crosses mid-rail 25 ps after it starts.
-    ref_pulses = [(late[1] + 0.5 * fb_period, 0.2 * T_REF)]
-    ref_pulses += [(aim - START_ERROR - 25e-12 + n * T_REF, 0.5 * T_REF) for n in range(int(span / T_REF) + 1)]
-    cp_en_at = late[1] + 0.75 * fb_period
+    held = fb_edges[fb_edges > 15e-9]
+    if held.size < 3:
+        raise SpiceError("the divided clock did not run for two periods in the phase probe")
+    last, period = held[-1], (held[-1] - held[0]) / (held.size - 1)
 
-    # CLOSED LOOP
-    saves = ["v(fb)", "v(ref_clk)", "v(xtop.cp_out)", "v(xtop.xlpf.nz)", "v(xtop.vtune)", "v(lo_ip)", "v(lo_in)",
-             "v(lo_qp)", "v(lo_qn)"]
-    deck = top_deck(s, "closed loop from a phase error", code, v_lock, span, cp_en_at=cp_en_at, ref_pulses=ref_pulses,
-                    saves=saves, extra=corner.kick)
-    before = corner.cpu
-    corner.spice("loop", deck)
-    loop_cpu = corner.cpu - before
+    # No lone reference edge goes first. With the reference held low the PFD's down
+    # state decays on its own, so a lone edge sets a pulse up to the next divided edge.
+    # The PWL edge crosses mid-rail 25 ps after it starts.
+    first = last + period - PROBE_ERROR
+    ref_pulses = [(first - 25e-12 + n * T_REF, 0.5 * T_REF) for n in range(PROBE_CYCLES + 1)]
+    release = last + 0.65 * period
+    stop = first + PROBE_CYCLES * T_REF
+
+    # TEN CYCLES CLOSED
+    nodes = ("v(xtop.cp_out)", "v(xtop.xlpf.nz)", "v(xtop.vtune)")
+    saves = ["v(fb)", "v(ref_clk)", *nodes, "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"]
+    deck = top_deck(s, "ten reference cycles closed from lock", code, pump_code, v_lock, stop, cp_en_at=0.0,
+                    ref_pulses=ref_pulses, saves=saves, kick=kick, preset_until=release)
+    corner.spice("transistor", deck)
+    cpu = cpu_seconds() - before
     waves = waveform.read_wrdata(s.folder / "waves.txt")
+    return transistor_figures(waves, s, found, release, stop) | {"transistor_cpu_s": cpu}
+
+
+def transistor_figures(waves, s, found, release, stop):
+    """Count, correction, swing and power of the ten closed cycles, from the saved waves."""
+    nodes = ("v(xtop.cp_out)", "v(xtop.xlpf.nz)", "v(xtop.vtune)")
     time = waves["time"]
     fb_edges = waveform.crossings(time, waves["v(fb)"], s.vdd / 2, "rise")
     ref_edges = waveform.crossings(time, waves["v(ref_clk)"], s.vdd / 2, "rise")
-    lock_ppm = waveform.worst_window_ppm(fb_edges, loop.F_REF)
+    counted = ref_edges[ref_edges > release]
+    if counted.size < PROBE_CYCLES:
+        raise waveform.WaveformError(f"{counted.size} reference edges with the pump on, {PROBE_CYCLES} needed")
+    error = count_error(counted, fb_edges, end=time[-1])
+    after = fb_edges[fb_edges > release]
+    phase_error = float(after[0] - counted[0])
+    end = stop - 20e-12
+    charge = filter_charge(waves, found["values"], counted[0] - 20e-12, end, nodes)
+    power = -(s.vdda * waveform.mean_between(time, waves["i(vsup_a)"], counted[0], end)
+              + s.vdd * waveform.mean_between(time, waves["i(vsup_d)"], counted[0], end))
+    return {"count_error": error, "correction_sign": correction_sign(charge, phase_error, found["k_vco"]),
+            "correction_fc": charge * 1e15, "probe_error_ps": phase_error * 1e12,
+            "v_release_offset_mv": (float(np.interp(counted[0], time, waves["v(xtop.vtune)"])) - found["v_lock"]) * 1e3,
+            **pin_figures(waves, stop), "power_mw": power * 1e3}
 
-    # SWING AND POWER AT THE END
-    tail = span - 3e-9
-    swing = min(waveform.peak_to_peak(time, waves["v(lo_ip)"] - waves["v(lo_in)"], after=tail),
-                waveform.peak_to_peak(time, waves["v(lo_qp)"] - waves["v(lo_qn)"], after=tail))
-    settled = span - 100e-9
-    power = -(s.vdda * waveform.mean_over(time, waves["i(vsup_a)"], after=settled)
-              + s.vdd * waveform.mean_over(time, waves["i(vsup_d)"], after=settled))
 
-    # MODEL FROM THE SAME START
-    # The model starts from the filter's voltages and the oscillator's free-running
-    # frequency just before the loop closes, both read from this run, with the
-    # pump's measured offset charge.
-    enabled = ref_edges[ref_edges > cp_en_at]
-    probe_fb = fb_edges[(fb_edges > late[0] - 1e-12)][:2]
-    if np.max(np.abs(probe_fb - late[:2])) > 1e-12:
-        raise SpiceError("the divided clock of the closed-loop run left the probe's phase before the loop closed")
-    start_fb = fb_edges[fb_edges > cp_en_at][0]
-    start_error = start_fb - enabled[0]
-    before = enabled[0] - 0.3e-9
-    v_close = np.array([np.interp(before, time, waves[name]) for name in ("v(xtop.cp_out)", "v(xtop.xlpf.nz)", "v(xtop.vtune)")])
-    free = fb_edges[fb_edges < start_fb][-2:]
-    f_close = loop.N_DIV / (free[1] - free[0])
-    i_cp, k_vco = 0.5 * (found["i_up"] + found["i_dn"]), found["k_vco"]
-    _, _, v_model = loop.settle(v_close, start_error, i_cp, k_vco, v_close[2], enabled.size,
-                                vco=lambda v: f_close + k_vco * (v - v_close[2]), q_offset=found["q_offset"])
-    v_transistor = np.interp(enabled - 20e-12, time, waves["v(xtop.vtune)"])
-    step_error = waveform.step_error_pct(v_transistor, v_model)
-    static_phase = waveform.mean_phase(ref_edges[-16:], fb_edges)
+def loop_bench(corner, span):
+    s = corner.setting
+    found = characterise(corner)
+    if not WINDOW[0] <= found["v_lock"] <= WINDOW[1]:
+        raise SpiceError(f"lock voltage {found['v_lock']:.3f} V at code {found['code']} is outside the window")
+    q_offset = corner.pump_offset(found["v_lock"], found["calibration"].pump_code)
+    report_common(found)
+    report("q_offset_fc", q_offset * 1e15)
 
-    report("lock_code", code)
-    report("lock_v", v_lock)
-    report("k_vco_mhz_per_v", found["k_vco"] / 1e6)
-    report("i_cp_ua", i_cp * 1e6)
-    report("q_offset_fc", found["q_offset"] * 1e15)
-    report("start_error_ps", start_error * 1e12)
-    report("static_phase_ps", static_phase * 1e12)
-    report("vtune_peak_v", float(np.max(v_transistor)))
-    report("lock_ppm", lock_ppm)
-    report("swing_vpp", swing)
-    report("power_mw", power * 1e3)
-    report("step_error_pct", step_error)
-    report("loop_cpu_s", loop_cpu)
-    report("total_cpu_s", corner.cpu)
-    np.savetxt(s.folder / "step.txt", np.column_stack([enabled, v_transistor, v_model]),
-               header="reference edge s, vtune of the transistors V, vtune of the model V")
+    print("note: lock_ppm, phase_drift_ps, step_error_pct and vtune_peak_v come from the settling run with a "
+          f"behavioural oscillator and dividers fitted at {s.corner}")
+    for name, value in settling_run(corner, found, q_offset, span).items():
+        report(name, value)
+    print("note: swing_vpp, power_mw, count_error and correction_sign come from ten reference cycles on transistors "
+          f"at {s.corner}")
+    for name, value in transistor_run(corner, found).items():
+        report(name, value)
+    report("cpu_s", cpu_seconds())
 
 
 def main():
@@ -328,19 +1058,24 @@ def main():
     parser.add_argument("bench", choices=["model", "loop"])
     parser.add_argument("--by-hand", metavar="CORNER", help="run outside signoff at this corner of the limits")
     parser.add_argument("--standin", default="", help="cells to take from benches/standins.spice (by hand only)")
-    parser.add_argument("--span", type=float, default=0.5e-6, help="closed-loop run, seconds")
+    parser.add_argument("--span", type=float, default=440e-9, help="closed-loop run, seconds")
     parser.add_argument("--closed", default="typ,slow,fast", help="corners at which the loop bench closes the transistor loop")
     arguments = parser.parse_args()
     standins = [name for name in arguments.standin.split(",") if name]
+    closed = arguments.closed.split(",")
     try:
         setting = spice.Setting(arguments.by_hand, standins)
         if setting.standins:
             print(f"note: behavioural stand-ins for {', '.join(setting.standins)}")
+        if arguments.bench == "loop" and setting.corner not in closed:
+            print(f"note: the closed transistor loop runs at {', '.join(closed)} only, so nothing is run at {setting.corner}")
+            report("cpu_s", cpu_seconds())
+            return 0
         corner = Corner(setting)
         if arguments.bench == "model":
             model_bench(corner)
         else:
-            loop_bench(corner, arguments.span, arguments.closed.split(","))
+            loop_bench(corner, arguments.span)
     except (SpiceError, waveform.WaveformError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -71,3 +71,117 @@ steps the filter over one reference period by its matrix exponential and
 reads bandwidth, peaking and the noise transfer from that sampled form. The
 model also takes the filter elements at the corner (F7), which the ``model``
 bench must measure and pass in.
+
+Oscillator read during its own start-up
+---------------------------------------
+
+The search and the lock point were read from 6 ns runs, 3 to 6 ns after the
+tank was kicked. A 20 ns run at code 32 and 0.575 V (typ) shows why that is
+early: the growing swing pumps charge onto the varactor's channel node
+(+16 mV at 1 ns) and gates, which relax through 10 kOhm and 20 kOhm over about
+10 ns, and the frequency falls by 3 MHz meanwhile. The two-point K_VCO at 0.525
+and 0.625 V took that drift into its difference. The search still reads early
+(up to 2.5 MHz high, well inside the 20 MHz code step), but the lock voltage,
+the tangent K_VCO and the calibration counts now come from the tuning curve.
+
+Tuning ramp read against vtune
+------------------------------
+
+A ramp of vtune over the window is far cheaper than a settled run at each
+voltage, but read against the channel voltage alone it gave 159 MHz/V at
+0.6 V and 8438.7 MHz at 0.575 V, against 188 MHz/V from settled runs and
+8440.9 MHz from the 20 ns run. The gates, held from the replica through
+20 kOhm, follow the ramp by up to 50 mV, so the varactor's bias lags the
+channel. Averaging a rising and a falling ramp did not remove it. Each point
+is now read against the channel less the gates' mean shift from their
+operating point, which is the tuning voltage of the same bias in steady
+state. Rising and falling points then agree within about 1 MHz, and the curve
+gives 8440.9 MHz at 0.575 V.
+
+Model agreement anchored on one period
+--------------------------------------
+
+The event model took the oscillator's free-running frequency from a single
+divided period just before the loop closed, and the filter voltages at one
+instant after it. One picosecond of edge error is 12 mV of tuning voltage
+there, about 11% of the excursion. The closed run now keeps the pump off for
+nine divided edges after the dividers have started, and the model takes its
+frequency over those eight periods and the filter voltages averaged over the
+same window, with vtune held.
+
+The oscillator with two varactor halves, each with its own replica, moved the
+two groups of gates by up to 150 mV and 100 mV during the ramp. Taking their
+plain mean left a fit residual of 1.8 MHz and a negative tangent near 0.45 V
+at typ. The bench now weights the two groups' shifts and keeps the weight
+with the smallest residual (0.27 MHz at typ), and the curve gives 8445.4 MHz
+at 0.575 V against 8445.1 MHz at the end of a 20 ns run held there.
+
+Relock run off the tuning curve
+-------------------------------
+
+The first pump pulse after a relock lifts C1 by about 0.5 V, past the end of
+the tuning ramp, where the fitted polynomial ran off and the event model
+stopped producing divided edges. The curve now goes on along its end tangent
+outside the fitted range.
+
+Operating-point hints dropped
+-----------------------------
+
+With the repaired bias block, the oscillator deck, the pump offset deck and
+the whole top find their operating point without ``.option noopiter`` and
+without the ``.nodeset`` on the bandgap at typ and slow, so the decks no
+longer carry them. At fast the whole top (code 32, pump code 7, C2 held at
+0.6 V) finds no operating point with or without them, and neither does the
+pump's current deck (bias and pump alone) at pump code 10 and 0.556 V. Both
+stop in source stepping, so the fault is left with the bias and pump blocks.
+
+Closed transistor loop too slow for a corner
+--------------------------------------------
+
+The whole transistor top costs about 23.5 ms a time step at 2.37 ps, so the
+440 ns closed run would take about 73 CPU-minutes a corner. The bench now
+settles the loop with the PFD, pump, filter, vmon and bias on transistors and
+a behavioural oscillator and divider chain fitted at the corner, and checks
+the count and the sign of the correction over ten reference cycles on the
+whole transistor top started in lock.
+
+Pump enabled just before the loop closed
+----------------------------------------
+
+The first settling run enabled the pump 2 ns before its first reference edge,
+with the divided clock 95 ps late. The filter lost about 60 fC a cycle, and
+vtune fell by 80 mV in four cycles while the phase error grew. A pump deck
+with a 1 ns up pulse at code 8 (typ) shows the cause: the up side delivers
+130 fC 5 ns after cp_en, 287 fC after 15 ns and 594 fC after 39 ns, because
+its reference and cascode gates start from the rails. The down side is
+ready at once. The settling run now enables the pump at the operating point,
+where the PFD rests with up and dn low, and the transistor run keeps the
+pump on from the start with the preset holding C1 and C2 until the loop
+closes. With the pump on from the start the same settling run pumps up and
+the phase error falls from 95 ps to 42 ps in 15 cycles. Any sequence that
+enables the pump shortly before it closes the loop will see the same weak
+up current for about 30 ns.
+
+Lone reference edge set an up pulse
+-----------------------------------
+
+The transistor run first sent a lone reference edge before the ten cycles to
+clear the down pulse that the divided clock had set, as the earlier closed
+run did. The present PFD lets its down state decay while the reference is held
+low, so the lone edge set an up pulse that lasted to the next divided edge.
+About 0.7 pC reached the filter after the preset was released, and the
+correction charge of 1639 fC over ten cycles (typ) was mostly that pulse. The
+bench now sends no lone edge.
+
+Settling run slower than the model
+----------------------------------
+
+At typ the settling run gives 137 ppm (lock_ppm), 14.7 ps of drift over the
+last 64 cycles and a model agreement of 28.6%. The phase error overshoots to
+-38 ps at 150 ns and creeps to a static -22 ps by 440 ns, while the event
+model settles by about 200 ns. The filter gains about 43 fC a cycle over the
+first eight cycles for errors of 95 ps to 78 ps, so the pump's charge does not
+follow I_CP times the error as the model assumes. The static -22 ps also
+needs about 12 fC a cycle from somewhere other than the 1.1 fC offset that the
+held-output pump deck measures. This is one attempt, and the rows stay open
+until the pump's pulse charge into the filter is understood.
