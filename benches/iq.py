@@ -24,7 +24,6 @@ FIRST_DECISION = CLOCK_DELAY + 1.5 * T_CTRL
 DECISIONS = 24                    # settled within 17, then the final dither band
 SETTLE_HOLD = 8                   # decisions that show the final dither band
 STEPS = 50                        # time steps an input cycle
-TRIM_STEPS = 25                   # the trim only needs the right decisions
 SETTLE = 6e-9
 WINDOW = T_CTRL                   # one comparator period, so its kickback averages out
 PLANT = 7.5e-15                   # on each side of Q, corner runs only
@@ -43,7 +42,7 @@ class BenchError(RuntimeError):
 
 
 # DECK
-def deck(title, setting, tstop, steps, code_lines, saves, control, plant=False, divider=True, tstep=None):
+def deck(title, setting, tstop, steps, code_lines, saves, control, plant=False, tstep=None):
     """An ngspice deck of qdiv, both buffers with their pin loads, iqdet, comp, qload and div4."""
     cells = spice_cells(setting)
     if "bias" in cells:
@@ -63,10 +62,6 @@ def deck(title, setting, tstop, steps, code_lines, saves, control, plant=False, 
                 "xr_c2c_shift_n c2c_shift_n c2c_base_n 0 rppd w=1u l=7.5u",
                 "xr_c2c_sink_p c2c_base_p 0 0 rhigh w=1u l=9u $ 0.1 mA, as in c2c",
                 "xr_c2c_sink_n c2c_base_n 0 0 rhigh w=1u l=9u"]
-    # The trim run loads I with a copy of qload, which is div4's input stage, because both
-    # stages of div4 switch in every step and cost a third of the run.
-    if not divider:
-        feedback = ["xqload_i i_p i_n vbn vdda 0 qload $ div4's input stage"]
     # The planted skew is a plain load on Q in the bench only. It delays both edges of
     # Q alike, so the trim must move the code by about 3 deg at the pins.
     planted = [f"c_plant_p q_p 0 {PLANT:.3g}", f"c_plant_n q_n 0 {PLANT:.3g}"] if plant else []
@@ -247,8 +242,8 @@ def trim_run(setting, plant):
     bits = [f"v(iq{bit})" for bit in range(CODE_BITS)]
     pins = PIN_SAVES[:4]
     control = ["run", write_line("trim_pins.txt", pins), "linearize " + " ".join(bits), write_line("trim.txt", bits)]
-    text = deck("iq background trim with the integrator in Icarus", setting, tstop, TRIM_STEPS, cosim_code_lines(vvp),
-                bits + pins, control, plant=plant, divider=False, tstep=0.5e-9)
+    text = deck("iq background trim with the integrator in Icarus", setting, tstop, STEPS, cosim_code_lines(vvp),
+                bits + pins, control, plant=plant, tstep=0.5e-9)
     _, cpu = spice.run(setting, "iq_trim", text)
 
     untrimmed = pin_figures(read_run(setting.folder / "trim_pins.txt", tstop), *UNTRIMMED)[0]

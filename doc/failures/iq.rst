@@ -187,11 +187,13 @@ integrator as ./iq_cosim.vvp, relative to the run folder where ngspice starts.
 Trim cost
 ---------
 
-The trim at 50 steps a cycle cost 1015 to 1443 CPU-seconds a run, so the 13
-runs of a signoff run came to about 280 CPU-minutes against the 70 planned. The
-trim only has to reach the right decisions, and the settled code is then
-measured at 50 steps a cycle. At typ a trim at 25 steps a cycle settled on the
-same code (45) as at 50 steps, in 673 CPU-seconds instead of 1182, so the trim
-now runs at 25 steps a cycle. This was compared at typ only. A code one step
-off would add at most one corrector step (about 0.2 degrees) to the measured
-error, which the measure run at 50 steps would show.
+The trim at 50 steps a cycle costs 1015 to 1443 CPU-seconds a run, so the 13
+runs of a signoff run come to about 280 CPU-minutes against the 70 planned. We
+tried two savings in the trim run alone: 25 steps a cycle, and a copy of qload
+in place of div4 on I. At typ without mismatch the trim settled on the same code
+as before (45), in 673 CPU-seconds instead of 1182. In mismatch sample 1 it did
+not. The cheap trim read the untrimmed skew as -0.57 degrees, settled on code 75
+and left +1.67 degrees, while the full trim (50 steps, div4 on I) read +0.14
+degrees, settled on code 58 and left -0.84 degrees (both measured at 50 steps
+with div4). So the trim runs at 50 steps a cycle with div4 again, and the CPU
+stays over its budget (ci-cpu in signoff/pending).

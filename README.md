@@ -20,41 +20,68 @@ ref_clk 264M ─► PFD ─► CP ─► LPF ─► VCO 8.448G ─► QDIV ÷2 �
 
 ## Results
 
-Figures from the schematics (no block is drawn yet), from the `signoff run` of
-`.ci/run` on a clean clone of commit bea7726, 2026-12-20. Benches are named
-after signoff's: `loop` and `model` are `model/characterise.py`, `iq` is
-`benches/iq.py`, `obuf_load` is `benches/obuf_load.sp`.
+Every figure below is from the schematics (no block is drawn yet). The rows of
+the specification are judged by `signoff run` in CI; the figures here come from
+`signoff sim` runs of each bench at each corner made while the blocks were
+repaired, on 2026-12-20, and the sample and corner runs of the `iq` bench from
+one `signoff sim iq` run of that day. Benches are named after signoff's: `model`
+and `loop` are `model/characterise.py`, `iq` is `benches/iq.py`, the others are
+decks in `benches/`.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Lock on transistors (lock_typical, lock_corners) | ≤ 100 ppm | 43.4 ppm | not run | not run | loop |
-| Output swing at the pins | ≥ 1.2 V | 1.69 V | not run | not run | loop |
-| Power, both rails | ≤ 98 mW | 54.5 mW | | | loop |
-| Model against transistors (model_agreement) | ≤ 20 % | 27.0 % | not run | not run | loop |
-| Closed-loop bandwidth, nominal pump code | 3 to 6 MHz | 5.80 MHz | 4.49 MHz | 6.27 MHz | model |
-| Closed-loop peaking | ≤ 1.5 dB | 0.79 dB | 0.86 dB | 0.83 dB | model |
-| I/Q skew at corrector codes 0 and 127 | ≤ -6°, ≥ 6° | -6.48° / +6.60° | -12.1° / +12.1° | -4.43° / +4.60° | iq |
-| I/Q phase error after trim, no mismatch | ≤ 1.5° | 0.027° | 0.13° | 0.073° | iq |
-| I/Q phase error after trim, 10 mismatch samples | ≤ 1.5° (stretch 0.5°) | worst 0.93° | | | iq |
-| Duty cycle of I, no mismatch / 10 samples | 49 to 51 % | 50.01 / 49.91 to 50.11 % | 50.00 % | 50.00 % | iq |
-| Mixer switch gate-source voltage, high / low (own rows) | ≥ 0.6 V / ≤ 0.2 V | 0.82 / -0.03 V | 0.77 / -0.08 V | 0.87 / 0.02 V | obuf_load |
-| Mixer switch gate peak (own row) | ≤ 1.5 V | 1.42 V | 1.37 V | 1.47 V | obuf_load |
+| Bands cover, low end | ≤ 8.28 GHz | 8.216 | 8.216 | 8.222 (run stopped later) | model |
+| Bands cover, high end | ≥ 8.62 GHz | 8.687 | 8.698 | 8.692 (run stopped later) | model |
+| Smallest band overlap | ≥ 1 MHz | 26.7 | 31.6 | 34.4 (run stopped later) | model |
+| Closed-loop bandwidth, calibrated pump | 3 to 6 MHz | 4.34 | 5.01 | 4.78 (run stopped later) | model |
+| Closed-loop peaking | ≤ 1.5 dB | 0.82 | 0.72 | 0.89 (run stopped later) | model |
+| Relock from the stored code | ≤ 3 us | 0.88 | 0.76 | not measured | model |
+| Reference spur at I | ≤ -40 dBc | -72.4 | -69.8 | not measured | model |
+| Supply ripple at the I edges | ≤ 5 ps | 1.63 (by hand) | 1.29 (by hand) | not measured | model/ripple.py, not yet in `model` |
+| Integrated jitter at I | ≤ 1.5 ps | | not built | | |
+| I/Q skew at codes 0 and 127 | ≤ -6°, ≥ 6° | -13.20 / +12.72 | -21.01 / +20.33 | -9.10 / +8.79 | iq |
+| I/Q error after trim, planted 3° skew | ≤ 1.5° | 0.07 | 0.44 | measure run found no operating point | iq |
+| I/Q error after trim, 10 mismatch samples | ≤ 1.5° (stretch 0.5°) | worst 1.67 (sample 1), sample 10 found no operating point | | | iq |
+| Duty cycle of I, 10 samples | 49 to 51 % | 49.80 to 50.17 | | | iq |
+| Lock on transistors, two-run form | ≤ 100 ppm | 137 (settling run of 440 ns) | not run | not run | loop |
+| Model against transistors | ≤ 20 % | 28.6 (settling run) | not run | not run | loop |
+| Output swing at the pins | ≥ 1.2 V | 1.68 | not run | not run | loop (ten transistor cycles) |
+| Power, both rails | ≤ 98 mW | 61.9 | | | loop (ten transistor cycles) |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
 
-The bank search picks code 32 at typ, 13 at slow and 54 at fast, with the lock
-point at 0.608, 0.536 and 0.563 V and an oscillator gain of 188, 164 and
-178 MHz/V at that code. The I/Q rows are met on the schematic divider; the
-specification judges them on the extracted divider, which is not drawn yet.
-The stretch goal of 0.5° is missed by four of the ten samples. Bands, relock,
-jitter, reference spur, supply ripple and the logic's rows are not built yet.
-The 0.5 us closed-loop run at typ took 1909 CPU-seconds in that CI run
-(1721 in a `signoff sim` run by hand with the machine otherwise idle), and the whole of `.ci/run` took 61 minutes on 8 cores.
+Own rows of the blocks, each run at every corner:
 
-The two plots are made by `doc/plots.py` (`make plots`): the bands from a
-sweep of 13 codes at typ by hand, the lock from the CI run above.
+| Row | Limit | typ | slow | fast | Bench |
+|---|---|---|---|---|---|
+| VCO pushing | ≤ 10 MHz/V | -6.0 | -7.4 | -5.9 | vco |
+| VCO pair peak V_CE | ≤ 1.6 V | 1.44 | 1.34 | 1.48 | vco |
+| VCO tail V_BC, most forward | ≤ 0.3 V | -0.11 | -0.18 | -0.14 | vco |
+| Divider skew range at the pins | ≥ 6.6° | -13.7 / +13.2 | -21.3 / +20.6 | -9.5 / +9.1 | qdiv |
+| Divider tail V_CE, lowest | ≥ 0.4 V | 0.84 | 0.76 | 0.93 | qdiv |
+| Pump up/down match over 0.40 to 0.75 V | ≤ 2 % | 0.59 | 1.73 | 1.01 | cp |
+| Pump in-phase charge | ±3 fC | +0.05 | +0.31 | -1.25 | cp_offset |
+| Pump top code | 855 to 945 uA | 904 | 899 | 908 | cp |
+| vmon's pull on vtune after a preset | ≤ 1 mV | 0.35 | 0.28 | 0.48 | lpf |
+| Preset level error | ≤ 5 mV | 4.1 | 9.4 | 11.3 | vpre |
+| Detector offset | ±0.2° | -0.06 | -0.10 | -0.04 | iqdet |
 
-![Oscillator bands at typ](doc/plots/tuning_typ.png)
+The search picks code 28 at typ, 9 at slow and 50 at fast. At typ the lock point
+is 0.587 V, the oscillator gain there 158 MHz/V and the calibrated pump code 8
+(551 uA). The whole transistor top costs about 23.5 ms a time step on this
+machine, so the closed loop runs in the specification's two-run form: a
+settling run with the transistor PFD, pump, filter, vmon and bias around a
+behavioural oscillator and divider fitted at the corner, and ten reference
+cycles on the whole transistor top, started in lock, which show the right
+count and a correction of the right sign. Both run at typ only in CI for now.
+The I/Q rows are judged on the schematic divider; the specification judges
+them on the extracted divider, which is not drawn yet.
 
-![Closed loop at typ](doc/plots/lock_typ.png)
+The two plots below are from the first cut of the oscillator and loop and are
+not remade yet (`doc/plots.py` does not follow the new bench code).
+
+![Oscillator bands at typ, first cut](doc/plots/tuning_typ.png)
+
+![Closed loop at typ, first cut](doc/plots/lock_typ.png)
 
 Every row of the specification that is not met, and every part not built yet,
 is listed with its reason in [signoff/pending](signoff/pending), which CI
@@ -67,7 +94,7 @@ ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog and
 Python 3.11. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
 off.
 
-Lock the loop on transistors at the typical corner (about half an hour of CPU):
+Lock the loop at the typical corner, in the two-run form (about 45 minutes of CPU):
 
     make lock
 
@@ -76,16 +103,22 @@ Pass the tests:
     make test
 
 CI runs `bash .ci/run`: it installs the packages, runs the tests, prints the
-open items and runs `signoff run` on each configuration in `signoff/`.
+open items, runs `signoff run` on each configuration in `signoff/` and ends with
+the summed CPU-minutes of those runs. `make benches` runs every block bench at
+one corner (`CORNER=slow`), `make logic` the logic's bench and reset test, and
+`make synth` the logic's synthesis check.
+
+The Python packages come from PyPI (numpy, pytest, matplotlib, cocotb and
+find_libpython, pinned in requirements.txt).
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the analog top `mahiq_top.spice` |
-| benches/ | one ngspice bench a block (`make benches` runs them at typ), the iq command bench, behavioural stand-ins for runs by hand |
-| model/ | the command bench `characterise.py`, the loop model `loop.py`, waveform measurements |
-| rtl/ | the I/Q integrator and its co-simulation wrapper |
-| signoff/ | the configuration, the locked limits and the open items |
+| benches/ | one ngspice bench a block, run by signoff at every corner, the iq command bench, the CPU figure of a deck (`cpu.py`), behavioural stand-ins for runs by hand |
+| model/ | the command bench `characterise.py`, the sampled loop model `loop.py`, the spur and ripple estimates, waveform measurements, the ngspice runner |
+| rtl/ | the control logic (`mahiq_logic` and one module a file), the I/Q integrator and its co-simulation wrapper |
+| signoff/ | the configuration, its fragments in `parts/`, the locked limits and the open items |
 | doc/ | block interfaces, the loop benches, the design review, design failures and plots |
-| tests/ | tests of the measurements, the model, the integrator and the iq bench |
+| tests/ | tests of the measurements, the model and the benches' glue, the logic's cocotb bench and reset test (`logic/`), planted faults (`faults/`) |
