@@ -55,10 +55,16 @@ def run_folders(out):
 
 
 def run_seconds(folder):
-    """cpu_s of one bench run: what its command printed, or its deck's post."""
+    """cpu_s of one bench run: what its command printed, or its deck's post. signoff runs no
+    post after a deck that failed, so such a run is read from its own ngspice log."""
     for name in ("command.log", "post.log"):
         if (folder / name).is_file():
             return printed_seconds((folder / name).read_text(errors="replace"), folder / name)
+    if (folder / "run.log").is_file():
+        try:
+            return deck_seconds((folder / "run.log").read_text(errors="replace"))
+        except CpuError as error:
+            raise CpuError(f"{folder}: {error}") from None
     raise CpuError(f"{folder} has no command or post output, so its bench prints no cpu_s")
 
 

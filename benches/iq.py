@@ -323,4 +323,6 @@ if __name__ == "__main__":
         main()
     except (BenchError, SpiceError, WaveformError, OSError) as error:
         print(f"iq bench: {error}", file=sys.stderr)
+        # A failed run still reports what it spent, so that CI can sum it.
+        print(f"cpu_s = {children_cpu():.1f}")
         sys.exit(1)

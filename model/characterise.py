@@ -1078,6 +1078,8 @@ def main():
             loop_bench(corner, arguments.span)
     except (SpiceError, waveform.WaveformError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
+        # A failed run still reports what it spent, so that CI can sum it.
+        report("cpu_s", cpu_seconds())
         return 1
     return 0
 

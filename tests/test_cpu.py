@@ -101,6 +101,14 @@ def test_sum_names_a_run_without_cpu_s(tmp_path):
     assert any("vco" in text for text in missing) and any("cp" in text for text in missing)
 
 
+def test_sum_reads_a_failed_deck_from_its_own_log(tmp_path):
+    log = (CASES / "ngspice_rusage.log").read_text()
+    out = signoff_out(tmp_path, {("iqdet", "fast"): {"run.log": log}})
+    by_bench, missing = cpu.signoff_total(out)
+    assert missing == []
+    assert by_bench["iqdet"] == pytest.approx(cpu.deck_seconds(log))
+
+
 def test_sum_fails_without_a_report_or_runs(tmp_path):
     with pytest.raises(cpu.CpuError):
         cpu.signoff_total(tmp_path)

@@ -21,32 +21,33 @@ ref_clk 264M ─► PFD ─► CP ─► LPF ─► VCO 8.448G ─► QDIV ÷2 �
 ## Results
 
 Every figure below is from the schematics (no block is drawn yet). The rows of
-the specification are judged by `signoff run` in CI; the figures here come from
-`signoff sim` runs of each bench at each corner made while the blocks were
-repaired, on 2026-12-20, and the sample and corner runs of the `iq` bench from
-one `signoff sim iq` run of that day. Benches are named after signoff's: `model`
-and `loop` are `model/characterise.py`, `iq` is `benches/iq.py`, the others are
-decks in `benches/`.
+the specification come from the `signoff run` of `.ci/run` on a clean clone of
+commit 84af7e7 on 2026-12-20, and the block rows from `signoff sim` runs of
+every block bench at every corner of the same circuits that day. Benches are
+named after signoff's: `model` and `loop` are `model/characterise.py`, `iq` is
+`benches/iq.py`, the others are decks in `benches/`. "No op" marks a run that
+found no operating point (the bias-op item in signoff/pending).
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Bands cover, low end | ≤ 8.28 GHz | 8.216 | 8.216 | 8.222 (run stopped later) | model |
-| Bands cover, high end | ≥ 8.62 GHz | 8.687 | 8.698 | 8.692 (run stopped later) | model |
-| Smallest band overlap | ≥ 1 MHz | 26.7 | 31.6 | 34.4 (run stopped later) | model |
-| Closed-loop bandwidth, calibrated pump | 3 to 6 MHz | 4.34 | 5.01 | 4.78 (run stopped later) | model |
-| Closed-loop peaking | ≤ 1.5 dB | 0.82 | 0.72 | 0.89 (run stopped later) | model |
-| Relock from the stored code | ≤ 3 us | 0.88 | 0.76 | not measured | model |
-| Reference spur at I | ≤ -40 dBc | -72.4 | -69.8 | not measured | model |
-| Supply ripple at the I edges | ≤ 5 ps | 1.63 (by hand) | 1.29 (by hand) | not measured | model/ripple.py, not yet in `model` |
+| Bands cover, low end | ≤ 8.28 GHz | 8.209 | 8.216 | no op | model |
+| Bands cover, high end | ≥ 8.62 GHz | 8.680 | 8.698 | no op | model |
+| Smallest band overlap | ≥ 1 MHz | 29.0 | 31.6 | no op | model |
+| Closed-loop bandwidth, calibrated pump | 3 to 6 MHz | 5.00 | 5.01 | no op | model |
+| Closed-loop peaking | ≤ 1.5 dB | 0.76 | 0.72 | no op | model |
+| Relock from the stored code | ≤ 3 us | 0.94 | 0.76 | no op | model |
+| Reference spur at I | ≤ -40 dBc | -71.1 | -69.8 | no op | model |
+| Supply ripple at the I edges | ≤ 5 ps | 1.63 (by hand) | 1.29 (by hand) | no op | model/ripple.py, not yet in `model` |
 | Integrated jitter at I | ≤ 1.5 ps | | not built | | |
-| I/Q skew at codes 0 and 127 | ≤ -6°, ≥ 6° | -13.20 / +12.72 | -21.01 / +20.33 | -9.10 / +8.79 | iq |
-| I/Q error after trim, planted 3° skew | ≤ 1.5° | 0.07 | 0.44 | measure run found no operating point | iq |
-| I/Q error after trim, 10 mismatch samples | ≤ 1.5° (stretch 0.5°) | worst 1.67 (sample 1), sample 10 found no operating point | | | iq |
-| Duty cycle of I, 10 samples | 49 to 51 % | 49.80 to 50.17 | | | iq |
-| Lock on transistors, two-run form | ≤ 100 ppm | 137 (settling run of 440 ns) | not run | not run | loop |
-| Model against transistors | ≤ 20 % | 28.6 (settling run) | not run | not run | loop |
-| Output swing at the pins | ≥ 1.2 V | 1.68 | not run | not run | loop (ten transistor cycles) |
-| Power, both rails | ≤ 98 mW | 61.9 | | | loop (ten transistor cycles) |
+| I/Q skew at codes 0 and 127 | ≤ -6°, ≥ 6° | -13.20 / +12.72 | -21.01 / +20.33 | -9.10 / +8.79, then no op | iq |
+| I/Q error after trim, planted 3° skew | ≤ 1.5° | 0.07 | 0.44 | no op | iq |
+| I/Q error after trim, 10 mismatch samples | ≤ 1.5° (stretch 0.5°) | SAMPLES_PHASE | | | iq |
+| Duty cycle of I, 10 samples | 49 to 51 % | SAMPLES_DUTY | | | iq |
+| Lock, two-run form | ≤ 100 ppm | 14.8 | not run | not run | loop (settling run) |
+| Phase drift over the last 64 cycles (own row) | ≤ 2 ps | 2.72 | | | loop (settling run) |
+| Model against transistors | ≤ 20 % | 28.6 | not run | not run | loop (settling run) |
+| Output swing at the pins | ≥ 1.2 V | SWING | not run | not run | loop (ten transistor cycles) |
+| Power, both rails | ≤ 98 mW | POWER | | | loop (ten transistor cycles) |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
 
 Own rows of the blocks, each run at every corner:
@@ -54,7 +55,7 @@ Own rows of the blocks, each run at every corner:
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
 | VCO pushing | ≤ 10 MHz/V | -6.0 | -7.4 | -5.9 | vco |
-| VCO pair peak V_CE | ≤ 1.6 V | 1.44 | 1.34 | 1.48 | vco |
+| VCO pair peak V_CE (peak V_CB 1.13, 1.02, 1.22 V) | ≤ 1.6 V | 1.44 | 1.34 | 1.48 | vco |
 | VCO tail V_BC, most forward | ≤ 0.3 V | -0.11 | -0.18 | -0.14 | vco |
 | Divider skew range at the pins | ≥ 6.6° | -13.7 / +13.2 | -21.3 / +20.6 | -9.5 / +9.1 | qdiv |
 | Divider tail V_CE, lowest | ≥ 0.4 V | 0.84 | 0.76 | 0.93 | qdiv |
@@ -63,16 +64,16 @@ Own rows of the blocks, each run at every corner:
 | Pump top code | 855 to 945 uA | 904 | 899 | 908 | cp |
 | vmon's pull on vtune after a preset | ≤ 1 mV | 0.35 | 0.28 | 0.48 | lpf |
 | Preset level error | ≤ 5 mV | 4.1 | 9.4 | 11.3 | vpre |
-| Detector offset | ±0.2° | -0.06 | -0.10 | -0.04 | iqdet |
+| Detector offset | ±0.2° | -0.06 | -0.10 | no op | iqdet |
 
-The search picks code 28 at typ, 9 at slow and 50 at fast. At typ the lock point
-is 0.587 V, the oscillator gain there 158 MHz/V and the calibrated pump code 8
-(551 uA). The whole transistor top costs about 23.5 ms a time step on this
+The search picks code 28 at typ and 10 at slow. At typ the lock point is
+0.587 V and the calibrated pump code 8 (551 uA). The whole transistor top costs about 23.5 ms a time step on this
 machine, so the closed loop runs in the specification's two-run form: a
 settling run with the transistor PFD, pump, filter, vmon and bias around a
 behavioural oscillator and divider fitted at the corner, and ten reference
 cycles on the whole transistor top, started in lock, which show the right
-count and a correction of the right sign. Both run at typ only in CI for now.
+count and a correction of the right sign. Both run at typ only in CI for now,
+with a settling run of 800 ns.
 The I/Q rows are judged on the schematic divider; the specification judges
 them on the extracted divider, which is not drawn yet.
 
