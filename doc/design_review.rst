@@ -273,7 +273,7 @@ slow and fast unless stated.
    * - F15, P1
      - CI did not fit a 2-core machine
      - serious
-     - Range at the corners only, 50 steps a cycle for range and measure, trim by decision count at 25 steps a cycle, loop in the two-run form
+     - Range at the corners only, 50 steps a cycle for range, trim and measure, trim stopped after 24 decisions, loop in the two-run form. A trim at 25 steps a cycle was tried and dropped (doc/failures/iq.rst)
      - summed CPU printed by .ci/run. Still over 200 CPU-minutes (signoff/pending)
    * - F16
      - ngspice run two ways, mixer load written three times

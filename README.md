@@ -41,13 +41,13 @@ found no operating point (the bias-op item in signoff/pending).
 | Integrated jitter at I | ≤ 1.5 ps | | not built | | |
 | I/Q skew at codes 0 and 127 | ≤ -6°, ≥ 6° | -13.20 / +12.72 | -21.01 / +20.33 | -9.10 / +8.79, then no op | iq |
 | I/Q error after trim, planted 3° skew | ≤ 1.5° | 0.07 | 0.44 | no op | iq |
-| I/Q error after trim, 10 mismatch samples | ≤ 1.5° (stretch 0.5°) | SAMPLES_PHASE | | | iq |
-| Duty cycle of I, 10 samples | 49 to 51 % | SAMPLES_DUTY | | | iq |
+| I/Q error after trim, 10 mismatch samples | ≤ 1.5° (stretch 0.5°) | worst 1.16 over 8 samples; samples 2 and 4 no op | | | iq |
+| Duty cycle of I, 10 samples | 49 to 51 % | 49.80 to 50.16 over 8 samples; 2 and 4 no op | | | iq |
 | Lock, two-run form | ≤ 100 ppm | 14.8 | not run | not run | loop (settling run) |
 | Phase drift over the last 64 cycles (own row) | ≤ 2 ps | 2.72 | | | loop (settling run) |
 | Model against transistors | ≤ 20 % | 28.6 | not run | not run | loop (settling run) |
-| Output swing at the pins | ≥ 1.2 V | SWING | not run | not run | loop (ten transistor cycles) |
-| Power, both rails | ≤ 98 mW | POWER | | | loop (ten transistor cycles) |
+| Output swing at the pins | ≥ 1.2 V | 1.68 | not run | not run | loop (ten transistor cycles) |
+| Power, both rails | ≤ 98 mW | 62.4 | | | loop (ten transistor cycles) |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
 
 Own rows of the blocks, each run at every corner:
@@ -73,7 +73,9 @@ settling run with the transistor PFD, pump, filter, vmon and bias around a
 behavioural oscillator and divider fitted at the corner, and ten reference
 cycles on the whole transistor top, started in lock, which show the right
 count and a correction of the right sign. Both run at typ only in CI for now,
-with a settling run of 800 ns.
+with a settling run of 800 ns. The whole signoff run summed 290.6 CPU-minutes
+in that CI run (221.4 of them in the 13 iq runs), over the 200 that a 2-core
+machine allows (ci-cpu in signoff/pending).
 The I/Q rows are judged on the schematic divider; the specification judges
 them on the extracted divider, which is not drawn yet.
 
@@ -95,7 +97,7 @@ ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog and
 Python 3.11. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
 off.
 
-Lock the loop at the typical corner, in the two-run form (about 45 minutes of CPU):
+Lock the loop at the typical corner, in the two-run form (about 36 minutes of CPU):
 
     make lock
 
