@@ -194,205 +194,10 @@ Printed figures
 Results
 ~~~~~~~
 
-Model bench on the schematic (``signoff sim``, one run a corner).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - typ
-     - slow
-     - Limit
-   * - cover_low_ghz
-     - 8.216
-     - 8.216
-     - at most 8.28
-   * - cover_high_ghz
-     - 8.687
-     - 8.698
-     - at least 8.62
-   * - band_overlap_mhz (pair)
-     - 26.7 (31, 32)
-     - 31.6 (14, 15)
-     - at least 1
-   * - lock_code, lock_v
-     - 33, 0.645 V
-     - 10, 0.645 V
-     -
-   * - k_vco_mhz_per_v, pump_code, i_cp_ua
-     - 126.3, 9, 601.5
-     - 123.4, 11, 640.4
-     -
-   * - bandwidth_mhz
-     - 4.34
-     - 5.01
-     - 3 to 6
-   * - peaking_db
-     - 0.82
-     - 0.72
-     - at most 1.5
-   * - gain over the lock span
-     - 0.86 to 1.07
-     - 0.79 to 1.02
-     -
-   * - bandwidth over the lock span (MHz)
-     - 4.18 to 5.20
-     - 4.28 to 5.43
-     -
-   * - relock_us
-     - 0.88
-     - 0.76
-     - at most 3
-   * - ref_spur_dbc
-     - -72.4
-     - -69.8
-     - at most -40
-   * - cpu_s
-     - 441
-     - 471
-     -
-
-At fast the run measured the filter (R2 7.14 kOhm, C2 56.2 pF), code 51 at
-0.556 V, pump code 8, 4.78 MHz and 0.89 dB, a cover of 8.222 to 8.692 GHz and
-a smallest overlap of 34.4 MHz, and then stopped. The pump's current deck
-found no operating point at pump code 10, which the lock span asks for, so
-the fast run counts as failed.
-
-Loop bench
-----------
-
-The whole transistor top costs about 23.5 ms a time step at 2.37 ps, so a
-440 ns closed run on transistors alone would take about 73 CPU-minutes a
-corner. The ``loop`` bench therefore closes the loop in two runs at every
-corner (typ, slow and fast), and each figure names the run that made it.
-
-Before the two runs the bench repeats the filter, the search, the tuning
-curve at the searched code, the gain calibration and the pump currents of the
-``model`` bench, and reads the pump's net charge a cycle with the reference
-and the divided clock in phase (``q_offset_fc``). The logic's outputs are held
-at the searched bank code, the calibrated pump code, corrector code 64 and
-every preset-select bit low.
-
-Settling run
-~~~~~~~~~~~~
-
-The PFD, pump, filter (preset switches off), vmon, vpre and bias are
-transistors from the netlist at the corner. The oscillator and the divider
-chain are a behavioural model in the deck that makes fb directly.
-
-- A B-source current into 1 pF integrates the oscillator frequency over 32,
-  less 264 MHz, so the node holds the divided phase against the reference in
-  cycles. The frequency is the tuning curve measured at the searched code at
-  this corner, written into the deck as its polynomial with the end tangents.
-- fb is vdd/2 (1 + tanh(33 sin 2 pi phase)), which gives edges of about
-  40 ps, through 100 Ohm and 5 fF of wire into the PFD.
-- vtune is loaded as the oscillator loads it: a copy of the vco's 10 kOhm
-  rppd between vtune and the varactor channel, into the port's small-signal
-  capacitance read at the corner from one AC point at 1 MHz on the vco at the
-  lock voltage (``port_c_ff``).
-- C1, C2 and C3 start at the measured lock voltage. The pump is enabled from
-  the operating point, where the PFD rests with up and dn low. The first
-  reference edge is at 1 ns and leads its divided edge by 95 ps (0.025 of a
-  period).
-- The run lasts 440 ns from the first reference edge, at a 10 ps step.
-
-The event model starts from the filter voltages 20 ps before the first
-reference edge, the measured first phase error, the same tuning
-curve, the measured up and down currents and the offset charge, so
-``step_error_pct`` compares the transistor PFD, pump and filter against the
-model.
-
-Transistor run
-~~~~~~~~~~~~~~
-
-The whole top (``mahiq_top``) runs with the stated pin loads and the
-reference through 50 Ohm with 50 ps edges. The pump is enabled from the
-start, and the preset input is asserted, so C1 and C2 are held at the preset
-level while the divided clock runs with the reference held low.
-
-- A probe finds the divided edges after 15 ns (start-up and three divided
-  periods).
-- The closed run is the same deck up to the edge after them. The preset is
-  released 0.65 of a divided period after the last probed edge, and the next
-  ten reference edges lead their divided edges by 30 ps. No lone reference
-  edge goes first, because the PFD's down state decays while the reference is
-  held low. We took 30 ps rather than
-  a smaller error so that the phase charge (about 15 fC a cycle) stays well
-  above the pump's offset charge at every corner.
-- ``count_error`` is the number of divided edges less ten over the ten
-  cycles, each cycle counted from half a period before its reference edge.
-- The net charge into the filter (``correction_fc``) is the change of
-  C1 v(in) + C2 v(nz) + C3 v(vtune) over the ten cycles, with the capacitors
-  measured at the corner. ``correction_sign`` is +1 when that charge moves the
-  divided clock toward the reference (positive for a late divided clock with a
-  rising tuning curve).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Unit
-     - Run
-     - Meaning
-   * - lock_ppm
-     - ppm
-     - settling
-     - worst error of the divided clock against 264 MHz, averaged over each 8
-       reference cycles of the last 64
-   * - phase_drift_ps
-     - ps
-     - settling
-     - drift of fb against ref over the last 64 reference cycles, from a
-       straight line through each cycle's phase
-   * - static_phase_ps
-     - ps
-     - settling
-     - mean phase of fb against ref over the last 16 cycles
-   * - step_error_pct
-     - %
-     - settling
-     - largest difference of vtune between the run and the event model at
-       the reference edges, over the model's peak excursion from its start
-   * - vtune_peak_v
-     - V
-     - settling
-     - highest vtune at the reference edges
-   * - start_error_ps, v_start_offset_mv, port_c_ff
-     - ps, mV, fF
-     - settling
-     - first phase error, vtune at the start less the lock voltage, tuning
-       port capacitance
-   * - count_error
-     - 
-     - transistor
-     - divided edges less reference edges over ten cycles (must be 0)
-   * - correction_sign, correction_fc
-     - , fC
-     - transistor
-     - sign check and net charge into the filter over ten cycles
-   * - probe_error_ps
-     - ps
-     - transistor
-     - first divided edge less its reference edge with the pump on
-   * - swing_vpp, lo_skew_deg, lo_duty_pct
-     - V, deg, %
-     - transistor
-     - pins, last 3 ns
-   * - power_mw
-     - mW
-     - transistor
-     - both rails over the ten cycles
-   * - settling_cpu_s, transistor_cpu_s
-     - s
-     - 
-     - CPU of each run (the transistor run with its probe)
-
-Results
-~~~~~~~
-
-Loop bench on the schematic at typ (``signoff sim``): code 28, lock voltage
-0.587 V, K_VCO 158 MHz/V, pump code 8 (551 uA), offset charge 1.1 fC a cycle
-and a tuning port of 148 fF.
+Loop bench on the schematic at typ, from the ``signoff run`` of ``.ci/run`` on a
+clean clone of commit 84af7e7: code 28, lock voltage 0.587 V, pump code 8
+(551 uA). The settling run lasts 800 ns (``--span 8e-7`` in the bench's
+command).
 
 .. list-table::
    :header-rows: 1
@@ -403,11 +208,11 @@ and a tuning port of 148 fF.
      - Limit
    * - lock_ppm
      - settling
-     - 137
+     - 14.8
      - at most 100
    * - phase_drift_ps
      - settling
-     - 14.7
+     - 2.72
      - at most 2
    * - step_error_pct
      - settling
@@ -415,7 +220,7 @@ and a tuning port of 148 fF.
      - at most 20
    * - static_phase_ps, vtune_peak_v
      - settling
-     - -22.3, 0.663
+     - -17.8, 0.663
      -
    * - count_error
      - transistor
@@ -423,7 +228,7 @@ and a tuning port of 148 fF.
      - exactly 0
    * - correction_sign (correction_fc)
      - transistor
-     - +1 (1639 fC)
+     - +1 (1851 fC)
      - at least 1
    * - swing_vpp
      - transistor
@@ -431,24 +236,15 @@ and a tuning port of 148 fF.
      - at least 1.2
    * - power_mw
      - transistor
-     - 61.9
+     - 62.4
      - at most 98
-   * - lo_skew_deg, lo_duty_pct
-     - transistor
-     - -0.03, 50.0
+   * - settling_cpu_s, transistor_cpu_s, cpu_s
      -
-   * - settling_cpu_s
-     -
-     - 484
+     - 796, 1131, 2157
      -
 
-The transistor figures above come from a run that still sent a lone
-reference edge before the ten cycles, and were read from its saved waves
-after the bench stopped on a power window 0.1 ps past the end of the run. The
-lone edge set an up pulse of about 1.3 ns after the preset was released, so
-most of the 1639 fC is that pulse and vtune rose from 52 mV below the lock
-voltage to 0.78 V. The count is unaffected. The bench now sends no lone edge
-and ends its windows 20 ps before the run ends.
+An earlier 440 ns settling run read 137 ppm and 14.7 ps of phase drift, because
+the loop was still creeping toward its static phase at the end of the run.
 
 The settling run follows the model for the first cycles and then lags it.
 The phase error falls from 95 ps to -38 ps by 150 ns and creeps to -22 ps by
