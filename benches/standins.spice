@@ -93,7 +93,7 @@ r3 in vtune 1k
 c3 vtune vss 1p
 .ends
 
-.subckt vpre sel0 sel1 out vdd vss
+.subckt vpre sel0 sel1 sel2 sel3 vbn out vdd vss
 rout out vss 1meg
 .ends
 
