@@ -6,6 +6,7 @@ vco tuning gain, pushing and device stress at one corner
 .include ../circuits/vco.spice
 .include ../circuits/coil.spice
 .include ../circuits/qdiv.spice
+.include ../circuits/bias.spice
 
 * SUPPLIES
 * The oscillator and its coil have their own source so that their current
@@ -14,18 +15,11 @@ vosc vdda_osc 0 {vdda+supply_step}
 vanalog vdda 0 {vdda+supply_step}
 vdigital vdd 0 {vdd}
 
-* TAIL BIAS
-* The bias block sets vbn so that a unit tail sinks five times its bandgap
-* voltage over an rppd, and that current does not follow vdda. The same is
-* built here from a fixed 1.09 V over the block's 21.8 kOhm, so the tails and
-* the replica follow the rppd corner as they do in the top.
-vbandgap bandgap 0 1.09
-vsense bandgap sense 0
-xr_out sense 0 0 rppd w=1u l=84.6u
-ftail vdda vbn vsense 5
-xq_reference vbn vbn reference_emitter 0 npn13G2 Nx=1
-xr_reference reference_emitter 0 0 rppd w=1u l=3u
-c_vbn vbn 0 100f                                        $ the bias line's wire estimate
+* BIAS
+* vbn and the pump reference come from the bias block on vdda, as in the top, so the
+* pushing step moves the tails as it does there.
+xbias vbn iref vdda vdd 0 bias
+xiref iref iref 0 0 sg13_lv_nmos w=32u l=2u ng=4          $ the pump's reference diode
 
 * TUNING VOLTAGE THROUGH R3 AND C3 OF THE LOOP FILTER
 vtune_drive tune_src 0 {vtune_set}

@@ -25,16 +25,20 @@ xr_tail_source vdda tail_source vss rppd w=10u l=38u               $ 0.98 kOhm, 
 
 * START-UP
 * While the core is off, xr_start holds xm_start on and it pulls the mirror gate down.
-* A 1/20 copy of the output current into xr_sense releases it. That node reaches
+* A 1/5 copy of the output current into xr_sense releases it. That node reaches
 * about 1.5 V at every corner, so the release is firm even at -40 C, where the
 * emitter node that used to release it sits near 0.26 V. The start-up runs from vdda,
 * so vdd is no longer connected inside the block.
-xm_start drive start_gate vss vss sg13_hv_nmos w=1u l=2u
-xr_start vdda start_gate vss rhigh w=0.5u l=600u                   $ 2 MOhm, about 1 uA
-xm_release start_gate sense vss vss sg13_hv_nmos w=2u l=1u
-xp_copy sense drive copy_source vdda sg13_hv_pmos w=2u l=1u
-xr_copy_source vdda copy_source vss rppd w=1u l=388u               $ 100 kOhm, as xr_out_source at 1/20
-xr_sense sense vss vss rppd w=1u l=2328u                           $ 600 kOhm
+* Keep the start-up and its release branch stiff. The DC solver shunts every node, the
+* devices' internal nodes included, while it steps gmin down, and with a 2 MOhm pull-up
+* and a 2.5 uA release those shunts held the core off until it snapped on near 5 uS,
+* where the operating point search folded.
+xm_start drive start_gate vss vss sg13_hv_nmos w=10u l=1u
+xr_start vdda start_gate vss rhigh w=0.5u l=15u                    $ 50 kOhm, about 50 uA
+xm_release start_gate sense vss vss sg13_hv_nmos w=8u l=1u
+xp_copy sense drive copy_source vdda sg13_hv_pmos w=8u l=1u
+xr_copy_source vdda copy_source vss rppd w=1u l=97u                $ 25 kOhm, as xr_out_source at 1/5
+xr_sense sense vss vss rppd w=1u l=582u                            $ 150 kOhm
 
 * TAIL REPLICA
 * A unit tail driven by a follower, so vbn is whatever base voltage makes the unit

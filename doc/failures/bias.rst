@@ -193,3 +193,145 @@ start-up stays until the NaN in the HBT thermal nodes is cured for the whole
 top. With it the pump-current deck at fast (code 8), the obuf bench at fast and
 the iq bench's measure run at fast and in one mismatch sample still find no
 operating point.
+
+Fold of the gmin path
+---------------------
+
+The NaN itself was not the fault. Plain Newton from zero bias ends in NaN in
+every deck that holds the bias block, also in those that converge and also with
+``selft=0`` on every HBT (then without the thermal message). ngspice then falls
+back to dynamic gmin stepping, and that is where the failing decks differed:
+the pump-current deck at fast, the obuf and iqdet decks at fast, the bias block
+alone into the pump's reference diode at fast and the iq trim deck at fast all
+stopped at a gmin of 4.905 uS, and the whole top without ``.ic`` at typ at
+5.16 uS. Dynamic gmin stepping cannot pass a turning point, and the true gmin
+and source stepping that follow started from the NaN state and failed on their
+first step. The transient operating point was the last fallback, which is why
+the logs ended with "trouble with xbias.xq_unit", the first HBT of the netlist.
+
+We traced the path with ``.option gshunt`` held at values around the fold. The
+table is from the first attempt below (xr_start at 200 kOhm) in the pump deck at
+fast, code 8 down, where the snap is clean:
+
+======== ========== ======== ========== ===========
+gshunt   start_gate drive    bandgap    emitter
+======== ========== ======== ========== ===========
+7 uS     0.57 V     1.18 V   0.58 V     0.01 mV
+5.3 uS   0.71 V     1.20 V   0.70 V     2.2 mV
+5.2 uS   0.72 V     1.01 V   0.98 V     170 mV
+2 uS     1.30 V     1.11 V   1.24 V     410 mV
+======== ========== ======== ========== ===========
+
+The solver's shunt sits on every node, including the internal nodes of each HBT
+and PSP device. At a few uS it draws several uA from the diode-connected mirror
+node, which xp_sense copies into drive, and several more from the internal base
+nodes of the core HBTs. Both hold the core off. The 2 MOhm pull-up of the
+start-up lost against the same shunt (start_gate near 0.1 V at 5 uS), so the
+start-up was off too, and the core snapped on as the shunt fell. At 200 kOhm
+the start-up was still too weak and the snap stayed, between 5.3 and 5.2 uS.
+Self-heating only decided on which side of that snap a step landed. With
+``selft=0`` on xq_wide alone, or on xq_replica alone, the fast pump deck
+passed, and this is why earlier changes moved the failures from deck to deck.
+
+The cure is a start-up that stays stiff while the shunts are large:
+
+- xr_start is 50 kOhm (was 2 MOhm) and xm_start is 10 um by 1 um (was 1 um by
+  2 um), so the start-up lifts the base while the core is still held off by the
+  shunts, and the core comes on gradually.
+- The release branch carries 10 uA (a 1/5 copy into 150 kOhm, was 1/20 into
+  600 kOhm) and xm_release is 8 um wide. With 2.5 uA the shunts on the copy
+  device's internal nodes kept sense near 1 V down to 0.3 uS. The start-up then
+  stayed half on, the core ran overdriven (bandgap 1.44 to 1.63 V) and the whole
+  top folded there instead.
+- Released, start_gate sits near 0.04 V and xm_start carries nothing measurable,
+  so vbn, the unit tail and iref are unchanged to the fourth digit. The block
+  draws 0.056 to 0.067 mA more from vdda.
+
+Attempts, all without hints (schematic, corner libraries, runs by hand):
+
+#. xr_start at 200 kOhm alone. The pump decks up at fast, obuf and iqdet at
+   fast passed, but the pump deck down at fast still folded at 5.25 uS and the
+   pump decks at ss, -40 C and low supplies needed source stepping.
+#. Start-up as kept but with the 2.5 uA release branch (xm_release 4 um).
+   Every block deck passed by dynamic gmin at the three corners and at ss,
+   -40 C, but the whole top with the loop bench's ``.ic`` folded at typ at
+   0.29 uS, where the start-up was still half on and the bandgap node sat at
+   1.44 to 1.63 V.
+#. The kept design above.
+
+Results of the kept design (schematic, no ``.nodeset``, no ``noopiter``). Every
+deck that converged did so by dynamic gmin stepping, except the plain op of the
+whole top at ss and -40 C, which needed source stepping:
+
+========================================= ======= ======= ======= ============
+Deck                                      typ     slow    fast    ss, -40 C
+========================================= ======= ======= ======= ============
+bias bench (op, ramp, temperature)        yes     yes     yes     yes
+bias block into the reference diode, op   yes     yes     yes     yes
+pump current, code 8, up and down, op     yes     yes     yes     yes
+obuf bench deck, op                       yes     yes     yes     yes
+iqdet bench deck, op                      yes     yes     yes     yes
+iq trim and measure decks, 2 ns           yes     not run yes     not run
+whole top from the loop bench's ``.ic``   yes     yes     yes     no
+whole top, op, preset released            no      no      yes     yes
+========================================= ======= ======= ======= ============
+
+The ss, -40 C column is at 2.375 V and 1.14 V. At fast and at ss, -40 C the
+pump decks at codes 0, 7 and 15 converge as well. The iq decks at typ are
+mismatch samples 2 and 4. The whole-top decks run 2 ns after the operating
+point.
+
+The iq trim deck at fast is the one iq deck that we could make fail with the
+old block (the fold at 4.905 uS). The iq measure decks at fast (codes 45 and
+60) and the trim and measure decks of mismatch samples 2 and 4 (kit mismatch
+libraries, seed equal to the sample number, as signoff writes them) found their
+operating point with the old block and with the new one, so the sample failures
+of the earlier signoff run were not reproduced here.
+
+The benches that stopped at fast now run through under signoff (schematic):
+
+========= ===================================================================
+Bench     Figures at fast
+========= ===================================================================
+model     tuning 8.222 to 8.692 GHz, band overlap 34.4 MHz, bandwidth 5.11 MHz,
+          peaking 0.85 dB, relock 0.97 us, reference spur -72.4 dBc
+iq        range -9.10 and +8.79 deg, trimmed at code 42 to 0.10 deg, duty
+          50.0 %
+iqdet     gain 13.9 mV/deg, offset -0.036 deg, 0.79 mA
+obuf      pin swing 1.71 V
+========= ===================================================================
+
+The whole top still folds in three places, none of them in this block. In each,
+the bias nodes are settled while other nodes swing between the two gshunt
+values on either side of the fold:
+
+- Loop bench form at ss, -40 C and low supplies, at 0.29 uS: the PFD's reset
+  path (rm, up and dn move by 0.3 to 0.5 V). The old block fails this deck
+  too.
+- Plain op at slow, at 0.17 uS: the same PFD nodes.
+- Plain op at typ, at 1.09 uS: the TSPC stage (y, c and f1056). The old block
+  folded earlier, at its own 5.16 uS.
+
+The bias bench at each corner, before and after (schematic):
+
+========= ===== ====== ====== ======== ======== ======== ==========
+Corner    Block vbn    tail   iref     current  start-up iref drift
+========= ===== ====== ====== ======== ======== ======== ==========
+typ       old   1.0265 248 uA 49.96 uA 0.536 mA 881 ns   0.45 %
+typ       new   1.0265 248 uA 49.96 uA 0.592 mA 876 ns   0.45 %
+slow      old   0.9455 227 uA 45.73 uA 0.556 mA 864 ns   0.43 %
+slow      new   0.9455 227 uA 45.73 uA 0.609 mA 865 ns   0.43 %
+fast      old   1.0795 274 uA 55.10 uA 0.559 mA 881 ns   0.67 %
+fast      new   1.0795 274 uA 55.10 uA 0.626 mA 872 ns   0.67 %
+ss, -40 C new   1.0858 224 uA 45.60 uA 0.520 mA 972 ns   0.43 %
+========= ===== ====== ====== ======== ======== ======== ==========
+
+The ss, -40 C line was run by hand at 2.375 V and 1.14 V, the others under
+signoff. Ten mismatch samples at typ all start, with iref from 47.7 to 51.3 uA
+and at most 1.9% of iref drift.
+
+The vco bench now takes vbn and iref from this block, as the top does, in place
+of its own controlled source. Its rows stay met at the three corners, but the
+pushing reads -7.0, -8.9 and -5.8 MHz/V at typ, slow and fast, against -6.0,
+-7.4 and -5.8 with the fixed vbn, because the block's tail current now follows
+the vdda step.
