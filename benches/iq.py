@@ -21,11 +21,13 @@ T_CTRL = 1 / F_CTRL
 CLOCK_DELAY = 2e-9                # first ctrl_clk rise starts here
 RELEASE = CLOCK_DELAY + 1.25 * T_CTRL  # rst_n rises between a rising and a falling edge
 FIRST_DECISION = CLOCK_DELAY + 1.5 * T_CTRL
-DECISIONS = 24                    # settled within 17, then the final dither band
-SETTLE_HOLD = 8                   # decisions that show the final dither band
-STEPS = 50                        # time steps an input cycle
+DECISIONS = 22                    # settled within 17, then the final dither band
+SETTLE_HOLD = 6                   # decisions that show the final dither band
+STEPS = 50                        # time steps an input cycle in the range and measure runs
+TRIM_STEPS = 30                   # the measure run judges the trimmed code at STEPS
 SETTLE = 6e-9
-WINDOW = T_CTRL                   # one comparator period, so its kickback averages out
+WINDOW = T_CTRL                   # range runs, one comparator period
+MEASURE_WINDOW = T_CTRL / 2       # measure runs, half a comparator period
 PLANT = 7.5e-15                   # on each side of Q, corner runs only
 CODE_BITS = 7
 REQUIRED = ("qdiv", "obuf", "iqdet", "comp", "div4", "qload")
@@ -34,7 +36,8 @@ PIN_SAVES = ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)", "i(vsup_a)", "i(vsu
 
 # The integrator drives mid code about 1.5 ns into the trim run, so the untrimmed skew is
 # read over the comparator period that ends 0.5 ns before the first decision.
-UNTRIMMED = (FIRST_DECISION - 0.5e-9 - WINDOW, FIRST_DECISION - 0.5e-9)
+UNTRIMMED = (FIRST_DECISION - 0.5e-9 - T_CTRL, FIRST_DECISION - 0.5e-9)
+SECOND_STAGE = re.compile(r"^(m2|s2)_|^out_[pn]$", re.I)  # div4 nets beyond the second stage's clock followers
 
 
 class BenchError(RuntimeError):
@@ -43,7 +46,7 @@ class BenchError(RuntimeError):
 
 # DECK
 def deck(title, setting, tstop, steps, code_lines, saves, control, plant=False, tstep=None):
-    """An ngspice deck of qdiv, both buffers with their pin loads, iqdet, comp, qload and div4."""
+    """An ngspice deck of qdiv, both buffers with their pin loads, iqdet, comp, qload and the first stage of div4."""
     cells = spice_cells(setting)
     if "bias" in cells:
         bias = ["xbias vbn iref vdda vdd 0 bias",
@@ -53,15 +56,10 @@ def deck(title, setting, tstop, steps, code_lines, saves, control, plant=False, 
                 "ibias vdda vbn 250u",
                 "xq_bias vbn vbn bias_e 0 npn13G2 Nx=1",
                 "xr_bias bias_e 0 0 rppd w=1u l=3u"]
-    # c2c's input followers load div4 in place of the whole converter, whose switching
-    # would only cost time here.
-    feedback = ["xdiv4 i_p i_n d4_p d4_n vbn vdda 0 div4",
-                "xq_c2c_p vdda d4_p c2c_shift_p 0 npn13G2 Nx=1",
-                "xq_c2c_n vdda d4_n c2c_shift_n 0 npn13G2 Nx=1",
-                "xr_c2c_shift_p c2c_shift_p c2c_base_p 0 rppd w=1u l=7.5u",
-                "xr_c2c_shift_n c2c_shift_n c2c_base_n 0 rppd w=1u l=7.5u",
-                "xr_c2c_sink_p c2c_base_p 0 0 rhigh w=1u l=9u $ 0.1 mA, as in c2c",
-                "xr_c2c_sink_n c2c_base_n 0 0 rhigh w=1u l=9u"]
+    # div4's second stage and c2c reach I only through the followers that clock that
+    # stage, so the deck keeps the first stage and those followers. The rest would only
+    # cost time here.
+    feedback = ["xdiv4 i_p i_n vbn vdda 0 div4_first"]
     # The planted skew is a plain load on Q in the bench only. It delays both edges of
     # Q alike, so the trim must move the code by about 3 deg at the pins.
     planted = [f"c_plant_p q_p 0 {PLANT:.3g}", f"c_plant_n q_n 0 {PLANT:.3g}"] if plant else []
@@ -70,6 +68,7 @@ def deck(title, setting, tstop, steps, code_lines, saves, control, plant=False, 
         title,
         f'.include "{setting.header}"',
         f'.include "{setting.netlist}"',
+        div4_first_stage(setting.netlist_text),
         ".option warn=1 method=trap",
         "",
         "* SUPPLIES",
@@ -120,6 +119,38 @@ def deck(title, setting, tstop, steps, code_lines, saves, control, plant=False, 
         "",
     ]
     return "\n".join(lines)
+
+
+def element_nodes(words):
+    if words[0][0] in "rcl":
+        return words[1:3]
+    if words[0][0] == "x":
+        terminals = [word for word in words[1:] if "=" not in word]
+        return terminals[:-1]
+    raise BenchError(f"div4 holds {words[0]}, which the first-stage deck cannot place")
+
+
+def div4_first_stage(netlist_text):
+    """div4 as subcircuit div4_first without the elements on its second stage's nets, which
+    keeps the first stage and the followers that clock the second."""
+    found = re.search(r"(?ims)^[ \t]*\.subckt[ \t]+div4[ \t].*?^[ \t]*\.ends\b", netlist_text)
+    if found is None:
+        raise BenchError("the netlist holds no subcircuit div4")
+    lines = re.sub(r"\n[ \t]*\+", " ", found.group(0)).splitlines()
+    ports = lines[0].split()[2:]
+    kept, dropped = [], 0
+    for line in lines[1:-1]:
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if any(SECOND_STAGE.search(node) for node in element_nodes([words[0].lower()] + words[1:])):
+            dropped += 1
+        else:
+            kept.append(" ".join(words))
+    if not dropped or not any(SECOND_STAGE.search(port) for port in ports):
+        raise BenchError("div4 shows no second-stage nets (m2_*, s2_*, out_p, out_n) to drop")
+    header = ".subckt div4_first " + " ".join(port for port in ports if not SECOND_STAGE.search(port))
+    return "\n".join([header, *kept, ".ends"])
 
 
 def spice_cells(setting):
@@ -242,7 +273,7 @@ def trim_run(setting, plant):
     bits = [f"v(iq{bit})" for bit in range(CODE_BITS)]
     pins = PIN_SAVES[:4]
     control = ["run", write_line("trim_pins.txt", pins), "linearize " + " ".join(bits), write_line("trim.txt", bits)]
-    text = deck("iq background trim with the integrator in Icarus", setting, tstop, STEPS, cosim_code_lines(vvp),
+    text = deck("iq background trim with the integrator in Icarus", setting, tstop, TRIM_STEPS, cosim_code_lines(vvp),
                 bits + pins, control, plant=plant, tstep=0.5e-9)
     _, cpu = spice.run(setting, "iq_trim", text)
 
@@ -254,7 +285,7 @@ def trim_run(setting, plant):
 
 
 def measure_run(setting, code, steps, plant):
-    tstop = SETTLE + WINDOW
+    tstop = SETTLE + MEASURE_WINDOW
     control = ["run", write_line("measure.txt", PIN_SAVES)]
     text = deck(f"iq skew and duty at code {code}", setting, tstop, steps, fixed_code_lines(code), PIN_SAVES,
                 control, plant=plant)

@@ -57,20 +57,25 @@ def test_settled_code_counts_the_decisions_to_the_final_band():
     codes = [80, 96, 88, 80, 84, 82, 83, 83, 83, 83, 82, 82, 82, 82, 82, 83]
     assert iq.settled_code(codes) == (82, 6)
     codes = [48, 32, 40, 48, 56, 64, 60, 62, 63, 63, 63, 63, 62, 62, 62, 62, 63, 63]
-    assert iq.settled_code(codes) == (63, 8)
+    assert iq.settled_code(codes, hold=8) == (63, 8)
+    assert iq.settled_code(codes, hold=6) == (62, 8)
 
 
 def test_settled_code_takes_the_latest_of_a_tie_in_either_order():
-    assert iq.settled_code([70, 66, 63, 63, 63, 63, 64, 64, 64, 64]) == (64, 3)
-    assert iq.settled_code([70, 66, 64, 64, 64, 64, 63, 63, 63, 63]) == (63, 3)
-    assert iq.settled_code([64, 64, 64, 65, 65, 63, 64, 65]) == (64, 1)
+    assert iq.settled_code([70, 66, 63, 63, 63, 63, 64, 64, 64, 64], hold=8) == (64, 3)
+    assert iq.settled_code([70, 66, 64, 64, 64, 64, 63, 63, 63, 63], hold=8) == (63, 3)
+    assert iq.settled_code([64, 64, 64, 65, 65, 63, 64, 65], hold=8) == (64, 1)
+    assert iq.settled_code([70, 66, 63, 63, 63, 64, 64, 64], hold=6) == (64, 3)
+    assert iq.settled_code([70, 66, 64, 64, 64, 63, 63, 63], hold=6) == (63, 3)
 
 
 def test_settled_code_refuses_a_drifting_short_or_empty_trace():
     with pytest.raises(WaveformError):
         iq.settled_code([64, 80, 96, 112, 127, 127, 127, 126, 125, 124, 123, 122])
     with pytest.raises(WaveformError):
-        iq.settled_code([66, 65, 64, 63, 62, 62, 62, 62, 63])
+        iq.settled_code([66, 65, 64, 63, 62, 62, 62, 62, 63], hold=8)
+    with pytest.raises(WaveformError):
+        iq.settled_code([66, 65, 64, 63, 62, 62, 62], hold=6)
     with pytest.raises(WaveformError):
         iq.settled_code([64, 64, 64])
     with pytest.raises(WaveformError):
@@ -109,6 +114,52 @@ def test_bench_fails_without_its_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SpiceError):
         iq.main([])
+
+
+# DIV4 IN THE DECK
+DIV4 = """* div4
+.subckt div4 in_p in_n out_p out_n vbn vdda vss
+xq_f1p vdda in_p ck1_p vss npn13G2 Nx=1
+xq_m1cp m1_t ck1_p m1_e vss npn13G2 Nx=1
+xq_s1dp s1_n m1_p s1_t vss npn13G2 Nx=1
+xq_f2p vdda s1_p ck2_p vss npn13G2 Nx=1
+xr_f2p ck2_p vss vss rhigh w=1u l=10u        $ 0.1 mA
+xq_m2cp m2_t ck2_p m2_e vss npn13G2 Nx=1
+xq_m2dp m2_n out_n m2_t vss npn13G2
++ Nx=1
+xr_s2p vdda out_p vss rppd w=1u l=4.4u
+c_w7 ck2_p vss 3f
+c_w11 out_p vss 5f
+.ends div4
+.subckt obuf in_p in_n out_p out_n
+xq_m2dp out_n in_p m2_t vss npn13G2 Nx=1
+.ends
+"""
+
+
+def test_div4_keeps_its_first_stage_and_the_followers_of_the_second():
+    lines = iq.div4_first_stage(DIV4).splitlines()
+    assert lines[0] == ".subckt div4_first in_p in_n vbn vdda vss" and lines[-1] == ".ends"
+    assert [line.split()[0] for line in lines[1:-1]] == ["xq_f1p", "xq_m1cp", "xq_s1dp", "xq_f2p", "xr_f2p", "c_w7"]
+
+
+def test_div4_without_a_second_stage_to_drop_fails():
+    with pytest.raises(iq.BenchError):
+        iq.div4_first_stage(DIV4.replace("div4 in_p", "divider in_p"))
+    renamed = DIV4.replace("m2_", "n7_").replace("out_", "net_")
+    with pytest.raises(iq.BenchError):
+        iq.div4_first_stage(renamed)
+    with pytest.raises(iq.BenchError):
+        iq.div4_first_stage(DIV4.replace("c_w7 ck2_p", "q_w7 ck2_p"))
+
+
+def test_the_deck_places_the_cut_div4_at_its_own_step(tmp_path):
+    setting = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", netlist_text=DIV4)
+    lines = iq.deck("iq", setting, 1e-9, 30, [], ["v(lo_ip)"], ["run"]).splitlines()
+    assert ".subckt div4_first in_p in_n vbn vdda vss" in lines and "xdiv4 i_p i_n vbn vdda 0 div4_first" in lines
+    assert not [line for line in lines if "c2c" in line or line.endswith(" div4")]
+    tran = next(line for line in lines if line.startswith(".tran")).split()
+    assert float(tran[4]) == pytest.approx(1 / iq.F_CLOCK / 30, rel=1e-4)
 
 
 # SIGNALS BEHIND THE FIGURES
@@ -200,14 +251,21 @@ def trim_bits(columns):
 
 def test_a_trim_run_gives_its_code_trace_and_settled_code():
     columns = trim_columns()
-    codes = iq.code_trace(columns["time"], trim_bits(columns), VDD, iq.decision_times())
+    codes = iq.code_trace(columns["time"], trim_bits(columns), VDD, iq.decision_times(24))
     assert codes == SAMPLE5_CODES
-    assert iq.settled_code(codes) == (60, 15)
+    assert iq.settled_code(codes, hold=8) == (60, 15)
+
+
+def test_the_bench_reads_the_same_band_from_fewer_decisions():
+    columns = trim_columns()
+    codes = iq.code_trace(columns["time"], trim_bits(columns), VDD, iq.decision_times())
+    assert codes == SAMPLE5_CODES[:iq.DECISIONS]
+    assert iq.settled_code(codes) == (61, 15)
 
 
 def test_a_trace_read_before_each_decision_lags_by_one():
     columns = trim_columns()
-    before = iq.decision_times() - (iq.T_CTRL / 2 - 1e-9) - 1e-9
+    before = iq.decision_times(24) - (iq.T_CTRL / 2 - 1e-9) - 1e-9
     codes = iq.code_trace(columns["time"], trim_bits(columns), VDD, before)
     assert codes == [64] + SAMPLE5_CODES[:-1]
 

@@ -197,3 +197,215 @@ and left +1.67 degrees, while the full trim (50 steps, div4 on I) read +0.14
 degrees, settled on code 58 and left -0.84 degrees (both measured at 50 steps
 with div4). So the trim runs at 50 steps a cycle with div4 again, and the CPU
 stays over its budget (ci-cpu in signoff/pending).
+
+Bench over its share of the CI budget
+-------------------------------------
+
+The clean-clone signoff run spent 221 CPU-minutes in the 13 iq runs, against
+200 for the whole signoff run on a 2-core machine. The trim took 672 to 1443
+CPU-seconds a run, the measure 52 to 240 and the range 100 to 430. Device
+evaluation sets the cost. About 75% of it is matrix load, at 3.6 Newton
+iterations a time point, and ``.option klu`` gave nothing, so the savings come
+from fewer time points and fewer devices. The bench now runs as follows:
+
+- The trim runs at 30 steps an input cycle, and range and measure stay at 50.
+  The measure run judges the trimmed code at 50 steps, so a coarse trim can
+  only cost phase error and can never pass a wrong code.
+- Every run loads I with div4's first stage and the two followers that clock
+  the second stage, in a subcircuit ``div4_first`` that the bench cuts from
+  div4. Elements on the nets of the second stage (``m2_*``, ``s2_*``,
+  ``out_p``, ``out_n``) are dropped with the c2c followers behind them. Once
+  div4 is drawn and its nets lose these names, the bench stops with an error
+  and the cut must be redone on the extracted cell.
+- The trim stops after 22 decisions, and the last 6 must lie within 2 LSB.
+- The measure run reads skew and duty over half a comparator period
+  (7.58 ns) after 6 ns. The range runs keep a whole period.
+
+We compared each change with the bench as it was on one netlist (schematic,
+cells of the divider with the cascoded tails and a bias start-up with a
+3.9 MOhm pull-up),
+with runs by hand. A code is the settled code of the trim, and a skew is read
+at the pins at 50 steps. CPU-seconds of runs that ran side by side are
+comparable, while others moved by up to 50% with the load of the machine, so
+the Newton iterations are given where they decide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Runs compared
+     - Before
+     - After
+     - CPU
+   * - div4 first stage in place of div4 and the c2c followers
+     - measure at code 45, typ with plant
+     - -0.2403°, 50.006 %
+     - -0.2381°, 50.007 %
+     - 62 s to 55 s
+   * - the same
+     - measure at code 42, fast with plant
+     - +0.1018°, 50.005 %
+     - +0.1045°, 50.005 %
+     -
+   * - the same
+     - range at code 127, fast, half period
+     - +8.7654°
+     - +8.7695°
+     -
+   * - the same
+     - trim at 50 steps, slow with plant
+     - code 52
+     - code 52, same trace
+     -
+   * - trim at 30 steps, not 50
+     - typ with plant (50 steps with the whole div4)
+     - code 45, untrimmed +3.123°
+     - code 46, untrimmed +3.057°
+     - 402 700 iterations at 30 steps
+   * - the same
+     - slow with plant
+     - code 52, untrimmed +2.968°
+     - code 52, same trace, +2.902°
+     - 549 700 to 390 300 iterations
+   * - the same
+     - fast with plant (50 steps with the whole div4)
+     - code 42, untrimmed +2.981°
+     - code 41, untrimmed +2.905°
+     - 538 600 iterations at 30 steps
+   * - trim at 40 steps, not 50, whole div4
+     - mismatch sample 3
+     - code 63, untrimmed -0.621°
+     - code 63, same trace, -0.619°
+     - 592 700 to 508 300 iterations
+   * - trim at 30 steps, not 50
+     - mismatch sample 1
+     - code 66, untrimmed -0.076°
+     - code 66, same trace, -0.072°
+     - 591 200 to 408 000 iterations
+   * - the same
+     - mismatch sample 3
+     - code 71, untrimmed -0.609°
+     - code 71, same trace, -0.606°
+     - 592 500 to 406 600 iterations
+   * - 22 decisions with 6 held, not 24 with 8
+     - the traces above and four older ones
+     - codes 46, 52, 41, 66, 71
+     - codes 46, 52, 42, 65, 72
+     - 8% of the trim
+   * - measure over half a period
+     - code 45, typ with plant
+     - -0.2381°, 50.007 %
+     - -0.2346°, 50.010 %
+     - 55 s to 33 s
+   * - the same
+     - code 42, fast with plant
+     - +0.1045°, 50.005 %
+     - +0.1314°, 50.008 %
+     -
+   * - range over half a period (not taken)
+     - code 0, fast, whole div4
+     - -9.0991°
+     - -9.0486°
+     - about half
+   * - ``reltol=5e-3`` (not taken)
+     - measure at code 45, typ, half period
+     - -0.2346°, 20 737 iterations
+     - -0.2312°, 19 669 iterations
+     -
+
+Every code of the 30-step trim lies within 1 LSB of the 50-step trim, and in
+both samples the trace is the same decision for decision. The older traces of
+24 decisions (typ, slow and fast on this netlist, sample 5 on the first qdiv)
+give the same codes within 1 LSB when read at 22 decisions with 6 held. A
+behavioural model of the integrator with a first-order detector settles within
+17 decisions up to a 10 ns time constant at every target code. The slow traces
+fit a 15 ns constant, where 22 decisions with 6 held miss the same 8 targets
+out of 1260 as 24 with 8. Cutting to 20 decisions would miss 83 of them, so the
+trim keeps 22.
+
+The range over half a period moved the skew at code 0 at fast by 0.051°, over
+the 0.05° we allow for a bench change, so the range keeps a whole comparator
+period. A looser ``reltol`` saved 5 to 8% of the Newton iterations and was left
+out.
+
+The bench as it now stands took these CPU-seconds, by hand on the machine
+shared by about eight runs. The runs before are the signoff run at typ and the
+runs by hand at slow, fast and in both samples on the same netlist, whose
+sample runs we stopped after the trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (schematic)
+     - Range
+     - Trim
+     - Measure
+     - Total before
+     - Total after
+     - Code, skew, duty after
+   * - typ with plant
+     - 143 s to 117 s
+     - 1182 s to 635 s
+     - 83 s to 37 s
+     - 1409 s
+     - 788 s
+     - 46, -0.061°, 50.010 %
+   * - slow with plant
+     - 180 s to 89 s (half period)
+     - 1274 s to 753 s
+     - 87 s to 39 s
+     - 1541 s
+     - 881 s
+     - 52, -0.455°, 49.989 %
+   * - fast with plant, bias start-up with a 50 kOhm pull-up
+     - 197 s to 117 s
+     - 1443 s to 810 s
+     - 110 s to 45 s
+     - 1750 s
+     - 972 s
+     - 42, +0.131°, 50.008 %
+   * - mismatch sample 1
+     - none
+     - 1215 s to 642 s
+     - 36 s
+     - about 1290 s
+     - 678 s
+     - 65, -0.074°, 49.947 %
+   * - mismatch sample 3
+     - none
+     - 1216 s to 619 s
+     - 34 s
+     - about 1290 s
+     - 653 s
+     - 72, +0.462°, 50.107 %
+
+The range figures moved by at most 0.011° (typ -13.198° and +12.722°, fast
+-9.097° and +8.795°, slow at half a period -21.011° and +20.315°). A corner run
+now takes 790 to 970 CPU-seconds and a sample run about 670, so the 13 runs
+come to about 155 CPU-minutes on this machine against about 290 before. Scaled
+to the clean-clone run, which took 221, that is about 120 CPU-minutes. The 80
+we aimed at for this bench are not met, because the trim still holds 22
+comparator periods of the whole detector path at 30 steps a cycle.
+
+At fast, the bias start-up with the 3.9 MOhm pull-up lost its operating point
+in the range run at code 0 once div4's second stage was out, although the whole
+div4 found it. The start-up with the 50 kOhm pull-up found it in both range
+runs, so we take this for the start-up of that bias and not for the deck.
+
+Mismatch samples are redrawn by a change of the deck
+----------------------------------------------------
+
+The mismatch of the kit is drawn with ``agauss`` for every device instance,
+in the order in which ngspice expands the deck, so a sample keeps its seed but
+becomes another circuit when a device is added or removed ahead of others. With
+div4's second stage out, sample 1 trimmed to code 66 instead of 58 and sample 3
+to 71 instead of 63, both at 50 steps. At a fixed code 63, sample 3 read
+-0.499° with the whole div4 and -0.893° with its first stage. The samples above
+are therefore compared on the same deck at 50 and 30 steps. The ten samples of
+a signoff run are new circuits after this change, so the samples that find no
+operating point need not be 2 and 4 any more.
+
+The sample 1 comparison under "Trim cost" met the same effect. Its cheap trim
+loaded I with qload and read an untrimmed skew of -0.57° against +0.14°, which
+no change of the time step explains. Its code 75 against 58 does not show that
+25 steps are too coarse.
