@@ -19,44 +19,27 @@ xcgp gp vdd cap_cmim w=25.8u l=25.75u                     $ 1 pF
 * CODE DECODER
 xei enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xein enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbs sel_base enb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xbsn sel_base enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbb selb_base sel_base vdd vdd sg13_lv_pmos w=1u l=0.13u
-xbbn selb_base sel_base vss vss sg13_lv_nmos w=0.5u l=0.13u
 xna0 selb0 icp0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnb0 selb0 en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnc0 selb0 icp0 nand0 vss sg13_lv_nmos w=1u l=0.13u
-xnd0 nand0 en vss vss sg13_lv_nmos w=1u l=0.13u
+xnc0 selb0 icp0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xsp0 sel0 selb0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsn0 sel0 selb0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xna1 selb1 icp1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnb1 selb1 en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnc1 selb1 icp1 nand1 vss sg13_lv_nmos w=1u l=0.13u
-xnd1 nand1 en vss vss sg13_lv_nmos w=1u l=0.13u
+xnc1 selb1 icp1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xsp1 sel1 selb1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsn1 sel1 selb1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xna2 selb2 icp2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnb2 selb2 en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnc2 selb2 icp2 nand2 vss sg13_lv_nmos w=1u l=0.13u
-xnd2 nand2 en vss vss sg13_lv_nmos w=1u l=0.13u
+xnc2 selb2 icp2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xsp2 sel2 selb2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsn2 sel2 selb2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xna3 selb3 icp3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnb3 selb3 en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnc3 selb3 icp3 nand3 vss sg13_lv_nmos w=1u l=0.13u
-xnd3 nand3 en vss vss sg13_lv_nmos w=1u l=0.13u
+xnc3 selb3 icp3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xsp3 sel3 selb3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsn3 sel3 selb3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * SEGMENT GATES
-* A segment that is off has its gates pulled to the rails, so the references
-* and cascode gates stay put and every unit runs at the reference density.
-xgpn_base gp sel_base gp_base vss sg13_lv_nmos w=1u l=0.13u
-xgpp_base gp selb_base gp_base vdd sg13_lv_pmos w=2u l=0.13u
-xgpo_base gp_base sel_base vdd vdd sg13_lv_pmos w=1u l=0.13u
-xgnn_base gn sel_base gn_base vss sg13_lv_nmos w=1u l=0.13u
-xgnp_base gn selb_base gn_base vdd sg13_lv_pmos w=2u l=0.13u
-xgno_base gn_base selb_base vss vss sg13_lv_nmos w=1u l=0.13u
+* A segment that is off has its gates pulled to the rails. The standing segment
+* is never switched, and cp_en acts on the steering alone, so the references and
+* segment gates stay put when the pump is enabled.
 xgpn0 gp sel0 gp0 vss sg13_lv_nmos w=1u l=0.13u
 xgpp0 gp selb0 gp0 vdd sg13_lv_pmos w=2u l=0.13u
 xgpo0 gp0 sel0 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -83,9 +66,9 @@ xgnp3 gn selb3 gn3 vdd sg13_lv_pmos w=2u l=0.13u
 xgno3 gn3 selb3 vss vss sg13_lv_nmos w=1u l=0.13u
 
 * OUTPUT SEGMENTS
-xps_base ps_base gp_base vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6   $ 150 uA standing part
+xps_base ps_base gp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6   $ 150 uA standing part
 xpc_base uo pcas ps_base vdd sg13_lv_pmos w=96u l=0.3u ng=12
-xns_base ns_base gn_base vss vss sg13_lv_nmos w=30u l=0.5u ng=6
+xns_base ns_base gn vss vss sg13_lv_nmos w=30u l=0.5u ng=6
 xnk_base do iref ns_base vss sg13_lv_nmos w=48u l=0.4u ng=6
 xps0 ps0 gp0 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
 xpc0 uo pcas ps0 vdd sg13_lv_pmos w=32u l=0.3u ng=4
@@ -107,15 +90,21 @@ xnk3 do iref ns3 vss sg13_lv_nmos w=128u l=0.4u ng=16
 * STEERING DRIVERS
 * One inverter drives the up switch and one pass gate the down switch, so both
 * paths are one stage deep. The dummy-side switch of each pair turns off only
-* after its output-side switch is on.
+* after its output-side switch is on. With en low the output-side switches are
+* held off and both sources run into the dummy.
 xiu upb up vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2
-xiun upb up vss vss sg13_lv_nmos w=5.7u l=0.13u          $ sets the in-phase charge near zero, not the edge rate
+xiun upb up upf vss sg13_lv_nmos w=5.7u l=0.13u          $ sets the in-phase charge near zero, not the edge rate
+xiuf upf en vss vss sg13_lv_nmos w=24u l=0.13u ng=4
+xiuo upb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xiu2 upd upb vdd vdd sg13_lv_pmos w=8u l=0.13u
 xiun2 upd upb vss vss sg13_lv_nmos w=4u l=0.13u
-xtd dn vdd dnd vss sg13_lv_nmos w=8u l=0.13u
-xtdp dn vss dnd vdd sg13_lv_pmos w=16u l=0.13u ng=2
+xtd dn en dnd vss sg13_lv_nmos w=8u l=0.13u
+xtdp dn enb dnd vdd sg13_lv_pmos w=16u l=0.13u ng=2
+xtdo dnd enb vss vss sg13_lv_nmos w=1u l=0.13u
 xid dnb dn vdd vdd sg13_lv_pmos w=8u l=0.13u
-xidn dnb dn vss vss sg13_lv_nmos w=4u l=0.13u
+xidn dnb dn dnf vss sg13_lv_nmos w=4u l=0.13u
+xidf dnf en vss vss sg13_lv_nmos w=16u l=0.13u ng=2
+xido dnb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * INPUT LOAD MATCHING
 * Gives up the pass gate and switch load that dn carries, and dn the extra
@@ -132,12 +121,12 @@ xsd vout dnd do vss sg13_lv_nmos w=24u l=0.13u ng=4
 xsdb dummy dnb do vss sg13_lv_nmos w=24u l=0.13u ng=4
 
 * DUMMY BUFFER
-xot tail gp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4       $ 75 uA
-xoa om vout tail tail sg13_lv_pmos w=24u l=0.2u ng=4     $ wells tied to the tail for input range up to 0.75 V
-xob dummy dummy tail tail sg13_lv_pmos w=24u l=0.2u ng=4
-xol om om vss vss sg13_lv_nmos w=4u l=1u                 $ V_GS near 0.55 V keeps the follower offset small at mid-window
-xolb dummy om vss vss sg13_lv_nmos w=4u l=1u
-xcd dummy vss cap_cmim w=25.8u l=25.75u                   $ 1 pF
+xot tail gp vdd vdd sg13_lv_pmos w=72u l=0.5u ng=12      $ 225 uA
+xoa om vout tail tail sg13_lv_pmos w=48u l=0.2u ng=4     $ wells tied to the tail for input range up to 0.75 V
+xob dummy dummy tail tail sg13_lv_pmos w=48u l=0.2u ng=4
+xol om om vss vss sg13_lv_nmos w=12u l=1u                 $ V_GS near 0.55 V keeps the follower offset small at mid-window
+xolb dummy om vss vss sg13_lv_nmos w=12u l=1u
+xcd dummy vss cap_cmim w=36.5u l=36.5u                     $ 2 pF
 
 * WIRE ESTIMATES
 c_w1 vout vss 10f $ 100 um of metal 3 to the filter, estimate

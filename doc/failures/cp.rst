@@ -208,3 +208,122 @@ process and supply at -40 C, run by hand.
      - 1.19
      - 0.31
      - 0.37
+
+Up side slow after cp_en
+------------------------
+
+cp_en used to switch the current sources. With en low every segment had its
+gates pulled to the rails, the standing segment included. When en rose, the
+gates of up to 288 um of p-channel sources were tied back to gp, which holds
+only 1 pF, and the source nodes coupled into the cascode gate bus pcas. gp
+rose by about 100 mV and pcas by 190 mV, and both took about 30 ns to settle.
+A 1 ns up pulse at code 8 (typ) delivered 129 fC 5 ns after cp_en and 600 fC
+39 ns after it. The sequencer raises cp_en as it releases the preset, so every
+close and relock started with a weak up current.
+
+cp_en now acts on the steering alone. The standing segment is never switched,
+and the code bits still switch their own segments. With en low the up inverter
+loses its pull-down (a series device gated by en) and a small pull-up holds
+upb high, the down pass gate is opened and dnd is held low, and the down
+dummy-side inverter is held high in the same way as the up one. Both sources
+then run into the dummy, so their gates and cascodes never move when the pump
+is enabled.
+
+.. list-table:: Charge of a 1 ns pulse at code 8 (schematic, pump with an ideal 50 uA reference)
+   :header-rows: 1
+
+   * - Run
+     - 3 ns after cp_en
+     - 5 or 6 ns
+     - 15 ns
+     - 39 ns
+   * - before (typ), fC
+     -
+     - 129
+     - 288
+     - 600
+   * - after (typ), fC
+     - 517
+     - 510
+     - 527
+     - 528
+   * - after (slow), fC
+     - 504
+     - 496
+     - 508
+     - 513
+   * - after (fast), fC
+     - 521
+     - 515
+     - 542
+     - 537
+
+In the second column the pulse came 5 ns after cp_en before the repair and
+6 ns after it in the later runs. In the run after the repair the first pulse, 1 ns after cp_en, ran into the one at 3 ns,
+so only its current is given: 545 uA 0.4 ns after up rose (typ). The 2 to 3%
+shortfall at 3 and 6 ns is the dummy node still recovering from the pulse
+before.
+
+Dummy node pushed by one-sided pulses
+-------------------------------------
+
+During a one-sided pulse the source that stays on the dummy side puts its whole
+current into the dummy node. With 1 pF and a 75 uA buffer tail, a 95 ps error
+moved the dummy by about 90 mV, and the next switch-over shared that error
+with the filter. Into a held output at 0.587 V the down side then gave only
+0.85 of I_CP times the error and the up side 0.95 (typ).
+
+- A 5 pF dummy capacitor alone brought both sides to 0.92 to 0.95, but the
+  dummy then recovered so slowly that the in-phase charge moved with the start
+  (spread 2.6 fC at typ and 3.9 fC at slow).
+- The present buffer has three times the tail (225 uA) and twice the input
+  pair, with 2 pF on the dummy. Into a held output the gains are 1.04 (up)
+  and 1.00 (down) at 95 ps (typ), and the spread over the three starts is at
+  most 0.23 fC.
+
+The enable devices in the up and down inverters moved the in-phase charge by
++2.5 fC at slow and little at typ and fast. Wider enable devices made it worse
+(+4.5 fC at slow), so they were left at 24 um and 16 um.
+
+In-phase charge into the filter
+-------------------------------
+
+Into the real filter (lpf with its preset switches off) the in-phase charge is
++7.0 fC a cycle at typ, against +1.2 fC into a held node at the same voltage
+and code. The C1 node swings by about 50 mV within each cycle, so the
+switch-overs see a different node than a held one. The loop then holds a
+static phase of about -16 ps. The pump offset row still reads the held node,
+and the loop model now takes the charge into the filter (loop model notes).
+Trimming the up pull-down to null the charge into the filter would move the
+held-node figure to about -6 fC, so this is left open.
+
+Results
+-------
+
+.. list-table:: After the repairs (schematic, signoff sim)
+   :header-rows: 1
+
+   * - Figure (bench)
+     - typ
+     - slow
+     - fast
+   * - worst up/down mismatch (cp), %
+     - 0.59
+     - 1.73
+     - 1.01
+   * - in-phase charge (cp_offset), fC
+     - -0.03
+     - +2.48
+     - -2.68
+   * - spread over the three starts (cp_offset), fC
+     - 0.03
+     - 0.23
+     - 0.09
+   * - reset margin (pfd), ps
+     - 101
+     - 151
+     - 66
+   * - small-error gain (pfd)
+     - 1.08
+     - 1.00
+     - 1.01

@@ -185,3 +185,124 @@ follow I_CP times the error as the model assumes. The static -22 ps also
 needs about 12 fC a cycle from somewhere other than the 1.1 fC offset that the
 held-output pump deck measures. This is one attempt, and the rows stay open
 until the pump's pulse charge into the filter is understood.
+
+Model blind to the filter's loads and the pump's charge into the filter
+-----------------------------------------------------------------------
+
+With the pump's enable and dummy buffer repaired (pump failure notes), the
+800 ns settling run at typ gave 13.4 ppm, a drift of 2.20 ps and an agreement
+of 31.7%. The model took the pump's in-phase charge from a held node
+(+1.2 fC) and the filter from its five elements alone, and three things were
+missing.
+
+- Into the filter itself the in-phase charge is +7.0 fC at typ. A run of the
+  settling deck with the oscillator held at a fixed 15 ps phase error showed
+  the pump giving -1.4 fC a cycle into the filter, where a held node took
+  -7.5 fC. The static phase of -16 ps in the settling run is this charge.
+- The PFD and pump give 1.02 (up) and 1.01 (down) of the held current times
+  the error at 47 ps (typ). Into a held node the figures were 1.04 and 1.00 at
+  95 ps, and before the dummy buffer was repaired 0.95 and 0.85.
+- The pump output, the preset switches, vmon and the tuning port add 213 fF
+  to C1 and 402 fF to C3 at typ. The transistor loop's vtune rose 10 mV behind
+  the model's in the first cycles for this reason, and not because the pump
+  gave less charge. Reading the charge a cycle from the capacitor voltages
+  made the same error look like a pump that lagged the phase error by about
+  three cycles.
+
+On the same settling waves the agreement became 22.1% with the charge into
+the filter and the gains, and 14.1% with the loads as well. The
+characterisation now measures all three at the corner (loop model notes).
+
+Drift row marginal at 800 ns
+----------------------------
+
+The model alone, started like the settling run at typ, drifts by 1.87 ps over
+the last 64 of 212 cycles (800 ns) with the filter's in-phase charge, and by
+1.62 ps with none. The creep is the loop's own slow settling through R2 and
+C2 (0.5 us), so a 2 ps limit at 800 ns leaves no margin for the transistors.
+At 1 us the model gives 1.21 ps, and the settling run now spans 1 us.
+
+Ten closed cycles start off the lock voltage
+--------------------------------------------
+
+The ten closed cycles on the whole top start with vtune 163 mV below the lock
+voltage at typ and 286 mV below it at slow (v_release_offset_mv). During the
+preset the reference is held low while the divided clock runs, so the PFD
+holds dn high, and the preset holds C1 and C2 at vpre with the select at 0
+(0.575 V), not at the lock voltage. When the preset is released 1.3 ns before
+the first reference edge, that dn pulse puts about 0.7 pC into the free
+filter, and C1 falls to 0.26 V at typ. The count and the sign still pass, but
+the correction charge (1.2 pC at typ) is mostly the recovery from this pulse.
+Releasing the preset just after the first reference edge has cleared the PFD,
+one reference cycle more, and a preset select nearest the lock voltage would
+start the cycles in lock. This is not done yet.
+
+Results of the two-run form at every corner
+-------------------------------------------
+
+The runs below are the loop bench run by hand at each corner with a 1 us
+settling run (schematic). The first column is the 800 ns settling run at typ
+before the pump and model repairs. CPU is by hand on the shared machine and
+includes the kit's .lib load in every deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (run)
+     - typ, before (800 ns)
+     - typ
+     - slow
+     - fast
+   * - lock_ppm (settling)
+     - 14.8
+     - 7.58
+     - 6.50
+     - 11.7
+   * - phase_drift_ps (settling)
+     - 2.72
+     - 1.57
+     - 1.32
+     - 0.97
+   * - step_error_pct (settling against the model)
+     - 28.6
+     - 15.2
+     - 10.5
+     - 13.1
+   * - static_phase_ps (settling)
+     - -18
+     - -17.1
+     - -18.8
+     - -8.9
+   * - count_error (ten closed cycles)
+     -
+     - 0
+     - 0
+     - 0
+   * - correction_sign (ten closed cycles)
+     -
+     - +1
+     - +1
+     - +1
+   * - swing_vpp (ten closed cycles), V
+     -
+     - 1.685
+     - 1.611
+     - 1.695
+   * - power_mw (ten closed cycles)
+     -
+     - 62.8
+     - 54.7
+     - 73.5
+   * - CPU-seconds, whole bench
+     - about 2160
+     - 1507
+     - 1526
+     - 1847
+
+Under ``signoff sim`` at typ the bench took 1518 CPU-seconds (25 minutes) on
+the same loaded machine, and the fast corner takes longer still. That is above
+the 20 minutes a corner we aimed for, and the three corners together would
+take over an hour, so CI closes the loop at typ only. Cutting the settling step from 10 ps to
+20 ps and 25 ps, and the closed cycles to 40 steps an oscillator cycle, took
+19% of the time points out of the closed cycles, but the CPU-seconds on the
+loaded machine did not fall with them.
