@@ -72,6 +72,16 @@ foreach mhz 1056 1300 2000
     let sdiv_ua = -i_sdiv*1e6
     echo "idd_tspc_ua = $&tspc_ua"
     echo "idd_sdiv_ua = $&sdiv_ua"
+
+* Clock to output, each output edge from the clock edge before it
+    meas tran half_rise when v(half)=$&threshold rise=1 td=$start
+    meas tran half_fall when v(half)=$&threshold fall=1 td=$start
+    let rise_from = half_rise - 1e-6/$mhz
+    let fall_from = half_fall - 1e-6/$mhz
+    meas tran ck_before_rise when v(ck)=$&threshold rise=1 td=$&rise_from
+    meas tran ck_before_fall when v(ck)=$&threshold rise=1 td=$&fall_from
+    let delay_ps = 0.5e12*(half_rise - ck_before_rise + half_fall - ck_before_fall)
+    echo "tspc_delay_ps = $&delay_ps"
   end
 
 * The figure is the highest frequency below which every step divided.

@@ -116,3 +116,90 @@ charge between errors of -10 ps and +10 ps over I_CP times 20 ps, which is
      - 1.14
      - 1.26
      - 1.14
+
+Operating point of the whole top
+--------------------------------
+
+With the bias start-up mended, the whole top still folded in dynamic gmin
+stepping with no hints: the plain operating point (preset released) at slow at
+0.17 uS and at typical at 1.09 uS, and the loop bench's form at ss, -40 C and
+low supplies at 0.29 uS. In each case up and dn sat near mid-rail on either side
+of the fold, while the bias nodes were settled.
+
+With ref held low, uy and dy are held high at DC only by the weak pull-ups xp13
+and xp23 (0.15 um by 8 um). The solver's gmin shunt sits on uy, ub and the
+internal gate nodes of the devices on uy, so below a shunt of a few tenths of a
+uS the pull-ups lose, uy and dy fall towards the inverter threshold and up and
+dn sit at mid-rail. Node values at held shunts on either side of the typical
+fold show cp_out and vtune at opposite rails, and fb, the TSPC stage and the
+clock from c2c in different states, so the PFD is one link of a loop that runs
+through the whole top at DC. At typical the TSPC stage was the link seen moving
+because its clock was at mid-rail there.
+
+The PFD now rests in reset whenever the reference is quiet. The node armed is
+charged through xp34 on every high half of ref and is discharged through xn35
+(l = 40 um) with a 3 um by 3 um MIM capacitor to hold it between edges. While
+armed is low, xp16 and xp26 (minimum length) pull uy and dy to vdd, so up and
+dn stay low at any shunt the solver uses and the PFD no longer joins the loop
+at DC. In operation armed stays above 1.1 V at typical, so the two pull-ups are
+off. xp36 gives fbb the same gate load that xp34 puts on refb. Note that without
+a reference the PFD no longer asserts dn on fb edges, so the pump holds vtune
+instead of pulling it down.
+
+Attempts, all without hints (schematic, runs by hand in the top deck):
+
+#. xp13 and xp23 at l = 2 um, with the TSPC pull-ups and pull-downs of the
+   TSPC note's second row. The plain operating point at slow and the loop
+   bench's form at ss, -40 C passed, but the plain operating point at typical
+   still folded at 1.12 uS with up and dn at mid-rail.
+#. As the first, with a half-latch pull-up on uy gated by up (and on dy by
+   dn), 0.15 um by 0.5 um. Large shunts hold uy low and up high, where that
+   pull-up is off, so it gives no DC path there. The top folded at 1.6 uS at
+   typical and at ss, -40 C.
+#. The reset on a quiet reference, kept. Its first version had xp34 at 0.5 um
+   and no capacitor on armed. With the TSPC change of the first attempt it
+   found the operating point in all seven top decks run (the table below less
+   the plain one at ss, -40 C). armed drooped to 0.75 V between edges, though,
+   so the pull-ups were partly on and the steady up and dn delays grew by 2.2%.
+   The capacitor and the narrower xp34 and xp36 bring that to under 1%.
+
+PFD bench before and after (schematic, signoff at each corner):
+
+====== ============== ========= ========= ========= ========== ========= ======
+Corner Design         reset     turn-on   margin    dead-zone  up hold   CPU
+                      width ps  ps        ps        gain       V         s
+====== ============== ========= ========= ========= ========== ========= ======
+typ    before         255.71    154.57    101.14    1.0755     1.1964    20.8
+typ    after          255.85    157.52    98.33     1.0540     1.1964    16.6
+slow   before         360.10    208.70    151.39    0.9991     1.1377    19.7
+slow   after          360.37    211.36    149.01    1.0582     1.1377    20.7
+fast   before         186.24    119.78    66.45     1.0103     1.2554    23.1
+fast   after          186.34    121.72    64.62     1.0259     1.2555    22.0
+====== ============== ========= ========= ========= ========== ========= ======
+
+The reset width moves by under 0.1%. The turn-on grows by 1.3 to 1.9% and
+the margin shrinks by up to 2.8% because both are read on the first reference
+edge after the operating point, where armed starts low and the pull-up on uy
+delays the set by 14 ps at typical (12 ps at fast, 17 ps at slow). In steady
+operation, from the bench's late and early runs at typical by hand, ref to up
+goes from 216.0 to 217.5 ps and fb to dn from 212.1 to 213.7 ps.
+
+Whole top, no ``.nodeset``, no ``noopiter`` (schematic, the other blocks as
+committed with the bias start-up, runs by hand):
+
+==================================== ========= ========= ========= ============
+Deck                                 typ       slow      fast      ss, -40 C,
+                                                                   low supplies
+==================================== ========= ========= ========= ============
+op, preset released, before          no        no        yes       yes (source)
+op, preset released, after           yes       yes       yes       yes (source)
+loop bench's form, 2 ns, before      yes       yes       yes       no
+loop bench's form, 2 ns, after       yes       yes       yes       no
+==================================== ========= ========= ========= ============
+
+Every "yes" after the change is by dynamic gmin stepping, except the plain
+operating point at ss and -40 C, which needs source stepping as before. The
+remaining failure
+at ss and -40 C is no longer in the PFD. Dynamic gmin stepping now reaches
+1e-12 S, and the last Newton solve without the shunt fails. A pull-down on the
+TSPC stage's node y cures it (see the TSPC note).
