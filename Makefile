@@ -41,8 +41,10 @@ signoff: deps
 cpu:
 	$(PYTHON) benches/cpu.py --sum build/signoff/mahiq
 
+# PLOTS FROM THE LAST MODEL AND LOOP RUNS
+# Drawn from the signoff sim folders, or from a whole signoff run with RUNS=build/signoff/mahiq.
 plots: deps
-	$(PYTHON) doc/plots.py --tuning typ --lock build/signoff/mahiq.sim.loop/spec/loop/typ --run "signoff sim loop"
+	$(PYTHON) doc/plots.py $(if $(RUNS),--model-runs $(RUNS)/spec/model --loop-runs $(RUNS)/spec/loop)
 
 clean:
 	rm -rf build

@@ -42,6 +42,65 @@ vdda deviation against time                     ``ripple``         V
 oscillator pushing                              ``pushing``        Hz/V
 =============================================== ================== ========
 
+Pump and filter as the loop sees them
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The characterisation hands the model the pump and filter as they act in the
+loop, not as each block measures alone.
+
+- The PFD and pump are run into the filter (lpf with its preset switches off,
+  every capacitor started at the lock voltage) for 12 reference cycles at the
+  calibrated code, with the divided clock 47 ps late, in phase and 47 ps
+  early, and the net charge of the last 8 cycles is read through a 0 V source. The in-phase charge is
+  ``q_offset``. The up gain is the late charge less the in-phase charge over
+  the held up current times 47 ps, and the down gain likewise. ``i_up`` and
+  ``i_dn`` are the held currents times their gains, and the gains measured at
+  the calibrated code are applied at every code. A gain outside 0.5 to 2 stops
+  the bench.
+- The pump, the preset switches, vmon and the oscillator's tuning port load
+  the in and vtune nodes. One AC point at 10 MHz into each node, with every
+  block around it at its operating point, gives the two admittances, and the
+  capacitance that the five elements do not account for is added to C1 and
+  C3.
+
+Bandwidth, peaking, relock, the spur and the agreement all use these values.
+The 47 ps error is half the loop bench's starting step. The charge runs use
+reltol 2e-4 and steps of up to 20 ps. Against steps of up to 5 ps at the
+default reltol, that moved the in-phase charge by 0.5 fC and the gains by
+1.6% at typ.
+
+.. list-table:: Pump and filter as the loop sees them (schematic, loop bench by hand)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - in-phase charge into the filter, fC
+     - +6.5
+     - +8.2
+     - +3.6
+   * - up gain
+     - 1.04
+     - 0.80
+     - 1.09
+   * - down gain
+     - 1.01
+     - 0.87
+     - 1.02
+   * - load on C1, fF
+     - 213
+     - 244
+     - 199
+   * - load on C3, fF
+     - 402
+     - 384
+     - 411
+
+On the settling waves at typ, the agreement was 31.7% with the held-node
+offset (+1.2 fC) and no loads, 22.1% with the charge into the filter and the
+gains, and 14.1% with the loads as well.
+
 At the nominal values (500 uA, 150 MHz/V) the model gives the figures below.
 The half-period delay that stood in for the sampling overstates the bandwidth
 by 3.8%, so the ``model`` bench reports the sampled form.
@@ -110,6 +169,44 @@ phase in radians is half. At nominal gain the movement is 0.093 ps per MHz/V
 of pushing (0.104 ps at gain 0.85), against 0.296 ps with the loop open
 (model).
 
+The ``model`` bench prints the supply-ripple figure ``ripple_pp_ps`` at the
+searched code, the lock voltage and the calibrated pump current. It is the sum
+of three parts, which bounds the movement from above:
+
+- Pushing. Two runs of the loaded oscillator start at vdda - 25 mV and
+  vdda + 25 mV and swap to the other supply after 3 ns. The settled pushing
+  comes from the two starts and the fast pushing from the frequency just
+  after the swap. ``ripple_pp`` takes the settled figure, and the fast one is
+  added as a step that relaxes with 15 ns (fitted once at typ).
+- Feedback. The delay through div4 and c2c (loaded by tspc) from I to the
+  1.056 GHz edge moves for a 10 mV step of vdda, and the loop copies that
+  step onto the output through its reference transfer.
+- Buffer. The delay of obuf into the mixer-switch load reaches the pins
+  directly.
+
+The figures below are from ``signoff sim`` runs of the ``model`` bench on the
+schematics. The three ripple runs take 47 to 66 CPU-seconds of a bench of 7 to
+12 CPU-minutes.
+
+============================== ============ ============ ============
+Ripple, model bench            typ          slow         fast
+============================== ============ ============ ============
+code, lock voltage             28, 0.587 V  10, 0.645 V  51, 0.556 V
+pump current                   558 uA       539 uA       649 uA
+settled pushing                -8.40 MHz/V  -10.13 MHz/V -5.51 MHz/V
+fast pushing                   -34.4 MHz/V  -9.18 MHz/V  -45.2 MHz/V
+feedback delay step            -0.201 ps    -0.289 ps    -0.137 ps
+buffer delay step              -0.004 ps    -0.009 ps    -0.0002 ps
+pushing part                   1.08 ps      1.03 ps      1.26 ps
+feedback part                  0.24 ps      0.36 ps      0.16 ps
+buffer part                    0.004 ps     0.009 ps     0.0002 ps
+``ripple_pp_ps``               1.33 ps      1.40 ps      1.42 ps
+============================== ============ ============ ============
+
+The specification allows 5 ps. The fast pushing at slow is close to the
+settled one, while at typ and fast it is four to eight times larger, so the
+pushing part there rests on the 15 ns relaxation fitted at typ.
+
 Checks
 ~~~~~~
 
@@ -135,12 +232,38 @@ CPU
 The whole top holds 95 npn13G2, 180 MOS devices, 119 kit resistors and 55 MIM
 capacitors. In a 3 ns run of the whole top by hand at typ, at 2.4 ps steps, it took
 about 3.8 Newton iterations a time point.
-In the ``signoff sim`` run of the loop bench at typ, the 0.5 us closed-loop run
-took 1721 CPU-seconds (28.7 minutes) and the whole bench, with the search and
-the probe, 1939 CPU-seconds. In CI, with seven other runs sharing the machine,
-the same run took 1909 CPU-seconds (31.8 minutes, 1.8 over the 30 that the
-plan allows) and the bench 2151. The plan's 0.8 us would take about 46 minutes, so
-the run is held to 0.5 us: by then the model is within about 25 ppm, and the
-transistor loop within 43 ppm. CI closes the transistor loop at typ only.
-The slow and fast corners need the specification's two-run form, which is not
-built yet.
+The whole transistor top costs about 23.5 ms a time step, so a closed
+transistor loop of 440 ns would take about 73 CPU-minutes a corner. The loop
+bench therefore takes the specification's two-run form at every corner.
+
+- The settling run has the PFD, pump, filter, vmon, vpre and bias on
+  transistors around a behavioural oscillator and divider chain that follows
+  the corner's tuning curve, with the divided clock 95 ps late. It runs for
+  1 us at steps of at most 25 ps. The oscillator is a phase integral, so the
+  step is set by the pump's edges and not by an oscillator cycle.
+- The ten closed cycles run on the whole top at 40 steps an oscillator cycle.
+  They give a count, a sign, a swing and a power, and no frequency. The phase
+  probe before them is the same deck up to its end.
+
+The characterisation is the same as the model bench's, because benches share
+no results.
+
+.. list-table:: Loop bench by hand (CPU-seconds, shared machine, with the kit's .lib load in every deck)
+   :header-rows: 1
+
+   * - Part
+     - typ
+   * - characterisation with the pump's charge and the node loads
+     - 256
+   * - settling run, 1 us
+     - 459
+   * - phase probe and ten closed cycles
+     - 789
+   * - whole bench
+     - 1507
+
+Under ``signoff sim`` at typ, on the same shared machine, the bench took
+1518 CPU-seconds (settling run 405, probe and closed cycles 889), no less than
+by hand. At fast the closed cycles alone took 1075 CPU-seconds by hand. CI
+closes the loop at typ only, and the slow and fast corners are run by hand
+(results in the loop bench failure notes).

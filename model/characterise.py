@@ -1,5 +1,7 @@
 import argparse
+import json
 import math
+import os
 import re
 import resource
 import sys
@@ -10,13 +12,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import loop, spice, spur, waveform  # noqa: E402
+from model import loop, ripple, spice, spur, waveform  # noqa: E402
 from model.spice import ROOT, SpiceError  # noqa: E402
 
 F_TARGET = loop.F_LOCK
 T_REF = 1 / loop.F_REF
 T_CTRL = 4 * T_REF
 STEP = 1 / (50 * F_TARGET)                      # 50 steps an oscillator cycle
+TOP_STEP = 1 / (40 * F_TARGET)                  # the ten closed cycles read no frequency
 COUNT_HZ = loop.N_DIV * loop.F_REF              # oscillator frequency of one count a reference cycle
 
 # SEARCH AND CALIBRATION
@@ -44,6 +47,7 @@ GAIN_WINDOW = (0.45, 0.70)
 COVER = (8.28e9, 8.62e9)
 START_ERROR = 0.025 * T_REF
 PROBE_ERROR = 30e-12                            # divided clock late in the transistor run
+GAIN_ERROR = START_ERROR / 2                    # phase error of the pump's charge gain, mid-way down the step
 PROBE_CYCLES = 10
 
 # OSCILLATOR RUNS
@@ -371,6 +375,51 @@ def correction_sign(charge, phase_error, k_vco):
     return 1 if charge * phase_error * k_vco > 0 else -1
 
 
+def pump_gains(late, in_phase, early, i_up, i_dn, error):
+    """Charge a cycle per unit of held current and phase error, on the up side from the run with
+    the divided clock `error` late and on the down side from the run with it early, each less
+    the in-phase charge. 1 is the ideal tristate PFD and pump."""
+    if error <= 0 or i_up <= 0 or i_dn <= 0:
+        raise ValueError("the charge gain needs a positive phase error and positive currents")
+    gains = ((late - in_phase) / (i_up * error), (in_phase - early) / (i_dn * error))
+    if not all(0.5 < gain < 2 for gain in gains):
+        raise ValueError(f"charge gains {gains[0]:.3f} up and {gains[1]:.3f} down are outside 0.5 to 2")
+    return gains
+
+
+def filter_admittances(values, omega, load_in=0.0, load_vtune=0.0):
+    """Admittance into node in and into vtune of the filter with extra capacitance on each node."""
+    s = 1j * omega
+    c1, c3 = values.c1 + load_in, values.c3 + load_vtune
+    branch_c2 = 1 / (values.r2 + 1 / (s * values.c2))
+    y_in = s * c1 + branch_c2 + 1 / (values.r3 + 1 / (s * c3))
+    y_vtune = s * c3 + 1 / (values.r3 + 1 / (s * c1 + branch_c2))
+    return y_in, y_vtune
+
+
+def filter_node_loads(y_in, y_vtune, omega, values):
+    """Capacitance (F) that the blocks around the filter add at node in and at vtune, from the
+    measured admittances into those nodes at omega (rad/s), by Newton steps on their imaginary parts."""
+    loads = np.zeros(2)
+    measured = np.array([y_in.imag, y_vtune.imag])
+    step = 1e-15
+    for _ in range(20):
+        here = np.array([y.imag for y in filter_admittances(values, omega, *loads)])
+        jacobian = np.column_stack([
+            (np.array([y.imag for y in filter_admittances(values, omega, *(loads + step * unit))]) - here) / step
+            for unit in np.eye(2)])
+        change = np.linalg.solve(jacobian, measured - here)
+        loads += change
+        if np.max(np.abs(change)) < 1e-18:
+            break
+    else:
+        raise ValueError("the filter node loads did not converge")
+    if loads[0] < -0.05 * values.c1 or loads[1] < -0.05 * values.c3:
+        raise ValueError(f"node loads of {loads[0] * 1e15:.0f} fF and {loads[1] * 1e15:.0f} fF: the admittances "
+                         "do not fit the filter")
+    return float(loads[0]), float(loads[1])
+
+
 def filter_charge(waves, values, start, stop, nodes):
     """Net charge (C) that reached the three filter capacitors between two times, from the
     change of their node voltages (nodes: C1, C2 and C3 in order)."""
@@ -537,6 +586,17 @@ def tuning_port(netlist_text):
     return resistors[0]
 
 
+def with_step(deck, step):
+    """The deck with the step and the largest step of its one transient set to step."""
+    lines = deck.split("\n")
+    found = [n for n, line in enumerate(lines) if line.startswith(".tran ")]
+    if len(found) != 1 or len(lines[found[0]].split()) != 5:
+        raise SpiceError(f"{len(found)} transient lines of the form .tran step stop start largest, one expected")
+    words = lines[found[0]].split()
+    lines[found[0]] = " ".join([".tran", f"{step:.4e}", words[2], words[3], f"{step:.4e}"])
+    return "\n".join(lines)
+
+
 def settling_deck(setting, found, port_capacitance, stop, first_reference):
     """PFD, pump, filter, vmon and bias on transistors, closed through a behavioural oscillator
     and divider chain that follows the tuning curve, with the divided clock START_ERROR late."""
@@ -558,8 +618,6 @@ def settling_deck(setting, found, port_capacitance, stop, first_reference):
     vpre = {"out": "vpre", "vbn": "vbn", "vdd": "vdd", "vss": "0"} | {name: f"p{name}" for name in selects}
     vpre_line = "xvpre " + " ".join(vpre[name] for name in subckt_ports(setting.netlist_text, "vpre")) + " vpre"
 
-    # The pump is on from the operating point, where the PFD rests with up and dn low,
-    # because its up side takes about 30 ns to reach its current after cp_en.
     lines += ["",
               "* TRANSISTOR BLOCKS", "xbias vbn iref vdda vdd 0 bias", "xpfd ref_clk fb up dn vdd 0 pfd",
               "xcp up dn cp_out icp0 icp1 icp2 icp3 cp_en iref vdd 0 cp", "xlpf cp_out vtune preset vpre vdd 0 lpf",
@@ -578,7 +636,7 @@ def settling_deck(setting, found, port_capacitance, stop, first_reference):
               "* PRESET FILTER",
               f".ic v(phase)=0 v(cp_out)={found['v_lock']:.6f} v(xlpf.nz)={found['v_lock']:.6f} "
               f"v(vtune)={found['v_lock']:.6f} v(varactor)={found['v_lock']:.6f}",
-              f".tran 10p {stop:.6e} 0 10p"]
+              f".tran 25p {stop:.6e} 0 25p"]
     saves = ["v(fb)", "v(ref_clk)", "v(cp_out)", "v(xlpf.nz)", "v(vtune)", "v(phase)"]
     lines += [".save " + " ".join(saves), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "run", "wrdata waves.txt " + " ".join(saves), "rusage totcputime", ".endc", ".end"]
@@ -622,6 +680,7 @@ class Corner:
         self.runs = 0
         # A behavioural oscillator is a source on the tank, which takes no initial condition.
         self.standin_vco = "vco" in setting.standins
+        self.pump_gains = (1.0, 1.0)
 
     def spice(self, name, deck):
         log, _ = spice.run(self.setting, name, deck)
@@ -691,6 +750,35 @@ class Corner:
         tank, v_channel = waves["v(tank_p)"] - waves["v(tank_n)"], waves[f"v(xvco.{channel})"]
         return best_curve(waves["time"], tank, v_channel, shifts)
 
+    def filter_loads(self, code, pump_code, v_lock, values, frequency=10e6):
+        """Capacitance that the pump, the preset switches, vmon and the oscillator's tuning port
+        add to the filter's in and vtune nodes at lock, from one AC point driven into each node."""
+        s = self.setting
+        selects = [name for name in subckt_ports(s.netlist_text, "vpre") if name.startswith("sel")]
+        vpre = {"out": "vpre", "vbn": "vbn", "vdd": "vdd", "vss": "0"} | {name: "0" for name in selects}
+        admittances = {}
+        for node in ("cp_out", "vtune"):
+            lines = ["filter node load", f'.include "{s.header}"', f'.include "{s.netlist}"',
+                     "vsup_a vdda 0 {vdda}", "vsup_d vdd 0 {vdd}", f"vdrive {node} 0 dc {v_lock} ac 1",
+                     "vup up_src 0 0", "rup up_src up 100", "vdn dn_src 0 0", "rdn dn_src dn 100",
+                     f"ven en 0 {s.vdd}", "vpreset preset_src 0 0", "rpreset preset_src preset 1k",
+                     "vclock ctrl_clk 0 0"]
+            lines += [f"vicp{n} icp{n} 0 {level * s.vdd}" for n, level in enumerate(bits(pump_code, 4))]
+            lines += [f"vbank{bit} bank{bit} 0 {level * s.vdd}" for bit, level in enumerate(bits(code, 6))]
+            lines += ["xbias vbn iref vdda vdd 0 bias", "xcp up dn cp_out icp0 icp1 icp2 icp3 en iref vdd 0 cp",
+                      "xlpf cp_out vtune preset vpre vdd 0 lpf",
+                      "xvpre " + " ".join(vpre[name] for name in subckt_ports(s.netlist_text, "vpre")) + " vpre",
+                      "xvmon vtune ctrl_clk above below vdd 0 vmon", "xcoil tank_p tank_n vdda 0 coil",
+                      "xvco tank_p tank_n vtune bank0 bank1 bank2 bank3 bank4 bank5 vbn vdda 0 vco",
+                      ".control", "set num_threads=1", f"ac lin 1 {frequency} {frequency}",
+                      "let y_real = -real(i(vdrive))", "let y_imag = -imag(i(vdrive))",
+                      'echo "y_real = $&y_real"', 'echo "y_imag = $&y_imag"', ".endc", ".end"]
+            printed = spice.values(self.spice(f"load_{node}", "\n".join(lines) + "\n"))
+            if "y_real" not in printed or "y_imag" not in printed:
+                raise SpiceError(f"the filter load deck printed no admittance into {node}")
+            admittances[node] = complex(printed["y_real"], printed["y_imag"])
+        return filter_node_loads(admittances["cp_out"], admittances["vtune"], 2 * math.pi * frequency, values)
+
     def port_capacitance(self, code, v_tune):
         """Small-signal capacitance of the oscillator's tuning port at the operating point, from
         one AC point at 1 MHz, where the channel resistor is negligible."""
@@ -710,6 +798,12 @@ class Corner:
         return capacitance
 
     def pump_current(self, v_out, code):
+        """Up and down currents that the loop sees at a code with the output at v_out: the held
+        currents of pump_dc, each scaled by its charge gain once pump_gain has measured it."""
+        i_up, i_dn = self.pump_dc(v_out, code)
+        return i_up * self.pump_gains[0], i_dn * self.pump_gains[1]
+
+    def pump_dc(self, v_out, code):
         """Up and down currents of the pump at a code into a held output at v_out."""
         s = self.setting
         results = {}
@@ -732,26 +826,48 @@ class Corner:
             raise SpiceError(f"the pump gives {i_up * 1e6:.1f} uA up and {i_dn * 1e6:.1f} uA down at code {code}")
         return i_up, i_dn
 
-    def pump_offset(self, v_out, code, cycles=12, kept=8):
-        """Net charge a reference cycle from the PFD and pump into a held output at v_out,
-        with the reference and the divided clock in phase (positive: into the filter)."""
+    def pump_offset(self, v_out, code):
+        """Net charge a reference cycle from the PFD and pump into the filter at v_out, with
+        the reference and the divided clock in phase (positive: into the filter)."""
+        return self.pump_charge(v_out, code, 0.0)
+
+    def pump_charge(self, v_out, code, error, cycles=12, kept=8):
+        """Net charge a reference cycle from the PFD and pump into the filter, started with every
+        capacitor at v_out and the divided clock `error` late (positive: into the filter)."""
+        # The filter is the load, not a held node. Its C1 node swings by about 50 mV in each
+        # cycle, and into a held output the pump gave 6 fC a cycle more at a 16 ps error.
         s = self.setting
-        edges = f"pulse(0 {s.vdd} 1n 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})"
+        reference = f"pulse(0 {s.vdd} 1n 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})"
+        divided = f"pulse(0 {s.vdd} {1e-9 + error:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})"
         stop = 1e-9 + cycles * T_REF
+        selects = [name for name in subckt_ports(s.netlist_text, "vpre") if name.startswith("sel")]
+        vpre = {"out": "vpre", "vbn": "vbn", "vdd": "vdd", "vss": "0"} | {name: "0" for name in selects}
         deck = "\n".join([
-            "pump offset in phase", f'.include "{s.header}"', f'.include "{s.netlist}"',
+            "pump charge into the filter", f'.include "{s.header}"', f'.include "{s.netlist}"',
             "vsup_a vdda 0 {vdda}", "vsup_d vdd 0 {vdd}", "xbias vbn iref vdda vdd 0 bias",
-            f"vref ref_src 0 {edges}", "rref ref_src ref 100", f"vfb fb_src 0 {edges}", "rfb fb_src fb 100",
+            f"vref ref_src 0 {reference}", "rref ref_src ref 100", f"vfb fb_src 0 {divided}", "rfb fb_src fb 100",
             *[f"vicp{n} icp{n} 0 {level * s.vdd}" for n, level in enumerate(bits(code, 4))],
-            f"ven en 0 {s.vdd}", "xpfd ref fb up dn vdd 0 pfd", "xcp up dn out icp0 icp1 icp2 icp3 en iref vdd 0 cp",
-            f"vout out 0 {v_out}", f".tran 2p {stop:.6e} 0 5p", ".control", "set num_threads=1", "run",
-            f"meas tran i_mean avg i(vout) from={stop - kept * T_REF:.6e} to={stop:.6e}",
+            f"ven en 0 {s.vdd}", "vpreset preset_src 0 0", "rpreset preset_src preset 1k",
+            "xpfd ref fb up dn vdd 0 pfd", "xcp up dn pump_out icp0 icp1 icp2 icp3 en iref vdd 0 cp",
+            "vprobe pump_out out 0", "xlpf out vtune preset vpre vdd 0 lpf",
+            "xvpre " + " ".join(vpre[name] for name in subckt_ports(s.netlist_text, "vpre")) + " vpre",
+            f".ic v(out)={v_out} v(xlpf.nz)={v_out} v(vtune)={v_out}", ".option reltol=2e-4",
+            f".tran 5p {stop:.6e} 0 20p", ".control", "set num_threads=1", "run",
+            f"meas tran i_mean avg i(vprobe) from={stop - kept * T_REF:.6e} to={stop:.6e}",
             f"let q_cycle = i_mean * {T_REF:.6e}", 'echo "q_cycle = $&q_cycle"', ".endc", ".end"])
-        log = self.spice("pump_offset", deck)
-        charge = spice.values(log).get("q_cycle")
+        name = "pump_offset" if error == 0 else f"pump_charge_{error * 1e12:+.0f}ps"
+        charge = spice.values(self.spice(name, deck)).get("q_cycle")
         if charge is None:
-            raise SpiceError("the pump offset bench printed no charge")
+            raise SpiceError(f"the pump charge bench printed no charge at {error * 1e12:+.0f} ps")
         return charge
+
+    def pump_gain(self, v_out, code, i_up, i_dn, error=GAIN_ERROR):
+        """Charge gains of the PFD and pump at a code with held currents i_up and i_dn, from the
+        net charge a cycle with the divided clock `error` late, in phase and `error` early. Later
+        calls of pump_current carry them. Returns the gains and the in-phase charge."""
+        late, in_phase, early = (self.pump_charge(v_out, code, shift) for shift in (error, 0.0, -error))
+        self.pump_gains = pump_gains(late, in_phase, early, i_up, i_dn, error)
+        return self.pump_gains, in_phase
 
     def filter_values(self):
         """The five filter elements at the corner, each alone from its lpf instance line (resistors
@@ -807,9 +923,22 @@ def characterise(corner):
     # The logic recounts over 62 us, long after the start-up drift of the search runs.
     calibration = calibrate(curve(V_PRESET), curve)
     v_lock = curve.voltage(F_TARGET)
-    i_up, i_dn = corner.pump_current(v_lock, calibration.pump_code)
-    return {"values": values, "r_preset": r_preset, "measured": measured, "code": code, "curve": curve,
-            "calibration": calibration, "v_lock": v_lock, "k_vco": curve.slope(v_lock), "i_up": i_up, "i_dn": i_dn}
+
+    # PUMP AS THE LOOP SEES IT
+    # The PFD and pump deliver a little more or less than the held current times the
+    # phase error, so i_up and i_dn carry the measured charge gains from here on.
+    i_up, i_dn = corner.pump_dc(v_lock, calibration.pump_code)
+    (gain_up, gain_dn), q_offset = corner.pump_gain(v_lock, calibration.pump_code, i_up, i_dn)
+
+    # FILTER AS THE LOOP SEES IT
+    # The pump, the preset switches, vmon and the tuning port add about a seventh to C1
+    # and two fifths to C3, which the model must carry to follow the transistor loop.
+    loads = corner.filter_loads(code, calibration.pump_code, v_lock, values)
+    loaded = values._replace(c1=values.c1 + loads[0], c3=values.c3 + loads[1])
+    return {"values": loaded, "elements": values, "loads": loads, "r_preset": r_preset, "measured": measured,
+            "code": code, "curve": curve, "calibration": calibration, "v_lock": v_lock, "k_vco": curve.slope(v_lock),
+            "i_up": gain_up * i_up, "i_dn": gain_dn * i_dn, "gain_up": gain_up, "gain_dn": gain_dn,
+            "q_offset": q_offset}
 
 
 def measure_bands(corner, found):
@@ -882,6 +1011,34 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def ripple_figures(corner, found, i_cp):
+    """Movement of the I edges for the supply ripple at the searched code, the lock voltage and
+    the calibrated pump current, with its parts and the bench figures behind them."""
+    before = cpu_seconds()
+    result, push, push_fast, feedback_step, buffer_step = ripple.supply_ripple(
+        corner.setting, found["code"], found["v_lock"], i_cp, found["k_vco"], found["values"])
+    return {"push_mhz_per_v": push / 1e6, "push_fast_mhz_per_v": push_fast / 1e6,
+            "feedback_step_ps": feedback_step * 1e12, "buffer_step_ps": buffer_step * 1e12,
+            "ripple_pushing_ps": result.pushing, "ripple_feedback_ps": result.feedback,
+            "ripple_buffer_ps": result.buffer, "ripple_pp_ps": result.total, "ripple_cpu_s": cpu_seconds() - before}
+
+
+TUNING_FILE = "tuning.json"
+
+
+def tuning_data(setting, found, bands, points=46):
+    """What doc/plots.py draws of the bands: the searched code's fitted curve, both window ends
+    of every measured code and the search's frequencies at the preset voltage."""
+    curve = found["curve"]
+    v = np.linspace(curve.low, curve.high, points)
+    return {"corner": setting.corner, "run": "signoff" if "SIGNOFF_DIR" in os.environ else "by hand",
+            "code": found["code"], "v_lock": found["v_lock"], "f_target": F_TARGET, "window": list(WINDOW),
+            "cover": list(COVER), "fit_rms_hz": curve.residual,
+            "curve": {"v": v.tolist(), "f": [curve(x) for x in v]},
+            "bands": {str(code): list(ends) for code, ends in sorted(bands.items())},
+            "preset": {"v": V_PRESET, "f": {str(code): f for code, f in sorted(found["measured"].items())}}}
+
+
 # BENCHES
 
 def report_common(found):
@@ -909,6 +1066,8 @@ def report_common(found):
 
 
 def model_bench(corner):
+    # The tuning data is written only by a run that ends, so a stale file never stands for a failed run.
+    (corner.setting.folder / TUNING_FILE).unlink(missing_ok=True)
     found = characterise(corner)
     curve, values = found["curve"], found["values"]
     i_cp = report_common(found)
@@ -943,6 +1102,12 @@ def model_bench(corner):
 
     report("relock_us", relock(found, corner.setting.vdd) * 1e6)
     report("ref_spur_dbc", reference_spur(corner, found))
+
+    # SUPPLY RIPPLE
+    for name, value in ripple_figures(corner, found, i_cp).items():
+        report(name, value)
+
+    (corner.setting.folder / TUNING_FILE).write_text(json.dumps(tuning_data(corner.setting, found, bands), indent=1))
     report("cpu_s", cpu_seconds())
 
 
@@ -977,14 +1142,13 @@ def transistor_run(corner, found):
     before = cpu_seconds()
 
     # FEEDBACK PHASE WITH THE FILTER PRESET
-    # The pump's up side needs about 30 ns after cp_en to reach its current, so the
-    # pump is enabled from the start and the preset holds C1 and C2 while the divided
+    # The pump is enabled from the start and the preset holds C1 and C2 while the divided
     # clock runs alone. The probe and the closed run are the same deck up to the first
     # reference edge, so the dividers come out of start-up in the same state in both.
     probe_span = 15.5e-9 + 3 * loop.N_DIV / F_TARGET
     deck = top_deck(s, "feedback phase with the filter preset", code, pump_code, v_lock, probe_span, cp_en_at=0.0,
                     saves=["v(fb)"], kick=kick, preset_until=2 * probe_span)
-    corner.spice("phase", deck)
+    corner.spice("phase", with_step(deck, TOP_STEP))
     waves = waveform.read_wrdata(s.folder / "waves.txt")
     fb_edges = waveform.crossings(waves["time"], waves["v(fb)"], s.vdd / 2, "rise")
     held = fb_edges[fb_edges > 15e-9]
@@ -1005,7 +1169,7 @@ def transistor_run(corner, found):
     saves = ["v(fb)", "v(ref_clk)", *nodes, "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"]
     deck = top_deck(s, "ten reference cycles closed from lock", code, pump_code, v_lock, stop, cp_en_at=0.0,
                     ref_pulses=ref_pulses, saves=saves, kick=kick, preset_until=release)
-    corner.spice("transistor", deck)
+    corner.spice("transistor", with_step(deck, TOP_STEP))
     cpu = cpu_seconds() - before
     waves = waveform.read_wrdata(s.folder / "waves.txt")
     return transistor_figures(waves, s, found, release, stop) | {"transistor_cpu_s": cpu}
@@ -1038,9 +1202,13 @@ def loop_bench(corner, span):
     found = characterise(corner)
     if not WINDOW[0] <= found["v_lock"] <= WINDOW[1]:
         raise SpiceError(f"lock voltage {found['v_lock']:.3f} V at code {found['code']} is outside the window")
-    q_offset = corner.pump_offset(found["v_lock"], found["calibration"].pump_code)
+    q_offset = found["q_offset"]
     report_common(found)
     report("q_offset_fc", q_offset * 1e15)
+    report("pump_gain_up", found["gain_up"])
+    report("pump_gain_dn", found["gain_dn"])
+    report("load_c1_ff", found["loads"][0] * 1e15)
+    report("load_c3_ff", found["loads"][1] * 1e15)
 
     print("note: lock_ppm, phase_drift_ps, step_error_pct and vtune_peak_v come from the settling run with a "
           f"behavioural oscillator and dividers fitted at {s.corner}")

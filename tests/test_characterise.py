@@ -466,7 +466,139 @@ def test_filter_charge_sums_each_capacitor():
         ch.filter_charge(waves, values, 0.0, 11e-9, ("c1", "c2", "c3"))
 
 
+# PUMP CHARGE GAIN
+
+def test_pump_gains_of_an_ideal_pump_are_one():
+    # 500 uA up and 520 uA down, 2 fC in phase, 47.5 ps either way
+    up, dn = ch.pump_gains(2e-15 + 500e-6 * 47.5e-12, 2e-15, 2e-15 - 520e-6 * 47.5e-12, 500e-6, 520e-6, 47.5e-12)
+    assert up == pytest.approx(1.0, rel=1e-9)
+    assert dn == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("late, early, up, dn", [
+    (21.0e-15, -19.0e-15, 0.84, 0.76), (19.0e-15, -21.0e-15, 0.76, 0.84), (26.0e-15, -24.0e-15, 1.04, 0.96)])
+def test_pump_gains_keep_each_side_apart(late, early, up, dn):
+    # 500 uA both ways at 50 ps is 25 fC, with 1 fC in phase
+    gains = ch.pump_gains(late + 1e-15, 1e-15, early + 1e-15, 500e-6, 500e-6, 50e-12)
+    assert gains == pytest.approx((up, dn), rel=1e-9)
+
+
+@pytest.mark.parametrize("late, early", [(-25e-15, 25e-15), (50e-15, -50e-15), (5e-15, -5e-15)])
+def test_pump_gains_refuse_a_swapped_sign_or_a_factor_of_two(late, early):
+    with pytest.raises(ValueError):
+        ch.pump_gains(late, 0.0, early, 250e-6, 250e-6, 50e-12)
+
+
+def test_pump_gains_need_an_error_and_currents():
+    with pytest.raises(ValueError):
+        ch.pump_gains(25e-15, 0.0, -25e-15, 500e-6, 500e-6, 0.0)
+    with pytest.raises(ValueError):
+        ch.pump_gains(25e-15, 0.0, -25e-15, 0.0, 500e-6, 50e-12)
+
+
+# FILTER NODE LOADS
+
+@pytest.mark.parametrize("load_in, load_vtune", [(210e-15, 400e-15), (400e-15, 210e-15), (0.0, 0.0)])
+def test_filter_node_loads_come_back_from_the_admittances(load_in, load_vtune):
+    omega = 2 * math.pi * 10e6
+    y_in, y_vtune = ch.filter_admittances(loop.NOMINAL, omega, load_in, load_vtune)
+    loads = ch.filter_node_loads(y_in, y_vtune, omega, loop.NOMINAL)
+    assert loads == pytest.approx((load_in, load_vtune), abs=0.5e-15)
+
+
+def test_filter_node_load_at_in_is_what_a_capacitor_there_adds():
+    # 0.3 pF more at in alone is the same network as C1 + 0.3 pF
+    omega = 2 * math.pi * 10e6
+    values = loop.NOMINAL._replace(c1=loop.C1 + 0.3e-12)
+    y_in, y_vtune = ch.filter_admittances(values, omega)
+    assert ch.filter_node_loads(y_in, y_vtune, omega, loop.NOMINAL) == pytest.approx((0.3e-12, 0.0), abs=0.5e-15)
+
+
+def test_filter_node_loads_refuse_admittances_of_a_smaller_filter():
+    omega = 2 * math.pi * 10e6
+    y_in, y_vtune = ch.filter_admittances(loop.NOMINAL._replace(c1=0.5 * loop.C1), omega)
+    with pytest.raises(ValueError):
+        ch.filter_node_loads(y_in, y_vtune, omega, loop.NOMINAL)
+
+
+def test_filter_loads_read_both_decks(tmp_path, monkeypatch):
+    y_in, y_vtune = ch.filter_admittances(loop.NOMINAL, 2 * math.pi * 10e6, 200e-15, 380e-15)
+    decks = {}
+
+    def run(setting, name, deck):
+        decks[name] = deck
+        y = y_in if name == "load_cp_out" else y_vtune
+        return f"y_real = {y.real!r}\ny_imag = {y.imag!r}\n", 0.0
+
+    monkeypatch.setattr(ch.spice, "run", run)
+    setting = fake_setting(tmp_path)
+    setting.netlist_text = LPF_TEXT + VPRE_TEXT
+    loads = ch.Corner(setting).filter_loads(33, 8, 0.58, loop.NOMINAL)
+    assert loads == pytest.approx((200e-15, 380e-15), abs=0.5e-15)
+    assert "vdrive cp_out 0 dc 0.58 ac 1" in decks["load_cp_out"]
+    assert "vdrive vtune 0 dc 0.58 ac 1" in decks["load_vtune"]
+
+
+def test_filter_loads_fail_without_an_admittance(tmp_path, monkeypatch):
+    monkeypatch.setattr(ch.spice, "run", lambda setting, name, deck: ("y_real = 1e-4\n", 0.0))
+    setting = fake_setting(tmp_path)
+    setting.netlist_text = LPF_TEXT + VPRE_TEXT
+    with pytest.raises(SpiceError):
+        ch.Corner(setting).filter_loads(33, 8, 0.58, loop.NOMINAL)
+
+
+def pump_runs(charges, currents=(500e-6, -520e-6)):
+    """A fake ngspice that answers the pump's current and charge decks."""
+    def run(setting, name, deck):
+        if name.endswith("_up"):
+            return f"i_out = {currents[0]}\n", 0.0
+        if name.endswith("_dn"):
+            return f"i_out = {currents[1]}\n", 0.0
+        divided = next(line for line in deck.split("\n") if line.startswith("vfb"))
+        late = float(divided.split()[5]) - 1e-9
+        return "" if charges is None else f"q_cycle = {charges(late)}\n", 0.0
+    return run
+
+
+def test_pump_current_carries_the_measured_gains(tmp_path, monkeypatch):
+    monkeypatch.setattr(ch.spice, "run", pump_runs(lambda late: 1e-15 + (0.9 * 500e-6 if late > 0 else 1.1 * 520e-6) * late))
+    setting = fake_setting(tmp_path)
+    setting.netlist_text = LPF_TEXT + VPRE_TEXT
+    corner = ch.Corner(setting)
+    assert corner.pump_current(0.575, 8) == pytest.approx((500e-6, 520e-6))
+    i_up, i_dn = corner.pump_dc(0.575, 8)
+    gains, in_phase = corner.pump_gain(0.575, 8, i_up, i_dn)
+    assert gains == pytest.approx((0.9, 1.1), rel=1e-4)
+    assert in_phase == pytest.approx(1e-15)
+    assert corner.pump_current(0.575, 8) == pytest.approx((450e-6, 572e-6), rel=1e-4)
+
+
+def test_pump_gain_fails_without_a_charge(tmp_path, monkeypatch):
+    monkeypatch.setattr(ch.spice, "run", pump_runs(None))
+    setting = fake_setting(tmp_path)
+    setting.netlist_text = LPF_TEXT + VPRE_TEXT
+    corner = ch.Corner(setting)
+    with pytest.raises(SpiceError):
+        corner.pump_gain(0.575, 8, 500e-6, 520e-6)
+    assert corner.pump_gains == (1.0, 1.0)
+
+
 # SETTLING RUN
+
+def test_with_step_sets_both_steps_of_the_transient():
+    deck = "title\nr1 a 0 1k\n.tran 2.3674e-12 6.5e-08 0 2.3674e-12\n.end\n"
+    stepped = ch.with_step(deck, 2.9593e-12)
+    assert ".tran 2.9593e-12 6.5e-08 0 2.9593e-12" in stepped
+    assert stepped.replace(".tran 2.9593e-12 6.5e-08 0 2.9593e-12", "") == deck.replace(
+        ".tran 2.3674e-12 6.5e-08 0 2.3674e-12", "")
+
+
+@pytest.mark.parametrize("deck", ["title\n.end\n", "title\n.tran 1p 1n\n.end\n",
+                                  "title\n.tran 1p 1n 0 1p\n.tran 1p 1n 0 1p\n.end\n"])
+def test_with_step_refuses_a_deck_without_one_full_transient(deck):
+    with pytest.raises(SpiceError):
+        ch.with_step(deck, 3e-12)
+
 
 def settling_found():
     v = np.linspace(0.35, 0.8, 40)

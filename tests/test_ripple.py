@@ -260,3 +260,40 @@ def test_fast_pushing_counts_in_the_total():
     assert both.total == pytest.approx(both.pushing + both.feedback + both.buffer, rel=1e-12)
     with pytest.raises(ValueError):
         ripple.ripple_pp_ps(I_CP, K_VCO, -8e6, 0.8e-12, 0.3e-12, push_fast=float("nan"))
+
+
+# FIGURES OF THE MODEL BENCH
+
+def test_model_bench_takes_the_ripple_at_the_lock_point_in_its_units(monkeypatch):
+    from model import characterise
+
+    calls = []
+
+    def supply_ripple(setting, code, v_tune, i_cp, k_vco, values=None):
+        calls.append((setting, code, v_tune, i_cp, k_vco, values))
+        return ripple.Ripple(2.5, 1.5, 0.75, 0.25), -8e6, -45e6, -0.2e-12, 0.01e-12
+
+    monkeypatch.setattr(characterise.ripple, "supply_ripple", supply_ripple)
+    found = {"code": 28, "v_lock": 0.587, "k_vco": 158e6, "values": loop.NOMINAL}
+    figures = characterise.ripple_figures(SimpleNamespace(setting="typ"), found, 551e-6)
+    assert calls == [("typ", 28, 0.587, 551e-6, 158e6, loop.NOMINAL)]
+    assert figures["ripple_pp_ps"] == 2.5
+    parts = (figures["ripple_pushing_ps"], figures["ripple_feedback_ps"], figures["ripple_buffer_ps"])
+    assert parts == (1.5, 0.75, 0.25)
+    assert figures["push_mhz_per_v"] == pytest.approx(-8.0)
+    assert figures["push_fast_mhz_per_v"] == pytest.approx(-45.0)
+    assert figures["feedback_step_ps"] == pytest.approx(-0.2)
+    assert figures["buffer_step_ps"] == pytest.approx(0.01)
+
+
+def test_a_ripple_bench_that_fails_stops_the_model_bench(monkeypatch):
+    from model import characterise
+    from model.spice import SpiceError
+
+    def supply_ripple(*arguments, **more):
+        raise SpiceError("ngspice exited 1 on push_low")
+
+    monkeypatch.setattr(characterise.ripple, "supply_ripple", supply_ripple)
+    found = {"code": 28, "v_lock": 0.587, "k_vco": 158e6, "values": loop.NOMINAL}
+    with pytest.raises(SpiceError):
+        characterise.ripple_figures(SimpleNamespace(setting="typ"), found, 551e-6)
