@@ -323,6 +323,13 @@ fit a 15 ns constant, where 22 decisions with 6 held miss the same 8 targets
 out of 1260 as 24 with 8. Cutting to 20 decisions would miss 83 of them, so the
 trim keeps 22.
 
+We also ran the trim at 25 steps a cycle on the same netlist, each against the
+30-step trim read at 22 decisions with 6 held. It settled on the same code at
+typ and slow with the plant (46 and 52) and in mismatch sample 1 (65), but on
+70 against 72 in sample 3, 2 LSB away. It also saved no CPU that we could see
+on the loaded machine (715 to 742 CPU-seconds a trim), so the trim stays at 30
+steps.
+
 The range over half a period moved the skew at code 0 at fast by 0.051°, over
 the 0.05° we allow for a bench change, so the range keeps a whole comparator
 period. A looser ``reltol`` saved 5 to 8% of the Newton iterations and was left
