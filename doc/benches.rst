@@ -194,9 +194,10 @@ Printed figures
 Results
 ~~~~~~~
 
-Loop bench on the schematic at typ, from the ``signoff run`` of ``.ci/run`` on a
-clean clone of commit 84af7e7: code 28, lock voltage 0.587 V, pump code 8
-(551 uA). The settling run lasts 800 ns (``--span 8e-7`` in the bench's
+Loop bench on the schematic at typ, from a whole ``signoff run`` of the working
+tree on 2026-12-20 (the circuits of the clean-clone CI run that followed): code
+28, lock voltage 0.587 V, pump code 8 (569 uA with the charge gains measured
+into the filter). The settling run lasts 1 us (``--span 1e-6`` in the bench's
 command).
 
 .. list-table::
@@ -208,19 +209,19 @@ command).
      - Limit
    * - lock_ppm
      - settling
-     - 14.8
+     - 7.46
      - at most 100
    * - phase_drift_ps
      - settling
-     - 2.72
+     - 1.50
      - at most 2
    * - step_error_pct
      - settling
-     - 28.6
+     - 15.4
      - at most 20
    * - static_phase_ps, vtune_peak_v
      - settling
-     - -17.8, 0.663
+     - -16.9, 0.672
      -
    * - count_error
      - transistor
@@ -228,26 +229,25 @@ command).
      - exactly 0
    * - correction_sign (correction_fc)
      - transistor
-     - +1 (1851 fC)
+     - +1 (722 fC)
      - at least 1
    * - swing_vpp
      - transistor
-     - 1.68
+     - 1.69
      - at least 1.2
    * - power_mw
      - transistor
-     - 62.4
+     - 62.7
      - at most 98
    * - settling_cpu_s, transistor_cpu_s, cpu_s
      -
-     - 796, 1131, 2157
+     - 435, 823, 1509
      -
 
-An earlier 440 ns settling run read 137 ppm and 14.7 ps of phase drift, because
-the loop was still creeping toward its static phase at the end of the run.
+The ten transistor cycles start with vtune 54 mV below the lock voltage at the
+preset's release (loop-start in signoff/pending), so most of the correction
+charge is the recovery from that start.
 
-The settling run follows the model for the first cycles and then lags it.
-The phase error falls from 95 ps to -38 ps by 150 ns and creeps to -22 ps by
-440 ns, where the model has settled by about 200 ns. Over the first eight
-cycles the filter gains about 43 fC a cycle for errors from 95 ps down to
-78 ps, which is 460 to 530 uA against 551 uA measured at DC.
+Before the pump's charge into the filter and the filter's node loads were
+measured at the corner, the model disagreed with the settling run by 28.6 %
+and the drift read 2.72 ps over an 800 ns run (doc/failures/loop.rst).

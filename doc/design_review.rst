@@ -223,8 +223,8 @@ slow and fast unless stated.
    * - F5
      - Decks needed operating-point hints on the bandgap and the PFD
      - moderate
-     - PFD with one DC state; bias start-up from vdda released by its own output. The decks carry no hints
-     - bias bench row bias_startup; every deck runs without hints. Points off the corner grid still fail (bias-op in signoff/pending)
+     - Bias start-up that stays stiff while the solver steps gmin down, released by a copy of its own output; PFD that rests in reset while the reference is quiet (doc/failures/bias.rst, doc/failures/pfd.rst). The decks carry no hints
+     - bias bench row bias_startup; tests/test_bias_op.py and tests/test_top_op.py (block decks and the whole top at the three corners without hints). The loop bench's start at ss, -40 C and low supplies still fails in the TSPC (top-op in signoff/pending)
    * - F6
      - vmon pulled vtune 19 mV after a preset
      - moderate
@@ -253,8 +253,8 @@ slow and fast unless stated.
    * - F11
      - Model anchored on one divided period
      - serious
-     - Anchors over 8 divided periods with the pump off
-     - loop bench, model_agreement
+     - Anchors over 8 divided periods with the pump off. The model also takes the pump's up and down charge into the real filter and the filter's node loads, both measured at the corner
+     - loop bench rows model_agreement and agreement_typ (typ in CI; slow and fast by hand, doc/failures/loop.rst)
    * - F12
      - vpre levels followed vdd
      - moderate
@@ -273,8 +273,8 @@ slow and fast unless stated.
    * - F15, P1
      - CI did not fit a 2-core machine
      - serious
-     - Range at the corners only, 50 steps a cycle for range, trim and measure, trim stopped after 24 decisions, loop in the two-run form. A trim at 25 steps a cycle was tried and dropped (doc/failures/iq.rst)
-     - summed CPU printed by .ci/run. Still over 200 CPU-minutes (signoff/pending)
+     - Range at the corners only, range and measure at 50 steps a cycle, trim at 30 steps and stopped after 22 decisions, div4's first stage as I's load in the iq deck, loop in the two-run form at typ. Each saving compared against the full bench (doc/failures/iq.rst)
+     - summed CPU printed by .ci/run: 252 CPU-minutes in the last whole signoff run (iq 171), down from 291 but still over 200 (ci-cpu in signoff/pending)
    * - F16
      - ngspice run two ways, mixer load written three times
      - minor
