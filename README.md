@@ -75,7 +75,7 @@ bias around a behavioural oscillator and divider fitted at the corner, and ten
 reference cycles on the whole transistor top, started at the lock voltage,
 which show the right count and a correction of the right sign. CI closes the
 loop at typ only, because the bench takes 25 to 31 CPU-minutes a corner. That
-signoff run summed 251.7 CPU-minutes with its fault runs (171.1 of them in the 13 iq runs), over
+signoff run summed 251.7 CPU-minutes with its fault runs (171.1 of them in the 13 iq runs), and the clean-clone CI run of commit aa51982 summed 276.5 (iq 188.2) in 65 minutes on 8 cores, over
 the 200 that a 2-core machine allows (ci-cpu in signoff/pending). The I/Q rows
 are judged on the schematic divider; the specification judges them on the
 extracted divider, which is not drawn yet.
