@@ -18,25 +18,32 @@ from model.waveform import WaveformError  # noqa: E402
 F_CLOCK = 8.448e9                 # VCO tank, into qdiv
 F_CTRL = 66e6                     # ctrl_clk, ref_clk / 4
 T_CTRL = 1 / F_CTRL
-CLOCK_DELAY = 2e-9                # first ctrl_clk rise starts here
-RELEASE = CLOCK_DELAY + 1.25 * T_CTRL  # rst_n rises between a rising and a falling edge
-FIRST_DECISION = CLOCK_DELAY + 1.5 * T_CTRL
-DECISIONS = 22                    # settled within 17, then the final dither band
-SETTLE_HOLD = 6                   # decisions that show the final dither band
-STEPS = 50                        # time steps an input cycle in the range and measure runs
-TRIM_STEPS = 30                   # the measure run judges the trimmed code at STEPS
+# First ctrl_clk rise and first decision of the trim. It lies a whole number of I periods
+# after 2 ns, where earlier runs placed it, so that the comparator samples the detector's
+# 8.448 GHz ripple at the same phase.
+CLOCK_DELAY = 2e-9 + 42 * 2 / F_CLOCK
+RELEASE = CLOCK_DELAY + 0.25 * T_CTRL  # rst_n rises between a rising and a falling edge
+FIRST_UPDATE = CLOCK_DELAY + 0.5 * T_CTRL  # the integrator takes the first decision
+DECISIONS = 14                    # eight approximation steps, then six tracking
+SETTLED_SPAN = 4                  # last decisions that must bracket the target
+STEPS = 50                        # time steps an input cycle in the range runs
+TRIM_STEPS = 30
 SETTLE = 6e-9
+FIXED_SETTLE = 60e-9              # pins of a fixed-code run by hand, past the coupling's start transient
 WINDOW = T_CTRL                   # range runs, one comparator period
-MEASURE_WINDOW = T_CTRL / 2       # measure runs, half a comparator period
+MEASURE_WINDOW = T_CTRL / 2       # trimmed code on the pins, half a comparator period
 PLANT = 7.5e-15                   # on each side of Q, corner runs only
 CODE_BITS = 7
 REQUIRED = ("qdiv", "obuf", "iqdet", "comp", "div4", "qload")
 SOURCES = [ROOT / "rtl" / "iq_cosim.sv", ROOT / "rtl" / "iq_integrator.sv"]
 PIN_SAVES = ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)", "i(vsup_a)", "i(vsup_d)"]
 
-# The integrator drives mid code about 1.5 ns into the trim run, so the untrimmed skew is
-# read over the comparator period that ends 0.5 ns before the first decision.
-UNTRIMMED = (FIRST_DECISION - 0.5e-9 - T_CTRL, FIRST_DECISION - 0.5e-9)
+# The integrator holds mid code until its first update, so the untrimmed skew is read from
+# SETTLE to 0.5 ns before that update. Under mismatch the pins' coupling capacitors are still
+# recharging from the operating point then, which can move this reading by a degree.
+UNTRIMMED = (SETTLE, FIRST_UPDATE - 0.5e-9)
+LAST_UPDATE = FIRST_UPDATE + (DECISIONS - 1) * T_CTRL
+TRIM_SETTLE = 4e-9                # pins after the last update, before the trimmed code is read on them
 SECOND_STAGE = re.compile(r"^(m2|s2)_|^out_[pn]$", re.I)  # div4 nets beyond the second stage's clock followers
 
 
@@ -203,28 +210,50 @@ def code_trace(time, bits, vdd, sample_times):
     return [int(code) for code in codes]
 
 
-def settled_code(codes, hold=SETTLE_HOLD, span=2):
-    """The code the integrator holds most often over its last `hold` decisions (the latest of a
-    tie), and the number of decisions after which every code stays within that final band,
-    which may span at most `span` LSB."""
-    codes = [int(code) for code in codes]
-    if len(codes) < hold:
-        raise WaveformError(f"{len(codes)} decisions, fewer than the {hold} that show a settled code")
-    tail = codes[-hold:]
-    low, high = min(tail), max(tail)
-    if high - low > span:
-        raise WaveformError(f"the code has not settled: {tail} in the last {hold} decisions")
-    start = len(codes)
-    while start > 0 and low <= codes[start - 1] <= high:
-        start -= 1
-    latest = {code: index for index, code in enumerate(tail)}
-    code = max(latest, key=lambda value: (tail.count(value), latest[value]))
-    return code, start + 1
+def decision_signs(time, d, vdd, sample_times):
+    """Comparator decisions (1 for d high) at each sample time. d between 20% and 80% of vdd
+    at a sample time, or a sample time outside the trace, is an error."""
+    time = np.asarray(time, float)
+    sample_times = np.asarray(sample_times, float)
+    if sample_times.size == 0 or time.size < 2 or sample_times.min() < time[0] or sample_times.max() > time[-1]:
+        raise WaveformError("a decision sample lies outside the trace")
+    level = np.interp(sample_times, time, np.asarray(d, float)) / vdd
+    if np.any((level > 0.2) & (level < 0.8)):
+        raise WaveformError("the comparator output is between levels when the integrator takes it")
+    return [int(high) for high in level >= 0.8]
+
+
+def trimmed_code(codes, decisions, span=SETTLED_SPAN):
+    """The code after the last decision, once the trace shows that the held codes bracket the
+    target: the last `span` decisions include both signs and their codes lie within 1 LSB.
+    Each code must move against the sign of its decision, high lowering the code."""
+    codes, decisions = [int(code) for code in codes], [int(decision) for decision in decisions]
+    if len(codes) != len(decisions):
+        raise WaveformError(f"{len(codes)} codes against {len(decisions)} decisions")
+    if len(codes) < span:
+        raise WaveformError(f"{len(codes)} decisions, fewer than the {span} that show a settled code")
+    if any(decision not in (0, 1) for decision in decisions):
+        raise WaveformError(f"a decision is neither 0 nor 1: {decisions}")
+    for index in range(1, len(codes)):
+        moved = codes[index] - codes[index - 1]
+        if (moved > 0 and decisions[index]) or (moved < 0 and not decisions[index]):
+            raise WaveformError(f"code {codes[index - 1]} to {codes[index]} against decision {decisions[index]} "
+                                f"(decision {index + 1})")
+    last_codes, last_decisions = codes[-span:], decisions[-span:]
+    if len(set(last_decisions)) < 2 or max(last_codes) - min(last_codes) > 1:
+        raise WaveformError(f"the trim has not settled: codes {last_codes} with decisions {last_decisions} "
+                            f"in the last {span}")
+    return codes[-1]
 
 
 def decision_times(count=DECISIONS):
     """Where each code is read: 1 ns before the rising edge that follows its decision."""
-    return CLOCK_DELAY + np.arange(2, count + 2) * T_CTRL - 1e-9
+    return CLOCK_DELAY + np.arange(1, count + 1) * T_CTRL - 1e-9
+
+
+def sign_times(count=DECISIONS):
+    """Where each decision is read: 0.5 ns before the falling edge at which the integrator takes it."""
+    return FIRST_UPDATE + np.arange(count) * T_CTRL - 0.5e-9
 
 
 def pin_figures(columns, after, before=None):
@@ -269,32 +298,46 @@ def trim_run(setting, plant):
     if built.returncode != 0:
         raise BenchError(f"iverilog failed: {built.stderr.strip()}")
 
-    tstop = CLOCK_DELAY + (DECISIONS + 1) * T_CTRL - 0.5e-9
+    # The run ends before the falling edge after the last update, so the pins show the
+    # trimmed code for the rest of it.
+    trimmed_window = (LAST_UPDATE + TRIM_SETTLE, LAST_UPDATE + TRIM_SETTLE + MEASURE_WINDOW)
+    tstop = trimmed_window[1]
     bits = [f"v(iq{bit})" for bit in range(CODE_BITS)]
-    pins = PIN_SAVES[:4]
-    control = ["run", write_line("trim_pins.txt", pins), "linearize " + " ".join(bits), write_line("trim.txt", bits)]
+    pins = PIN_SAVES
+    digital = bits + ["v(d)"]
+    control = ["run", write_line("trim_pins.txt", pins), "linearize " + " ".join(digital),
+               write_line("trim.txt", digital)]
     text = deck("iq background trim with the integrator in Icarus", setting, tstop, TRIM_STEPS, cosim_code_lines(vvp),
-                bits + pins, control, plant=plant, tstep=0.5e-9)
+                digital + pins, control, plant=plant, tstep=0.5e-9)
     _, cpu = spice.run(setting, "iq_trim", text)
 
-    untrimmed = pin_figures(read_run(setting.folder / "trim_pins.txt", tstop), *UNTRIMMED)[0]
+    columns = read_run(setting.folder / "trim_pins.txt", tstop)
+    untrimmed = pin_figures(columns, *UNTRIMMED)[0]
+    held = (*pin_figures(columns, *trimmed_window), *supply_currents(columns, *trimmed_window))
     columns = read_run(setting.folder / "trim.txt", tstop - 0.5e-9)  # linearized on a 0.5 ns grid
     codes = code_trace(columns["time"], [columns[name] for name in reversed(bits)], setting.vdd, decision_times())
-    code, decisions = settled_code(codes)
-    return untrimmed, code, decisions, codes, cpu
+    decisions = decision_signs(columns["time"], columns["v(d)"], setting.vdd, sign_times())
+    return untrimmed, codes, decisions, held, cpu
+
+
+def supply_currents(columns, after, before):
+    """Mean vdda and vdd currents drawn between two times."""
+    keep = (columns["time"] >= after) & (columns["time"] <= before)
+    time = columns["time"][keep]
+    return (-waveform.mean_over(time, columns["i(vsup_a)"][keep], after),
+            -waveform.mean_over(time, columns["i(vsup_d)"][keep], after))
 
 
 def measure_run(setting, code, steps, plant):
-    tstop = SETTLE + MEASURE_WINDOW
+    """Skew, duty and currents at a fixed code, read once the pins' coupling has settled."""
+    tstop = FIXED_SETTLE + MEASURE_WINDOW
     control = ["run", write_line("measure.txt", PIN_SAVES)]
     text = deck(f"iq skew and duty at code {code}", setting, tstop, steps, fixed_code_lines(code), PIN_SAVES,
                 control, plant=plant)
     _, cpu = spice.run(setting, "iq_measure", text)
     columns = read_run(setting.folder / "measure.txt", tstop)
-    skew, duty = pin_figures(columns, SETTLE)
-    current_a = -waveform.mean_over(columns["time"], columns["i(vsup_a)"], SETTLE)
-    current_d = -waveform.mean_over(columns["time"], columns["i(vsup_d)"], SETTLE)
-    return skew, duty, current_a, current_d, cpu
+    skew, duty = pin_figures(columns, FIXED_SETTLE)
+    return (skew, duty, *supply_currents(columns, FIXED_SETTLE, tstop), cpu)
 
 
 def children_cpu():
@@ -304,8 +347,8 @@ def children_cpu():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="I/Q trim bench, run under signoff")
-    parser.add_argument("--steps", type=int, default=STEPS, help="time steps an input cycle in the range and measure runs")
-    parser.add_argument("--code", type=int, help="measure at this code and skip the trim (runs by hand)")
+    parser.add_argument("--steps", type=int, default=STEPS, help="time steps an input cycle in the range and fixed-code runs")
+    parser.add_argument("--code", type=int, help="measure at this fixed code and skip the trim (runs by hand)")
     args = parser.parse_args(argv)
     start = children_cpu()
 
@@ -326,18 +369,27 @@ def main(argv=None):
 
     # TRIM
     if args.code is None:
-        untrimmed, code, decisions, codes, cpu_trim = trim_run(setting, plant=corner_run)
+        untrimmed, codes, decisions, held, cpu_trim = trim_run(setting, plant=corner_run)
         print(f"skew_untrimmed_deg = {untrimmed:.4f}")
-        print(f"trim_code = {code}")
-        print(f"trim_decisions = {decisions}")
         print(f"cpu_s_trim = {cpu_trim:.1f}")
         print("code trace: " + " ".join(map(str, codes)))
+        print("decisions: " + " ".join(map(str, decisions)))
+        print(f"last {SETTLED_SPAN} codes: " + " ".join(map(str, codes[-SETTLED_SPAN:])))
+        print(f"last {SETTLED_SPAN} decisions: " + " ".join(map(str, decisions[-SETTLED_SPAN:])))
+        print(f"trim_decisions = {len(decisions)}")
+        code = trimmed_code(codes, decisions)
+        print(f"trim_code = {code}")
+        skew, duty, current_a, current_d = held
     else:
         code = args.code
         print(f"note: trim skipped, code {code} given")
+        skew, duty, current_a, current_d, cpu_measure = measure_run(setting, code, args.steps, plant=corner_run)
+        print(f"cpu_s_measure = {cpu_measure:.1f}")
 
-    # MEASURE
-    skew, duty, current_a, current_d, cpu_measure = measure_run(setting, code, args.steps, plant=corner_run)
+    # TRIMMED CODE ON THE PINS
+    # The trim run reads the pins after its last update, 200 ns into the run. A short
+    # fixed-code run would read them while the output coupling still recharges from the
+    # operating point, which moved one mismatch sample by 1.6 degrees.
     print(f"skew_trimmed_deg = {skew:.4f}")
     print(f"phase_error_deg = {abs(skew):.4f}")
     if corner_run:
@@ -345,7 +397,6 @@ def main(argv=None):
     print(f"duty_pct = {duty:.3f}")
     print(f"i_vdda_ma = {current_a * 1e3:.3f}")
     print(f"i_vdd_ma = {current_d * 1e3:.3f}")
-    print(f"cpu_s_measure = {cpu_measure:.1f}")
     print(f"cpu_s = {children_cpu() - start:.1f}")
 
 

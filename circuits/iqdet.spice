@@ -59,20 +59,22 @@ xrb_tail b_emitter vss vss rppd w=1u l=3u
 * LOAD AND AVERAGING
 xr_load_p vdda sum_p vss rppd w=1u l=12u                $ 3.2 kOhm, sums near 1.77 V
 xr_load_n vdda sum_n vss rppd w=1u l=12u
-xc_average sum_p sum_n cap_cmim w=22.8u l=22.8u         $ 0.78 pF across, 5 ns with the loads
+xc_average sum_p sum_n cap_cmim w=11.5u l=11.5u         $ 0.2 pF across, 1.3 ns with the loads
 
 * OUTPUT FOLLOWERS
 * The comparator's input pair kicks its gates by up to 0.9 V at each clock
-* edge, so the outputs are driven by followers into 1 pF. A thick-oxide
+* edge, so the outputs are driven by followers into 0.5 pF. A thick-oxide
 * follower is used because an npn13G2 follower on vdda would see 1.8 V V_CE.
+* The load is no larger because at ss and 125 C the follower pole then sets
+* the settling of a code step within the half clock period before a decision.
 xm_follow_p vdda sum_p out_p vss sg13_hv_nmos w=6u l=0.45u $ Vgs near 1.07 V, 0.7 V out
 xm_follow_n vdda sum_n out_n vss sg13_hv_nmos w=6u l=0.45u
 xq_sink_p out_p vbn sink_p vss npn13G2 Nx=1
 xr_sink_p sink_p vss vss rppd w=1u l=8.7u               $ 100 uA from vbn
 xq_sink_n out_n vbn sink_n vss npn13G2 Nx=1
 xr_sink_n sink_n vss vss rppd w=1u l=8.7u
-xc_out_p out_p vss cap_cmim w=25.8u l=25.8u             $ 1 pF
-xc_out_n out_n vss cap_cmim w=25.8u l=25.8u
+xc_out_p out_p vss cap_cmim w=18.2u l=18.2u             $ 0.5 pF
+xc_out_n out_n vss cap_cmim w=18.2u l=18.2u
 
 * WIRE ESTIMATES
 c_w1 sum_p vss 3f $ 30 um of metal 2, estimate

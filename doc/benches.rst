@@ -99,7 +99,10 @@ window ends, and no band is estimated.
   the span, its neighbour is measured in a further pair of runs, until both
   ends fall outside.
 - The codes are switched in turn in two runs, one at 0.40 V and one at 0.75 V.
-  Each code is read for 0.7 ns after 0.25 ns of settling.
+  A code reached by a switch of bank bits 0 to 2 alone is read 0.15 to
+  0.65 ns after the switch. A carry into bit 3 or above, and the code after a
+  carry into bit 4 or above, keep 0.25 to 0.95 ns, because the larger bank
+  switches settle more slowly.
 
 The run of measured codes is contiguous and spans 8.28 to 8.62 GHz, so every
 adjacent pair in the span is measured on both sides. This includes each binary
@@ -194,11 +197,12 @@ Printed figures
 Results
 ~~~~~~~
 
-Loop bench on the schematic at typ, from a whole ``signoff run`` of the working
-tree on 2026-12-20 (the circuits of the clean-clone CI run that followed): code
-28, lock voltage 0.587 V, pump code 8 (569 uA with the charge gains measured
-into the filter). The settling run lasts 1 us (``--span 1e-6`` in the bench's
-command).
+Loop bench on the schematic, run by ``signoff sim`` on the working tree of
+2026-12-21 at each corner with the loop closed there (CI closes it at typ
+only). The settling run lasts 1 us (``--span 1e-6`` in the bench's command).
+The ten transistor cycles start from the preset select nearest the lock
+voltage at the closed cycles' own time step (top_lock_v), with the reference
+placed 30 ps ahead of the divided clock in the same transient.
 
 .. list-table::
    :header-rows: 1
@@ -206,47 +210,79 @@ command).
    * - Figure
      - Run
      - typ
+     - slow
+     - fast
      - Limit
+   * - lock_v (code)
+     - search and tuning curve
+     - 0.587 (28)
+     - 0.645 (10)
+     - 0.556 (51)
+     -
    * - lock_ppm
      - settling
      - 7.46
+     - 6.18
+     - 6.92
      - at most 100
    * - phase_drift_ps
      - settling
      - 1.50
+     - 1.28
+     - 1.32
      - at most 2
    * - step_error_pct
      - settling
-     - 15.4
+     - 15.3
+     - 11.0
+     - 13.0
      - at most 20
    * - static_phase_ps, vtune_peak_v
      - settling
      - -16.9, 0.672
+     - -18.9, 0.735
+     - -9.0, 0.637
+     -
+   * - v_release_offset_mv, start_ppm
+     - transistor
+     - +12.2, -276
+     - +6.2, -329
+     - +39.0, +214
      -
    * - count_error
      - transistor
      - 0
+     - 0
+     - 0
      - exactly 0
    * - correction_sign (correction_fc)
      - transistor
-     - +1 (722 fC)
+     - +1 (319 fC)
+     - +1 (469 fC)
+     - +1 (222 fC)
      - at least 1
    * - swing_vpp
      - transistor
-     - 1.69
+     - 1.685
+     - 1.611
+     - 1.695
      - at least 1.2
    * - power_mw
      - transistor
-     - 62.7
+     - 62.6
+     - 54.4
+     - 73.4
      - at most 98
    * - settling_cpu_s, transistor_cpu_s, cpu_s
      -
-     - 435, 823, 1509
+     - 468, 776, 1456
+     - 431, 653, 1299
+     - 469, 932, 1653
      -
 
-The ten transistor cycles start with vtune 54 mV below the lock voltage at the
-preset's release (loop-start in signoff/pending), so most of the correction
-charge is the recovery from that start.
+At fast the ten cycles still start 39 mV above the lock voltage, because vpre
+ends the hold above its own operating point and the preset switches lift
+vtune at release (loop-start in signoff/pending).
 
 Before the pump's charge into the filter and the filter's node loads were
 measured at the corner, the model disagreed with the settling run by 28.6 %

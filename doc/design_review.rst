@@ -320,3 +320,88 @@ slow and fast unless stated.
      - minor
      - Comes with the drawn divider, which is not drawn yet
      - the layout fault (signoff/pending)
+
+Review of the I/Q trim timing change
+------------------------------------
+
+The change to a 0.23 pF averaging capacitor in iqdet, a six-step successive
+approximation from code 64 and a 12-decision trim run was reviewed by arithmetic
+alone, by one reviewer who had no part in it and read only the specification
+and the change. The detector was modelled as two poles, the sum nodes and the
+followers, with the step taken half a ctrl_clk period (7.58 ns) before each
+decision. A first-order version of the same model gives exactly the change's own
+figure of 212 of 12 700 targets more than 1.5 LSB off at 3 ns. The old detector
+(5 ns and 1 ns) gives 72.6% at 7.58 ns, which matches the 72% seen on the
+schematic. For the slow corner we took rppd and cap_cmim 10% high, about 50 fF
+of collector, resistor and gate load on each sum node, and a follower pole of
+1.3 ns at ss and 125 C. These are estimates. Targets run from 0.3 to 127 in
+steps of 0.01 LSB.
+
+We found no fault in the kickback. The 0.4 mV left at the next decision is the
+tail of the 5 ns pole, and at 1.5 ns it falls below 0.01 mV. The tracking's limit
+cycle is 1 LSB peak to peak at 8.25 MHz. At slow that is 0.32 degrees, or
+sidebands near -55 dBc and 0.1 ps rms if all of it lands on I, which is small
+against the jitter row. The CPU arithmetic holds. Twelve decisions are 182 ns
+plus the 15 ns start, so the 13 runs take 81 to 110 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - T1
+     - The approximation has no redundancy, so the lag after its 32 LSB step becomes a trim error. The change's own 95% in 7.58 ns is a first-order 2.53 ns, beyond the 2 ns that its model passes, and that model leaves 20 targets more than 1.5 LSB off at 2.53 ns. At slow the poles are about 1.95 and 1.3 ns and 5.6% of a step is left at the decision. For a target of 33.78 the second decision sees 32 + 0.056 x 32 = 33.78 and goes down. The code runs 16, 24, 28, 30, 31, and the tracker reaches only 32 by decision 12, which is 1.78 LSB (0.57 degrees) off. That is 56 targets. If the corrector takes 1 ns of the 7.58 ns, 9% is left. Target 34.88 then ends 2.88 LSB (0.92 degrees) off and needs 22 decisions to reach 35, and 276 targets end more than 1.5 LSB off.
+     - serious
+     - Keep 0.23 pF. Hold the 32 and 16 LSB steps for two decisions each and act only on the second, so those steps settle for 22.7 ns. Track at 1 LSB for every two decisions of one sign, and stop the run after 14 decisions (8 for the approximation, 6 tracking). In the same model every target then ends within 1.0 LSB at typ, slow and fast, with 0.5 ns of corrector delay at typ and fast and 1 ns at slow. The run takes about 227 ns, or 93 to 127 CPU-minutes for the 13 runs.
+     - iqdet bench at each corner prints the residual at the comparator input 7.58 ns after an 8 LSB code step, through the corrector, with a limit of 5%. A behavioural sweep of targets 0.3 to 127 in 0.01 LSB steps, using that measured step response, prints the number more than 1.5 LSB off at each corner
+   * - T2
+     - The settle check cannot fail. The tracker moves at most 1 LSB in four decisions, so the last four codes always lie within the 2 LSB band. In the change's model no target breaks the band at any time constant up to 5 ns, even where 3 162 of 12 700 targets end more than 1.5 LSB off and are still walking.
+     - moderate
+     - The run is settled only if the last four decisions include both signs and their codes differ by at most 1 LSB. This shows that the held codes bracket the target. With the fix of T1 every target passes at the three corners, except targets that lie exactly on a code. With 1.25 times the slow time constants, 335 targets are flagged as unsettled, which is the check working.
+     - Known-answer tests of the check on a walking trace (fails), a bracketing trace (passes) and a trace with a missing decision (fails)
+   * - T3
+     - The settled code as the mode of the last four is a tie for almost every target. The approximation ends on an odd code after decision 6, so decisions 7 to 10 share a sign and the tracker steps after decision 10. Decisions 9 to 12 then hold two of each code. This happens for 12 542 of 12 700 targets at 2 ns. The duty-cycle row, which runs at the trimmed code, then has no defined code.
+     - minor
+     - Take the trimmed code as the code after the last decision. The check of T2 already holds it within 1 LSB of the target.
+     - iq bench prints the trimmed code and the codes of the last four decisions; a test with a 2 to 2 window checks that the code after the last decision is reported
+   * - T4
+     - A loss of lock during the approximation leaves a code far from the target, and the relock only tracks from it. For a target of 66 at typ, the first decision moves the code to 96. If lock drops and returns, tracking needs 30 x 4 = 120 decisions (1.82 us) and starts 6 degrees off. For a target of 63.5, the code is left at 32 and needs 126 decisions (1.9 us), starting 6.3 degrees off at typ and 10 degrees off at slow. That is most of the 3 us relock time.
+     - moderate
+     - Set a done flag after the last step of the approximation and clear it at reset. An enable with the flag clear restarts the approximation from 64. A relock with the flag set resumes tracking as the change says.
+     - cocotb cases that drop lock after each of decisions 1 to 7 and check that the code is within 1 LSB of the target 20 decisions after relock
+   * - T5
+     - The smaller capacitor weakens the averaging that the later chopping needs. With the chop demodulated ahead of the capacitor, a square-wave offset is left at the comparator, which samples it at a fixed phase. At a 528 MHz chop the residual is 2.2% of the offset with 5 ns and 1 ns poles but 7.3% with 1.47 and 1.0 ns. At 264 MHz it is 7.9% against 25.9%. The same residual now needs a 1.056 GHz chop (1.9%), which doubles the chopper's switching and its charge injection.
+     - moderate
+     - No change to this change, because T1 needs the fast detector. The offset cancellation must take its chop rate of 1.056 GHz, from the feedback divider, from the new time constant. The chop must also be demodulated ahead of the capacitor, because a binary comparator that decides once per chop phase leaves a dead band as wide as the offset.
+     - iqdet bench with a planted 3 mV offset, chopped, printing the residual at the comparator input over eight sampling phases (when the chopping is built)
+   * - T6
+     - The 8.448 GHz ripple rises with the smaller capacitor. The detector gain of 14.5 mV per degree implies almost full switching, or about 318 uA of fundamental differential current. That gives 26 mV at the sum nodes and about 0.5 mV at the comparator after the followers' pole. Since ctrl_clk is locked to the LO, this is a fixed offset of up to 0.034 degrees (0.2 LSB at typ, 0.25 LSB at fast) that changes with the divider's start phase. It is 7% of the stretch row.
+     - minor
+     - None now. It is far inside the 1.5 degree row and is counted in the stretch budget.
+     - iqdet bench prints the ripple at the comparator input, sampled at eight phases of ctrl_clk, at each corner
+
+The change was built with these differences from the review's fixes. The
+detector carries 0.2 pF across the sum nodes and 0.5 pF on each follower
+output, because with 0.23 pF and 1 pF the followers were the slow pole and
+slow left 11.5% of a step. The iqdet bench now steps the skew at a comparator
+falling edge and leaves 0.71%, 2.62% and 0.12% at typ, slow and fast at the
+next decision (own row iqdet_step_settling, at most 5%). Through the
+corrector, an 8 LSB step leaves 0.2%, 2.7% and -1.2% in fixed-code runs. The
+integrator takes its 32 and 16 LSB steps twice each rather than holding them
+(steps 32, 32, 16, 16, 8, 4, 2, 1 from code 64, then 1 LSB for every two
+decisions of one sign), with the done flag of T4. In a two-pole behavioural
+model (sum-node and follower poles of 1.5 and 1.0 ns with 0.5 ns of corrector
+delay at typ, 1.95 and 1.3 ns with 1 ns at slow, and the slow poles 1.25 times
+longer) every target from 0.3 to 127 ends within 1 LSB, and the T2 check flags
+94, 358 and 1257 of 12 700 targets, most of them lying exactly on a code or
+beyond code 127. Holding the steps, as the review proposed, flags 93, 93 and
+317, so it would be the safer choice at slow. The three corner runs and the ten
+samples all settled. The trim run stops after 14 decisions, the trimmed code
+is the code after the last decision (T3), and the T2 check fails the bench.
+T5 and T6 stand as written: the chop rate belongs to the offset cancellation,
+and iqdet prints its ripple at the comparator input (1.26, 0.76 and 2.04 mV,
+0.043°, 0.026° and 0.070°).

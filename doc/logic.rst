@@ -19,7 +19,7 @@ fb_counter        rtl/fb_counter.sv     fb-domain counter behind the gate
 sequencer         rtl/sequencer.sv      start-up, search, calibration, relock and drift
 lock_detector     rtl/lock_detector.sv  lock from count windows, railed loop from vmon
 registers         rtl/registers.sv      pump table, overrides and status
-iq_integrator     rtl/iq_integrator.sv  gear-shift I/Q trim
+iq_integrator     rtl/iq_integrator.sv  I/Q trim, approximation then tracking
 ================= ===================== ================================================
 
 Ports of mahiq_logic
@@ -102,6 +102,36 @@ samples in a row drops lock, steps the code one toward the middle, counts a
 relock event and closes the loop again from 0.575 V. vmon and the windows are
 ignored while the filter is preset. A railed loop at an end code, or on a code
 held by the host, is left as it is.
+
+I/Q integrator
+--------------
+
+The integrator moves the corrector code on each falling edge of ctrl_clk from
+the detector comparator's decision of the rising edge before, so the detector
+has half a cycle (7.58 ns) to settle on a new code before the next decision. A
+high decision means Q lags, and lowers the code. The integrator runs while lock
+is high and the host's trim override is off, and holds its code otherwise.
+
+After reset it approximates from mid code 64, one step a decision in the
+direction of the decision:
+
+========= === === === === === === === ===
+Decision  1   2   3   4   5   6   7   8
+========= === === === === === === === ===
+Step, LSB 32  32  16  16  8   4   2   1
+========= === === === === === === === ===
+
+The steps of 32 and 16 are taken twice, so the second of each can undo a
+decision made before the detector had settled from a large step. The codes
+saturate at 0 and 127. The last step sets a done flag, which only a reset
+clears. The integrator then tracks, one LSB for every two decisions of one
+sign, which leaves a limit cycle of 1 LSB around the target.
+
+An enable that falls before the approximation has finished restarts it from
+code 64 at the next enable, because the code it left can be far from the
+target. Once the flag is set, an enable that falls and rises again resumes
+tracking from the held code. The decision taken on the first edge after the
+enable returns still reflects the code held before.
 
 Registers
 ---------
@@ -188,7 +218,12 @@ Case                    Checks
 cold_start              reset to lock and trim at typ, slow and fast: lock time,
                         code and residual against the plant, pump code in the
                         table, loop gain at lock within 0.85 to 1.13, lock point
-                        in the vmon window, trim within two steps of the skew
+                        in the vmon window, trim within two steps of the skew.
+                        Then at typ the trim override, set after the third
+                        approximation step, holds the code, and on release the
+                        approximation starts again from mid code and ends within
+                        one step of the skew. Set after the approximation, it
+                        holds the code and tracking resumes from it
 search_sweep            carrier swept across one band step in 1 MHz steps, fb
                         started at two phases half a period apart: the kept code
                         is within one 2048-cycle count of the nearest and locks
@@ -240,11 +275,11 @@ the load of the machine:
 Figure               Value
 ==================== ========
 cases                9
-checks               221
+checks               230
 failures             0
 unknown_outputs      0
 reset_value_errors   0
-cpu_s                64 to 105
+cpu_s                64 to 107
 ==================== ========
 
 Cold start to lock takes 606 us of model time at every corner. Most of it is

@@ -65,9 +65,10 @@ loop, not as each block measures alone.
 
 Bandwidth, peaking, relock, the spur and the agreement all use these values.
 The 47 ps error is half the loop bench's starting step. The charge runs use
-reltol 2e-4 and steps of up to 20 ps. Against steps of up to 5 ps at the
-default reltol, that moved the in-phase charge by 0.5 fC and the gains by
-1.6% at typ.
+reltol 2e-4 and steps of up to 40 ps. Against steps of up to 5 ps at the
+default reltol, steps of up to 20 ps moved the in-phase charge by 0.5 fC and
+the gains by 1.6% at typ, and 40 ps moved the in-phase charge by a further
+0.12 fC.
 
 .. list-table:: Pump and filter as the loop sees them (schematic, loop bench by hand)
    :header-rows: 1
@@ -186,7 +187,7 @@ of three parts, which bounds the movement from above:
 
 The figures below are from ``signoff sim`` runs of the ``model`` bench on the
 schematics. The three ripple runs take 47 to 66 CPU-seconds of a bench of 7 to
-12 CPU-minutes.
+8.5 CPU-minutes.
 
 ============================== ============ ============ ============
 Ripple, model bench            typ          slow         fast
@@ -241,29 +242,42 @@ bench therefore takes the specification's two-run form at every corner.
   the corner's tuning curve, with the divided clock 95 ps late. It runs for
   1 us at steps of at most 25 ps. The oscillator is a phase integral, so the
   step is set by the pump's edges and not by an oscillator cycle.
-- The ten closed cycles run on the whole top at 40 steps an oscillator cycle.
-  They give a count, a sign, a swing and a power, and no frequency. The phase
-  probe before them is the same deck up to its end.
+- The ten closed cycles run on the whole top at 40 steps an oscillator cycle,
+  in one deck. The transient stops at 12 ns, once the divided clock has run,
+  and the control script places the reference 30 ps ahead of the divided
+  edges and resumes. The preset holds the filter for three reference edges
+  at the select whose vpre output is nearest the lock voltage at this step,
+  and is released mid-cycle. The cycles give a count, a sign, a swing and a
+  power, and no frequency.
 
 The characterisation is the same as the model bench's, because benches share
 no results.
 
-.. list-table:: Loop bench by hand (CPU-seconds, shared machine, with the kit's .lib load in every deck)
+.. list-table:: Loop bench under ``signoff sim`` (CPU-seconds, shared machine)
    :header-rows: 1
 
    * - Part
      - typ
+     - slow
+     - fast
    * - characterisation with the pump's charge and the node loads
-     - 256
+     - 209
+     - 212
+     - 249
    * - settling run, 1 us
-     - 459
-   * - phase probe and ten closed cycles
-     - 789
+     - 468
+     - 431
+     - 470
+   * - preset levels and ten closed cycles
+     - 776
+     - 653
+     - 932
    * - whole bench
-     - 1507
+     - 1456
+     - 1299
+     - 1653
 
-Under ``signoff sim`` at typ, on the same shared machine, the bench took
-1518 CPU-seconds (settling run 405, probe and closed cycles 889), no less than
-by hand. At fast the closed cycles alone took 1075 CPU-seconds by hand. CI
-closes the loop at typ only, and the slow and fast corners are run by hand
-(results in the loop bench failure notes).
+CI closes the loop at every corner. The closed cycles take about 21600 time
+points against 32200 for the earlier phase probe and closed run, and the
+settling run about 44500. The bench stays above the 18 CPU-minutes a corner
+that its share of the signoff run allows (loop bench failure notes).

@@ -49,12 +49,19 @@ START_ERROR = 0.025 * T_REF
 PROBE_ERROR = 30e-12                            # divided clock late in the transistor run
 GAIN_ERROR = START_ERROR / 2                    # phase error of the pump's charge gain, mid-way down the step
 PROBE_CYCLES = 10
+PRESET_EDGES = 3                                # reference edges with the preset still held
+DIVIDED_FROM = 4e-9                             # the divided clock's period is read after its first
+DIVIDED_SEEN = 12e-9                            # and has risen twice more by then
+PRESET_LEVELS = (-7, 7)                         # select -8 gives the 0.575 V level, as 0 does
 
 # OSCILLATOR RUNS
-START_UP = 3e-9
-SEARCH_MEASURE = 1e-9
-SWITCH_SETTLE = 0.25e-9
+START_UP = 1.5e-9
+SEARCH_MEASURE = 0.7e-9
+SWITCH_SETTLE = 0.25e-9                         # after a carry into bit 3 or above
 SWITCH_MEASURE = 0.7e-9
+STEP_SETTLE = 0.15e-9                           # after a switch of the lower three bits alone
+STEP_MEASURE = 0.5e-9
+RAMP_START = 3e-9
 RAMP = 7e-9
 RAMP_HOLD = 1.5e-9
 RAMP_WINDOW = 4                                 # oscillator cycles a point of the tuning curve
@@ -231,9 +238,9 @@ def best_curve(time, tank, channel, shifts, weights=11):
     """The tuning curve against the channel less the gates' shift. With two groups of gates the
     shift is a weighted mean of theirs, and the weight with the smallest fit residual is kept."""
     if len(shifts) == 1:
-        return TuningCurve(*curve_points(time, tank, channel - shifts[0], after=START_UP))
+        return TuningCurve(*curve_points(time, tank, channel - shifts[0], after=RAMP_START))
     curves = [TuningCurve(*curve_points(time, tank, channel - share * shifts[0] - (1 - share) * shifts[1],
-                                        after=START_UP))
+                                        after=RAMP_START))
               for share in np.linspace(0.0, 1.0, weights)]
     return min(curves, key=lambda curve: curve.residual)
 
@@ -506,24 +513,30 @@ def top_ports(text=None):
 
 
 def top_deck(setting, title, code, pump_code, v_start, stop, cp_en_at=None, ref_pulses=(), saves=(), kick="", ports=None,
-             preset_until=None):
+             preset_until=None, preset_level=0, reference=None, commands=("run",)):
     """The analog top with its stated loads, held codes, a reference through 50 Ohm and the
     filter capacitors preset to v_start. The pump is off until cp_en_at (never if None), and
-    the preset input is asserted until preset_until (never if None)."""
+    the preset input is asserted until preset_until (never if None) with the signed preset
+    select at preset_level. reference replaces the reference source line, and commands the
+    control lines that run the transient."""
     vdd = setting.vdd
     ports = ports or top_ports()
     lines = [title, f'.include "{setting.header}"', f'.include "{setting.netlist}"',
              f'.include "{ROOT / "circuits/mahiq_top.spice"}"', "",
              "* SUPPLIES", "vsup_a vdda 0 {vdda}", "vsup_d vdd 0 {vdd}", "vmix mixer 0 0.6", "",
              "* REFERENCE AND LOGIC CLOCK",
-             reference_source(vdd, ref_pulses, stop),
+             reference or reference_source(vdd, ref_pulses, stop),
              "rref ref_src ref_clk 50",
              f"vctl ctl_src 0 pulse(0 {vdd} 1n 100p 100p {T_CTRL / 2 - 100e-12:.6e} {T_CTRL:.6e})",
              "rctl ctl_src ctrl_clk 100", "", "* HELD CODES"]
     held = {f"bank{n}": level for n, level in enumerate(bits(code, 6))}
     held |= {f"icp{n}": level for n, level in enumerate(bits(pump_code, 4))}
     held |= {f"iq{n}": level for n, level in enumerate(bits(IQ_CODE, 7))}
-    held |= {port: 0 for port in ports if port.startswith("psel")}
+    selects = sorted((port for port in ports if port.startswith("psel")), key=lambda port: int(port[4:]))
+    span = 2 ** len(selects)
+    if preset_level != 0 and not -span // 2 <= preset_level < span // 2:
+        raise SpiceError(f"preset level {preset_level} does not fit {len(selects)} select bits")
+    held |= dict(zip(selects, bits(preset_level % span, len(selects))))
     for name, level in held.items():
         lines += [f"v{name} {name}_src 0 {level * vdd}", f"r{name} {name}_src {name} 1k"]
     if preset_until is None:
@@ -543,7 +556,7 @@ def top_deck(setting, title, code, pump_code, v_start, stop, cp_en_at=None, ref_
               "* and C3 start at the same voltage. Holding their nodes as well stops the operating point.",
               f".ic v(xtop.xlpf.nz)={v_start}", kick, f".tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}",
               ".save " + " ".join(saves) + " i(vsup_a) i(vsup_d)",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *commands,
               "wrdata waves.txt " + " ".join(saves) + " i(vsup_a) i(vsup_d)", "rusage totcputime", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -672,6 +685,26 @@ def lpf_elements(netlist_text):
     return lines
 
 
+def sweep_windows(codes, first=SWITCH_MEASURE):
+    """Switch time and read window of each code of a bank sweep, the first code read for
+    `first` after the start-up."""
+    # A carry into bit 3 or above switches the large bank switches and leaves their bank
+    # nodes floating on 10 kOhm. Read 0.15 to 0.65 ns after the carry into bit 5, the
+    # frequency was 27 MHz below the long window's reading. Such a code, and the one
+    # after a carry into bit 4 or above, keep the long settle and window. After a switch
+    # of the lower bits alone the short window reads within 0.5 MHz of the long one.
+    if not codes:
+        raise ValueError("a bank sweep needs at least one code")
+    starts, windows = [0.0], [(START_UP, START_UP + first)]
+    for n in range(1, len(codes)):
+        carry = (codes[n] ^ codes[n - 1]) >> 3 or (n > 1 and (codes[n - 1] ^ codes[n - 2]) >> 4)
+        settle, measure = (SWITCH_SETTLE, SWITCH_MEASURE) if carry else (STEP_SETTLE, STEP_MEASURE)
+        start = windows[-1][1]
+        starts.append(start)
+        windows.append((start + settle, start + settle + measure))
+    return starts, windows
+
+
 # BLOCK MEASUREMENTS
 
 class Corner:
@@ -681,10 +714,12 @@ class Corner:
         # A behavioural oscillator is a source on the tank, which takes no initial condition.
         self.standin_vco = "vco" in setting.standins
         self.pump_gains = (1.0, 1.0)
+        self.pump_held = {}
 
     def spice(self, name, deck):
-        log, _ = spice.run(self.setting, name, deck)
+        log, cpu = spice.run(self.setting, name, deck)
         self.runs += 1
+        print(f"note: cpu {name} {cpu:.1f} s")
         return log
 
     def oscillator(self, name, bank, tune, span, saves=("v(tank_p)", "v(tank_n)")):
@@ -716,9 +751,7 @@ class Corner:
 
     def bank_sweep(self, name, codes, v_tune, measure=SWITCH_MEASURE):
         """Frequency of each code with v_tune held, the codes switched in turn in one run."""
-        starts = [0.0] + [START_UP + measure + n * (SWITCH_SETTLE + measure) for n in range(len(codes) - 1)]
-        windows = [(START_UP, START_UP + measure)] + [(start + SWITCH_SETTLE, start + SWITCH_SETTLE + measure)
-                                                      for start in starts[1:]]
+        starts, windows = sweep_windows(codes, measure)
         waves = self.oscillator(name, list(zip(starts, codes)), [(0.0, v_tune)], windows[-1][1])
         edges = waveform.crossings(waves["time"], waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, "rise")
         found = {}
@@ -740,10 +773,10 @@ class Corner:
         # shifts differ, and the share of each is the one that fits the points best.
         channel, gates = varactor_nodes(self.setting.netlist_text)
         low, high = RAMP_ENDS
-        top = START_UP + RAMP
+        top = RAMP_START + RAMP
         span = top + RAMP_HOLD + RAMP
         saves = ("v(tank_p)", "v(tank_n)", f"v(xvco.{channel})", *(f"v(xvco.{gate})" for group in gates for gate in group))
-        tune = [(0.0, low), (START_UP, low), (top, high), (top + RAMP_HOLD, high), (span, low)]
+        tune = [(0.0, low), (RAMP_START, low), (top, high), (top + RAMP_HOLD, high), (span, low)]
         waves = self.oscillator(f"ramp_{code}", [(0.0, code)], tune, span, saves=saves)
         shifts = [np.mean([waves[f"v(xvco.{gate})"] - waves[f"v(xvco.{gate})"][0] for gate in group], axis=0)
                   for group in gates]
@@ -805,26 +838,40 @@ class Corner:
 
     def pump_dc(self, v_out, code):
         """Up and down currents of the pump at a code into a held output at v_out."""
+        return self.pump_dc_codes(v_out, [code])[code]
+
+    def pump_dc_codes(self, v_out, codes):
+        """Up and down currents of the pump at each code into a held output at v_out, kept for
+        later calls. One deck holds an up and a down pump, each with its own bias block, and
+        alters the code bits between operating points."""
         s = self.setting
-        results = {}
-        for name, up, dn in (("up", 1, 0), ("dn", 0, 1)):
-            deck = "\n".join([
-                f"pump {name} current", f'.include "{s.header}"', f'.include "{s.netlist}"',
-                "vsup_a vdda 0 {vdda}", "vsup_d vdd 0 {vdd}", "xbias vbn iref vdda vdd 0 bias",
-                f"vup up_src 0 {up * s.vdd}", "rup up_src up 100", f"vdn dn_src 0 {dn * s.vdd}", "rdn dn_src dn 100",
-                *[f"vicp{n} icp{n} 0 {level * s.vdd}" for n, level in enumerate(bits(code, 4))],
-                f"ven en 0 {s.vdd}", "xcp up dn out icp0 icp1 icp2 icp3 en iref vdd 0 cp",
-                f"vout out 0 {v_out}", ".control", "set num_threads=1", "op",
-                "let i_out = i(vout)", 'echo "i_out = $&i_out"', ".endc", ".end"])
-            log = self.spice(f"pump_{code}_{name}", deck)
-            current = spice.values(log).get("i_out")
-            if current is None:
-                raise SpiceError(f"the pump bench printed no current for {name} at code {code}")
-            results[name] = current
-        i_up, i_dn = results["up"], -results["dn"]
-        if i_up <= 0 or i_dn <= 0:
-            raise SpiceError(f"the pump gives {i_up * 1e6:.1f} uA up and {i_dn * 1e6:.1f} uA down at code {code}")
-        return i_up, i_dn
+        missing = sorted({code for code in codes if (v_out, code) not in self.pump_held})
+        if missing:
+            lines = [f"pump held currents at codes {' '.join(map(str, missing))}", f'.include "{s.header}"',
+                     f'.include "{s.netlist}"', "", "* SUPPLIES AND DRIVE", "vsup_a vdda 0 {vdda}", "vsup_d vdd 0 {vdd}",
+                     f"ven en 0 {s.vdd}", *[f"vicp{n} icp{n} 0 0" for n in range(4)]]
+            for side, up, dn in (("up", 1, 0), ("dn", 0, 1)):
+                lines += ["", f"* {side.upper()} HELD ON",
+                          f"vup_{side} up_{side}_src 0 {up * s.vdd}", f"rup_{side} up_{side}_src up_{side} 100",
+                          f"vdn_{side} dn_{side}_src 0 {dn * s.vdd}", f"rdn_{side} dn_{side}_src dn_{side} 100",
+                          f"xbias_{side} vbn_{side} iref_{side} vdda vdd 0 bias",
+                          f"xcp_{side} up_{side} dn_{side} out_{side} icp0 icp1 icp2 icp3 en iref_{side} vdd 0 cp",
+                          f"vout_{side} out_{side} 0 {v_out}"]
+            control = [".control", "set num_threads=1"]
+            for code in missing:
+                control += [f"alter vicp{n} dc = {level * s.vdd}" for n, level in enumerate(bits(code, 4))]
+                control += ["op"] + [f"let i_{side}_{code} = i(vout_{side})" for side in ("up", "dn")]
+                control += [f'echo "i_{side}_{code} = $&i_{side}_{code}"' for side in ("up", "dn")]
+            log = self.spice(f"pump_{'_'.join(map(str, missing))}", "\n".join(lines + control + [".endc", ".end"]) + "\n")
+            printed = spice.values(log)
+            for code in missing:
+                if f"i_up_{code}" not in printed or f"i_dn_{code}" not in printed:
+                    raise SpiceError(f"the pump bench printed no current at code {code}")
+                i_up, i_dn = printed[f"i_up_{code}"], -printed[f"i_dn_{code}"]
+                if i_up <= 0 or i_dn <= 0:
+                    raise SpiceError(f"the pump gives {i_up * 1e6:.1f} uA up and {i_dn * 1e6:.1f} uA down at code {code}")
+                self.pump_held[(v_out, code)] = (i_up, i_dn)
+        return {code: self.pump_held[(v_out, code)] for code in codes}
 
     def pump_offset(self, v_out, code):
         """Net charge a reference cycle from the PFD and pump into the filter at v_out, with
@@ -852,7 +899,7 @@ class Corner:
             "vprobe pump_out out 0", "xlpf out vtune preset vpre vdd 0 lpf",
             "xvpre " + " ".join(vpre[name] for name in subckt_ports(s.netlist_text, "vpre")) + " vpre",
             f".ic v(out)={v_out} v(xlpf.nz)={v_out} v(vtune)={v_out}", ".option reltol=2e-4",
-            f".tran 5p {stop:.6e} 0 20p", ".control", "set num_threads=1", "run",
+            f".tran 5p {stop:.6e} 0 40p", ".control", "set num_threads=1", "run",
             f"meas tran i_mean avg i(vprobe) from={stop - kept * T_REF:.6e} to={stop:.6e}",
             f"let q_cycle = i_mean * {T_REF:.6e}", 'echo "q_cycle = $&q_cycle"', ".endc", ".end"])
         name = "pump_offset" if error == 0 else f"pump_charge_{error * 1e12:+.0f}ps"
@@ -971,11 +1018,14 @@ def gain_over_span(corner, found, span, points=15):
     """Loop gain and bandwidth over the span of lock voltages, each with the pump code that the
     calibration would set for a part locking there at this code."""
     curve, values, pumps = found["curve"], found["values"], {}
-    results = []
+    codes = []
     for v_lock in np.linspace(span[0], span[1], points):
         shift = F_TARGET - curve(v_lock)
-        calibration = calibrate(curve(V_PRESET) + shift, lambda v: curve(v) + shift)
-        code = calibration.pump_code
+        codes.append(calibrate(curve(V_PRESET) + shift, lambda v: curve(v) + shift).pump_code)
+    corner.pump_dc_codes(found["v_lock"], codes)
+
+    results = []
+    for v_lock, code in zip(np.linspace(span[0], span[1], points), codes):
         if code not in pumps:
             pumps[code] = 0.5 * sum(corner.pump_current(found["v_lock"], code))
         k_vco = curve.slope(v_lock)
@@ -984,9 +1034,30 @@ def gain_over_span(corner, found, span, points=15):
     return results
 
 
+def curve_function(curve):
+    """The tuning curve as a plain function of one float, the same polynomial and end tangents
+    in Horner form. The event model calls it a few hundred thousand times a relock, where the
+    polynomial class costs most of the bench's own CPU."""
+    offset, scale = (float(value) for value in curve.fit.mapparms())
+    coefficients = [float(value) for value in reversed(curve.fit.coef)]
+    slopes = [float(value) for value in reversed(np.polynomial.polynomial.polyder(curve.fit.coef) * scale)]
+    low, high = curve.low, curve.high
+
+    def frequency(v):
+        end = min(max(v, low), high)
+        x = offset + scale * end
+        value = slope = 0.0
+        for coefficient in coefficients:
+            value = value * x + coefficient
+        for coefficient in slopes:
+            slope = slope * x + coefficient
+        return value + slope * (v - end)
+    return frequency
+
+
 def relock(found, vdd):
     """Worst relock time over starting filter voltages at both rails and a spread of phase errors."""
-    curve, calibration = found["curve"], found["calibration"]
+    curve, calibration = curve_function(found["curve"]), found["calibration"]
     worst = 0.0
     for v_from in (0.0, vdd):
         for share in (-0.4, 0.0, 0.4):
@@ -1133,50 +1204,126 @@ def settling_run(corner, found, q_offset, span):
     return figures
 
 
-def transistor_run(corner, found):
-    """Ten reference cycles on the whole transistor top, started in lock with the
-    divided clock PROBE_ERROR late."""
+def preset_level(v_lock):
+    """Signed preset select nearest the lock voltage."""
+    return clip(nearest((v_lock - V_PRESET) / LEVEL_STEP), PRESET_LEVELS)
+
+
+def trapezoidal_ratio(steps):
+    """Frequency of a lossless LC tank integrated by the trapezoidal rule at `steps` equal
+    steps a cycle, over its true frequency."""
+    if steps <= 2:
+        raise ValueError(f"{steps} steps a cycle cannot resolve an oscillator")
+    return steps / math.pi * math.atan(math.pi / steps)
+
+
+def top_lock_voltage(curve, step=TOP_STEP, curve_step=STEP):
+    """Tuning voltage at which the oscillator runs at F_TARGET with the run's step, from the
+    tuning curve read at curve_step, on its end tangent beyond the fitted range."""
+    ratio = trapezoidal_ratio(1 / (step * F_TARGET)) / trapezoidal_ratio(1 / (curve_step * F_TARGET))
+    return curve.voltage(F_TARGET / ratio, *(level_voltage(level) for level in PRESET_LEVELS))
+
+
+def preset_outputs(corner, levels):
+    """Output of vpre at each signed preset select, from its operating point with the bias."""
     s = corner.setting
-    code, pump_code, v_lock = found["code"], found["calibration"].pump_code, found["v_lock"]
+    ports = subckt_ports(s.netlist_text, "vpre")
+    selects = sorted((name for name in ports if name.startswith("sel")), key=lambda name: int(name[3:]))
+    outputs = {}
+    for level in levels:
+        held = dict(zip(selects, bits(level % 2 ** len(selects), len(selects))))
+        wiring = {"out": "out", "vbn": "vbn", "vdd": "vdd", "vss": "0"} | {name: f"p{name}" for name in selects}
+        lines = [f"preset level {level}", f'.include "{s.header}"', f'.include "{s.netlist}"',
+                 "vsup_a vdda 0 {vdda}", "vsup_d vdd 0 {vdd}", "xbias vbn iref vdda vdd 0 bias",
+                 "xiref iref iref 0 0 sg13_lv_nmos w=32u l=2u ng=4"]
+        lines += [f"vp{name} p{name} 0 {held[name] * s.vdd}" for name in selects]
+        lines += ["xvpre " + " ".join(wiring[name] for name in ports) + " vpre", "c_w_out out 0 20f",
+                  ".control", "set num_threads=1", "op", 'echo "v_preset = $&v(out)"', ".endc", ".end"]
+        found = spice.values(corner.spice(f"preset_{level % 2 ** len(selects)}", "\n".join(lines) + "\n")).get("v_preset")
+        if found is None:
+            raise SpiceError(f"the preset deck printed no output at level {level}")
+        outputs[level] = found
+    return outputs
+
+
+def held_level(corner, v_lock):
+    """The preset select whose vpre output is nearest v_lock, among the nominal level and its
+    neighbours, and that output."""
+    # vpre's levels stray from their nominal values by up to 23 mV (fast).
+    nominal = preset_level(v_lock)
+    outputs = preset_outputs(corner, sorted({clip(nominal + shift, PRESET_LEVELS) for shift in (-1, 0, 1)}))
+    level = min(outputs, key=lambda level: abs(outputs[level] - v_lock))
+    return level, outputs[level]
+
+
+def closing_commands(vdd):
+    """Control lines of the ten closed cycles: run until the divided clock has started, place
+    the reference PROBE_ERROR ahead of its edges, hold the preset for PRESET_EDGES reference
+    edges, release it mid-cycle and stop PROBE_CYCLES cycles later."""
+    # The divided clock starts high or low and its first period is up to 30 ps long, so
+    # the period is read on two edges after DIVIDED_FROM. Without them the run stops at
+    # the first stop. Breakpoints of a source altered at a stop are not honoured, so the
+    # edges rely on the run's largest step (under 3 ps against 50 ps edges). The PWL edge
+    # crosses mid-rail 25 ps after it starts.
+    lead = PROBE_ERROR + 25e-12
+    return [f"stop when time = {DIVIDED_SEEN:.6e}", "run", "let fb_one = 0", "let fb_two = 0",
+            f"meas tran fb_one when v(fb)={vdd / 2} rise=1 td={DIVIDED_FROM:.6e}",
+            f"meas tran fb_two when v(fb)={vdd / 2} rise=2 td={DIVIDED_FROM:.6e}",
+            "if fb_two gt fb_one",
+            "let period = fb_two - fb_one",
+            f"let ahead = ceil(({DIVIDED_SEEN + 0.2e-9:.6e} + {lead:.6e} - fb_two) / period)",
+            f"let reference_start = fb_two + ahead * period - {lead:.6e}",
+            f"let release = reference_start + {25e-12 + (PRESET_EDGES - 0.5) * T_REF:.6e}",
+            "let release_end = release + 50p",
+            f"let finish = reference_start + {25e-12 + (PRESET_EDGES + PROBE_CYCLES) * T_REF:.6e}",
+            f"alter @vref[pulse] = [ 0 {vdd} $&reference_start 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e} ]",
+            f"alter @vpreset[pwl] = [ 0 {vdd} $&release {vdd} $&release_end 0 ]",
+            "stop when time = $&finish", "resume",
+            'echo "reference_start = $&reference_start"', 'echo "release = $&release"', 'echo "finish = $&finish"',
+            "end"]
+
+
+def transistor_run(corner, found):
+    """Ten reference cycles on the whole transistor top, started from the preset select whose
+    output is nearest the lock voltage, with the divided clock PROBE_ERROR late."""
+    s = corner.setting
+    code, pump_code = found["code"], found["calibration"].pump_code
     kick = "" if corner.standin_vco else KICK.format(p="xtop.tank_p", n="xtop.tank_n")
+    # Trapezoidal integration lengthens the tank's period by 0.074% more at 40 steps a
+    # cycle than at the 50 of the tuning curve, so the run locks about 40 mV higher.
+    v_top = top_lock_voltage(found["curve"])
     before = cpu_seconds()
 
-    # FEEDBACK PHASE WITH THE FILTER PRESET
-    # The pump is enabled from the start and the preset holds C1 and C2 while the divided
-    # clock runs alone. The probe and the closed run are the same deck up to the first
-    # reference edge, so the dividers come out of start-up in the same state in both.
-    probe_span = 15.5e-9 + 3 * loop.N_DIV / F_TARGET
-    deck = top_deck(s, "feedback phase with the filter preset", code, pump_code, v_lock, probe_span, cp_en_at=0.0,
-                    saves=["v(fb)"], kick=kick, preset_until=2 * probe_span)
-    corner.spice("phase", with_step(deck, TOP_STEP))
-    waves = waveform.read_wrdata(s.folder / "waves.txt")
-    fb_edges = waveform.crossings(waves["time"], waves["v(fb)"], s.vdd / 2, "rise")
-    held = fb_edges[fb_edges > 15e-9]
-    if held.size < 3:
-        raise SpiceError("the divided clock did not run for two periods in the phase probe")
-    last, period = held[-1], (held[-1] - held[0]) / (held.size - 1)
+    level, v_preset = held_level(corner, v_top)
 
-    # No lone reference edge goes first. With the reference held low the PFD's down
-    # state decays on its own, so a lone edge sets a pulse up to the next divided edge.
-    # The PWL edge crosses mid-rail 25 ps after it starts.
-    first = last + period - PROBE_ERROR
-    ref_pulses = [(first - 25e-12 + n * T_REF, 0.5 * T_REF) for n in range(PROBE_CYCLES + 1)]
-    release = last + 0.65 * period
-    stop = first + PROBE_CYCLES * T_REF
-
-    # TEN CYCLES CLOSED
+    # ONE RUN, REFERENCE PLACED AT A STOP
+    # The pump is enabled from the start, because its up side needs about 30 ns to
+    # deliver its full charge. Until the reference runs, every divided edge sets a
+    # down pulse that drags the preset, so the reference is placed as soon as the
+    # divided clock has shown its phase and the preset is held for three of its edges.
+    bound = DIVIDED_SEEN + 0.2e-9 + 2 * T_REF + (PRESET_EDGES + PROBE_CYCLES + 1) * T_REF
+    reference = f"vref ref_src 0 pulse(0 {s.vdd} {2 * bound:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})"
     nodes = ("v(xtop.cp_out)", "v(xtop.xlpf.nz)", "v(xtop.vtune)")
     saves = ["v(fb)", "v(ref_clk)", *nodes, "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"]
-    deck = top_deck(s, "ten reference cycles closed from lock", code, pump_code, v_lock, stop, cp_en_at=0.0,
-                    ref_pulses=ref_pulses, saves=saves, kick=kick, preset_until=release)
-    corner.spice("transistor", with_step(deck, TOP_STEP))
+    deck = top_deck(s, "ten reference cycles closed from the preset", code, pump_code, level_voltage(level), bound,
+                    cp_en_at=0.0, saves=saves, kick=kick, preset_until=2 * bound, preset_level=level,
+                    reference=reference, commands=closing_commands(s.vdd))
+    printed = spice.values(corner.spice("transistor", with_step(deck, TOP_STEP)))
+    missing = [name for name in ("reference_start", "release", "finish") if name not in printed]
+    if missing:
+        raise SpiceError(f"the closed run printed no {', '.join(missing)}")
     cpu = cpu_seconds() - before
     waves = waveform.read_wrdata(s.folder / "waves.txt")
-    return transistor_figures(waves, s, found, release, stop) | {"transistor_cpu_s": cpu}
+    figures = transistor_figures(waves, s, found, printed["release"], printed["finish"], v_top)
+    return ({"top_lock_v": v_top, "preset_level": level, "preset_v": v_preset} | figures
+            | {"transistor_cpu_s": cpu})
 
 
-def transistor_figures(waves, s, found, release, stop):
-    """Count, correction, swing and power of the ten closed cycles, from the saved waves."""
+def transistor_figures(waves, s, found, release, stop, v_lock=None):
+    """Count, correction, swing and power of the ten closed cycles, from the saved waves, with
+    the start's offsets from lock: vtune at the first counted edge against v_lock (the searched
+    lock voltage if None), and the divided clock's frequency against the reference's while the
+    preset holds the filter with the reference running."""
     nodes = ("v(xtop.cp_out)", "v(xtop.xlpf.nz)", "v(xtop.vtune)")
     time = waves["time"]
     fb_edges = waveform.crossings(time, waves["v(fb)"], s.vdd / 2, "rise")
@@ -1187,14 +1334,20 @@ def transistor_figures(waves, s, found, release, stop):
     error = count_error(counted, fb_edges, end=time[-1])
     after = fb_edges[fb_edges > release]
     phase_error = float(after[0] - counted[0])
+    held = ref_edges[ref_edges < release]
+    held = fb_edges[(fb_edges > held[0]) & (fb_edges < release)] if held.size else held
+    if held.size < 2:
+        raise waveform.WaveformError("fewer than two divided edges with the reference running before the release")
+    start_ppm = ((held.size - 1) / (held[-1] - held[0]) / loop.F_REF - 1) * 1e6
+    v_lock = found["v_lock"] if v_lock is None else v_lock
     end = stop - 20e-12
     charge = filter_charge(waves, found["values"], counted[0] - 20e-12, end, nodes)
     power = -(s.vdda * waveform.mean_between(time, waves["i(vsup_a)"], counted[0], end)
               + s.vdd * waveform.mean_between(time, waves["i(vsup_d)"], counted[0], end))
     return {"count_error": error, "correction_sign": correction_sign(charge, phase_error, found["k_vco"]),
             "correction_fc": charge * 1e15, "probe_error_ps": phase_error * 1e12,
-            "v_release_offset_mv": (float(np.interp(counted[0], time, waves["v(xtop.vtune)"])) - found["v_lock"]) * 1e3,
-            **pin_figures(waves, stop), "power_mw": power * 1e3}
+            "v_release_offset_mv": (float(np.interp(counted[0], time, waves["v(xtop.vtune)"])) - v_lock) * 1e3,
+            "start_ppm": start_ppm, **pin_figures(waves, stop), "power_mw": power * 1e3}
 
 
 def loop_bench(corner, span):

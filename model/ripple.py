@@ -149,7 +149,8 @@ def window_delays(path, start, stop, vdd):
 
 def delay_steps(setting, name="ripple_delay", step=RIPPLE):
     """Change of the feedback and buffer delays (s) from vdda - step/2 to vdda + step/2."""
-    spice.run(setting, name, delay_deck(setting, name, step))
+    _, cpu = spice.run(setting, name, delay_deck(setting, name, step))
+    print(f"note: cpu {name} {cpu:.1f} s")
     path = setting.folder / f"{name}.txt"
     low = window_delays(path, *LOW_WINDOW, setting.vdd)
     high = window_delays(path, *HIGH_WINDOW, setting.vdd)

@@ -51,7 +51,7 @@ def reference_spur_dbc(time, current, k_vco, filter_values=None, f_ref=loop.F_RE
     return 20 * math.log10(sideband) - DIVIDE_DB
 
 
-def pump_deck(header, netlist, vdd, v_lock, code=ICP_CODE, cycles=8, kept=2, f_ref=loop.F_REF, step=5e-12):
+def pump_deck(header, netlist, vdd, v_lock, code=ICP_CODE, cycles=5, kept=2, f_ref=loop.F_REF, step=20e-12):
     """A deck of the PFD and pump at a current code into the filter node held at v_lock,
     with the reference and divided clock in phase. It writes i(vhold) (positive into the
     filter) over the last `kept` periods to waves.txt."""

@@ -1,4 +1,4 @@
-// Gear-shift integrator that trims the I/Q corrector code from the detector's decisions.
+// Trims the I/Q corrector code from the detector's decisions, first by approximation, then by tracking.
 `timescale 1ns / 1ps
 
 module iq_integrator (
@@ -13,49 +13,65 @@ module iq_integrator (
   // so a high decision lowers the code.
 
   localparam logic [6:0] CODE_MID  = 7'd64;
-  localparam logic [2:0] GEAR_FINE = 3'd5;  // 1 LSB for every four decisions of one sign
+  localparam logic [2:0] LAST_STEP = 3'd7;
 
-  // GEAR AND RUN LENGTH
-  logic [2:0] gear;       // step 16 >> gear below GEAR_FINE
-  logic       previous;   // last decision taken
-  logic       seen;       // previous is valid
-  logic [1:0] run;        // decisions of one sign since the last fine step
+  // APPROXIMATION AND TRACKING STATE
+  logic [2:0] index;      // approximation step taken next
+  logic       done;       // approximation finished, tracking
+  logic       pending;    // one tracking decision of the sign in previous is waiting
+  logic       previous;   // sign of the waiting decision
 
-  logic       turned;
-  logic [2:0] gear_next;
-  logic [2:0] run_total;
-  logic [4:0] step;
+  // The 32 and 16 LSB steps are each taken twice, so a decision made before the detector
+  // has settled from a large step can be undone by the next one.
+  logic [5:0] size;
+  logic [6:0] base;
+  logic [5:0] step;
+  logic       advance;    // tracking takes its 1 LSB step
 
   always_comb begin
-    turned    = seen && (decision != previous);
-    gear_next = (turned && gear != GEAR_FINE) ? gear + 3'd1 : gear;
-    run_total = turned ? 3'd1 : {1'b0, run} + 3'd1;
-    if (gear_next != GEAR_FINE) step = 5'd16 >> gear_next;
-    else                        step = (run_total == 3'd4) ? 5'd1 : 5'd0;
+    case (index)
+      3'd0, 3'd1: size = 6'd32;
+      3'd2, 3'd3: size = 6'd16;
+      3'd4:       size = 6'd8;
+      3'd5:       size = 6'd4;
+      3'd6:       size = 6'd2;
+      default:    size = 6'd1;
+    endcase
+    advance = pending && (decision == previous);
+    base    = (!done && index == 3'd0) ? CODE_MID : code;
+    step    = done ? {5'd0, advance} : size;
   end
 
   // CODE
   logic [7:0] lowered, raised;
 
-  assign lowered = {1'b0, code} - {3'b000, step};
-  assign raised  = {1'b0, code} + {3'b000, step};
+  assign lowered = {1'b0, base} - {2'b00, step};
+  assign raised  = {1'b0, base} + {2'b00, step};
 
   // The falling edge is used because the comparator resolves on the rising edge and d has
   // settled by then, and the new code still has half a cycle to reach the detector.
   always_ff @(negedge ctrl_clk or negedge rst_n)
     if (!rst_n) begin
       code     <= CODE_MID;
-      gear     <= 3'd0;
+      index    <= 3'd0;
+      done     <= 1'b0;
+      pending  <= 1'b0;
       previous <= 1'b0;
-      seen     <= 1'b0;
-      run      <= 2'd0;
     end else if (enable) begin
-      gear     <= gear_next;
-      previous <= decision;
-      seen     <= 1'b1;
-      run      <= (gear_next == GEAR_FINE && run_total != 3'd4) ? run_total[1:0] : 2'd0;
       if (decision) code <= lowered[7] ? 7'd0 : lowered[6:0];
       else          code <= raised[7] ? 7'd127 : raised[6:0];
+      if (!done) begin
+        index <= index + 3'd1;
+        done  <= index == LAST_STEP;
+      end else begin
+        pending  <= !advance;
+        previous <= decision;
+      end
+    end else begin
+      // An approximation cut short starts again from mid code, because the code it left
+      // can be far from the target. Tracking resumes from the held code.
+      if (!done) index <= 3'd0;
+      pending <= 1'b0;
     end
 
 endmodule

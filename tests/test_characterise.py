@@ -550,10 +550,9 @@ def test_filter_loads_fail_without_an_admittance(tmp_path, monkeypatch):
 def pump_runs(charges, currents=(500e-6, -520e-6)):
     """A fake ngspice that answers the pump's current and charge decks."""
     def run(setting, name, deck):
-        if name.endswith("_up"):
-            return f"i_out = {currents[0]}\n", 0.0
-        if name.endswith("_dn"):
-            return f"i_out = {currents[1]}\n", 0.0
+        if deck.startswith("pump held currents at codes"):
+            codes = deck.split("\n")[0].split()[5:]
+            return "".join(f"i_up_{code} = {currents[0]}\ni_dn_{code} = {currents[1]}\n" for code in codes), 0.0
         divided = next(line for line in deck.split("\n") if line.startswith("vfb"))
         late = float(divided.split()[5]) - 1e-9
         return "" if charges is None else f"q_cycle = {charges(late)}\n", 0.0

@@ -53,33 +53,73 @@ def test_code_trace_refuses_a_sample_outside_the_run_and_a_missing_bit():
         iq.code_trace(time, bits, VDD, [])
 
 
-def test_settled_code_counts_the_decisions_to_the_final_band():
-    codes = [80, 96, 88, 80, 84, 82, 83, 83, 83, 83, 82, 82, 82, 82, 82, 83]
-    assert iq.settled_code(codes) == (82, 6)
-    codes = [48, 32, 40, 48, 56, 64, 60, 62, 63, 63, 63, 63, 62, 62, 62, 62, 63, 63]
-    assert iq.settled_code(codes, hold=8) == (63, 8)
-    assert iq.settled_code(codes, hold=6) == (62, 8)
+# A trim toward a target of 48.6 with an ideal detector: eight approximation steps, then tracking.
+BRACKETING_CODES = [32, 64, 48, 64, 56, 52, 50, 49, 49, 48, 48, 49, 49, 48]
+BRACKETING_DECISIONS = [1, 0, 1, 0, 1, 1, 1, 1, 1, 1, 0, 0, 1, 1]
 
 
-def test_settled_code_takes_the_latest_of_a_tie_in_either_order():
-    assert iq.settled_code([70, 66, 63, 63, 63, 63, 64, 64, 64, 64], hold=8) == (64, 3)
-    assert iq.settled_code([70, 66, 64, 64, 64, 64, 63, 63, 63, 63], hold=8) == (63, 3)
-    assert iq.settled_code([64, 64, 64, 65, 65, 63, 64, 65], hold=8) == (64, 1)
-    assert iq.settled_code([70, 66, 63, 63, 63, 64, 64, 64], hold=6) == (64, 3)
-    assert iq.settled_code([70, 66, 64, 64, 64, 63, 63, 63], hold=6) == (63, 3)
+def test_a_bracketing_trace_gives_the_code_after_its_last_decision():
+    assert iq.trimmed_code(BRACKETING_CODES, BRACKETING_DECISIONS) == 48
+    assert iq.trimmed_code(BRACKETING_CODES[:-1], BRACKETING_DECISIONS[:-1]) == 49
 
 
-def test_settled_code_refuses_a_drifting_short_or_empty_trace():
+@pytest.mark.parametrize("codes, decisions, code", [([50, 48, 48, 49, 49], [1, 1, 0, 0, 1], 49),
+                                                    ([47, 49, 49, 48, 48], [0, 0, 1, 1, 0], 48)])
+def test_a_two_to_two_window_reports_the_last_code(codes, decisions, code):
+    assert iq.trimmed_code(codes, decisions) == code
+
+
+def test_a_walking_trace_fails():
+    # The approximation left the code 3 LSB high and every tracking decision lowers it.
+    codes = [32, 64, 48, 56, 52, 50, 49, 48, 48, 47, 47, 46, 46, 45]
+    decisions = [1, 0, 1, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1]
+    with pytest.raises(WaveformError, match="not settled"):
+        iq.trimmed_code(codes, decisions)
+
+
+@pytest.mark.parametrize("codes, decisions", [([64, 50, 49, 49, 48], [0, 1, 1, 0, 1]),
+                                               ([40, 48, 49, 49, 50], [0, 0, 0, 1, 0])])
+def test_codes_two_lsb_apart_fail_in_either_order(codes, decisions):
+    with pytest.raises(WaveformError, match="not settled"):
+        iq.trimmed_code(codes, decisions)
+
+
+def test_a_trace_with_a_missing_decision_fails():
     with pytest.raises(WaveformError):
-        iq.settled_code([64, 80, 96, 112, 127, 127, 127, 126, 125, 124, 123, 122])
+        iq.trimmed_code(BRACKETING_CODES, BRACKETING_DECISIONS[:-1])
+    # One decision lost early and the rest read one place early: the codes then move against them.
+    shifted = BRACKETING_DECISIONS[:2] + BRACKETING_DECISIONS[3:] + [1]
+    with pytest.raises(WaveformError, match="against decision"):
+        iq.trimmed_code(BRACKETING_CODES, shifted)
+
+
+def test_decisions_of_the_wrong_sign_fail():
+    with pytest.raises(WaveformError, match="against decision"):
+        iq.trimmed_code(BRACKETING_CODES, [1 - decision for decision in BRACKETING_DECISIONS])
+
+
+def test_a_short_or_empty_trace_fails():
     with pytest.raises(WaveformError):
-        iq.settled_code([66, 65, 64, 63, 62, 62, 62, 62, 63], hold=8)
+        iq.trimmed_code([48, 49, 48], [0, 1, 1])
     with pytest.raises(WaveformError):
-        iq.settled_code([66, 65, 64, 63, 62, 62, 62], hold=6)
+        iq.trimmed_code([], [])
+
+
+def test_decision_signs_read_d_at_each_sample():
+    time = np.linspace(0, 40e-9, 401)
+    d = np.where((time > 10e-9) & (time < 30e-9), VDD, 0.0)
+    assert iq.decision_signs(time, d, VDD, [5e-9, 15e-9, 25e-9, 35e-9]) == [0, 1, 1, 0]
+
+
+def test_decision_signs_refuse_a_level_between_or_a_sample_outside():
+    time = np.linspace(0, 40e-9, 401)
+    d = np.where(time > 10e-9, VDD, 0.0)
     with pytest.raises(WaveformError):
-        iq.settled_code([64, 64, 64])
+        iq.decision_signs(time, 0.5 * d, VDD, [20e-9])
     with pytest.raises(WaveformError):
-        iq.settled_code([])
+        iq.decision_signs(time, d, VDD, [45e-9])
+    with pytest.raises(WaveformError):
+        iq.decision_signs(time, d, VDD, [])
 
 
 def pin_columns(skew_deg, duty, span=6e-9, step=0.2e-12):
@@ -226,19 +266,25 @@ def test_untrimmed_window_ignores_what_follows_it():
     assert iq.pin_figures(joined, after=2.1e-9)[0] == pytest.approx(0.0, abs=0.02)
 
 
-def test_codes_are_read_between_a_decision_and_the_next_rising_edge():
-    times = iq.decision_times()
-    assert len(times) == iq.DECISIONS
-    for index, sample in enumerate(times):
-        decision = iq.FIRST_DECISION + index * iq.T_CTRL
-        assert decision + 0.5e-9 < sample < decision + iq.T_CTRL / 2
+def test_codes_and_decisions_are_read_where_they_hold():
+    codes, signs = iq.decision_times(), iq.sign_times()
+    assert len(codes) == len(signs) == iq.DECISIONS
+    for index, (code, sign) in enumerate(zip(codes, signs)):
+        rising = iq.CLOCK_DELAY + index * iq.T_CTRL       # the comparator decides
+        update = rising + iq.T_CTRL / 2                    # the integrator takes d and moves the code
+        assert rising + 1e-9 < sign < update and update + 1e-9 < code < rising + iq.T_CTRL
+    assert iq.FIRST_UPDATE == pytest.approx(iq.CLOCK_DELAY + iq.T_CTRL / 2)
+    assert iq.CLOCK_DELAY < iq.RELEASE < iq.FIRST_UPDATE
     start, stop = iq.UNTRIMMED
-    assert stop - start == pytest.approx(iq.T_CTRL) and start > 6e-9 and stop < iq.FIRST_DECISION
+    assert start >= iq.SETTLE and stop < iq.FIRST_UPDATE and stop - start > iq.T_CTRL / 2
 
 
 # CODE TRACE OF A TRIM RUN
-# Bits written by ngspice in a trim run of mismatch sample 5 at typ, on a 0.5 ns grid.
+# Bits written by ngspice in a trim run of mismatch sample 5 at typ, on a 0.5 ns grid, from an
+# earlier integrator and schedule: ctrl_clk rose first at 2 ns and that run read each code 1 ns
+# before the rising edge after its decision.
 SAMPLE5_CODES = [48, 56, 64, 60, 56, 58, 60, 62, 61, 60, 59, 59, 59, 59, 60, 60, 60, 60, 61, 61, 61, 61, 60, 60]
+SAMPLE5_TIMES = 2e-9 + np.arange(2, 26) * iq.T_CTRL - 1e-9
 
 
 def trim_columns():
@@ -249,23 +295,15 @@ def trim_bits(columns):
     return [columns[f"v(iq{bit})"] for bit in reversed(range(7))]
 
 
-def test_a_trim_run_gives_its_code_trace_and_settled_code():
+def test_a_trim_run_gives_its_code_trace():
     columns = trim_columns()
-    codes = iq.code_trace(columns["time"], trim_bits(columns), VDD, iq.decision_times(24))
+    codes = iq.code_trace(columns["time"], trim_bits(columns), VDD, SAMPLE5_TIMES)
     assert codes == SAMPLE5_CODES
-    assert iq.settled_code(codes, hold=8) == (60, 15)
-
-
-def test_the_bench_reads_the_same_band_from_fewer_decisions():
-    columns = trim_columns()
-    codes = iq.code_trace(columns["time"], trim_bits(columns), VDD, iq.decision_times())
-    assert codes == SAMPLE5_CODES[:iq.DECISIONS]
-    assert iq.settled_code(codes) == (61, 15)
 
 
 def test_a_trace_read_before_each_decision_lags_by_one():
     columns = trim_columns()
-    before = iq.decision_times(24) - (iq.T_CTRL / 2 - 1e-9) - 1e-9
+    before = SAMPLE5_TIMES - (iq.T_CTRL / 2 - 1e-9) - 1e-9
     codes = iq.code_trace(columns["time"], trim_bits(columns), VDD, before)
     assert codes == [64] + SAMPLE5_CODES[:-1]
 
@@ -273,11 +311,11 @@ def test_a_trace_read_before_each_decision_lags_by_one():
 def test_a_trace_with_a_bit_missing_or_garbled_fails():
     columns = trim_columns()
     with pytest.raises(WaveformError):
-        iq.code_trace(columns["time"], trim_bits(columns)[1:], VDD, iq.decision_times())
+        iq.code_trace(columns["time"], trim_bits(columns)[1:], VDD, SAMPLE5_TIMES)
     bits = trim_bits(columns)
     bits[0] = np.where(columns["time"] > 100e-9, 0.5 * VDD, bits[0])
     with pytest.raises(WaveformError):
-        iq.code_trace(columns["time"], bits, VDD, iq.decision_times())
+        iq.code_trace(columns["time"], bits, VDD, SAMPLE5_TIMES)
 
 
 # CORNER AND SAMPLE RUNS
@@ -288,7 +326,8 @@ def fake_runs(monkeypatch, tmp_path, sample):
     planted = []
     monkeypatch.setattr(iq.spice, "Setting", lambda: setting)
     monkeypatch.setattr(iq, "range_run", lambda setting, steps: (-13.1, 13.0, 140.0))
-    monkeypatch.setattr(iq, "trim_run", lambda setting, plant: planted.append(plant) or (3.2, 45, 11, [48, 45], 1100.0))
+    monkeypatch.setattr(iq, "trim_run", lambda setting, plant: planted.append(plant)
+                        or (3.2, BRACKETING_CODES, BRACKETING_DECISIONS, (-0.2, 50.01, 0.017, 5e-5), 500.0))
     monkeypatch.setattr(iq, "measure_run", lambda setting, code, steps, plant: planted.append(plant) or (-0.16, 50.0, 0.017, 5e-5, 80.0))
     return planted
 
@@ -301,20 +340,42 @@ def test_a_corner_run_carries_the_plant_and_the_range(monkeypatch, tmp_path, cap
     planted = fake_runs(monkeypatch, tmp_path, None)
     iq.main([])
     figures = printed(capsys)
-    assert planted == [True, True]
+    assert planted == [True]
     assert float(figures["skew_low_deg"]) == -13.1 and float(figures["skew_high_deg"]) == 13.0
-    assert float(figures["planted_error_deg"]) == float(figures["phase_error_deg"]) == 0.16
-    assert float(figures["skew_untrimmed_deg"]) == 3.2 and int(figures["trim_code"]) == 45
-    assert "cpu_s" in figures
+    assert float(figures["planted_error_deg"]) == float(figures["phase_error_deg"]) == 0.2
+    assert float(figures["skew_trimmed_deg"]) == -0.2 and float(figures["duty_pct"]) == 50.01
+    assert float(figures["i_vdda_ma"]) == 17.0 and float(figures["i_vdd_ma"]) == 0.05
+    assert float(figures["skew_untrimmed_deg"]) == 3.2 and int(figures["trim_code"]) == 48
+    assert int(figures["trim_decisions"]) == 14 and "cpu_s" in figures
+
+
+def test_a_fixed_code_by_hand_skips_the_trim_and_measures(monkeypatch, tmp_path, capsys):
+    planted = fake_runs(monkeypatch, tmp_path, None)
+    iq.main(["--code", "70"])
+    figures = printed(capsys)
+    assert planted == [True]
+    assert float(figures["phase_error_deg"]) == 0.16 and float(figures["duty_pct"]) == 50.0
+    assert "trim_code" not in figures and "cpu_s" in figures
 
 
 def test_a_sample_run_has_no_plant_range_or_planted_figure(monkeypatch, tmp_path, capsys):
     planted = fake_runs(monkeypatch, tmp_path, 3)
     iq.main([])
     figures = printed(capsys)
-    assert planted == [False, False]
+    assert planted == [False]
     assert not {"skew_low_deg", "skew_high_deg", "planted_error_deg"} & figures.keys()
-    assert float(figures["phase_error_deg"]) == 0.16 and "cpu_s" in figures
+    assert float(figures["phase_error_deg"]) == 0.2 and "cpu_s" in figures
+
+
+def test_an_unsettled_trim_fails_the_bench_with_its_trace(monkeypatch, tmp_path, capsys):
+    fake_runs(monkeypatch, tmp_path, None)
+    walking = ([32, 64, 48, 56, 52, 50, 49, 48, 48, 47, 47, 46, 46, 45], [1, 0, 1, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1])
+    monkeypatch.setattr(iq, "trim_run", lambda setting, plant: (3.2, *walking, (-0.2, 50.01, 0.017, 5e-5), 500.0))
+    with pytest.raises(WaveformError, match="not settled"):
+        iq.main([])
+    out = capsys.readouterr().out
+    assert "last 4 codes: 47 46 46 45" in out and "last 4 decisions: 1 1 1 1" in out
+    assert "trim_code" not in out and "phase_error_deg" not in out
 
 
 def test_the_integrator_is_named_from_the_run_folder():
@@ -322,3 +383,41 @@ def test_the_integrator_is_named_from_the_run_folder():
     lines = iq.cosim_code_lines(Path("/Work/Run_A/iq_cosim.vvp"))
     assert [line for line in lines if "sim_args" in line] == [
         '.model integrator d_cosim simulation="ivlng" sim_args=["./iq_cosim.vvp"]']
+
+
+# A TRIM RUN OF MISMATCH SAMPLE 1
+# Bits and comparator output written by ngspice in a trim run of mismatch sample 1 at typ, with
+# the bench's schedule and integrator, on a 0.5 ns grid.
+SAMPLE1_CODES = [96, 64, 80, 64, 72, 68, 66, 65, 65, 66, 66, 65, 65, 66]
+SAMPLE1_DECISIONS = [0, 1, 0, 1, 0, 1, 1, 1, 0, 0, 1, 1, 0, 0]
+
+
+def sample1_columns():
+    return waveform.read_wrdata(Path(__file__).resolve().parent / "cases" / "iq_trim_sample1.txt")
+
+
+def test_a_trim_run_gives_its_codes_decisions_and_trimmed_code():
+    columns = sample1_columns()
+    codes = iq.code_trace(columns["time"], trim_bits(columns), VDD, iq.decision_times())
+    decisions = iq.decision_signs(columns["time"], columns["v(d)"], VDD, iq.sign_times())
+    assert codes == SAMPLE1_CODES and decisions == SAMPLE1_DECISIONS
+    assert iq.trimmed_code(codes, decisions) == 66
+
+
+def test_decisions_read_a_period_late_do_not_match_the_codes():
+    columns = sample1_columns()
+    codes = iq.code_trace(columns["time"], trim_bits(columns), VDD, iq.decision_times())
+    late = iq.decision_signs(columns["time"], columns["v(d)"], VDD, iq.sign_times()[:-1] + iq.T_CTRL)
+    assert late == SAMPLE1_DECISIONS[1:]
+    with pytest.raises(WaveformError, match="against decision"):
+        iq.trimmed_code(codes[:-1], late)
+
+
+def test_supply_currents_are_averaged_over_their_window_only():
+    time = np.linspace(0, 20e-9, 2001)
+    columns = {"time": time, "i(vsup_a)": np.where(time < 10e-9, -0.030, -0.017),
+               "i(vsup_d)": np.where(time < 10e-9, -1e-4, -5e-5)}
+    current_a, current_d = iq.supply_currents(columns, 10e-9, 20e-9)
+    assert current_a == pytest.approx(0.017, rel=1e-3) and current_d == pytest.approx(5e-5, rel=1e-3)
+    with pytest.raises((WaveformError, KeyError, ValueError)):
+        iq.supply_currents({"time": time, "i(vsup_a)": columns["i(vsup_a)"]}, 10e-9, 20e-9)

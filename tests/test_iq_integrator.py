@@ -41,25 +41,41 @@ def as_numbers(codes):
     return [int(code, 2) for code in codes]
 
 
+APPROXIMATION = (32, 32, 16, 16, 8, 4, 2, 1)
+
+
 def reference(steps):
-    """Gear-shift integrator written from its description: steps of 16, 8, 4, 2, 1, halving at
-    each change of sign, then one LSB for every four decisions of one sign. High lowers the code."""
-    code, gear, previous, run, codes = 64, 0, None, 0, []
+    """The integrator written from its description. From mid code, one approximation step a
+    decision (32, 32, 16, 16, 8, 4, 2, 1), restarted from mid code by an enable while unfinished,
+    then one LSB for every two decisions of one sign. High lowers the code."""
+    code, taken, done, pending, previous, codes = 64, 0, False, False, None, []
     for enable, decision in steps:
-        if enable:
-            turned = previous is not None and decision != previous
-            if turned and gear < 5:
-                gear += 1
-            if gear < 5:
-                step = 16 >> gear
+        if not enable:
+            taken = taken if done else 0
+            pending = False
+        elif not done:
+            base = 64 if taken == 0 else code
+            step = APPROXIMATION[taken]
+            code = min(127, max(0, base - step if decision else base + step))
+            taken += 1
+            done = taken == len(APPROXIMATION)
+        else:
+            if pending and decision == previous:
+                code = min(127, max(0, code - 1 if decision else code + 1))
+                pending = False
             else:
-                run = 1 if turned else run + 1
-                step = 1 if run == 4 else 0
-                run %= 4
-            code = min(127, max(0, code - step if decision else code + step))
-            previous = decision
+                pending, previous = True, decision
         codes.append(code)
     return codes
+
+
+def closed_loop(target, enables):
+    """Codes of the reference closed around an ideal detector with the given target."""
+    code, pairs = 64, []
+    for enable in enables:
+        pairs.append((enable, int(code > target)))
+        code = reference(pairs)[-1]
+    return pairs
 
 
 def test_reset_code_is_mid_and_known(build):
@@ -68,27 +84,93 @@ def test_reset_code_is_mid_and_known(build):
 
 
 def test_low_decisions_raise_the_code_to_its_top(build):
-    _, codes = play(build, [(1, 0)] * 6)
-    assert as_numbers(codes) == [80, 96, 112, 127, 127, 127]
+    _, codes = play(build, [(1, 0)] * 10)
+    assert as_numbers(codes) == [96, 127, 127, 127, 127, 127, 127, 127, 127, 127]
 
 
 def test_high_decisions_lower_the_code_to_zero(build):
-    _, codes = play(build, [(1, 1)] * 6)
-    assert as_numbers(codes) == [48, 32, 16, 0, 0, 0]
+    _, codes = play(build, [(1, 1)] * 10)
+    assert as_numbers(codes) == [32, 0, 0, 0, 0, 0, 0, 0, 0, 0]
 
 
-def test_gears_halve_at_each_turn_then_count_four(build):
-    decisions = [0, 0, 1, 1, 0, 1, 0, 1, 1, 1, 1, 1, 0, 0, 0, 0]
-    expected = [80, 96, 88, 80, 84, 82, 83, 83, 83, 83, 82, 82, 82, 82, 82, 83]
+def test_approximation_takes_the_large_steps_twice(build):
+    decisions = [0, 1, 1, 0, 1, 0, 0, 1]
+    expected = [96, 64, 48, 64, 56, 60, 62, 61]
     _, codes = play(build, [(1, decision) for decision in decisions])
     assert as_numbers(codes) == expected
     assert reference([(1, decision) for decision in decisions]) == expected
 
 
+def test_a_second_large_step_undoes_the_first(build):
+    # The first decision saw a detector that had not settled and went the wrong way.
+    decisions = [1, 0, 0, 1, 1, 0, 1, 0]
+    expected = [32, 64, 80, 64, 56, 60, 58, 59]
+    _, codes = play(build, [(1, decision) for decision in decisions])
+    assert as_numbers(codes) == expected
+
+
+def test_tracking_steps_once_for_every_two_decisions_of_one_sign(build):
+    decisions = [0, 0, 0, 0, 0, 0, 0, 0] + [1, 1, 1, 0, 1, 1, 0, 0, 0, 0, 0]
+    expected = [96, 127, 127, 127, 127, 127, 127, 127] + [127, 126, 126, 126, 126, 125, 125, 126, 126, 127, 127]
+    _, codes = play(build, [(1, decision) for decision in decisions])
+    assert as_numbers(codes) == expected
+    assert reference([(1, decision) for decision in decisions]) == expected
+
+
+def test_tracking_saturates_at_zero(build):
+    _, codes = play(build, [(1, 1)] * 14)
+    assert as_numbers(codes) == [32] + [0] * 13
+
+
+@pytest.mark.parametrize("target", [0.4, 17.5, 48.6, 63.5, 64.5, 101.2, 126.6])
+def test_an_ideal_detector_is_reached_within_one_lsb(build, target):
+    pairs = closed_loop(target, [1] * 14)
+    _, codes = play(build, pairs)
+    codes = as_numbers(codes)
+    assert codes == reference(pairs)
+    assert abs(codes[7] - target) < 1 and abs(codes[-1] - target) < 1
+
+
 def test_code_holds_while_disabled(build):
-    steps = [(0, 1)] * 4 + [(1, 1), (0, 0), (0, 0), (1, 0)]
+    steps = [(0, 1)] * 4 + [(1, 1), (0, 0), (0, 0)]
     _, codes = play(build, steps)
-    assert as_numbers(codes) == [64, 64, 64, 64, 48, 48, 48, 56]
+    assert as_numbers(codes) == [64, 64, 64, 64, 32, 32, 32]
+
+
+@pytest.mark.parametrize("dropped_after", range(1, 8))
+def test_a_drop_during_the_approximation_restarts_it_from_mid(build, dropped_after):
+    # Target 66: the first decision takes the code to 96, so resuming from where the
+    # approximation stopped would need many tracking steps.
+    target = 66.4
+    enables = [1] * dropped_after + [0] * 3 + [1] * 20
+    pairs = closed_loop(target, enables)
+    _, codes = play(build, pairs)
+    codes = as_numbers(codes)
+    assert codes == reference(pairs)
+    held = codes[dropped_after - 1]
+    assert codes[dropped_after:dropped_after + 3] == [held] * 3
+    restart = codes[dropped_after + 3]
+    assert restart in (32, 96)
+    assert abs(codes[dropped_after + 3 + 7] - target) < 1 and abs(codes[-1] - target) < 1
+
+
+def test_an_enable_after_the_approximation_resumes_tracking(build):
+    target = 40.3
+    enables = [1] * 12 + [0] * 4 + [1] * 6
+    pairs = closed_loop(target, enables)
+    _, codes = play(build, pairs)
+    codes = as_numbers(codes)
+    assert codes == reference(pairs)
+    assert codes[11:16] == [codes[11]] * 5
+    assert all(abs(code - target) < 1.5 for code in codes[8:])
+
+
+def test_resumed_tracking_counts_two_decisions_afresh(build):
+    # One high decision before the drop and one after it are not two of one sign.
+    steps = [(1, 0)] * 8 + [(1, 1), (0, 1), (1, 1), (1, 1)]
+    _, codes = play(build, steps)
+    assert as_numbers(codes) == [96, 127, 127, 127, 127, 127, 127, 127, 127, 127, 127, 126]
+    assert reference(steps) == as_numbers(codes)
 
 
 def test_random_decisions_match_the_reference(build):

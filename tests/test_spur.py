@@ -153,6 +153,15 @@ def test_deck_keeps_whole_periods():
     assert float(stop) - float(start) == pytest.approx(2 * PERIOD, rel=1e-6)
 
 
+def test_default_deck_runs_five_periods_at_20_ps_and_keeps_the_last_two():
+    deck = spur.pump_deck("h", "n", 1.2, 0.575)
+    tran = next(line for line in deck.split("\n") if line.startswith(".tran"))
+    _, step, stop, start, largest = tran.split()
+    assert float(step) == float(largest) == pytest.approx(20e-12)
+    assert float(stop) == pytest.approx(1e-9 + 5 * PERIOD, rel=1e-6)
+    assert float(stop) - float(start) == pytest.approx(2 * PERIOD, rel=1e-6)
+
+
 def test_deck_rejects_a_window_as_long_as_the_run():
     with pytest.raises(ValueError):
         spur.pump_deck("h", "n", 1.2, 0.575, cycles=4, kept=4)

@@ -416,3 +416,288 @@ The sample 1 comparison under "Trim cost" met the same effect. Its cheap trim
 loaded I with qload and read an untrimmed skew of -0.57° against +0.14°, which
 no change of the time step explains. Its code 75 against 58 does not show that
 25 steps are too coarse.
+
+Trim too slow for its CPU share
+-------------------------------
+
+The clean-clone signoff run spent 188 of its 276 CPU-minutes in the 13 iq
+runs, against 200 for everything. The trim needed 22 comparator periods
+because the detector reached only about 72% of a code step in the 7.58 ns
+between the integrator's update and the next decision, so the gear-shift
+integrator overshot (typ trace 48 32 40 48 56 52 48 44 46 48 47 46 45 ...).
+We changed three things:
+
+- iqdet averages with 0.2 pF instead of 0.78 pF and its followers drive
+  0.5 pF instead of 1 pF, which leaves 0.2%, 2.7% and -1.2% of an 8 LSB code
+  step at the comparator at typ, slow and fast (I/Q detector design failures,
+  "Averaging too slow for the trim").
+- The integrator approximates from code 64 in steps of 32, 32, 16, 16, 8, 4,
+  2 and 1 LSB, one a decision, and then tracks at 1 LSB for every two
+  decisions of one sign. The repeated large steps let a later decision undo
+  one taken on a detector that had not settled. An enable that falls before
+  the approximation ends starts it again from code 64.
+- The trim stops after 14 decisions and takes the code after the last one.
+  The run counts as settled only if the last four decisions include both
+  signs and their codes lie within 1 LSB, otherwise the bench fails. The
+  decisions are read from the comparator output d, 0.5 ns before each
+  falling edge of ctrl_clk, and each code must move against the sign of its
+  decision. The first decision is taken at the first rising edge of ctrl_clk
+  at 11.9 ns, which lies 42 I periods after the 2 ns of the earlier runs, so
+  the comparator samples the detector's ripple at the same phase. The
+  untrimmed skew is read from 6 ns to 0.5 ns before the first update.
+
+A behavioural model of the trim (two detector poles and a corrector delay,
+targets from 0.3 to 127 in steps of 0.01 LSB) ends every target within 1 LSB
+after 14 decisions for step residuals up to 4% at the decision. Only targets
+that lie on a code, about 93 of the 12 700, fail the settle check there, and
+a real target never lies exactly on one. With poles of 1.95 and 1.3 ns and
+1 ns of corrector delay (5.6% left) 358 targets fail it, so the check does
+catch a detector that is too slow.
+
+The runs below are schematic, typ, slow and fast with the planted skew by
+``signoff sim`` and mismatch samples 1, 3 and 8 at typ by hand with the
+bench's own trim and measure runs and signoff's sample headers. Codes and
+skews are those of the measure run at 50 steps. The runs before are the
+clean-clone CI run of the bench as it was (corners) and the runs by hand
+recorded above (samples 1 and 3 on the netlist of that time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code before
+     - Skew before
+     - Code
+     - Trace
+     - Skew, duty
+   * - typ with plant
+     - 46
+     - -0.061°
+     - 46
+     - settled
+     - -0.061°, 50.01 %
+   * - slow with plant
+     - 52
+     - -0.455°
+     - 52
+     - settled
+     - -0.444°, 49.989 %
+   * - fast with plant
+     - 42
+     - +0.131°
+     - 41
+     - 32 64 48 32 40 44 42 41 41 41 42 42 41 41
+     - +0.011°, 50.008 %
+   * - sample 1
+     - 65
+     - -0.074°
+     - 66
+     - 96 64 80 64 72 68 66 65 65 66 66 65 65 66
+     - +0.065°, 49.947 %
+   * - sample 3
+     - 72
+     - +0.462°
+     - 70
+     - 96 64 80 64 72 68 70 71 71 70 70 71 71 70
+     - +0.163°, 50.105 %
+   * - sample 8
+     - not recorded
+     - -1.40°
+     - 58
+     - 32 64 48 64 56 60 58 59 59 58 58 59 59 58
+     - -1.407°, 49.955 %
+
+The other seven samples, run the same way, all passed the settle check:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Untrimmed
+     - Code
+     - Skew, duty
+     - Trim CPU
+   * - 2
+     - +1.081°
+     - 64
+     - +1.044°, 50.012 %
+     - 522 s
+   * - 4
+     - -0.293°
+     - 68
+     - +0.295°, 50.035 %
+     - 497 s
+   * - 5
+     - -1.205°
+     - 68
+     - -0.763°, 50.161 %
+     - 477 s
+   * - 6
+     - -1.442°
+     - 72
+     - -0.310°, 50.099 %
+     - 464 s
+   * - 7
+     - +1.189°
+     - 56
+     - -0.004°, 49.865 %
+     - 491 s
+   * - 9
+     - -0.016°
+     - 64
+     - -0.145°, 50.133 %
+     - 513 s
+   * - 10
+     - -1.374°
+     - 72
+     - -0.293°, 49.974 %
+     - 475 s
+
+The worst of the ten is sample 8 at 1.407°, against 1.40° in the last CI run,
+and the duty cycle lies between 49.865 % and 50.161 %.
+
+The range moved by less than 0.01° (typ -13.201° and +12.727°, slow -21.027°
+and +20.333°, fast -9.092° and +8.790°). Sample 3 trims 2 LSB lower than before
+because the detector's own mismatch changed with its capacitors.
+
+CPU
+---
+
+The trim now covers 228 ns instead of 348 ns. On the machine shared by about
+eight runs it took these CPU-seconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (schematic)
+     - Range
+     - Trim
+     - Measure
+     - Total
+   * - typ with plant
+     - 93 s
+     - 500 s
+     - 36 s
+     - 629 s
+   * - slow with plant
+     - 133 s
+     - 433 s
+     - 45 s
+     - 611 s
+   * - fast with plant
+     - 172 s
+     - 628 s
+     - 45 s
+     - 844 s
+   * - sample 1
+     - none
+     - 469 s
+     - 44 s
+     - 513 s
+   * - sample 3
+     - none
+     - 469 s
+     - 41 s
+     - 510 s
+   * - sample 8
+     - none
+     - 461 s
+     - 45 s
+     - 506 s
+   * - samples 2, 4 to 7, 9, 10
+     - none
+     - 464 to 522 s
+     - 34 to 44 s
+     - 499 to 561 s
+
+The bench as it was, run by hand on the same netlist at typ with the plant,
+settled on the same code 46 (trace 48 32 40 48 44 46 45 45 45 45 46 ...,
+the old integrator on the faster detector) and read -0.061° and 50.010 % at
+it. Its trim took 692 CPU-seconds for 22 decisions against 500 for the new
+14, so a run now costs 24 to 30% less. The 13 runs above took 122
+CPU-minutes, against about 165 for the bench as it was at these rates, and
+not the 95 that the CI share asks for.
+
+We weighed two more savings and left them:
+
+- An earlier first decision, about 7 ns instead of 11.9 ns, would save 2% of
+  the trim but leave the detector less time to settle from the start.
+- 25 steps a cycle in the trim saved no CPU that we could see when it was
+  tried with the old integrator, and moved one sample by 2 LSB.
+
+Trimmed skew read in a start transient
+--------------------------------------
+
+The trim run now goes on for 11.6 ns after the last update, and prints the
+skew and duty on the pins from 4 ns after that update over half a comparator
+period (skew_held_deg, duty_held_pct), at 30 steps a cycle. We compared them
+with the measure run at the same code in every run. At typ and slow they
+agree within the bench's 0.05° and 0.02 % (-0.096° against -0.061°, and
+-0.451° against -0.444°), at fast they do not (-0.102° against +0.011°, duty
+50.001 % against 50.008 %), and in the mismatch samples they are far apart:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample, code
+     - Measure run, 6 to 13.6 ns
+     - Trim run, held
+     - 50 steps, settled
+   * - 1, 66
+     - +0.065°, 49.947 %
+     - +0.233°, 49.972 %
+     - not run
+   * - 3, 70
+     - +0.163°, 50.105 %
+     - +0.238°, 50.351 %
+     - +0.242°, 50.356 %
+   * - 8, 58
+     - -1.407°, 49.955 %
+     - +0.167°, 50.350 %
+     - +0.181°, 50.361 %
+
+The pins are AC-coupled with a high-pass of about 8 ns. In
+sample 8 the pins start with -18.6 mV of differential offset on I and
++23.0 mV on Q, which has fallen below 1 mV by 100 ns, and a run at code 58
+and 50 steps reads the skew move from -1.407° in the measure window to
++0.181° after 60 ns. The offset decays with the pins' high-pass, so we take it
+for the coupling capacitors recharging from the operating point at the start
+of the run, which under mismatch is not the average of the switching outputs.
+The measure run therefore judges the samples on a pin
+offset that the chip does not have in operation, while the trim run's held
+figures agree with the settled 50-step run within 0.02° and 0.02 %. The
+measure run still judges the trimmed code, because the held figures at 30
+steps are 0.11° off at fast, and the worst sample reads 1.41° of the 1.5°
+allowed where its settled skew is 0.18°. A measure run that waits about
+60 ns for the pins would read the samples as they operate, at roughly 180
+more CPU-seconds a sample run at 50 steps.
+
+Over the ten samples the held figures reach 0.55° at worst (samples 6 and 10)
+and a duty cycle of 49.50 % to 50.35 %, against 1.41° and 49.865 % to
+50.161 % in the measure runs.
+
+The trimmed code is judged on the pins in the trim run
+-------------------------------------------------------
+
+The held window is the right reading and the measure run the wrong one, so
+the bench now judges the trimmed code on the trim run's pins and has no
+measure run. A 100 ns run at the fast corner with the plant, at code 41 and
+50 steps a cycle, reads the skew move from +0.011° in the measure window to a
+settled -0.085° after 50 ns (duty 50.008 % to 50.0002 %). The trim run's held
+window read -0.1015° and 50.001 %, 0.016° and 0.001 % from the settled run.
+In sample 8 the held window is 0.014° from the settled 50-step run, and in
+sample 3 within 0.004°. The held window is read at 30 steps a cycle, 4 ns
+after the last update, about 220 ns into the run, where the output coupling
+has settled.
+
+With this reading the ten samples (schematic, runs by hand with the
+integrator and detector above) trim to 0.55° at worst (samples 6 and 10,
+-0.548° and -0.546°), with duty 49.50 to 50.35 %. The corner runs with the
+plant read -0.096° (typ), -0.451° (slow) and -0.102° (fast). Each run saves
+the 36 to 45 CPU-seconds of the measure run. A fixed code given by hand
+(`--code`) still gets its own run, which now reads the pins after 60 ns.
+
+The untrimmed skew is still read in the period before the first decision,
+inside the coupling's start transient, so in a mismatch sample it can be off
+by as much as the 1.6° seen in sample 8. It is printed for the record and
+judges nothing.

@@ -306,3 +306,395 @@ take over an hour, so CI closes the loop at typ only. Cutting the settling step 
 20 ps and 25 ps, and the closed cycles to 40 steps an oscillator cycle, took
 19% of the time points out of the closed cycles, but the CPU-seconds on the
 loaded machine did not fall with them.
+
+Preset dragged by the divided clock
+-----------------------------------
+
+After the PFD was changed to rest in reset while the reference is quiet, the
+ten closed cycles still started with vtune 54 mV below the lock voltage at typ
+(v_release_offset_mv = -53.8). The waves of that run show why. While the
+reference is held low, the PFD's down side follows the high half of the
+divided clock, so the pump, enabled from the start, sinks about half its
+current on average. The vpre buffer and the preset switches give way under
+that load, and C2 sat 28 mV and C1 up to 50 mV below the 0.575 V level during
+the whole hold. The level itself was 12 mV below the lock voltage, and the
+release came 1.3 ns before the first reference edge, from that dragged state.
+
+The closed cycles now run in one deck. The transient stops at 12 ns, the
+control script reads the divided period on two edges after 4 ns, places the
+reference 30 ps ahead of the next divided edge (``alter`` on a pulse source)
+and resumes. The preset is held for three reference edges, with the PFD and
+pump in balance, and is released mid-cycle, where neither pulse is active.
+The preset select is the level nearest the lock voltage at the run's step
+(next section). At typ the first counted edge then found vtune 12 mV above
+that voltage and the divided clock 33 ps late, and at slow 6 mV and 33 ps.
+While the preset held, the divided clock ran 276 ppm slow at typ and 330 ppm
+slow at slow (start_ppm), where the 54 mV start stood for about 1000 ppm.
+
+At fast the same run started 39 mV high and 214 ppm fast. C2 rose through
+the hold to 0.622 V at select 1 (0.600 V nominal), and opening the preset
+switches lifted C1 by a further 28 mV and vtune by 14 mV. The bench now reads
+vpre's output on its own operating point at the nominal level and both
+neighbours, and holds the select whose output is nearest the lock voltage.
+That output is 0.609 V at select 1 and 0.583 V at select 0 (fast), so the
+choice did not change at any corner, and the start at fast is still about
+40 mV high. In the whole top vpre ends the hold 13 mV above its own
+operating point at fast and 9 mV below it at slow. We have not traced why,
+and the lift at the release is the preset path's own charge, so both stay
+with the vpre and lpf blocks.
+
+The first divided period after the start can be 30 ps long, so a period read
+on the first two edges put the reference 43 ps off and gave the wrong
+correction sign at typ. Breakpoints of a source altered at a stop are not
+honoured, which a small deck with a 1 ns largest step showed. The closed
+cycles take steps under 3 ps against 50 ps edges, so the edges are resolved
+all the same. ngspice prints "Too many iterations without convergence" at the
+first stop of the whole top. The waves run on across it without a break.
+
+Oscillator slower at the closed cycles' step
+--------------------------------------------
+
+With the filter at the searched lock voltage, the divided clock ran about
+730 ppm slow over the closed cycles at typ. The trapezoidal rule lengthens a
+lossless tank's period by about (pi/n)^2/3 at n steps a cycle, which is 0.205%
+at the 40 steps of the closed cycles against 0.131% at the 50 steps of the
+tuning curve, a difference of 737 ppm. On the whole top the loop therefore
+locks about 40 mV above the searched lock voltage. The bench takes the lock
+voltage at the run's step from the tuning curve (top_lock_v), carried on along
+its end tangent where it must, and presets the level nearest it.
+
+A coarser step would move that voltage further. At 32 steps it would be about
+100 mV above the searched one, beyond the top preset level (0.75 V) at slow,
+so the closed cycles keep 40 steps an oscillator cycle.
+
+Model bench CPU
+---------------
+
+In the clean-clone CI run the model bench took 550, 623 and 704
+CPU-seconds at typ, slow and fast, and the filter fault runs it once more
+at typ. The loop bench pays for the same characterisation (about 260
+CPU-seconds at typ). Every deck the bench starts now prints its CPU time as
+``note: cpu NAME SECONDS``. The table gives them for two ``signoff sim``
+runs at typ on the shared machine, before and after the changes below. The
+characterisation that both benches run fell from 297 to 209 CPU-seconds of
+it. The
+same deck varies by up to 30% between runs on that machine (the 0.40 V band
+run took 45 s in one run and 63 s in another), so the figures are a guide
+and not a measurement to the second.
+
+.. list-table:: Model bench CPU at typ (schematic, ``signoff sim``, CPU-seconds)
+   :header-rows: 1
+
+   * - Part
+     - before
+     - after
+   * - search, six oscillator runs
+     - 107
+     - 59
+   * - tuning ramp
+     - 80
+     - 69
+   * - held pump currents
+     - 14
+     - 10
+   * - pump charge into the filter, three runs
+     - 101
+     - 72
+   * - filter, filter node loads
+     - 7
+     - 7
+   * - bands, two oscillator runs
+     - 168
+     - 125
+   * - reference spur
+     - 33
+     - 6
+   * - pushing, two oscillator runs
+     - 48
+     - 40
+   * - divider and buffer delays
+     - 29
+     - 26
+   * - Python (relock, fits, model)
+     - 21
+     - 14
+   * - whole bench
+     - 607
+     - 427
+
+An oscillator run costs 3.6 to 4.4 CPU-seconds a nanosecond and about
+2.5 s to load. Every step is held to 50 steps an oscillator cycle, and
+device evaluation takes most of each step (3.5 Newton iterations of 2.3 ms).
+The time therefore goes with the simulated nanoseconds, and these were cut
+where the readings allowed it.
+
+We kept the following:
+
+- The search runs are read from 1.5 to 2.2 ns after the kick (3 to 4 ns
+  before). The start-up drift then reads 0.6 to 0.9 MHz higher. On the
+  recorded frequencies of the three corners the estimated band codes stay the
+  same for any shift above -1.25 MHz, and the choice of k or k + 1 has at least
+  2.4 MHz in hand.
+- The band runs start reading at 1.5 ns. A switch of bank bits 0 to 2 alone is
+  read 0.15 to 0.65 ns after it. A carry into bit 3 or above, and the code after
+  a carry into bit 4 or above, keep 0.25 to 0.95 ns.
+- The three pump charge runs take steps of up to 40 ps (20 ps before). By hand
+  at typ this moved the late charge from 33.57 to 33.73 fC and the in-phase
+  charge from 6.48 to 6.60 fC. Loosening reltol to 1e-3 at 20 ps gave the same
+  charge within 0.02 fC and saved only 5%.
+- The spur deck runs 5 reference periods at 20 ps steps (8 at 5 ps). By hand
+  at typ that read -76.69 dBc against -76.79 dBc, in 7 s against 34 s.
+- The held pump currents come from one deck with an up pump and a down pump,
+  which alters the code bits between operating points, and each code is kept
+  once measured. The currents agree with one deck a code to the last digit
+  printed. A deck with a pump pair for each code took as long as separate
+  decks, because every copy needs gmin stepping.
+- Relock evaluates the tuning curve as a plain Horner function, which took
+  its six event-model runs from 14 to about 8 CPU-seconds with the same
+  result.
+
+These trials were rejected:
+
+- Shorter runs throughout (search and band runs read after 1.5 ns, bands
+  0.15 ns settle and 0.45 ns read, the ramp started at 1.5 ns with 5 ns ramps
+  and a 0.5 ns hold). At typ a band window held only three edges at code 23,
+  and at slow the curve reached only 8.4444 GHz, short of the target.
+- The search in two switched runs (the seven trial codes of the upper three
+  bits, then the eight codes above them) and every band code read 0.15 to
+  0.65 ns after its switch. This took 394 and 463 CPU-seconds at typ and fast.
+  The switching transients moved the readings, though. After the carry from
+  31 to 32, code 32 read 11.7 and 27.5 MHz low at the two window ends, and the
+  band overlap at typ fell from 29.0 to 1.35 MHz. At fast the carry into 48
+  read 13 MHz low and the overlap fell from 34.4 to 21.6 MHz. The coarse
+  search codes read up to 9 MHz low after their large switches, which added
+  code 17 to the bands and raised cover_high by 22 MHz.
+- Pushing runs started at 1.0 ns with 1.0 ns reads (typ). The settled
+  pushing read -7.61 MHz/V against -8.40, and the fast pushing -30.8 and
+  -18.4 MHz/V (0.6 and 0.4 ns after the swap) against -34.4.
+- A ramp started at 2 ns with 6 ns ramps and a 1 ns hold. At slow the curve
+  ended at 8.4475 GHz, below the target, and at fast it ended at 0.643 V.
+  Note that the curve, read against the channel less the gates' shift, ends
+  at 0.66 V at every corner today, although vtune reaches 0.80 V. Above that
+  it is the end tangent, and the lock voltage at slow (0.645 V) is 18 mV from
+  the end.
+- The delay deck with 2.5 ns of settling (typ). The feedback step read
+  -0.322 ps against -0.201 ps and the buffer step -0.031 ps against -0.004 ps.
+- A search run at 40 steps an oscillator cycle read 8440.86 MHz against
+  8446.65 MHz at 50 steps, the trapezoidal rule's frequency warping, for 15%
+  less CPU. reltol 2e-3 took as many iterations as the default.
+
+The figures that moved, against the clean-clone CI run, are below with the
+tolerance we hold them to. The filter, the lock code and voltage, K_VCO, the
+calibration, cover_low and relock came out the same to the
+digits printed, because the filter and ramp decks are unchanged. So did the
+measured pushing and the delay steps. The pump charge's step moved the pump
+gains by up to 1.1%, which is within the 1.6% that the charge runs' own step
+and reltol were found to move them. The ends of the lock span follow the largest
+code step, so a band reading that moves by 0.3 MHz moves them by about 2 mV,
+and the gain at the span's end moves with the steep K_VCO there.
+
+.. list-table:: Model bench, before / after (schematic, ``signoff sim``)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - tolerance
+   * - search_offset_mhz
+     - 0.59 / 1.44
+     - 0.33 / 0.97
+     - 0.62 / 1.42
+     - 0 to +1.5 MHz
+   * - i_cp_ua (loop_gain, bandwidth_mhz alike)
+     - 569.1 / 570.1
+     - 532.7 / 538.6
+     - 643.6 / 638.1
+     - 1.5%
+   * - bandwidth_mhz
+     - 5.087 / 5.095
+     - 4.161 / 4.202
+     - 5.088 / 5.046
+     - 1.5%
+   * - cover_high_ghz
+     - 8.6805 / 8.6814
+     - 8.6982 / 8.6990
+     - 8.6916 / 8.6924
+     - 1 MHz
+   * - band_overlap_mhz
+     - 28.96 / 29.53
+     - 31.62 / 31.62
+     - 34.41 / 34.34
+     - 1 MHz
+   * - span_high_v
+     - 0.6605 / 0.6605
+     - 0.6628 / 0.6628
+     - 0.6451 / 0.6473
+     - 3 mV
+   * - gain_low
+     - 0.9050 / 0.9066
+     - 0.6545 / 0.6618
+     - 1.0963 / 1.0712
+     - 3%
+   * - ref_spur_dbc
+     - -74.16 / -74.07
+     - -72.86 / -72.82
+     - -75.54 / -75.29
+     - 0.5 dB
+   * - ripple_pp_ps
+     - 1.402 / 1.401
+     - 1.409 / 1.403
+     - 1.485 / 1.487
+     - 1%
+   * - cpu_s
+     - 550 / 427
+     - 623 / 461
+     - 704 / 505
+     -
+
+Every row of the model bench is still met at the three corners. With the
+filter fault's patch applied to a copy of the schematic, the bench gave
+2.63 MHz and 1.96 dB at typ by hand, so the fault is still caught.
+
+The bench still takes 7 to 8.4 CPU-minutes a corner on the
+loaded machine, against the 5 that its share allows. Going further would
+change what the bench measures. The band runs are the largest part, and
+their readings near a carry move by megahertz with the read window. The
+ramp cannot be shortened without losing the lock voltage at slow, and the
+pushing and delay readings move by 10 to 60% with their windows. Fewer band
+codes, band ends estimated from the searched code, or a lighter load on the
+tank would each cut a large part, and none of them was taken.
+
+Loop bench CPU at every corner
+------------------------------
+
+The bench took 1509 CPU-seconds at typ in the clean-clone CI run (settling run
+435, phase probe and ten closed cycles 823, with 32172 time points between
+them), and 25 to 31 CPU-minutes a corner by hand, so CI closed the loop at typ
+only. The trials below were each measured on one corner of the loaded shared
+machine, by hand unless noted, and the closed-cycle trials start from the
+same characterisation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial (corner)
+     - Figures
+     - CPU-seconds
+     - Kept
+   * - one deck for the closed cycles, period from the first two divided edges (typ)
+     - count 0, sign -1, probe error -13 ps, 21016 points
+     - 648
+     - no, the first divided period is long
+   * - one deck, period read after 4 ns, preset at the run's lock voltage (typ)
+     - count 0, sign +1, probe error 33 ps, swing 1.685 V, power 62.6 mW, 21633 points
+     - 750
+     - yes
+   * - the same (slow)
+     - count 0, sign +1, probe error 33 ps, swing 1.611 V, power 54.4 mW, 21324 points
+     - 654
+     - yes
+   * - the same (fast)
+     - count 0, sign +1, probe error 28 ps, swing 1.695 V, power 73.4 mW
+     - 809
+     - yes, with vpre's output read
+   * - settling run at 50 ps steps in place of 25 ps (typ)
+     - lock 51.5 ppm, drift 8.0 ps, agreement 15.6%, 27288 points
+     - 394
+     - no
+   * - closed cycles at 32 steps an oscillator cycle
+     - not run, the lock voltage at that step lies above the top preset level at slow
+     -
+     -
+
+The single deck takes a third of the time points out of the closed cycles.
+Its CPU-seconds fell by less, because the cost of a time point rose from about
+26 ms in the CI run to 30 to 38 ms with more runs sharing the machine. With
+50 ps steps the settling run held its static phase until about 800 ns and
+then crept by 8 ps, and its CPU fell by only a tenth, because each larger step
+took more Newton iterations. It keeps 25 ps steps and its 1 us span, which the
+drift row needs.
+
+The figures below are from ``signoff sim`` runs of the loop bench with these
+changes, one a corner, on the schematics. The CPU-seconds of one deck moved by
+up to a fifth between runs with the load on the machine. An earlier typ run
+of the same closed cycles took 1319 CPU-seconds in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (run)
+     - typ
+     - slow
+     - fast
+   * - lock_ppm (settling)
+     - 7.46
+     - 6.18
+     - 6.92
+   * - phase_drift_ps (settling)
+     - 1.50
+     - 1.28
+     - 1.32
+   * - step_error_pct (settling against the model)
+     - 15.3
+     - 11.0
+     - 13.0
+   * - static_phase_ps (settling)
+     - -16.9
+     - -18.9
+     - -9.0
+   * - count_error (ten closed cycles)
+     - 0
+     - 0
+     - 0
+   * - correction_sign (ten closed cycles)
+     - +1
+     - +1
+     - +1
+   * - correction_fc (ten closed cycles)
+     - 319
+     - 469
+     - 222
+   * - probe_error_ps (ten closed cycles)
+     - 32.8
+     - 33.0
+     - 27.6
+   * - top_lock_v, V
+     - 0.629
+     - 0.703
+     - 0.597
+   * - preset_level
+     - 2
+     - 5
+     - 1
+   * - preset_v, V
+     - 0.627
+     - 0.702
+     - 0.609
+   * - v_release_offset_mv
+     - +12.2
+     - +6.2
+     - +39.0
+   * - start_ppm
+     - -276
+     - -329
+     - +214
+   * - swing_vpp (ten closed cycles), V
+     - 1.685
+     - 1.611
+     - 1.694
+   * - power_mw (ten closed cycles)
+     - 62.6
+     - 54.4
+     - 73.4
+   * - CPU-seconds, whole bench
+     - 1456
+     - 1299
+     - 1653
+
+The bench now takes 22 to 28 CPU-minutes a corner on the loaded machine,
+against the 18 we aimed for. Three things were tried on the CPU (one deck,
+the settling step, and the closed-cycle step by analysis), and only the first
+was kept. The settling run (430 to 470 CPU-seconds) and the ten closed cycles
+(650 to 930) are what remains.
+

@@ -273,10 +273,66 @@ def chosen_code_is_near(case, oscillator, code, label):
     case.check(f"lock point of the code in the vmon window{label}", VMON_LOW < v_lock < VMON_HIGH, f"{v_lock:.3f} V")
 
 
+async def trim_restart_checks(bench, case):
+    """The host's override drops the integrator's enable as a loss of lock does. Dropped after the
+    third approximation step, the trim starts again from mid code. Dropped after the approximation,
+    it resumes tracking from the held code."""
+    dut = bench.dut
+    trim = dut.dut.trim
+    await bench.start("typ")
+    await First(RisingEdge(dut.lock), Timer(round(COLD_START_LIMIT * 1e9), "ns"))
+    case.check("locks (restart)", int(dut.lock.value) == 1)
+    if not int(dut.lock.value):
+        return
+
+    async def falling_edge():
+        await FallingEdge(dut.ctrl_clk)
+        await ReadOnly()
+        return int(trim.code.value)
+
+    def error_mdeg():
+        return IQ_SKEW_MDEG + (int(trim.code.value) - 64) * IQ_STEP_MDEG
+
+    # DROP AFTER THE THIRD STEP
+    # The write lands one falling edge after it starts, and the override acts from the next.
+    while int(trim.done.value) or int(trim.index.value) != 2:
+        await falling_edge()
+    await bench.write(TRIM_OVR, 0x80 | 100)
+    await ReadOnly()
+    held = int(trim.code.value)
+    cut_short = not int(trim.done.value) and int(dut.dut.trim_override.value)
+    codes = [await falling_edge() for _ in range(6)]
+    case.check("approximation cut short after three steps", cut_short and held == 48, f"held {held}")
+    case.check("code held while the enable is low", codes == [held] * 6, f"{codes}")
+
+    await bench.write(TRIM_OVR, 0)
+    await ReadOnly()
+    codes = [int(trim.code.value)] + [await falling_edge() for _ in range(20)]
+    # The first decision after the release saw the override's code, so either first step is right.
+    case.check("approximation restarts from mid code", codes[0] in (32, 96), f"held {held}, then {codes}")
+    case.check("within one step of the target 20 decisions after the restart",
+               abs(error_mdeg()) <= IQ_STEP_MDEG, f"code {int(trim.code.value)}, {error_mdeg() / 1000:.2f} deg left")
+    case.check("approximation finished", int(trim.done.value) == 1)
+
+    # DROP WHILE TRACKING
+    await bench.write(TRIM_OVR, 0x80 | 100)
+    await ReadOnly()
+    held = int(trim.code.value)
+    await bench.hold(1e-6)
+    case.check("code held under the override", int(trim.code.value) == held, f"{held} to {int(trim.code.value)}")
+    await bench.write(TRIM_OVR, 0)
+    await ReadOnly()
+    codes = [int(trim.code.value)] + [await falling_edge() for _ in range(8)]
+    case.check("tracking resumes from the held code", all(abs(code - held) <= 1 for code in codes),
+               f"held {held}, then {codes}")
+    bench.rules(" (restart)")
+
+
 # CASES
 @cocotb.test()
 async def cold_start(dut):
-    """Reset to lock and trim at each corner, with a planted 3 degree skew."""
+    """Reset to lock and trim at each corner, with a planted 3 degree skew, then the trim dropped
+    during and after its approximation at typ."""
     case = Case("cold_start")
     bench = Bench(dut, case)
     for corner in ("typ", "slow", "fast"):
@@ -312,6 +368,7 @@ async def cold_start(dut):
         trim = await bench.read(TRIM)
         case.check(f"trim code readable{label}", abs(trim - int(dut.iq.value)) <= 1, f"{trim}")
         bench.rules(label)
+    await trim_restart_checks(bench, case)
     case.finish()
 
 
@@ -628,3 +685,4 @@ async def registers_while_locked(dut):
                f"status {status:#04x}")
     bench.rules()
     case.finish()
+

@@ -74,7 +74,8 @@ form: a settling run of 1 us with the transistor PFD, pump, filter, vmon and
 bias around a behavioural oscillator and divider fitted at the corner, and ten
 reference cycles on the whole transistor top, started at the lock voltage,
 which show the right count and a correction of the right sign. CI closes the
-loop at typ only, because the bench takes 25 to 31 CPU-minutes a corner. That
+loop at typ only, because the bench takes 22 to 28 CPU-minutes a corner, and
+`make loop-corners` closes it at slow and fast. That
 signoff run summed 251.7 CPU-minutes with its fault runs (171.1 of them in the 13 iq runs), and the clean-clone CI run of commit aa51982 summed 276.5 (iq 188.2) in 65 minutes on 8 cores, over
 the 200 that a 2-core machine allows (ci-cpu in signoff/pending). The I/Q rows
 are judged on the schematic divider; the specification judges them on the
@@ -102,7 +103,7 @@ ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog and
 Python 3.11. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
 off.
 
-Lock the loop at the typical corner, in the two-run form (about 25 minutes of CPU):
+Lock the loop at the typical corner, in the two-run form (about 24 minutes of CPU):
 
     make lock
 
