@@ -21,33 +21,33 @@ ref_clk 264M ─► PFD ─► CP ─► LPF ─► VCO 8.448G ─► QDIV ÷2 �
 ## Results
 
 Every figure below is from the schematics (no block is drawn yet). The rows
-come from a whole `signoff run` of the working tree on 2026-12-20 (the one
-before the clean-clone CI run of the same circuits), every block bench at
-every corner. Benches are named after signoff's: `model` and `loop` are
+come from the clean-clone CI run of commit a814d12 on 2026-12-21, a whole
+`signoff run` with every block bench at every corner. Benches are named after signoff's: `model` and `loop` are
 `model/characterise.py`, `iq` is `benches/iq.py`, the others are decks in
-`benches/`. Figures marked "by hand" come from runs of the same bench outside
-signoff (doc/failures/loop.rst).
+`benches/`. Figures marked "by hand" come from `signoff sim` runs of the same
+bench on the same circuits with the loop closed at that corner, as
+`make loop-corners` does (doc/benches.rst).
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Bands cover, low end | ≤ 8.28 GHz | 8.209 | 8.216 | 8.222 | model |
-| Bands cover, high end | ≥ 8.62 GHz | 8.680 | 8.698 | 8.692 | model |
-| Smallest band overlap | ≥ 1 MHz | 29.0 | 31.6 | 34.4 | model |
-| Closed-loop bandwidth, calibrated pump | 3 to 6 MHz | 5.09 | 4.16 | 5.09 | model |
-| Closed-loop peaking | ≤ 1.5 dB | 0.90 | 0.88 | 0.95 | model |
+| Bands cover, low end | ≤ 8.28 GHz | 8.209 | 8.217 | 8.222 | model |
+| Bands cover, high end | ≥ 8.62 GHz | 8.681 | 8.699 | 8.692 | model |
+| Smallest band overlap | ≥ 1 MHz | 29.5 | 31.6 | 34.3 | model |
+| Closed-loop bandwidth, calibrated pump | 3 to 6 MHz | 5.09 | 4.20 | 5.05 | model |
+| Closed-loop peaking | ≤ 1.5 dB | 0.90 | 0.88 | 0.96 | model |
 | Relock from the stored code | ≤ 3 us | 0.94 | 0.88 | 0.97 | model |
-| Reference spur at I | ≤ -40 dBc | -74.2 | -72.9 | -75.5 | model |
-| Supply ripple at the I edges | ≤ 5 ps | 1.40 | 1.41 | 1.49 | model |
+| Reference spur at I | ≤ -40 dBc | -74.1 | -72.8 | -75.3 | model |
+| Supply ripple at the I edges | ≤ 5 ps | 1.40 | 1.40 | 1.49 | model |
 | Integrated jitter at I | ≤ 1.5 ps | | not built | | |
 | I/Q skew at codes 0 and 127 | ≤ -6°, ≥ 6° | -13.20 / +12.72 | -21.03 / +20.33 | -9.10 / +8.79 | iq |
-| I/Q error after trim, planted 3° skew | ≤ 1.5° | 0.06 | 0.45 | 0.13 | iq |
-| I/Q error after trim, 10 mismatch samples | ≤ 1.5° (stretch 0.5°) | worst 1.40 (sample 8) | | | iq |
-| Duty cycle of I, 10 samples | 49 to 51 % | 49.87 to 50.16 | | | iq |
-| Lock, two-run form | ≤ 100 ppm | 7.46 | 6.5 (by hand) | 11.7 (by hand) | loop (settling run) |
-| Phase drift over the last 64 cycles (own row) | ≤ 2 ps | 1.50 | 1.32 (by hand) | 0.97 (by hand) | loop (settling run) |
-| Model against transistors | ≤ 20 % | 15.4 | 10.5 (by hand) | 13.1 (by hand) | loop (settling run) |
-| Output swing at the pins | ≥ 1.2 V | 1.69 | 1.61 (by hand) | 1.69 (by hand) | loop (ten transistor cycles) |
-| Power, both rails | ≤ 98 mW | 62.7 | | | loop (ten transistor cycles) |
+| I/Q error after trim, planted 3° skew | ≤ 1.5° | 0.10 | 0.45 | 0.10 | iq |
+| I/Q error after trim, 10 mismatch samples | ≤ 1.5° (stretch 0.5°) | worst 0.55 (sample 6) | | | iq |
+| Duty cycle of I, 10 samples | 49 to 51 % | 49.50 to 50.35 | | | iq |
+| Lock, two-run form | ≤ 100 ppm | 7.46 | 6.18 (by hand) | 6.92 (by hand) | loop (settling run) |
+| Phase drift over the last 64 cycles (own row) | ≤ 2 ps | 1.50 | 1.28 (by hand) | 1.32 (by hand) | loop (settling run) |
+| Model against transistors | ≤ 20 % | 15.3 | 11.0 (by hand) | 13.0 (by hand) | loop (settling run) |
+| Output swing at the pins | ≥ 1.2 V | 1.68 | 1.61 (by hand) | 1.69 (by hand) | loop (ten transistor cycles) |
+| Power, both rails | ≤ 98 mW | 62.6 | 54.4 (by hand) | 73.4 (by hand) | loop (ten transistor cycles) |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
 
 Own rows of the blocks, each run at every corner:
@@ -64,20 +64,23 @@ Own rows of the blocks, each run at every corner:
 | Pump top code | 855 to 945 uA | 904 | 899 | 908 | cp |
 | vmon's pull on vtune after a preset | ≤ 1 mV | 0.35 | 0.28 | 0.48 | lpf |
 | Preset level error | ≤ 5 mV | 4.1 | 9.4 | 11.3 | vpre |
-| Detector offset | ±0.2° | -0.06 | -0.10 | -0.04 | iqdet |
+| Detector offset | ±0.2° | +0.08 | +0.06 | +0.00 | iqdet |
+| Detector step left at the next decision | ±5 % | 0.71 | 2.62 | 0.12 | iqdet |
 
 The search picks code 28 at typ, 10 at slow and 51 at fast. At typ the lock
-point is 0.587 V and the calibrated pump code 8 (569 uA, with the charge gains
+point is 0.587 V and the calibrated pump code 8 (570 uA, with the charge gains
 measured into the filter). The whole transistor top costs about 23.5 ms a time
 step on this machine, so the closed loop runs in the specification's two-run
 form: a settling run of 1 us with the transistor PFD, pump, filter, vmon and
 bias around a behavioural oscillator and divider fitted at the corner, and ten
-reference cycles on the whole transistor top, started at the lock voltage,
-which show the right count and a correction of the right sign. CI closes the
-loop at typ only, because the bench takes 22 to 28 CPU-minutes a corner, and
-`make loop-corners` closes it at slow and fast. That
-signoff run summed 251.7 CPU-minutes with its fault runs (171.1 of them in the 13 iq runs), and the clean-clone CI run of commit aa51982 summed 276.5 (iq 188.2) in 65 minutes on 8 cores, over
-the 200 that a 2-core machine allows (ci-cpu in signoff/pending). The I/Q rows
+reference cycles on the whole transistor top, started from the preset level
+nearest the lock voltage, which show the right count and a correction of the right sign. CI closes the
+loop at typ only, because the bench takes 19 to 28 CPU-minutes a corner, and
+`make loop-corners` closes it at slow and fast. The CI run summed 167.9
+CPU-minutes with its fault runs (iq 105.5, model 29.2, loop 18.8) in 49 minutes
+on 8 cores, under the 200 that a 2-core machine allows but over the aim of 150
+(ci-cpu in signoff/pending). The I/Q error and duty are read on the pins in
+the trim run itself, after its last update. The I/Q rows
 are judged on the schematic divider; the specification judges them on the
 extracted divider, which is not drawn yet.
 
