@@ -78,8 +78,11 @@ nearest the lock voltage, which show the right count and a correction of the rig
 loop at typ only, because the bench takes 19 to 28 CPU-minutes a corner, and
 `make loop-corners` closes it at slow and fast. The CI run summed 167.9
 CPU-minutes with its fault runs (iq 105.5, model 29.2, loop 18.8) in 49 minutes
-on 8 cores, under the 200 that a 2-core machine allows but over the aim of 150
-(ci-cpu in signoff/pending). The I/Q error and duty are read on the pins in
+on 8 cores, and a second clean-clone CI run of the same circuits (commit
+13948f4) summed 192.3 (iq 117.1, model 33.1, loop 23.1) in 49 minutes, with the
+same figures. Both are under the 200 that a 2-core machine allows but over the
+aim of 150, and the spread comes from the load of the shared machine (ci-cpu in
+signoff/pending). The I/Q error and duty are read on the pins in
 the trim run itself, after its last update. The I/Q rows
 are judged on the schematic divider; the specification judges them on the
 extracted divider, which is not drawn yet.
