@@ -192,35 +192,32 @@ def cosim_code_lines(vvp):
 
 
 # MEASUREMENTS
-def code_trace(time, bits, vdd, sample_times):
-    """Code read from the bit voltages (iq6 first) at each sample time. A bit between 20% and
-    80% of vdd at a sample time, or a sample time outside the trace, is an error."""
-    time = np.asarray(time, float)
-    if len(bits) != CODE_BITS:
-        raise WaveformError(f"{len(bits)} code bits, not {CODE_BITS}")
-    sample_times = np.asarray(sample_times, float)
-    if sample_times.size == 0 or time.size < 2 or sample_times.min() < time[0] or sample_times.max() > time[-1]:
-        raise WaveformError("a code sample lies outside the trace")
-    codes = np.zeros(sample_times.size, int)
-    for bit in bits:
-        level = np.interp(sample_times, time, np.asarray(bit, float)) / vdd
-        if np.any((level > 0.2) & (level < 0.8)):
-            raise WaveformError("a code bit is between levels at a sample time")
-        codes = 2 * codes + (level >= 0.8)
-    return [int(code) for code in codes]
-
-
-def decision_signs(time, d, vdd, sample_times):
-    """Comparator decisions (1 for d high) at each sample time. d between 20% and 80% of vdd
+def logic_levels(time, wave, vdd, sample_times, name):
+    """True where a logic wave is high at each sample time. A level between 20% and 80% of vdd
     at a sample time, or a sample time outside the trace, is an error."""
     time = np.asarray(time, float)
     sample_times = np.asarray(sample_times, float)
     if sample_times.size == 0 or time.size < 2 or sample_times.min() < time[0] or sample_times.max() > time[-1]:
-        raise WaveformError("a decision sample lies outside the trace")
-    level = np.interp(sample_times, time, np.asarray(d, float)) / vdd
+        raise WaveformError(f"a {name} sample lies outside the trace")
+    level = np.interp(sample_times, time, np.asarray(wave, float)) / vdd
     if np.any((level > 0.2) & (level < 0.8)):
-        raise WaveformError("the comparator output is between levels when the integrator takes it")
-    return [int(high) for high in level >= 0.8]
+        raise WaveformError(f"the {name} is between levels at a sample time")
+    return level >= 0.8
+
+
+def code_trace(time, bits, vdd, sample_times):
+    """Code read from the bit voltages (iq6 first) at each sample time."""
+    if len(bits) != CODE_BITS:
+        raise WaveformError(f"{len(bits)} code bits, not {CODE_BITS}")
+    codes = np.zeros(np.size(sample_times), int)
+    for bit in bits:
+        codes = 2 * codes + logic_levels(time, bit, vdd, sample_times, "code bit")
+    return [int(code) for code in codes]
+
+
+def decision_signs(time, d, vdd, sample_times):
+    """Comparator decisions (1 for d high) at each sample time."""
+    return [int(high) for high in logic_levels(time, d, vdd, sample_times, "comparator output")]
 
 
 def trimmed_code(codes, decisions, span=SETTLED_SPAN):
