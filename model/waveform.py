@@ -2,6 +2,7 @@
 
 import math
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -164,3 +165,80 @@ def mean_phase(reference, divided):
         raise WaveformError("too few edges for a phase")
     nearest = divided[np.abs(divided[None, :] - reference[:, None]).argmin(axis=1)]
     return float(np.mean(nearest - reference))
+
+
+# I/Q ERROR AT THE PINS
+class IqError(NamedTuple):
+    fundamental_deg: float
+    rising_deg: float
+    falling_deg: float
+    midpoint_deg: float
+    periods: int
+
+
+def whole_periods(time, i_diff, start, stop):
+    """First and last rising edge of I inside start to stop, and the periods between them.
+    Every period must hold exactly one falling edge."""
+    rises, falls = crossings(time, i_diff, 0.0, "rise"), crossings(time, i_diff, 0.0, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 3:
+        raise WaveformError(f"{max(rises.size - 1, 0)} whole periods of I between {start:.4g} and {stop:.4g} s")
+    for first, last in zip(rises[:-1], rises[1:]):
+        if np.count_nonzero((falls > first) & (falls < last)) != 1:
+            raise WaveformError(f"the period of I from {first:.4g} s holds other than one falling edge")
+    return rises[0], rises[-1], rises.size - 1
+
+
+def fundamental(time, value, start, stop, f):
+    """Complex amplitude of value at f over start to stop, by the trapezoid rule with both ends interpolated."""
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
+    product = v * np.exp(-2j * np.pi * f * t)
+    return np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(t)) / (stop - start)
+
+
+def edge_skew_deg(time, i_diff, q_diff, start, stop, edge):
+    """Mean delay of each Q edge after the I edge of the same sense, in degrees of that period, less 90."""
+    edges_i, edges_q = crossings(time, i_diff, 0.0, edge), crossings(time, q_diff, 0.0, edge)
+    edges_i = edges_i[(edges_i >= start) & (edges_i <= stop)]
+    if edges_i.size < 2:
+        raise WaveformError(f"fewer than two {edge} edges of I in the window")
+    values = []
+    for first, last in zip(edges_i[:-1], edges_i[1:]):
+        inside = edges_q[(edges_q >= first) & (edges_q < last)]
+        if inside.size != 1:
+            raise WaveformError(f"a period of I without exactly one {edge} edge of Q")
+        values.append((inside[0] - first) / (last - first) * 360.0 - 90.0)
+    return float(np.mean(values))
+
+
+def iq_error(time, i_p, i_n, q_p, q_n, start, stop):
+    """I/Q error of differential pins over the whole periods of I between start and stop:
+    the phase by which the fundamental of Q lags that of I, less 90 degrees, beside the
+    same from rising edges, falling edges and the midpoints of both. Positive when Q
+    lags I by more than a quarter period."""
+    pins = [np.asarray(pin, float) for pin in (time, i_p, i_n, q_p, q_n)]
+    if len({pin.shape for pin in pins}) != 1 or pins[0].ndim != 1 or pins[0].size < 2:
+        raise WaveformError("time and the four pins need the same length of two or more")
+    if not all(np.all(np.isfinite(pin)) for pin in pins):
+        raise WaveformError("a pin sample is not a number")
+    time, i_p, i_n, q_p, q_n = pins
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"the window {start:.4g} to {stop:.4g} s is not inside the run")
+    i_diff, q_diff = i_p - i_n, q_p - q_n
+    first, last, periods = whole_periods(time, i_diff, start, stop)
+    f = periods / (last - first)
+    lag = np.angle(fundamental(time, i_diff, first, last, f) / fundamental(time, q_diff, first, last, f), deg=True)
+    error = (lag - 90.0 + 180.0) % 360.0 - 180.0
+    rising = edge_skew_deg(time, i_diff, q_diff, first, last, "rise")
+    falling = edge_skew_deg(time, i_diff, q_diff, first, last, "fall")
+    return IqError(float(error), rising, falling, 0.5 * (rising + falling), periods)
+
+
+def held_duty_pct(time, pin_p, pin_n, start, stop):
+    """Duty cycle of a differential pin pair over the whole periods between start and stop."""
+    time, difference = np.asarray(time, float), np.asarray(pin_p, float) - np.asarray(pin_n, float)
+    first, last, _ = whole_periods(time, difference, start, stop)
+    keep = (time >= first) & (time <= last)
+    return duty_pct(time[keep], difference[keep])

@@ -193,3 +193,31 @@ def test_mean_between_interpolates_both_ends():
     assert waveform.mean_between(time, value ** 2, 1.0, 2.0) == pytest.approx(2.5)
     with pytest.raises(WaveformError):
         waveform.mean_between(time, value, -1.0, 2.0)
+
+
+# I/Q ERROR ON THE FUNDAMENTAL
+def quadrature(duty_i, duty_q, error_deg, span=8e-9, step=0.2e-12, f=4.224e9):
+    """Squares whose high halves are centred a quarter period plus error_deg apart."""
+    period, time = 1 / f, np.arange(0.0, span, step)
+
+    def square_at(centre, duty):
+        phase = ((time - centre) * f + duty / 2) % 1.0
+        return np.where(phase < duty, 0.2, -0.2)
+
+    centre_i = 0.1e-9 + duty_i * period / 2
+    return time, square_at(centre_i, duty_i), square_at(centre_i + period * (0.25 + error_deg / 360), duty_q)
+
+
+@pytest.mark.parametrize("duty_i, duty_q, error", [(0.48, 0.52, 2.0), (0.52, 0.48, -3.0)])
+def test_iq_error_reads_the_fundamental_not_an_edge(duty_i, duty_q, error):
+    time, i, q = quadrature(duty_i, duty_q, error)
+    read = waveform.iq_error(time, i, -i, q, -q, 1e-9, 7.5e-9)
+    assert read.fundamental_deg == pytest.approx(error, abs=0.05)
+    assert read.midpoint_deg == pytest.approx(error, abs=0.05)
+    assert abs(read.rising_deg - error) > 3 and abs(read.falling_deg - error) > 3
+
+
+def test_iq_error_rejects_a_window_outside_the_run():
+    time, i, q = quadrature(0.5, 0.5, 1.0)
+    with pytest.raises(WaveformError):
+        waveform.iq_error(time, i, -i, q, -q, 1e-9, 9e-9)
