@@ -405,3 +405,68 @@ is the code after the last decision (T3), and the T2 check fails the bench.
 T5 and T6 stand as written: the chop rate belongs to the offset cancellation,
 and iqdet prints its ripple at the comparator input (1.26, 0.76 and 2.04 mV,
 0.043°, 0.026° and 0.070°).
+
+Review of the preset-switch change
+----------------------------------
+
+The change moves the loop filter's preset switches on C1 and C2 to thick-oxide
+sg13_hv_nmos devices whose gates swing to vdda through a level shifter inside
+lpf, which gains a vdda port. It also proposed a hold of 16 ctrl_clk cycles, an
+upward preset case, and limits for the four preset-level rows derived from the
+gain window and the relock row. One reviewer who had no part in it read only the
+specification and the change, and checked single kit devices in short ngspice
+runs (sg13_hv and sg13_lv devices through the kit's corner libraries, the five
+filter elements as ideal R and C in that fixture only, under a minute of CPU).
+
+We found the level shifter buildable from hv devices alone (an hv NMOS still
+gives 27 to 39 uA/um at 1.14 V of gate drive), the worst gate voltage of 2.625 V
+inside the 3.3 V rating, and the added capacitance smaller than today's
+transmission gates (42 fF against 139 fF off, which moves the 13.1 MHz pole to
+12.7 MHz). Leakage is at most 5 nA a switch at ff and 125 C, a static phase of
+0.08 ps. Today's figures reproduce: 43, 71 and 337 Ohm at typ, slow and slow
+and cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R-P1
+     - With 1.6 V of gate drive the hv NMOS is limited by mobility, so its on-resistance is highest at slow and hot. W = 100 um at 0.75 V and vdda 2.375 V reads 26.4, 35.2 and 50.3 Ohm at ss and -40, 27 and 125 C. A switch sized at slow and cold (53 um) reads 95 Ohm at slow
+     - serious
+     - Size at ss, 125 C, vdda 2.375 V and the 0.75 V level, about 110 um, and measure the row at slow and at slow and cold. No hv PMOS is then needed
+     - preset_switch row at every corner and at slow and cold
+   * - R-P2
+     - Charge injection at release is not read, because the bench reads at the logic's edge before the switch opens. With both switches at 101 um vtune steps -37 to -41 mV (about 900 ppm) and C2 keeps -3.8 to -6.6 mV, past the 5 mV level row. A pump enabled on the release edge sends its first pulses into vpre through the shifter's delay
+     - moderate
+     - A C1 switch of about 10 um (step -4.9 to -8.1 mV, C2 offset -2.2 to -4.2 mV), C2 and vtune read 100 ns after the switch gate has fallen, the offset counted inside the level row or cancelled by a half-width dummy, the pump enabled one ctrl_clk cycle after release, and the offset given to the model's relock start
+     - lpf and vpre benches reading after the gate falls; relock row
+   * - R-P3
+     - The limits of the preset rows cannot be derived from a calibration whose count length the plan leaves open. The plan names two 8192-cycle counts, the change 65536. At 138 MHz/V two counts of a 0.1 V step are 15 % at 8192 and 1.9 % at 65536. With the 50 uA pump step (5 to 6 %) and the secant read up to 32.5 mV from lock (6.2 to 8.6 %), a linear sum at 65536 is 14 to 16.5 % against the -15 % / +13 % window
+     - moderate
+     - State the count length and its clock as built (65536 reference cycles in the logic and the model), write the calibration's error budget as a table saying whether it is a linear or rss sum, and derive the preset rows from what is left
+     - model bench calibration and span rows
+   * - R-P4
+     - A 16-cycle hold is not needed once R-P1 is met. With 50 Ohm and 10 Ohm of vpre, the upward case needs 36 ns of slew at 1 mA and 24 ns of settling, 59 ns against 121 ns for 8 cycles. Sixteen cycles add 121 ns to every preset, 4 % of the relock row
+     - minor
+     - Keep 8 cycles unless the bench shows vpre needs more time after a level change, and state that time
+     - preset_settle row
+   * - R-P5
+     - The bench's starting points miss the worst case. C2 starts at 0 V at cold start, and 0 V to 0.75 V needs 49 ns of slew plus 6.6 time constants, 72 ns at 50 Ohm and 93 ns at 95 Ohm, against the 100 ns row
+     - minor
+     - Upward case from 0 V to 0.75 V and downward case from 0.95 V to 0.40 V, at slow, slow and cold, and fast and hot at low supply
+     - preset_settle row and the lpf bench
+   * - R-P6
+     - The preset now depends on vdda. At 0.75 V a 101 um switch reads 3.6 MOhm at vdda 1.4 V, 2.2 kOhm at 1.6 V and 92 Ohm at 2.0 V, so a preset during the vdda ramp does nothing unseen. With vdda up and vdd at 0 a cross-coupled shifter's output is undefined, so the switches can come up on
+     - minor
+     - A shifter output held low while vdd is absent, the first preset after vdda is up, and the rail order stated in the datasheet
+     - a power-up case for each rail order in the lpf bench
+   * - R-P7
+     - Tightening the four preset rows' limits in place revises a limit
+     - minor
+     - Leave the four rows as they are and add each derived figure as a new row where it is tighter
+     - the new rows
