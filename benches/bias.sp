@@ -73,5 +73,6 @@ foreach celsius 27 -40 125
 end
 echo "iref_drift_pct = $iref_drift"
 rusage everything
+shell python3 $ROOT/benches/cpu.py --ngspice
 .endc
 .end

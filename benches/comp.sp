@@ -75,5 +75,6 @@ foreach dvmv -10 -1 1 10
   echo "input_kick_mv_pp_$tag$&mag = $&kick_mv"
 end
 rusage everything
+shell python3 $ROOT/benches/cpu.py --ngspice
 .endc
 .end

@@ -89,5 +89,6 @@ echo "i_top_ua = $&i_top_ua"
 echo "i_top_min_ua = $&i_top_min_ua"
 echo "i_bottom_ua = $&i_bottom_ua"
 rusage everything
+shell python3 $ROOT/benches/cpu.py --ngspice
 .endc
 .end

@@ -77,5 +77,6 @@ echo "q_fb_late_fc = $&q_fb_late_fc"
 echo "q_ref_late_fc = $&q_ref_late_fc"
 echo "q_spread_fc = $&q_spread_fc"
 rusage everything
+shell python3 $ROOT/benches/cpu.py --ngspice
 .endc
 .end

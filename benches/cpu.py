@@ -7,10 +7,11 @@ import re
 import sys
 from pathlib import Path
 
-# ngspice 45 prints no CPU time. Its timing lines, "Total analysis time" among them, follow the
-# wall clock, so the last "Total elapsed time" (whole process, load and parse included) stands
-# in for CPU. It equals CPU while the run has a core to itself, as each signoff run does.
-ELAPSED = re.compile(r"^\s*Total elapsed time \(seconds\) = *(\S*)", re.M)
+# ngspice 45 prints no CPU time, and its timing lines follow the wall clock, which a loaded machine
+# stretches. So every deck ends its .control with "shell python3 $ROOT/benches/cpu.py --ngspice",
+# which reads the CPU time of the ngspice process above it from /proc and prints it in the log.
+CPU_LINE = "ngspice process CPU time (seconds) = {:.2f}"
+CPU = re.compile(r"^ngspice process CPU time \(seconds\) = *(\S*)", re.M)
 FIGURE = re.compile(r"^\s*cpu_s\s*=\s*(\S*)", re.M)
 
 
@@ -29,12 +30,13 @@ def number(text, what):
 
 
 def deck_seconds(log):
-    """Seconds of one ngspice run, from the last elapsed-time line of its log."""
-    found = [number(text, "ngspice's elapsed time") for text in ELAPSED.findall(log)]
+    """CPU seconds of one ngspice run, from the last CPU line of its log."""
+    found = [number(text, "ngspice's CPU time") for text in CPU.findall(log)]
     if not found:
-        raise CpuError("the log holds no 'Total elapsed time' line; end the deck's .control with 'rusage everything'")
+        raise CpuError("the log holds no 'ngspice process CPU time' line; end the deck's .control with "
+                       "'shell python3 $ROOT/benches/cpu.py --ngspice'")
     if any(later < earlier for earlier, later in zip(found, found[1:])):
-        raise CpuError("the elapsed times in the log go back, so it holds more than one ngspice run")
+        raise CpuError("the CPU times in the log go back, so it holds more than one ngspice run")
     return found[-1]
 
 
@@ -44,6 +46,36 @@ def printed_seconds(text, where):
     if len(found) != 1:
         raise CpuError(f"{where} printed cpu_s {len(found)} times")
     return number(found[0], f"cpu_s in {where}")
+
+
+# NGSPICE PROCESS
+def process_stat(pid, proc):
+    """Name, parent, and user and system clock ticks of one process."""
+    try:
+        text = (Path(proc) / str(pid) / "stat").read_text()
+    except OSError as error:
+        raise CpuError(f"process {pid}: {error}") from None
+    # The name sits in parentheses and may hold spaces or parentheses of its own.
+    try:
+        name = text[text.index("(") + 1:text.rindex(")")]
+        fields = text[text.rindex(")") + 2:].split()
+        return name, int(fields[1]), int(fields[11]), int(fields[12])
+    except (ValueError, IndexError):
+        raise CpuError(f"process {pid}: unreadable stat {text[:80]!r}") from None
+
+
+def ngspice_seconds(pid=None, proc="/proc", ticks=None):
+    """User and system CPU seconds of the nearest ngspice process above pid (this one by default)."""
+    pid = os.getpid() if pid is None else pid
+    ticks = ticks or os.sysconf("SC_CLK_TCK")
+    seen = set()
+    while pid > 1 and pid not in seen:
+        seen.add(pid)
+        name, parent, user, system = process_stat(pid, proc)
+        if name == "ngspice":
+            return (user + system) / ticks
+        pid = parent
+    raise CpuError("no ngspice process above this one")
 
 
 # SIGNOFF RUNS
@@ -92,7 +124,12 @@ def signoff_total(out):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="CPU seconds of a deck run, or summed over signoff runs")
     parser.add_argument("--sum", nargs="+", metavar="OUT", help="signoff output folders (build/signoff/NAME)")
+    parser.add_argument("--ngspice", action="store_true", help="print the CPU time of the ngspice process above")
     args = parser.parse_args(argv)
+
+    if args.ngspice:
+        print(CPU_LINE.format(ngspice_seconds()))
+        return 0
 
     if not args.sum:
         folder = os.environ.get("SIGNOFF_DIR")

@@ -94,5 +94,6 @@ echo "qload_ma = $&qload_ma"
 echo "c2c_vdda_ma = $&c2c_vdda_ma"
 echo "c2c_vdd_ma = $&c2c_vdd_ma"
 rusage everything
+shell python3 $ROOT/benches/cpu.py --ngspice
 .endc
 .end

@@ -116,5 +116,6 @@ echo "ripple_deg = $&ripple_deg"
 echo "out_cm_v = $&out_cm"
 echo "iqdet_ma = $&iqdet_ma"
 rusage everything
+shell python3 $ROOT/benches/cpu.py --ngspice
 .endc
 .end

@@ -85,5 +85,6 @@ let vmon_pull_mv = abs(vtune_20 - bare_20) * 1000
 echo "c2_preset_error_mv = $&preset_error_mv"
 echo "vmon_pull_mv = $&vmon_pull_mv"
 rusage everything
+shell python3 $ROOT/benches/cpu.py --ngspice
 .endc
 .end

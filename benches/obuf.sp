@@ -95,5 +95,6 @@ let obuf_vdd_ua = i_digital * 1e6
 echo "obuf_ma = $&obuf_ma"
 echo "obuf_vdd_ua = $&obuf_vdd_ua"
 rusage everything
+shell python3 $ROOT/benches/cpu.py --ngspice
 .endc
 .end

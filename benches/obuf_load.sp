@@ -54,5 +54,6 @@ let switch_off = gate_low_v - 0.6
 echo "switch_on_vgs = $&switch_on"
 echo "switch_off_vgs = $&switch_off"
 rusage everything
+shell python3 $ROOT/benches/cpu.py --ngspice
 .endc
 .end

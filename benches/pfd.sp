@@ -91,5 +91,6 @@ echo "reset_margin_ps = $&reset_margin_ps"
 echo "small_error_gain = $&small_error_gain"
 echo "up_hold_v = $&up_hold_v"
 rusage everything
+shell python3 $ROOT/benches/cpu.py --ngspice
 .endc
 .end

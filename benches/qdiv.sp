@@ -204,5 +204,6 @@ echo "tail_vce_max_v = $tail_vce_peak"
 echo "vbc_max_v = $tail_vbc"
 echo "i_qdiv_ma = $supply"
 rusage everything
+shell python3 $ROOT/benches/cpu.py --ngspice
 .endc
 .end

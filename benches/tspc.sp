@@ -93,5 +93,6 @@ foreach mhz 1056 1300 2000
 end
 echo "tspc_fmax_ghz = $fmax_ghz"
 rusage everything
+shell python3 $ROOT/benches/cpu.py --ngspice
 .endc
 .end

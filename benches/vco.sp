@@ -169,5 +169,6 @@ echo "tail_vbc_max_v = $&tail_vbc"
 echo "varactor_gate_peak_v = $&gate_peak"
 echo "i_vco_ma = $&i_vco_ma"
 rusage everything
+shell python3 $ROOT/benches/cpu.py --ngspice
 .endc
 .end

@@ -78,5 +78,6 @@ end
 echo "vmon_wrong_decisions = $wrong"
 echo "vtune_kick_mv_pp = $kick"
 rusage everything
+shell python3 $ROOT/benches/cpu.py --ngspice
 .endc
 .end

@@ -221,5 +221,6 @@ end
 echo "vpre_error_mv = $level_error"
 echo "vpre_step_error_pct = $step_error"
 rusage everything
+shell python3 $ROOT/benches/cpu.py --ngspice
 .endc
 .end
