@@ -1,13 +1,42 @@
 import os
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
 from model import characterise, spice
 
-needs_kit = pytest.mark.skipif(shutil.which("ngspice") is None or "PDK_ROOT" not in os.environ,
-                               reason="ngspice or the kit is not installed")
+KIT_INIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+
+
+def require_kit():
+    """These tests are the only check that the decks find their operating point without hints,
+    so a missing simulator or kit fails them instead of skipping them."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / KIT_INIT).is_file():
+        pytest.fail(f"the IHP SG13G2 kit is not under PDK_ROOT ({root or 'unset'})")
+
+
+@pytest.fixture
+def kit():
+    require_kit()
+
+
+def test_a_missing_simulator_or_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match="ngspice"):
+        require_kit()
+    monkeypatch.undo()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match="kit"):
+        require_kit()
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(pytest.fail.Exception, match="unset"):
+        require_kit()
+
 
 # The first Newton steps from zero bias print NaN warnings in every top deck, also in
 # those that converge, so a NaN counts only in the printed values.
@@ -46,7 +75,7 @@ echo "dn_v = $&v(dn)"
 """
 
 
-@needs_kit
+@pytest.mark.usefixtures("kit")
 @pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
 @pytest.mark.parametrize("fb", ["low", "high"])
 def test_pfd_rests_in_reset_under_shunts(corner, fb, tmp_path):
@@ -70,6 +99,7 @@ def top_op_deck(setting):
                         'echo "dn_v = $&v(xtop.dn)"\nrusage totcputime')
 
 
+@pytest.mark.usefixtures("kit")
 def test_top_op_deck_has_no_hints(tmp_path):
     setting = spice.Setting(by_hand="typ", folder=tmp_path)
     deck = top_op_deck(setting)
@@ -77,7 +107,7 @@ def test_top_op_deck_has_no_hints(tmp_path):
     assert deck.count("\nop\n") == 1
 
 
-@needs_kit
+@pytest.mark.usefixtures("kit")
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_top_op(corner, tmp_path):
     setting = spice.Setting(by_hand=corner, folder=tmp_path)
