@@ -7,7 +7,11 @@ watches lock and the tuning voltage, and runs the I/Q trim. It is
 SystemVerilog in rtl/, one module a file, and runs from ctrl_clk (66 MHz), which
 it makes itself by dividing ref_clk by four. Only the feedback counter runs on
 fb (264 MHz). Its count crosses to ctrl_clk as a stable bus, read four ctrl_clk
-cycles after the gate has closed.
+cycles after the gate has closed. The fb side answers the open gate with a
+level that ctrl_clk samples through two flip-flops, and a count is taken only
+if that level rose after the window started. A window in which fb has stopped
+therefore reads zero, even when fb stopped with the gate open and left its
+last count on the bus.
 
 ================= ===================== ================================================
 Module            File                  Function
@@ -93,7 +97,8 @@ With the loop closed the counter runs 256-cycle windows back to back. Four
 windows in a row within one count of 256 declare lock. A window three or more
 counts off drops lock, and the loop is preset to the stored level and closed
 again at the same code. A window two counts off neither drops lock nor counts
-toward it. If lock has not returned 20 us after the loop was preset, the whole
+toward it. A stopped oscillator reads zero from the first window opened after
+it stopped, so lock drops at the end of that window at the latest. If lock has not returned 20 us after the loop was preset, the whole
 search and calibration run again.
 
 A slow drift can rail the loop while the count still looks locked (900 ppm off
@@ -194,9 +199,23 @@ tests/logic/harness.sv and closes its loops around a Python plant
 (tests/logic/plant.py). We model the following:
 
 - The oscillator at 9.100 GHz - 20.3 MHz a code at 0.575 V (typ), with slow
-  (8.800 GHz, 19.5 MHz a code, gain 0.87) and fast (9.550 GHz, 21.0 MHz a code,
-  gain 0.95) tables. K_VCO(v) = 190 - 1800 (v - 0.60)^2 MHz/V times the
-  corner's gain, so 150 MHz/V at 0.45 V, 189 at 0.575 V and 172 at 0.70 V.
+  (8.800 GHz, 19.5 MHz a code) and fast (9.550 GHz, 21.0 MHz a code) tables.
+  K_VCO(v) is the tangent of the model bench's tuning curve at each corner,
+  typed in every 25 mV from 0.375 V to the curve's end near 0.66 V. It is
+  linear between those points and flat beyond them, as the model's curve goes
+  on along its end tangent. The figures below come from signoff sim, schematic,
+  model bench at each corner, on the circuits of commit abde268. K_VCO is in
+  MHz/V, and the lock span is the bench's span_low_v to span_high_v, the lock
+  voltages the search can leave at its code.
+
+  ====== ======= ======= ======= ================ ================
+  Corner 0.45 V  0.575 V 0.65 V  curve's end      lock span
+  ====== ======= ======= ======= ================ ================
+  typ    180.7   162.0   118.3   106.3 at 0.661 V 0.493 to 0.661 V
+  slow   179.7   162.3   118.9   104.4 at 0.663 V 0.500 to 0.663 V
+  fast   171.0   151.4   118.5   107.5 at 0.661 V 0.510 to 0.647 V
+  ====== ======= ======= ======= ================ ================
+
 - A preset settles first-order with 20 ns. A closed loop with its lock point
   inside the pump's 0.40 to 0.75 V follows model.loop.settle() for 264
   reference cycles from the preset, then the filter's 0.44 us pole. A lock
@@ -229,21 +248,33 @@ search_sweep            carrier swept across one band step in 1 MHz steps, fb
                         is within one 2048-cycle count of the nearest and locks
                         inside the vmon window
 lock_point_levels       host-held codes locking at 0.50, 0.55, 0.60 and 0.64 V
-                        with the recount forced one count low, exact and high:
-                        levels -5 and -1, and +1 and +5, at the ends, and centred
-                        within 12.5 mV between
+                        with the recount forced one count low, exact and high.
+                        At the ends the residual matches the plant within one
+                        count and the levels follow from it by the rule, clipped
+                        to the window (-5 and -1 at 0.50 V, 0 and +4 at 0.64 V).
+                        Between them the levels are centred within 12.5 mV
+lock_span_ends          a host-held code locking at each end of the lock span
+                        at typ, slow and fast: lock, no cal_fail, pump code
+                        from the count difference and in use, loop gain at lock
+                        within 0.85 to 1.13, the loop settled on the span's end
+                        inside the vmon window
 calibration             table entry 10 overridden and entry 40 overridden then
                         released: every other entry takes the pump code, at two
                         residuals and with the count difference forced two low
                         and two high. vmon held above 0.70 V through the
                         calibration presets must not move the code
-railed_drift            band drifting over 40 us until the code would rail
-                        900 ppm low: lock drops on vmon with every window within
-                        one count, the code steps down one, the loop relocks
-                        within 20 us on the calibrated entry
+railed_drift            locked at 0.62 V, the band drifting over 40 us until the
+                        code would rail 900 ppm low: lock drops on vmon with
+                        every window within one count, the code steps down one,
+                        the loop relocks within 20 us on the calibrated entry
 relock                  fb offset by 1.75 counts a window keeps lock. By 4.5
                         counts it drops lock, which returns at the same code,
                         without a search, within 20 us
+stopped_fb              fb stopped 2.5, 1.5 and 0.5 fb periods before a locked
+                        window's gate closes, and 0.5 and 1.5 after: lock drops
+                        within two windows, every window opened after the stop
+                        reads zero, lock stays low while fb is stopped and
+                        returns at the same code once fb runs again
 unreachable             carrier 40 MHz above and below the bank: cal_fail, cause,
                         end code, loop open, table unchanged. fb stopped: cal_fail
 reset_mid_run           reset during the calibration and while locked: outputs at
@@ -267,30 +298,54 @@ counting against known answers.
 Results
 -------
 
-From `signoff sim signoff/mahiq.toml logic` and from tests/logic/run.py by
-hand, RTL in Icarus Verilog 13 around the plant above. The CPU time depends on
-the load of the machine:
+From `signoff sim signoff/mahiq.toml logic` on the RTL and plant of this
+revision, in Icarus Verilog 13. Earlier runs of the same bench took 64 to
+107 s of CPU, depending on the load of the machine:
 
 ==================== ========
 Figure               Value
 ==================== ========
-cases                9
-checks               230
+cases                11
+checks               312
 failures             0
 unknown_outputs      0
 reset_value_errors   0
-cpu_s                64 to 107
+cpu_s                102.6
 ==================== ========
 
 Cold start to lock takes 606 us of model time at every corner. Most of it is
 the two 65536-cycle calibration counts (496 us) and the 16384-cycle recount
 (62 us), so the cold-start budget of 150 us no longer holds with them. The
-calibrated loop gain at lock is 0.99 to 1.06 across the three corners, and the
-pump codes are 6, 8 and 7 at typ, slow and fast. Relock takes 5.3 us from a loss
-of lock and 4.9 us from a drift step, most of it the 2 us settle and four lock
-windows.
+calibrated loop gain at lock is 0.97, 1.06 and 1.04 at typ, slow and fast, with
+pump codes 7, 8 and 8. Relock takes 5.3 us from a loss of lock and 4.7 us from
+a drift step, most of it the 2 us settle and four lock windows.
+
+At the ends of the lock span the calibrated gain is:
+
+====== ======= ===== ========= ======== ===== =========
+Corner Low end Gain  Pump code High end Gain  Pump code
+====== ======= ===== ========= ======== ===== =========
+typ    0.493 V 1.035 7         0.661 V  0.875 11
+slow   0.500 V 1.023 7         0.663 V  0.860 11
+fast   0.510 V 1.039 8         0.647 V  0.920 10
+====== ======= ===== ========= ======== ===== =========
+
+The pump is ideal here (150 + 50 k uA), so these figures carry the
+calibration's own error and not the pump's spread. The high end runs low
+because the gain falls across the upper calibration level. The recount turns
+its residual into a voltage at 170 MHz/V, and near 0.64 V the curve gives
+120 to 150 MHz/V, so the estimate lags the lock point. A lock at 0.64 V reads
+a residual of -18 and centres the levels on 0.625 V, 15 mV below it.
+
+With fb stopped around the end of a locked window, the window holding the stop
+reads 0 to 4 counts short and the next one reads zero, so lock drops within
+two windows. With the first form of the counter a stop 0.5 fb periods before
+the gate closed left a count of 254 on the bus for every later window, and lock
+was never dropped (doc/failures/logic.rst). Lock returns 4.4 us after fb runs
+again, at the same code.
 
 The planted fault tests/faults/logic_calibration_one_entry.patch writes only
 the chosen code's entry. The bench then reports 5 failures: the four table
 checks of the calibration case, and the drift case, whose new code runs on the
-reset entry.
+reset entry. The drift case locks at 0.62 V, where the calibrated code (9)
+differs from the reset entry (7), because at 0.575 V both are 7.

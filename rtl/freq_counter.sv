@@ -64,23 +64,23 @@ module freq_counter (
   );
 
   // RESULT
-  // A window whose gate never reached the fb side (oscillator stopped) reads zero, not the
-  // previous window's count, which would still sit on the bus.
-  logic [1:0] seen_sync;
-  logic       reached;
+  // A window counts only if seen rose after its start. An fb that stopped with the gate open
+  // leaves seen high and its last count on the bus, and such a window must read zero.
+  logic [2:0] seen_sync;
+  logic       fresh;
 
   always_ff @(posedge ctrl_clk or negedge rst_n)
     if (!rst_n) begin
-      seen_sync <= 2'b00;
-      reached   <= 1'b0;
+      seen_sync <= 3'b000;
+      fresh     <= 1'b0;
       done      <= 1'b0;
       count     <= '0;
     end else begin
-      seen_sync <= {seen_sync[0], seen};
+      seen_sync <= {seen_sync[1:0], seen};
       done      <= waiting && hold == 3'd1;
-      if (start && !busy)      reached <= 1'b0;
-      else if (seen_sync[1])   reached <= 1'b1;
-      if (waiting && hold == 3'd1) count <= reached ? fb_count : 17'd0;
+      if (start && !busy)                    fresh <= 1'b0;
+      else if (seen_sync[1] && !seen_sync[2]) fresh <= 1'b1;
+      if (waiting && hold == 3'd1) count <= fresh ? fb_count : 17'd0;
     end
 
 endmodule

@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
+import plant  # noqa: E402
 import run  # noqa: E402
 import synth  # noqa: E402
 
@@ -148,3 +149,36 @@ def test_synthesis_check_stops_on_a_latch(tmp_path, body):
         f"module latchy (input logic enable, input logic d, output logic q);\n  {body}\nendmodule\n")
     code, _ = synth.synthesise([tmp_path / "latch.sv"], "latchy", tmp_path)
     assert code != 0
+
+
+# PLANT
+def test_gain_follows_the_knots_and_stays_flat_beyond_them():
+    typ = plant.CORNERS["typ"]
+    assert typ.k_vco(0.575) == pytest.approx(162.0e6)
+    assert typ.k_vco(0.5875) == pytest.approx(0.5 * (162.0e6 + 153.4e6))
+    assert typ.k_vco(0.30) == pytest.approx(173.3e6)
+    assert typ.k_vco(0.75) == pytest.approx(106.3e6)
+    # The measured gain falls toward 0.70 V at every corner.
+    for corner in plant.CORNERS.values():
+        assert corner.k_vco(0.70) < 0.75 * corner.k_vco(0.575) < corner.k_vco(0.45)
+
+
+def test_tuning_is_the_integral_of_the_gain():
+    typ = plant.CORNERS["typ"]
+    assert typ.tuning(plant.V_MID) == 0.0
+    assert typ.tuning(0.600) == pytest.approx(0.5 * (162.0e6 + 153.4e6) * 0.025)
+    assert typ.tuning(0.550) == pytest.approx(-0.5 * (167.5e6 + 162.0e6) * 0.025)
+    assert typ.tuning(0.70) - typ.tuning(0.6605) == pytest.approx(106.3e6 * 0.0395)
+    assert typ.tuning(0.30) - typ.tuning(0.375) == pytest.approx(-173.3e6 * 0.075)
+    for v in (0.33, 0.41, 0.5875, 0.655, 0.72):
+        slope = (typ.tuning(v + 1e-6) - typ.tuning(v - 1e-6)) / 2e-6
+        assert slope == pytest.approx(typ.k_vco(v), rel=1e-4)
+
+
+def test_oscillator_locks_where_the_tuning_puts_the_carrier():
+    for name, corner in plant.CORNERS.items():
+        for v_lock in corner.span:
+            probe = plant.Oscillator(corner)
+            oscillator = plant.Oscillator(corner, plant.F_LOCK - probe.frequency(32, v_lock))
+            assert oscillator.lock_voltage(32) == pytest.approx(v_lock, abs=1e-6), name
+            assert oscillator.frequency(32, v_lock + 0.01) > plant.F_LOCK > oscillator.frequency(32, v_lock - 0.01)

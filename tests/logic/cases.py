@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -39,6 +40,14 @@ def now():
 
 def signed8(value):
     return value - 256 if value & 0x80 else value
+
+
+def centre_level(residual):
+    """Centre level from a 16384-cycle residual: v_est = 0.575 V - e 0.5156 MHz / 170 MHz/V, rounded
+    to 25 mV steps with halves away from 0.575 V, clipped to -3..+3."""
+    v_est = V_MID - residual * FB_COUNT_16384 * N_DIV / K_NOM
+    step = min(3, math.floor(abs(v_est - V_MID) / 0.025 + 0.5))
+    return step if v_est > V_MID else -step
 
 
 def pump_code(gain_count):
@@ -412,13 +421,51 @@ async def lock_point_levels(dut):
             centre = preset_step(int(dut.dut.control.level.value))
             centre_v = preset_level(int(dut.dut.control.level.value))
             if v_lock in (0.50, 0.64):
-                want = (-5, -3) if v_lock == 0.50 else (1, 3)
-                case.check(f"levels clipped to the window{label}", (low, centre) == want,
-                           f"low level {low}, centre {centre}")
+                # Where the gain falls from 170 MHz/V the estimate lags the lock point, so the end
+                # levels follow from the residual the logic read, which must match the plant.
+                residual = signed8(await bench.read(RESIDUAL))
+                expected = (bench.plant.oscillator.frequency(32, V_MID) - F_LOCK) / (N_DIV * FB_COUNT_16384) + forced
+                case.check(f"recount residual matches the oscillator{label}", abs(residual - expected) <= 1.0,
+                           f"{residual} against {expected:.2f}")
+                want = centre_level(residual)
+                case.check(f"end levels from the residual, clipped to the window{label}",
+                           (low, centre) == (want - 2, want), f"low level {low}, centre {centre}, residual {residual}")
             else:
                 case.check(f"levels centred within 12.5 mV{label}", abs(centre_v - v_lock) <= 12.5e-3 + 1e-9,
                            f"centre {centre_v:.4f} V, low level {low}")
                 case.check(f"low level four steps under the high{label}", low == centre - 2, f"{low}, {centre}")
+            bench.rules(label)
+    case.finish()
+
+
+@cocotb.test()
+async def lock_span_ends(dut):
+    """A held code locking at each end of the lock span that the search can leave, at every corner."""
+    case = Case("lock_span_ends")
+    bench = Bench(dut, case)
+    for corner in ("typ", "slow", "fast"):
+        probe = Plant(corner).oscillator
+        for v_lock in probe.corner.span:
+            label = f" ({corner}, {v_lock:.3f} V)"
+            await bench.start(corner, F_LOCK - probe.frequency(32, v_lock), writes=[(CODE_OVR, 0x80 | 32)])
+            taken = await bench.lock()
+            case.check(f"locks within 650 us{label}", taken is not None,
+                       "no lock" if taken is None else f"{1e6 * taken:.1f} us")
+            if taken is None:
+                continue
+            status = await bench.read(STATUS)
+            case.check(f"status reads locked, no cal_fail{label}", status & 0x3 == 0x1, f"status {status:#04x}")
+            gain_code = await bench.read(PUMP) >> 4
+            difference = await bench.read(GAIN_COUNT)
+            case.check(f"pump code from the count difference{label}", gain_code == pump_code(difference),
+                       f"code {gain_code} from {difference} counts, expected {pump_code(difference)}")
+            case.check(f"pump set from the table{label}", int(dut.icp.value) == gain_code,
+                       f"icp {int(dut.icp.value)}, calibrated {gain_code}")
+            bench.gain_window(gain_code, label)
+            await bench.hold(2e-6)
+            case.check(f"settles on the span's end{label}", abs(bench.plant.v - v_lock) < 2e-3,
+                       f"{bench.plant.v:.4f} V")
+            bench.lock_point(label)
             bench.rules(label)
     case.finish()
 
@@ -473,12 +520,16 @@ async def railed_drift(dut):
     """A loop drifting until it rails 900 ppm off drops lock on vmon, steps the code toward mid and relocks."""
     case = Case("railed_drift")
     bench = Bench(dut, case)
-    await bench.start("typ")
+    # Locked at 0.62 V the calibrated pump code differs from the reset entry's 7, so a new code
+    # left on an uncalibrated entry shows.
+    probe = Plant("typ").oscillator
+    await bench.start("typ", F_LOCK - probe.frequency(32, 0.62))
     case.check("locks", await bench.lock() is not None)
     await bench.hold(2e-6)
     code = int(dut.bank.value)
     relocks = await bench.read(RELOCKS)
     gain_code = await bench.read(PUMP) >> 4
+    case.check("calibrated pump code differs from the reset entry", gain_code != 7, f"{gain_code}")
 
     # The band drifts down over 40 us until the code would rail 900 ppm low, as on a warm-up.
     oscillator = bench.plant.oscillator
@@ -554,6 +605,57 @@ async def relock(dut):
     case.check("relocks at the stored code without a search", int(dut.bank.value) == code and SEARCH not in states,
                f"code {int(dut.bank.value)}, states {sorted(states)}")
     case.check("counted as a relock", await bench.read(RELOCKS) == relocks + 1)
+    bench.rules()
+    case.finish()
+
+
+@cocotb.test()
+async def stopped_fb(dut):
+    """fb stopping around the end of a locked window drops lock within two windows, and lock returns with fb."""
+    case = Case("stopped_fb")
+    bench = Bench(dut, case)
+    await bench.start("typ")
+    case.check("locks", await bench.lock() is not None)
+    gate = dut.dut.counter.gate
+    window = 256 / F_REF
+    for periods in (-2.5, -1.5, -0.5, 0.5, 1.5):
+        label = f" ({periods:+.1f} fb periods from the close)"
+        held = await bench.until(lambda: int(dut.lock.value) == 1, RELOCK_LIMIT)
+        await bench.hold(2e-6)
+        if held is None or not int(dut.lock.value):
+            case.check(f"locked before the stop{label}", False)
+            continue
+        code = int(dut.bank.value)
+        fb_period = 1 / bench.plant.fb_hz(code)
+
+        # The gate closes 64 ctrl_clk cycles after it opens, and fb stops that far from the close.
+        await RisingEdge(gate)
+        opened = now()
+        await Timer(round((window + periods * fb_period) * 1e12), "ps")
+        bench.plant.running = False
+        bench.drive()
+        stopped = now()
+        bench.windows.clear()
+        dropped = await bench.until(lambda: int(dut.lock.value) == 0, 3 * window, 5e-9)
+        errors = [error for _, error in bench.windows]
+        closed = stopped - opened - window
+        case.check(f"stop placed{label}", abs(closed - periods * fb_period) < 0.1 * fb_period,
+                   f"{closed / fb_period:+.2f} periods")
+        case.check(f"lock dropped within two windows{label}", dropped is not None and len(errors) <= 2,
+                   f"window errors {errors}")
+        await bench.hold(3e-6)
+        case.check(f"lock stays low while fb is stopped{label}", int(dut.lock.value) == 0)
+
+        # A window done 68 ctrl_clk cycles after the stop opened after it.
+        later = [error for done, error in bench.windows if done > stopped + 69 * 4 / F_REF]
+        case.check(f"every window opened after the stop reads zero{label}", later and set(later) == {-256},
+                   f"window errors {[error for _, error in bench.windows]}")
+
+        bench.plant.running = True
+        bench.drive()
+        back = await bench.until(lambda: int(dut.lock.value) == 1, RELOCK_LIMIT)
+        case.check(f"relocks at the same code once fb runs{label}", back is not None and int(dut.bank.value) == code,
+                   "no lock" if back is None else f"{1e6 * back:.1f} us, code {code} to {int(dut.bank.value)}")
     bench.rules()
     case.finish()
 

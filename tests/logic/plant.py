@@ -35,22 +35,58 @@ class Corner:
     name: str
     f_code0: float      # Hz at code 0 and 0.575 V
     band_step: float    # Hz a code
-    k_scale: float      # oscillator gain against typ
+    gains: tuple        # (V, MHz/V) knots of the oscillator gain
+    span: tuple         # lock voltages the search can leave at the searched code
 
     def k_vco(self, v):
-        """Oscillator gain in Hz/V, 189 MHz/V at 0.575 V falling to 150 at 0.45 V and 172 at 0.70 V (typ)."""
-        return self.k_scale * (190e6 - 1800e6 * (v - 0.60) ** 2)
+        """Oscillator gain in Hz/V, linear between the knots and flat beyond the end ones."""
+        knots = self.gains
+        if v <= knots[0][0]:
+            return knots[0][1] * 1e6
+        for (v_low, k_low), (v_high, k_high) in zip(knots, knots[1:]):
+            if v <= v_high:
+                return 1e6 * (k_low + (k_high - k_low) * (v - v_low) / (v_high - v_low))
+        return knots[-1][1] * 1e6
+
+    def gained(self, v):
+        """Integral of k_vco from the first knot to v."""
+        first, last = self.gains[0][0], self.gains[-1][0]
+        if v <= first:
+            return self.k_vco(v) * (v - first)
+        total = 0.0
+        for (v_low, _), (v_high, _) in zip(self.gains, self.gains[1:]):
+            top = min(v, v_high)
+            total += 0.5 * (self.k_vco(v_low) + self.k_vco(top)) * (top - v_low)
+            if v <= v_high:
+                return total
+        return total + self.k_vco(v) * (v - last)
 
     def tuning(self, v):
-        """Frequency gained from 0.575 V to v, the integral of k_vco."""
-        cube = (v - 0.60) ** 3 - (V_MID - 0.60) ** 3
-        return self.k_scale * (190e6 * (v - V_MID) - 600e6 * cube)
+        """Frequency gained from 0.575 V to v."""
+        return self.gained(v) - self.gained(V_MID)
 
+
+# OSCILLATOR GAIN
+# Tangents of the model bench's tuning curve at the searched code (signoff sim, schematic, model bench
+# at each corner, circuits of commit abde268), read from its degree 5 fit every 25 mV. The fit ends
+# where the curve's points do, near 0.66 V, and the model goes on along the end tangent beyond it, as
+# k_vco does here. The span is the bench's span_low_v and span_high_v.
+GAINS = {
+    "typ": ((0.375, 173.3), (0.400, 180.0), (0.425, 181.8), (0.450, 180.7), (0.475, 178.1), (0.500, 175.0),
+            (0.525, 171.5), (0.550, 167.5), (0.575, 162.0), (0.600, 153.4), (0.625, 139.8), (0.650, 118.3),
+            (0.6605, 106.3)),
+    "slow": ((0.375, 189.9), (0.400, 186.8), (0.425, 183.2), (0.450, 179.7), (0.475, 176.6), (0.500, 173.9),
+             (0.525, 171.2), (0.550, 167.7), (0.575, 162.3), (0.600, 153.7), (0.625, 139.9), (0.650, 118.9),
+             (0.6628, 104.4)),
+    "fast": ((0.375, 172.2), (0.400, 176.0), (0.425, 174.8), (0.450, 171.0), (0.475, 166.4), (0.500, 162.0),
+             (0.525, 158.4), (0.550, 155.1), (0.575, 151.4), (0.600, 145.7), (0.625, 135.6), (0.650, 118.5),
+             (0.6612, 107.5)),
+}
 
 CORNERS = {
-    "typ": Corner("typ", 9.100e9, 20.3e6, 1.00),
-    "slow": Corner("slow", 8.800e9, 19.5e6, 0.87),
-    "fast": Corner("fast", 9.550e9, 21.0e6, 0.95),
+    "typ": Corner("typ", 9.100e9, 20.3e6, GAINS["typ"], (0.4930, 0.6605)),
+    "slow": Corner("slow", 8.800e9, 19.5e6, GAINS["slow"], (0.5002, 0.6628)),
+    "fast": Corner("fast", 9.550e9, 21.0e6, GAINS["fast"], (0.5101, 0.6473)),
 }
 
 

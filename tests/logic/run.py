@@ -15,8 +15,8 @@ HERE = ROOT / "tests" / "logic"
 RTL = [ROOT / "rtl" / f"{name}.sv" for name in
        ("mahiq_logic", "clock_reset", "fb_counter", "freq_counter", "lock_detector", "sequencer", "registers",
         "iq_integrator")]
-CASES = ["cold_start", "search_sweep", "lock_point_levels", "calibration", "railed_drift", "relock", "unreachable",
-         "reset_mid_run", "registers_while_locked"]
+CASES = ["cold_start", "search_sweep", "lock_point_levels", "lock_span_ends", "calibration", "railed_drift", "relock",
+         "stopped_fb", "unreachable", "reset_mid_run", "registers_while_locked"]
 
 
 class BenchError(Exception):
