@@ -299,8 +299,9 @@ Results
 -------
 
 From `signoff sim signoff/mahiq.toml logic` on the RTL and plant of this
-revision, in Icarus Verilog 13. Earlier runs of the same bench took 64 to
-107 s of CPU, depending on the load of the machine:
+revision, in Icarus Verilog 13. The CPU time depends on the load of the
+machine. Two runs of this revision took 102.6 and 111.4 s, and earlier
+revisions 64 to 107 s:
 
 ==================== ========
 Figure               Value
@@ -310,7 +311,7 @@ checks               312
 failures             0
 unknown_outputs      0
 reset_value_errors   0
-cpu_s                102.6
+cpu_s                111.4
 ==================== ========
 
 Cold start to lock takes 606 us of model time at every corner. Most of it is
