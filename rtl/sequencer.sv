@@ -347,7 +347,8 @@ module sequencer #(
             end
 
           // CLOSING THE LOOP
-          // The pump stays off for as long as the preset holds the filter.
+          // The pump stays off for as long as the preset holds the filter, and one cycle
+          // longer, so that its first pulses never reach vpre while the switches turn off.
           CLOSE:
             if (entry) begin
               preset        <= 1'b1;
@@ -358,13 +359,16 @@ module sequencer #(
               timer         <= 11'(PRESET_CYCLES);
             end else if (timer == 11'd0) begin
               preset <= 1'b0;
-              cp_en  <= 1'b1;
               state  <= SETTLE;
             end
 
           SETTLE:
-            if (entry)               timer <= 11'(SETTLE_CYCLES);
-            else if (timer == 11'd0) state <= CHECK;
+            if (entry) begin
+              timer <= 11'(SETTLE_CYCLES);
+              cp_en <= 1'b1;
+            end else if (timer == 11'd0) begin
+              state <= CHECK;
+            end
 
           CHECK:
             if (entry) begin
