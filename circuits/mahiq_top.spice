@@ -28,7 +28,7 @@ xsdiv f528 fb vdd vss sdiv
 * PUMP AND FILTER
 xpfd ref_clk fb up dn vdd vss pfd
 xcp up dn cp_out icp0 icp1 icp2 icp3 cp_en iref vdd vss cp
-xlpf cp_out vtune preset vpre vdd vss lpf
+xlpf cp_out vtune preset vpre vdd vdda vss lpf
 xvpre psel0 psel1 psel2 psel3 vbn vpre vdd vss vpre
 xvmon vtune ctrl_clk above below vdd vss vmon
 .ends

@@ -633,7 +633,7 @@ def settling_deck(setting, found, port_capacitance, stop, first_reference):
 
     lines += ["",
               "* TRANSISTOR BLOCKS", "xbias vbn iref vdda vdd 0 bias", "xpfd ref_clk fb up dn vdd 0 pfd",
-              "xcp up dn cp_out icp0 icp1 icp2 icp3 cp_en iref vdd 0 cp", "xlpf cp_out vtune preset vpre vdd 0 lpf",
+              "xcp up dn cp_out icp0 icp1 icp2 icp3 cp_en iref vdd 0 cp", "xlpf cp_out vtune preset vpre vdd vdda 0 lpf",
               vpre_line, "xvmon vtune ctrl_clk above below vdd 0 vmon", "",
               "* OSCILLATOR TUNING PORT",
               " ".join([port[0] + "_port", "vtune", "varactor", "0", *port[4:]]),
@@ -670,16 +670,16 @@ def settling_anchor(waves, vdd, curve):
 
 
 def lpf_elements(netlist_text):
-    """Instance lines of the filter's five elements and its C2 preset switches, from the lpf subcircuit."""
+    """Instance lines of the filter's five elements and its C2 preset switch, from the lpf subcircuit."""
     found = re.search(r"(?ms)^\.subckt\s+lpf\b.*?^\.ends", netlist_text)
     if not found:
         raise SpiceError("no lpf subcircuit in the netlist")
     lines = {}
     for line in found.group(0).split("\n"):
         words = line.split("$")[0].split()
-        if words and words[0].lower() in ("xc1", "xr2", "xc2", "xr3", "xc3", "xsn2", "xsp2"):
+        if words and words[0].lower() in ("xc1", "xr2", "xc2", "xr3", "xc3", "xswitch2"):
             lines[words[0].lower()] = words
-    missing = [name for name in ("xc1", "xr2", "xc2", "xr3", "xc3", "xsn2", "xsp2") if name not in lines]
+    missing = [name for name in ("xc1", "xr2", "xc2", "xr3", "xc3", "xswitch2") if name not in lines]
     if missing:
         raise SpiceError(f"the lpf subcircuit has no {', '.join(missing)}")
     return lines
@@ -799,7 +799,7 @@ class Corner:
             lines += [f"vicp{n} icp{n} 0 {level * s.vdd}" for n, level in enumerate(bits(pump_code, 4))]
             lines += [f"vbank{bit} bank{bit} 0 {level * s.vdd}" for bit, level in enumerate(bits(code, 6))]
             lines += ["xbias vbn iref vdda vdd 0 bias", "xcp up dn cp_out icp0 icp1 icp2 icp3 en iref vdd 0 cp",
-                      "xlpf cp_out vtune preset vpre vdd 0 lpf",
+                      "xlpf cp_out vtune preset vpre vdd vdda 0 lpf",
                       "xvpre " + " ".join(vpre[name] for name in subckt_ports(s.netlist_text, "vpre")) + " vpre",
                       "xvmon vtune ctrl_clk above below vdd 0 vmon", "xcoil tank_p tank_n vdda 0 coil",
                       "xvco tank_p tank_n vtune bank0 bank1 bank2 bank3 bank4 bank5 vbn vdda 0 vco",
@@ -896,7 +896,7 @@ class Corner:
             *[f"vicp{n} icp{n} 0 {level * s.vdd}" for n, level in enumerate(bits(code, 4))],
             f"ven en 0 {s.vdd}", "vpreset preset_src 0 0", "rpreset preset_src preset 1k",
             "xpfd ref fb up dn vdd 0 pfd", "xcp up dn pump_out icp0 icp1 icp2 icp3 en iref vdd 0 cp",
-            "vprobe pump_out out 0", "xlpf out vtune preset vpre vdd 0 lpf",
+            "vprobe pump_out out 0", "xlpf out vtune preset vpre vdd vdda 0 lpf",
             "xvpre " + " ".join(vpre[name] for name in subckt_ports(s.netlist_text, "vpre")) + " vpre",
             f".ic v(out)={v_out} v(xlpf.nz)={v_out} v(vtune)={v_out}", ".option reltol=2e-4",
             f".tran 5p {stop:.6e} 0 40p", ".control", "set num_threads=1", "run",
@@ -922,7 +922,8 @@ class Corner:
         s = self.setting
         found = lpf_elements(s.netlist_text)
         lines = ["filter elements", f'.include "{s.header}"', f'.include "{s.netlist}"',
-                 "vsup_d vdd 0 {vdd}", f"vlevel level 0 {V_PRESET}", f"vprobe probe 0 {V_PRESET + 0.01}"]
+                 "vsup_d vdd 0 {vdd}", "vsup_a vdda 0 {vdda}", f"vlevel level 0 {V_PRESET}",
+                 f"vprobe probe 0 {V_PRESET + 0.01}"]
         for name in ("xr2", "xr3"):
             words = found[name]
             lines += [f"v_{name} {name}_a 0 dc 1", " ".join([words[0], f"{name}_a", "0", "0", *words[4:]])]
@@ -930,10 +931,9 @@ class Corner:
             words = found[name]
             lines += [f"v_{name} {name}_a 0 dc 0 ac 1", " ".join([words[0], f"{name}_a", "0", *words[3:]])]
 
-        # C2 preset switch between a probe 10 mV above the level and the level, gates driven on
-        sn, sp = found["xsn2"], found["xsp2"]
-        lines += [" ".join([sn[0], "probe", "vdd", "level", "0", *sn[5:]]),
-                  " ".join([sp[0], "probe", "0", "level", "vdd", *sp[5:]])]
+        # C2 preset switch between a probe 10 mV above the level and the level, gate driven from vdda
+        switch = found["xswitch2"]
+        lines += [" ".join([switch[0], "probe", "vdda", "level", "0", *switch[5:]])]
         lines += [".control", "set num_threads=1", "op",
                   "let r2 = -1 / i(v_xr2)", "let r3 = -1 / i(v_xr3)", "let r_preset = -0.01 / i(vprobe)",
                   'echo "r2 = $&r2"', 'echo "r3 = $&r3"', 'echo "r_preset = $&r_preset"',

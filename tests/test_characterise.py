@@ -700,14 +700,14 @@ VPRE_TEXT = """.subckt vpre sel0 sel1 sel2 sel3 vbn out vdd vss
 """
 
 
-LPF_TEXT = """.subckt lpf in vtune preset vpre vdd vss
+LPF_TEXT = """.subckt lpf in vtune preset vpre vdd vdda vss
 xc1 in vss cap_cmim w=32u l=32.4u                      $ 1.56 pF
 xr2 in nz vss rppd w=1u l=30.87u                        $ 8 kOhm
 xc2 nz vss cap_cmim w=204u l=204.1u
 xr3 in vtune vss rppd w=1u l=3.62u
 xc3 vtune vss cap_cmim w=25.8u l=25.75u
-xsn2 nz preset vpre vss sg13_lv_nmos w=90u l=0.13u ng=18
-xsp2 nz presetb vpre vdd sg13_lv_pmos w=180u l=0.13u ng=36
+xswitch1 in gate vpre vss sg13_hv_nmos w=10u l=0.45u
+xswitch2 nz gate vpre vss sg13_hv_nmos w=120u l=0.45u ng=12         $ 44 Ohm
 .ends
 """
 
@@ -725,6 +725,7 @@ def test_filter_values_come_from_the_netlist_and_reach_the_model(tmp_path, monke
     assert r_preset == 40
     assert "xr2 xr2_a 0 0 rppd w=1u l=30.87u" in decks[0]
     assert "xc2 xc2_a 0 cap_cmim w=204u l=204.1u" in decks[0]
+    assert "xswitch2 probe vdda level 0 sg13_hv_nmos w=120u l=0.45u ng=12" in decks[0]
 
     # 10 % on R2 moves the bandwidth
     nominal, _ = loop.bandwidth_and_peaking(500e-6, 170e6, values=loop.NOMINAL)
