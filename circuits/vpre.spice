@@ -15,8 +15,8 @@ xp_ladder head collector vdd vdd sg13_lv_pmos w=440u l=3u ng=44
 xq_bias bias vbn bias_emitter vss npn13G2 Nx=1
 xr_bias bias_emitter vss vss rppd w=1u l=3u
 xp_bias bias bias vdd vdd sg13_lv_pmos w=320u l=1u ng=32               $ 250 uA
-xp_tail tail bias vdd vdd sg13_lv_pmos w=320u l=1u ng=32               $ 250 uA
-xp_source out bias vdd vdd sg13_lv_pmos w=1280u l=1u ng=128          $ 1 mA pull-up
+xp_tail tail bias vdd vdd sg13_lv_pmos w=640u l=1u ng=64               $ 500 uA
+xp_source out bias vdd vdd sg13_lv_pmos w=2560u l=1u ng=256          $ 2 mA pull-up, C2 from 0 V to 0.75 V in about 40 ns
 
 * LADDER
 * xr_head drops about 0.2 V so that xp_ladder sees nearly the drain voltage of xp_ref.
@@ -39,7 +39,7 @@ xr_s2 tap2 tap1 vss rppd w=1u l=3u m=16
 xr_s1 tap1 tap0 vss rppd w=1u l=3u m=16
 xr_bottom tap0 vss vss rppd w=1u l=2.98u                  $ shortened 0.5% for the buffer's offset
 
-* SELECT DECODE
+* SELECT INVERTERS
 xi0n sel0_n sel0 vss vss sg13_lv_nmos w=1u l=0.13u
 xi0p sel0_n sel0 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xi1n sel1_n sel1 vss vss sg13_lv_nmos w=1u l=0.13u
@@ -49,74 +49,52 @@ xi2p sel2_n sel2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xi3n sel3_n sel3 vss vss sg13_lv_nmos w=1u l=0.13u
 xi3p sel3_n sel3 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* ONE-HOT LINES
-xlow0_na low0 sel1 vss vss sg13_lv_nmos w=1u l=0.13u
-xlow0_nb low0 sel0 vss vss sg13_lv_nmos w=1u l=0.13u
-xlow0_pa low0_mid sel1 vdd vdd sg13_lv_pmos w=4u l=0.13u
-xlow0_pb low0 sel0 low0_mid vdd sg13_lv_pmos w=4u l=0.13u
-xlow1_na low1 sel1 vss vss sg13_lv_nmos w=1u l=0.13u
-xlow1_nb low1 sel0_n vss vss sg13_lv_nmos w=1u l=0.13u
-xlow1_pa low1_mid sel1 vdd vdd sg13_lv_pmos w=4u l=0.13u
-xlow1_pb low1 sel0_n low1_mid vdd sg13_lv_pmos w=4u l=0.13u
-xlow2_na low2 sel1_n vss vss sg13_lv_nmos w=1u l=0.13u
-xlow2_nb low2 sel0 vss vss sg13_lv_nmos w=1u l=0.13u
-xlow2_pa low2_mid sel1_n vdd vdd sg13_lv_pmos w=4u l=0.13u
-xlow2_pb low2 sel0 low2_mid vdd sg13_lv_pmos w=4u l=0.13u
-xlow3_na low3 sel1_n vss vss sg13_lv_nmos w=1u l=0.13u
-xlow3_nb low3 sel0_n vss vss sg13_lv_nmos w=1u l=0.13u
-xlow3_pa low3_mid sel1_n vdd vdd sg13_lv_pmos w=4u l=0.13u
-xlow3_pb low3 sel0_n low3_mid vdd sg13_lv_pmos w=4u l=0.13u
-xhigh0_na high0 sel3 vss vss sg13_lv_nmos w=1u l=0.13u
-xhigh0_nb high0 sel2 vss vss sg13_lv_nmos w=1u l=0.13u
-xhigh0_pa high0_mid sel3 vdd vdd sg13_lv_pmos w=4u l=0.13u
-xhigh0_pb high0 sel2 high0_mid vdd sg13_lv_pmos w=4u l=0.13u
-xhigh1_na high1 sel3 vss vss sg13_lv_nmos w=1u l=0.13u
-xhigh1_nb high1 sel2_n vss vss sg13_lv_nmos w=1u l=0.13u
-xhigh1_pa high1_mid sel3 vdd vdd sg13_lv_pmos w=4u l=0.13u
-xhigh1_pb high1 sel2_n high1_mid vdd sg13_lv_pmos w=4u l=0.13u
-xhigh2_na high2 sel3_n vss vss sg13_lv_nmos w=1u l=0.13u
-xhigh2_nb high2 sel2 vss vss sg13_lv_nmos w=1u l=0.13u
-xhigh2_pa high2_mid sel3_n vdd vdd sg13_lv_pmos w=4u l=0.13u
-xhigh2_pb high2 sel2 high2_mid vdd sg13_lv_pmos w=4u l=0.13u
-xhigh3_na high3 sel3_n vss vss sg13_lv_nmos w=1u l=0.13u
-xhigh3_nb high3 sel2_n vss vss sg13_lv_nmos w=1u l=0.13u
-xhigh3_pa high3_mid sel3_n vdd vdd sg13_lv_pmos w=4u l=0.13u
-xhigh3_pb high3 sel2_n high3_mid vdd sg13_lv_pmos w=4u l=0.13u
-
-* TAP SELECT
-* The taps sit at 0.2 to 0.4 V, where n-channel pass devices have ample drive and a
-* p-channel half would stay off. Codes 0000 and 1000 both reach tap7, the 0.575 V level.
-xt0 group0 low0 tap7 vss sg13_lv_nmos w=2u l=0.13u
-xt1 group0 low1 tap8 vss sg13_lv_nmos w=2u l=0.13u
-xt2 group0 low2 tap9 vss sg13_lv_nmos w=2u l=0.13u
-xt3 group0 low3 tap10 vss sg13_lv_nmos w=2u l=0.13u
-xt4 group1 low0 tap11 vss sg13_lv_nmos w=2u l=0.13u
-xt5 group1 low1 tap12 vss sg13_lv_nmos w=2u l=0.13u
-xt6 group1 low2 tap13 vss sg13_lv_nmos w=2u l=0.13u
-xt7 group1 low3 tap14 vss sg13_lv_nmos w=2u l=0.13u
-xt8 group2 low0 tap7 vss sg13_lv_nmos w=2u l=0.13u
-xt9 group2 low1 tap0 vss sg13_lv_nmos w=2u l=0.13u
-xt10 group2 low2 tap1 vss sg13_lv_nmos w=2u l=0.13u
-xt11 group2 low3 tap2 vss sg13_lv_nmos w=2u l=0.13u
-xt12 group3 low0 tap3 vss sg13_lv_nmos w=2u l=0.13u
-xt13 group3 low1 tap4 vss sg13_lv_nmos w=2u l=0.13u
-xt14 group3 low2 tap5 vss sg13_lv_nmos w=2u l=0.13u
-xt15 group3 low3 tap6 vss sg13_lv_nmos w=2u l=0.13u
-xg0 ref high0 group0 vss sg13_lv_nmos w=2u l=0.13u
-xg1 ref high1 group1 vss sg13_lv_nmos w=2u l=0.13u
-xg2 ref high2 group2 vss sg13_lv_nmos w=2u l=0.13u
-xg3 ref high3 group3 vss sg13_lv_nmos w=2u l=0.13u
+* TAP TREE
+* A binary tree of n-channel pass devices, one level a select bit, so every node of it
+* is always driven from a tap. The taps sit at 0.2 to 0.4 V, where n-channel devices
+* have ample drive and a p-channel half would stay off. Codes 0000 and 1000 both reach
+* tap7, the 0.575 V level.
+xb0_0 first0 sel0_n tap7 vss sg13_lv_nmos w=2u l=0.13u
+xb0_1 first0 sel0 tap8 vss sg13_lv_nmos w=2u l=0.13u
+xb0_2 first1 sel0_n tap9 vss sg13_lv_nmos w=2u l=0.13u
+xb0_3 first1 sel0 tap10 vss sg13_lv_nmos w=2u l=0.13u
+xb0_4 first2 sel0_n tap11 vss sg13_lv_nmos w=2u l=0.13u
+xb0_5 first2 sel0 tap12 vss sg13_lv_nmos w=2u l=0.13u
+xb0_6 first3 sel0_n tap13 vss sg13_lv_nmos w=2u l=0.13u
+xb0_7 first3 sel0 tap14 vss sg13_lv_nmos w=2u l=0.13u
+xb0_8 first4 sel0_n tap7 vss sg13_lv_nmos w=2u l=0.13u
+xb0_9 first4 sel0 tap0 vss sg13_lv_nmos w=2u l=0.13u
+xb0_10 first5 sel0_n tap1 vss sg13_lv_nmos w=2u l=0.13u
+xb0_11 first5 sel0 tap2 vss sg13_lv_nmos w=2u l=0.13u
+xb0_12 first6 sel0_n tap3 vss sg13_lv_nmos w=2u l=0.13u
+xb0_13 first6 sel0 tap4 vss sg13_lv_nmos w=2u l=0.13u
+xb0_14 first7 sel0_n tap5 vss sg13_lv_nmos w=2u l=0.13u
+xb0_15 first7 sel0 tap6 vss sg13_lv_nmos w=2u l=0.13u
+xb1_0 second0 sel1_n first0 vss sg13_lv_nmos w=2u l=0.13u
+xb1_1 second0 sel1 first1 vss sg13_lv_nmos w=2u l=0.13u
+xb1_2 second1 sel1_n first2 vss sg13_lv_nmos w=2u l=0.13u
+xb1_3 second1 sel1 first3 vss sg13_lv_nmos w=2u l=0.13u
+xb1_4 second2 sel1_n first4 vss sg13_lv_nmos w=2u l=0.13u
+xb1_5 second2 sel1 first5 vss sg13_lv_nmos w=2u l=0.13u
+xb1_6 second3 sel1_n first6 vss sg13_lv_nmos w=2u l=0.13u
+xb1_7 second3 sel1 first7 vss sg13_lv_nmos w=2u l=0.13u
+xb2_0 third0 sel2_n second0 vss sg13_lv_nmos w=2u l=0.13u
+xb2_1 third0 sel2 second1 vss sg13_lv_nmos w=2u l=0.13u
+xb2_2 third1 sel2_n second2 vss sg13_lv_nmos w=2u l=0.13u
+xb2_3 third1 sel2 second3 vss sg13_lv_nmos w=2u l=0.13u
+xb3_0 ref sel3_n third0 vss sg13_lv_nmos w=2u l=0.13u
+xb3_1 ref sel3 third1 vss sg13_lv_nmos w=2u l=0.13u
 
 * BUFFER
 * Two stages with a gain of 1.96 set by xr_feedback and xr_ground, so the input pair
 * works at 0.2 to 0.39 V and the output still reaches 0.75 V on vdd 1.14 V.
-xp_minus stage1_diode fb tail vdd sg13_lv_pmos w=20u l=0.5u ng=2
-xp_plus stage1 ref tail vdd sg13_lv_pmos w=20u l=0.5u ng=2
-xn_diode stage1_diode stage1_diode vss vss sg13_lv_nmos w=48u l=1u ng=8
-xn_mirror stage1 stage1_diode vss vss sg13_lv_nmos w=48u l=1u ng=8
-xn_drive out stage1 vss vss sg13_lv_nmos w=384u l=1u ng=64
-xr_zero stage1 zero vss rppd w=1u l=0.6u
-xc_miller zero out cap_cmim w=71u l=71u                   $ 8 pF
+xp_minus stage1_diode fb tail vdd sg13_lv_pmos w=80u l=0.5u ng=8      $ weak inversion, so the tail keeps its headroom at 0.39 V in
+xp_plus stage1 ref tail vdd sg13_lv_pmos w=80u l=0.5u ng=8
+xn_diode stage1_diode stage1_diode vss vss sg13_lv_nmos w=48u l=0.5u ng=8
+xn_mirror stage1 stage1_diode vss vss sg13_lv_nmos w=48u l=0.5u ng=8
+xn_drive out stage1 vss vss sg13_lv_nmos w=384u l=0.5u ng=64          $ eight mirrors, matched to the pull-up
+xr_zero stage1 zero vss rppd w=1u l=4.5u                  $ 1.2 kOhm, zero on the output pole with C2 switched on
+xc_miller zero out cap_cmim w=54u l=54u                   $ 4.6 pF
 xr_feedback out fb vss rppd w=1u l=60.5u
 xr_ground fb vss vss rppd w=1u l=63u
 
