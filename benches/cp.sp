@@ -88,6 +88,23 @@ echo "i_nom_ua = $&i_nom_ua"
 echo "i_top_ua = $&i_top_ua"
 echo "i_top_min_ua = $&i_top_min_ua"
 echo "i_bottom_ua = $&i_bottom_ua"
+
+* SWITCH VOLTAGES
+* The largest voltage between any two terminals of the four steering switches over
+* every sweep. The kit reports no thin-oxide over-voltage, so it is measured here.
+define span(w, x, y, z) max(max(w, x), max(y, z)) - min(min(w, x), min(y, z))
+set switch_peak = 0
+foreach sweep dc1 dc2 dc3 dc4 dc5 dc6
+  setplot $sweep
+  let ground = 0 * v(vdd)
+  let up_out = vecmax(span(v(vout), v(xdut.upb), v(xdut.uo), v(vdd)))
+  let up_dummy = vecmax(span(v(xdut.dummy), v(xdut.upd), v(xdut.uo), v(vdd)))
+  let down_out = vecmax(span(v(vout), v(xdut.dnd), v(xdut.do), ground))
+  let down_dummy = vecmax(span(v(xdut.dummy), v(xdut.dnb), v(xdut.do), ground))
+  let worst = max(max($switch_peak, up_out), max(up_dummy, max(down_out, down_dummy)))
+  set switch_peak = "$&worst"
+end
+echo "switch_peak_v = $switch_peak"
 rusage everything
 .endc
 .end

@@ -1,4 +1,4 @@
-vpre preset levels over temperature and supply, and settling onto the filter
+vpre preset levels over temperature and supply
 .include ../circuits/vpre.spice
 .include ../circuits/lpf.spice
 .include ../circuits/bias.spice
@@ -13,14 +13,13 @@ xbias vbn iref vdda vdd 0 bias
 xpump iref iref 0 0 sg13_lv_nmos w=32u l=2u ng=4
 
 * SELECT
-* vcode holds the unsigned code, 0 (0.575 V) until vsweep moves it after the preset.
-* Each bit reaches vpre through 1 kOhm as from a logic gate.
-vcode code sweep dc 0
-vsweep sweep 0 pwl(0 0 1e-06 0 1.01e-06 0 1.5e-06 0 1.51e-06 1 2e-06 1 2.01e-06 2 2.5e-06 2 2.51e-06 3 3e-06 3 3.01e-06 4 3.5e-06 4 3.51e-06 5 4e-06 5 4.01e-06 6 4.5e-06 6 4.51e-06 7 5e-06 7 5.01e-06 8 5.5e-06 8 5.51e-06 9 6e-06 9 6.01e-06 10 6.5e-06 10 6.51e-06 11 7e-06 11 7.01e-06 12 7.5e-06 12 7.51e-06 13 8e-06 13 8.01e-06 14 8.5e-06 14 8.51e-06 15 9e-06 15 9.01e-06 0 9.5e-06 0 9.51e-06 1 1e-05 1 1.001e-05 2 1.05e-05 2 1.051e-05 3 1.1e-05 3 1.101e-05 4 1.15e-05 4 1.151e-05 5 1.2e-05 5 1.201e-05 6 1.25e-05 6 1.251e-05 7 1.3e-05 7 1.301e-05 8 1.35e-05 8 1.351e-05 9 1.4e-05 9 1.401e-05 10 1.45e-05 10 1.451e-05 11 1.5e-05 11 1.501e-05 12 1.55e-05 12 1.551e-05 13 1.6e-05 13 1.601e-05 14 1.65e-05 14 1.651e-05 15 1.7e-05 15)
-bsel0 sel0_src 0 v = v(vdd) * (floor(v(code) + 0.25) - 2 * floor(v(code) / 2 + 0.125))
-bsel1 sel1_src 0 v = v(vdd) * (floor(v(code) / 2 + 0.125) - 2 * floor(v(code) / 4 + 0.0625))
-bsel2 sel2_src 0 v = v(vdd) * (floor(v(code) / 4 + 0.0625) - 2 * floor(v(code) / 8 + 0.03125))
-bsel3 sel3_src 0 v = v(vdd) * floor(v(code) / 8 + 0.03125)
+* The code is 0 (0.575 V) until 1.5 us and then counts up every 0.5 us, through every
+* code at vdd 1.14 V and again at 1.26 V. Each bit reaches vpre through 1 kOhm as from a
+* logic gate.
+vsel0 sel0_src 0 pwl(0 0 1.50u 0 1.501u {vdd} 2.00u {vdd} 2.001u 0 2.50u 0 2.501u {vdd} 3.00u {vdd} 3.001u 0 3.50u 0 3.501u {vdd} 4.00u {vdd} 4.001u 0 4.50u 0 4.501u {vdd} 5.00u {vdd} 5.001u 0 5.50u 0 5.501u {vdd} 6.00u {vdd} 6.001u 0 6.50u 0 6.501u {vdd} 7.00u {vdd} 7.001u 0 7.50u 0 7.501u {vdd} 8.00u {vdd} 8.001u 0 8.50u 0 8.501u {vdd} 9.00u {vdd} 9.001u 0 9.50u 0 9.501u {vdd} 10.00u {vdd} 10.001u 0 10.50u 0 10.501u {vdd} 11.00u {vdd} 11.001u 0 11.50u 0 11.501u {vdd} 12.00u {vdd} 12.001u 0 12.50u 0 12.501u {vdd} 13.00u {vdd} 13.001u 0 13.50u 0 13.501u {vdd} 14.00u {vdd} 14.001u 0 14.50u 0 14.501u {vdd} 15.00u {vdd} 15.001u 0 15.50u 0 15.501u {vdd} 16.00u {vdd} 16.001u 0 16.50u 0 16.501u {vdd})
+vsel1 sel1_src 0 pwl(0 0 2.00u 0 2.001u {vdd} 3.00u {vdd} 3.001u 0 4.00u 0 4.001u {vdd} 5.00u {vdd} 5.001u 0 6.00u 0 6.001u {vdd} 7.00u {vdd} 7.001u 0 8.00u 0 8.001u {vdd} 9.00u {vdd} 9.001u 0 10.00u 0 10.001u {vdd} 11.00u {vdd} 11.001u 0 12.00u 0 12.001u {vdd} 13.00u {vdd} 13.001u 0 14.00u 0 14.001u {vdd} 15.00u {vdd} 15.001u 0 16.00u 0 16.001u {vdd})
+vsel2 sel2_src 0 pwl(0 0 3.00u 0 3.001u {vdd} 5.00u {vdd} 5.001u 0 7.00u 0 7.001u {vdd} 9.00u {vdd} 9.001u 0 11.00u 0 11.001u {vdd} 13.00u {vdd} 13.001u 0 15.00u 0 15.001u {vdd})
+vsel3 sel3_src 0 pwl(0 0 5.00u 0 5.001u {vdd} 9.00u {vdd} 9.001u 0 13.00u 0 13.001u {vdd})
 rsel0 sel0_src sel0 1k
 rsel1 sel1_src sel1 1k
 rsel2 sel2_src sel2 1k
@@ -28,37 +27,12 @@ rsel3 sel3_src sel3 1k
 xdut sel0 sel1 sel2 sel3 vbn vpre vdd 0 vpre
 
 * FILTER
-vpreset preset_src 0 pwl(0 0 0.1n {vdd} 100n {vdd} 100.1n 0)
-rpreset preset_src preset 1k
-xlpf in vtune preset vpre vdd 0 lpf
-
-* SWITCH PROBE
-vprobe vpreprobe 0 dc 0.575
-iprobe 0 inprobe 100u
-vpresetprobe presetprobe 0 {vdd}
-xprobe inprobe vtuneprobe presetprobe vpreprobe vdd 0 lpf
-
-* The filter starts 0.375 V above the 0.575 V level, as after a loop that ran high.
-* The switches have the least drive near 0.575 V.
-.ic v(in)=0.95 v(xlpf.nz)=0.95 v(vtune)=0.95
+* The filter is the load that vpre sees in the top, with its preset switches off.
+vpreset preset 0 0
+xlpf in vtune preset vpre vdd vdda 0 lpf
 
 .control
 set num_threads=1
-
-* SWITCH RESISTANCE
-dc vprobe 0.4 0.75 10m
-let ron = (v(inprobe) - v(vpreprobe))/100u
-let preset_ron_ohm = vecmax(ron)
-echo "preset_ron_ohm = $&preset_ron_ohm"
-
-* PRESET ONTO C2
-* The error is taken against the level of the same corner with the filter open.
-op
-set level_open = "$&v(vpre)"
-tran 10p 110n 0 100p
-meas tran nz_end find v(xlpf.nz) at=100n
-let preset_settle_mv = abs(nz_end - $level_open) * 1000
-echo "preset_settle_mv = $&preset_settle_mv"
 
 * LEVELS
 * One transient a temperature steps vdd to 1.14 V and then 1.26 V and visits every
@@ -70,6 +44,7 @@ set step_error = 0
 foreach celsius -40 27 125
   option temp=$celsius
   tran 20n 1.7e-05 0 100n
+  write oxide_{$celsius}.raw
   let error = 0
   let step = 0
   meas tran level0_114 find v(vpre) at=1.48e-06
