@@ -12,9 +12,9 @@ xc3 vtune vss cap_cmim w=25.8u l=25.75u                 $ 1 pF
 * preset sits at vss, so shifted stays high and the switch gates stay low.
 xn_pull shifted preset vss vss sg13_hv_nmos w=2u l=0.45u          $ 1.14 V of drive holds shifted near vss
 xp_load shifted vss vdda vdda sg13_hv_pmos w=0.5u l=1u            $ weak, draws current only while preset is high
-xp_gate gate shifted vdda vdda sg13_hv_pmos w=4u l=0.4u           $ switches on within 1 ns
+xp_gate gate shifted vdda vdda sg13_hv_pmos w=4u l=0.4u           $ switches on within 3 ns of preset rising
 xn_gate gate shifted vss vss sg13_hv_nmos w=1u l=0.45u            $ switches off within 4 ns of preset falling
-xp_back gate_back gate vdda vdda sg13_hv_pmos w=2u l=0.4u
+xp_back gate_back gate vdda vdda sg13_hv_pmos w=2u l=0.4u           $ dummies on just after the switches are off
 xn_back gate_back gate vss vss sg13_hv_nmos w=1u l=0.45u
 
 * PRESET SWITCHES
@@ -24,8 +24,8 @@ xn_back gate_back gate vss vss sg13_hv_nmos w=1u l=0.45u
 * source at the gate's edge. That width centres the offset over corners and levels.
 xswitch1 in gate vpre vss sg13_hv_nmos w=10u l=0.45u                $ small, so its charge barely moves vtune
 xswitch2 nz gate vpre vss sg13_hv_nmos w=120u l=0.45u ng=12         $ 42 Ohm at 0.75 V, slow corner
-xdummy1 in gate_back in vss sg13_hv_nmos w=7u l=0.45u
-xdummy2 nz gate_back nz vss sg13_hv_nmos w=84u l=0.45u ng=6
+xdummy1 in gate_back in vss sg13_hv_nmos w=7u l=0.45u                $ 0.7 of xswitch1
+xdummy2 nz gate_back nz vss sg13_hv_nmos w=84u l=0.45u ng=6         $ 0.7 of xswitch2
 
 * WIRE ESTIMATES
 c_w1 vpre vss 10f $ 100 um of metal 2 between the two switches, estimate

@@ -54,7 +54,7 @@ xi3p sel3_n sel3 vdd vdd sg13_lv_pmos w=2u l=0.13u
 * is always driven from a tap. The taps sit at 0.2 to 0.4 V, where n-channel devices
 * have ample drive and a p-channel half would stay off. Codes 0000 and 1000 both reach
 * tap7, the 0.575 V level.
-xb0_0 first0 sel0_n tap7 vss sg13_lv_nmos w=2u l=0.13u
+xb0_0 first0 sel0_n tap7 vss sg13_lv_nmos w=2u l=0.13u      $ no DC current, four in series settle ref within 20 ns
 xb0_1 first0 sel0 tap8 vss sg13_lv_nmos w=2u l=0.13u
 xb0_2 first1 sel0_n tap9 vss sg13_lv_nmos w=2u l=0.13u
 xb0_3 first1 sel0 tap10 vss sg13_lv_nmos w=2u l=0.13u
@@ -90,7 +90,7 @@ xb3_1 ref sel3 third1 vss sg13_lv_nmos w=2u l=0.13u
 * works at 0.2 to 0.39 V and the output still reaches 0.75 V on vdd 1.14 V.
 xp_minus stage1_diode fb tail vdd sg13_lv_pmos w=80u l=0.5u ng=8      $ weak inversion, so the tail keeps its headroom at 0.39 V in
 xp_plus stage1 ref tail vdd sg13_lv_pmos w=80u l=0.5u ng=8
-xn_diode stage1_diode stage1_diode vss vss sg13_lv_nmos w=48u l=0.5u ng=8
+xn_diode stage1_diode stage1_diode vss vss sg13_lv_nmos w=48u l=0.5u ng=8   $ 250 uA, the length of xn_drive
 xn_mirror stage1 stage1_diode vss vss sg13_lv_nmos w=48u l=0.5u ng=8
 xn_drive out stage1 vss vss sg13_lv_nmos w=384u l=0.5u ng=64          $ eight mirrors, matched to the pull-up
 xr_zero stage1 zero vss rppd w=1u l=4.5u                  $ 1.2 kOhm, zero on the output pole with C2 switched on

@@ -21,7 +21,8 @@ oscillator cycle.
 #. Filter. Each of C1, R2, C2, R3 and C3 is placed alone from its own line of
    the lpf subcircuit. The resistors are read at the operating point with 1 V
    across, the capacitors from one AC point at 1 MHz. The same deck reads the
-   on-resistance of the C2 preset switch pair with 10 mV across at 0.575 V.
+   on-resistance of the C2 preset switch, its gate at vdda, with 10 mV across at
+   0.575 V.
    These five values go to every model computation of the bench.
 #. Search. One run per trial code with vtune held at 0.575 V, read from 3 to
    4 ns. The successive approximation keeps a bit while the frequency is still
@@ -153,7 +154,7 @@ Printed figures
      - filter elements at the corner
    * - preset_switch_ohm
      - Ohm
-     - C2 preset switch pair, on
+     - C2 preset switch, gate at vdda
    * - lock_code, lock_v
      - , V
      - searched code and its lock voltage on the tuning curve
@@ -287,3 +288,70 @@ vtune at release (loop-start in signoff/pending).
 Before the pump's charge into the filter and the filter's node loads were
 measured at the corner, the model disagreed with the settling run by 28.6 %
 and the drift read 2.72 ps over an 800 ns run (doc/failures/loop.rst).
+
+Preset benches
+--------------
+
+Three decks check the preset path at every corner. Each prints its figures as
+``name = value``, and ``benches/oxide.py`` adds the thin-oxide peak of the vpre
+copies from the raw files that the deck writes. lpf itself holds no thin-oxide
+device.
+
+- ``lpf`` presets three filters from their own vpre for eight ctrl_clk cycles
+  (121 ns): 0.95 V to 0.575 V, 0 V to 0.75 V and 0.95 V to 0.40 V. The first is
+  built twice, and only one copy carries vmon. Each C2 node is read against its
+  vpre's open level 100 ns after the preset starts. 100 ns after its switch gate
+  has fallen below a tenth of vdda, C2 is read against the level it held at the
+  release and vtune against its own value then. Two more filters, with their
+  presets held high at 0.40 and 0.75 V, take 100 uA into the C2 node while an E
+  source holds the C1 node at the same voltage, so the current leaves through
+  the C2 switch alone. They are read at the start of the transient, because no
+  DC analysis is run while a filter is open (Loop filter and preset design
+  failures, Filter nodes without a DC path). The lpf rows also run at the slow
+  corner at -40 C and at the fast corner at 125 C with the low supplies.
+- ``lpf_power`` ramps two copies of bias, vpre and filter from 0 V, one with
+  vdda first and one with vdd first. preset follows vdd, as the logic's reset
+  asserts it, and falls at 5 us, after the sequencer's 2 us start-up wait.
+- ``vpre`` steps through every code at vdd 1.14 V and 1.26 V, at -40, 27 and
+  125 C, with the filter as its load and the switches off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Meaning
+   * - ron_040_ohm, ron_075_ohm, preset_ron_ohm
+     - lpf
+     - C2 switch at 0.40 and 0.75 V, and the larger
+   * - settle_mid_mv, settle_up_mv, settle_down_mv, preset_settle_mv
+     - lpf
+     - C2 less the open level 100 ns after the preset starts, and the largest magnitude
+   * - c2_offset_mv_bare, _up, _down, c2_offset_mv
+     - lpf
+     - change of C2 from the held level 100 ns after the gate falls, and the largest magnitude
+   * - release_step_mv_bare, _up, _down, release_step_mv
+     - lpf
+     - the same on vtune
+   * - gate_delay_ns_bare, _up, _down
+     - lpf
+     - preset falling to the switch gate below a tenth of vdda
+   * - vmon_pull_mv
+     - lpf
+     - vtune with vmon less vtune without, 20 ns after the release
+   * - gate_without_vdd_v
+     - lpf_power
+     - highest switch gate in the first 2 us, while vdda is up and vdd still at 0 V
+   * - vdda_first_mv, vdd_first_mv, power_preset_mv
+     - lpf_power
+     - C2 from vpre at 4.99 us in each order, and the larger
+   * - vpre_error_mv, vpre_step_error_pct
+     - vpre
+     - worst level error and worst error of a 0.1 V step
+   * - thin_oxide_peak_v
+     - lpf, lpf_power, vpre
+     - largest voltage between two terminals of any thin-oxide device of the vpre copies over the run
+
+The figures at every corner are in Loop filter and preset design failures
+(Results) and Preset level design failures (Levels after the buffer change).
+

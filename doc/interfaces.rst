@@ -22,7 +22,7 @@ tspc     ck out vdd vss                                                     vdd
 sdiv     ck fb vdd vss                                                      vdd
 pfd      ref fb up dn vdd vss                                               vdd
 cp       up dn vout icp0 .. icp3 en iref vdd vss                            vdd
-lpf      in vtune preset vpre vdd vss                                       none
+lpf      in vtune preset vpre vdd vdda vss                                  vdda
 vpre     sel0 .. sel3 vbn out vdd vss                                       vdd
 vmon     vtune clk above below vdd vss                                      vdd
 obuf     in_p in_n out_p out_n pin_p pin_n vbn vdda vdd vss                 vdda, vdd
@@ -64,3 +64,26 @@ pin_p, pin_n                AC-coupled, biased near 1.0 V from vdd inside obuf
 =========================== ============================================================
 
 Each receiving block shifts the level of its own inputs where its stack needs it.
+
+Preset
+------
+
+``preset`` and ``sel0`` .. ``sel3`` are 1.2 V CMOS inputs from the logic. lpf
+shifts ``preset`` to vdda itself, and its thick-oxide switches connect C1 and
+C2 to ``vpre`` while it is high. No device of lpf draws from vdd. vpre drives
+the level 0.575 + 0.025 k V for the signed select k (1000 reads as 0.575 V).
+
+=============================== ====================================================
+Rule                            Value
+=============================== ====================================================
+preset held high                at least 8 ctrl_clk cycles (121 ns)
+pump enabled                    one ctrl_clk cycle after preset falls, or later
+switch gates off                within 4 ns of preset falling
+rail order                      either rail first, with vdda up before the logic leaves reset
+=============================== ====================================================
+
+While vdd is absent ``preset`` sits at vss, so the switch gates stay low
+whatever vdda does. The switches only work once vdda is up, so the logic's
+first preset, which it holds from reset through the start-up wait and the bank
+search, must not end before vdda is up.
+

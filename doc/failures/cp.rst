@@ -327,3 +327,14 @@ Results
      - 1.08
      - 1.00
      - 1.01
+
+Switch voltages not guarded
+---------------------------
+
+The kit sets SWSOA = 0, so ngspice never reports a thin-oxide MOS device over
+its rating, and no row looked at the steering switches. The cp bench now takes
+the largest voltage between any two terminals of xsu, xsub, xsd and xsdb over
+its six sweeps (pump_switch_voltage, at most 1.5 V). It reads exactly vdd at
+every corner (1.20, 1.14 and 1.26 V, schematic, signoff sim), from a switch
+whose gate or bulk sits on one rail and a terminal on the other. The sweeps are
+DC, so edges and the transient on the dummy node are not in this figure.

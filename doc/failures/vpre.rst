@@ -88,3 +88,90 @@ At slow and -40 C (run by hand) the switch probe's dc sweep in the vpre bench
 finds no operating point, after gmin and source stepping both fail, so
 preset_ron_ohm is missing there. The lpf bench measures 330 Ohm at the same
 point.
+
+Buffer too slow into C2
+-----------------------
+
+With the thick-oxide switches in place, C2 was still 3.1 to 3.4 mV from the open
+level 100 ns after a downward preset at slow, and 31 mV after the upward case
+from 0 V to 0.75 V. The loaded loop crossed unity at only 5.1 MHz, because the
+20 um input pair gave little gm at 125 C into 8 pF of Miller capacitance, and
+the 1 mA pull-up needed about 65 ns to slew C2.
+
+We ran three versions through the slow corner by hand (ngspice, schematic,
+thick-oxide lpf, C2 against the open level 100 ns after the preset starts).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Buffer
+     - Loaded loop, unity and margin
+     - 0.95 to 0.40 V
+     - 0 to 0.75 V
+   * - before: 1 mA pull-up, 250 uA tail, 20 um pair, 8 pF, 0.6 um zero resistor
+     - 5.1 MHz, 75 deg
+     - -3.4 mV
+     - +31 mV
+   * - 2 mA pull-up, 40 um pair, 2.5 pF, 1.2 um zero resistor
+     - 15.3 MHz, 65 deg
+     - -0.03 mV
+     - -0.8 mV, ringing (+37 mV at 60 ns)
+   * - 500 uA tail, 80 um pair, 4.6 pF, 2.4 um zero resistor
+     - 15.0 MHz, 77 deg
+     - -0.02 mV
+     - -0.7 mV, +33 mV at 60 ns
+   * - the same with a 4.5 um zero resistor (present)
+     - 16.2 MHz, 90 deg
+     - 0.00 mV
+     - -0.07 mV, decaying without ringing
+
+In the second version the tail device ran in triode at the top level. The
+input at 0.39 V put the tail node at 0.96 V, which left 0.18 V across the tail
+at vdd 1.14 V and cut its current to 200 uA, so the third doubles the tail and
+the pair. The upward case still overshot while the input pair came out of
+saturation. The longer zero resistor (about 1.2 kOhm) puts the zero on the
+output pole that C2 forms through the switch, and the response then decays
+without ringing. With the filter open the same loop has over 120 deg of margin.
+The settling figures at every corner are in Loop filter and preset design
+failures, Results.
+
+Select decoder lifted above vdd
+-------------------------------
+
+The thin-oxide peak row read 1.58 V across xlow3_pb at -40 C (vpre bench, typ
+corner). In the one-hot decoder's series p-channel stack, the middle node
+floated when the lower device turned off while the upper one was still off,
+and its gate edge lifted the node to 1.54 V. The decoder and the two levels of
+tap select were replaced by a binary tree of n-channel pass devices, one level
+a select bit, so every node of it is always driven from a tap. The peak is now
+1.29 V, set by vdd 1.26 V in the level runs. The levels do not change, because
+no DC current flows through the tree.
+
+The first version of the row also read 2.1 V. That came from the bench. Its
+select bits were decoded from a code ramp by B sources, which passed through
+every code in between within 10 ns and, under the trapezoidal rule, rang the
+select inputs to -0.8 and 1.3 V. The bench now drives each bit from its own
+PWL source with 1 ns edges.
+
+Levels after the buffer change
+------------------------------
+
+=========== ============= ============= ========
+Corner      worst level   worst step    CPU
+            error         error
+=========== ============= ============= ========
+typ         3.9 mV        0.66%         10 s
+slow        10.1 mV       1.59%         11 s
+fast        11.2 mV       1.60%         9.5 s
+=========== ============= ============= ========
+
+(vpre bench, schematic, signoff sim.) Against the third version above, the
+slow corner lost 0.7 mV and 0.12 points at -40 C and the typ corner gained a
+little, so both rows stay pending at slow and fast for the same cause. The
+bench no longer runs the preset transient, which moved to the lpf bench, so a
+run takes about 10 s instead of 27 s.
+
+A fourth attempt on the supply term, holding the npn's collector at a fixed
+voltage, was not made. vpre has no node that sits well above vbn and does not
+follow vdd, and a cascode biased from vbn would leave xq_ref with almost no
+collector-emitter voltage, so the attempt needs a new reference port.
