@@ -68,27 +68,53 @@ c_pin_qn pin_qn 0 10f
 * START
 * A 2 fF step couples a 10 mV kick into i_p at 20 ps and starts the divider off
 * its balanced operating point. Every output carries the same 2 fF, because
-* 4 fF more on I alone moves the skew by about 0.6 degrees.
+* 1 fF more on both I wires alone moves the mid-code skew by about -0.37 degrees.
 vkick kick 0 pulse(0 1 20p 20p)
 c_kick_ip kick i_p 2f
 c_kick_in i_n 0 2f
 c_kick_qp q_p 0 2f
 c_kick_qn q_n 0 2f
 
+* LAYOUT SENSITIVITIES
+* Zero in signoff runs. Runs by hand set one of them with --at (for example
+* --at sense_i=1e-15) to read how far a layout asymmetry moves the mid-code skew.
+.param sense_i=0 sense_q=0 sense_single=0 sense_couple=0 sense_cross=0 sense_clock=0 sense_clock_in=0
+.param sense_master=0 sense_slave=0 sense_hold=0
+c_sense_ip i_p 0 {sense_i}
+c_sense_in i_n 0 {sense_i}
+c_sense_qp q_p 0 {sense_q}
+c_sense_qn q_n 0 {sense_q}
+c_sense_single i_p 0 {sense_single}
+c_sense_couple_p i_p q_p {sense_couple}
+c_sense_couple_n i_n q_n {sense_couple}
+c_sense_cross_p i_p q_n {sense_cross}
+c_sense_cross_n i_n q_p {sense_cross}
+c_sense_clock xqdiv.clock_p 0 {sense_clock}
+c_sense_clock_in ck_p 0 {sense_clock_in}
+c_sense_master_track xqdiv.master_track 0 {sense_master}
+c_sense_master_hold xqdiv.master_hold 0 {sense_master}
+c_sense_slave_track xqdiv.slave_track 0 {sense_slave}
+c_sense_slave_hold xqdiv.slave_hold 0 {sense_slave}
+c_sense_hold xqdiv.tail_master_hold 0 {sense_hold}
+
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(pin_ip) v(pin_in) v(pin_qp) v(pin_qn) i(vi_qdiv) v(vbn)
-.save v(xqdiv.tail_master_track) v(xqdiv.degen_master_track) v(xqdiv.tail_master_hold) v(xqdiv.degen_master_hold)
-.save v(xqdiv.tail_slave_track) v(xqdiv.degen_slave_track) v(xqdiv.tail_slave_hold) v(xqdiv.degen_slave_hold)
+.save v(xqdiv.tail_bias) v(xqdiv.reference) v(xqdiv.degen_reference)
+.save v(xqdiv.cascode_bias) v(xqdiv.cascode_diode) v(xqdiv.degen_cascode)
+.save v(xqdiv.master_track) v(xqdiv.tail_master_track) v(xqdiv.degen_master_track)
+.save v(xqdiv.master_hold) v(xqdiv.tail_master_hold) v(xqdiv.degen_master_hold)
+.save v(xqdiv.slave_track) v(xqdiv.tail_slave_track) v(xqdiv.degen_slave_track)
+.save v(xqdiv.slave_hold) v(xqdiv.tail_slave_hold) v(xqdiv.degen_slave_hold)
 
 .control
 set num_threads=1
-let settle = 3e-9
-let cycles = 3
+set wr_vecnames
+set wr_singlescale
 let t_clock = 1 / 8.448e9
-set tail_vce = 10
-set tail_vce_peak = 0
-set tail_vbc = -10
+let t_step = t_clock / 50
+let t_stop = 3e-9 + 10 * t_clock
 
 * CODES 0, 127 AND 64
+* benches/qdiv_figures.py reads the three wave files after the run.
 foreach code 0 127 64
   if $code = 127
     alterparam bit0=1
@@ -109,100 +135,15 @@ foreach code 0 127 64
     alterparam bit5=0
     reset
   end
-  let t_step = t_clock / 50
-  let t_stop = settle + (2 * cycles + 3) * t_clock
   tran $&t_step $&t_stop 0 $&t_step
-
-  * SKEW AT THE DIVIDER AND AT THE PINS
-  * Rising and falling edges are averaged, so a slowly settling offset on the
-  * AC-coupled pins moves both alike and drops out.
-  let v_i = v(i_p) - v(i_n)
-  let v_q = v(q_p) - v(q_n)
-  let p_i = v(pin_ip) - v(pin_in)
-  let p_q = v(pin_qp) - v(pin_qn)
-  let sum_div = 0
-  let sum_pin = 0
-  let sum_duty = 0
-  let edge = 1
-  while edge <= cycles
-    meas tran i_rise when v_i=0 rise=$&edge td=$&settle
-    meas tran i_fall when v_i=0 fall=1 td=i_rise
-    meas tran i_next when v_i=0 rise=1 td=i_fall
-    meas tran q_rise when v_q=0 rise=1 td=i_rise
-    meas tran q_fall when v_q=0 fall=1 td=i_fall
-    let period = i_next - i_rise
-    let sum_div = sum_div + ((q_rise - i_rise) + (q_fall - i_fall)) / (2 * period)
-    let sum_duty = sum_duty + (i_fall - i_rise) / period
-    meas tran pi_rise when p_i=0 rise=$&edge td=$&settle
-    meas tran pi_fall when p_i=0 fall=1 td=pi_rise
-    meas tran pq_rise when p_q=0 rise=1 td=pi_rise
-    meas tran pq_fall when p_q=0 fall=1 td=pi_fall
-    let sum_pin = sum_pin + ((pq_rise - pi_rise) + (pq_fall - pi_fall)) / (2 * period)
-    let edge = edge + 1
-  end
-  let skew_div = sum_div / cycles * 360 - 90
-  let skew_pin = sum_pin / cycles * 360 - 90
-  let duty = sum_duty / cycles * 100
-
-  * TAIL HEADROOM
-  let vce_low = $tail_vce
-  let vce_high = $tail_vce_peak
-  let vbc_high = $tail_vbc
-  foreach tail master_track master_hold slave_track slave_hold
-    let vce = v(xqdiv.tail_$tail) - v(xqdiv.degen_$tail)
-    let vbc = v(vbn) - v(xqdiv.tail_$tail)
-    meas tran vce_tail min vce from=$&settle
-    meas tran vce_tail_peak max vce from=$&settle
-    meas tran vbc_tail max vbc from=$&settle
-    if vce_tail < vce_low
-      let vce_low = vce_tail
-    end
-    if vce_tail_peak > vce_high
-      let vce_high = vce_tail_peak
-    end
-    if vbc_tail > vbc_high
-      let vbc_high = vbc_tail
-    end
-  end
-  set tail_vce = "$&vce_low"
-  set tail_vce_peak = "$&vce_high"
-  set tail_vbc = "$&vbc_high"
-
-  * RESULTS KEPT ACROSS PLOTS
-  if $code = 0
-    set skew_low = "$&skew_div"
-    set pin_low = "$&skew_pin"
-  end
-  if $code = 127
-    set skew_high = "$&skew_div"
-    set pin_high = "$&skew_pin"
-  end
-  if $code = 64
-    set skew_mid = "$&skew_div"
-    set duty_mid = "$&duty"
-    meas tran i_supply avg i(vi_qdiv) from=$&settle
-    let i_qdiv = i_supply * 1e3
-    set supply = "$&i_qdiv"
-  end
+  wrdata qdiv_code{$code}.txt v(i_p) v(i_n) v(q_p) v(q_n) v(pin_ip) v(pin_in) v(pin_qp) v(pin_qn) i(vi_qdiv)
+  + v(vbn) v(xqdiv.tail_bias) v(xqdiv.reference) v(xqdiv.degen_reference)
+  + v(xqdiv.cascode_bias) v(xqdiv.cascode_diode) v(xqdiv.degen_cascode)
+  + v(xqdiv.master_track) v(xqdiv.tail_master_track) v(xqdiv.degen_master_track)
+  + v(xqdiv.master_hold) v(xqdiv.tail_master_hold) v(xqdiv.degen_master_hold)
+  + v(xqdiv.slave_track) v(xqdiv.tail_slave_track) v(xqdiv.degen_slave_track)
+  + v(xqdiv.slave_hold) v(xqdiv.tail_slave_hold) v(xqdiv.degen_slave_hold)
 end
-
-let skew_low_deg = $skew_low
-let skew_high_deg = $skew_high
-let skew_range_deg = abs(skew_low_deg)
-if abs(skew_high_deg) < skew_range_deg
-  let skew_range_deg = abs(skew_high_deg)
-end
-echo "skew_low_deg = $skew_low"
-echo "skew_high_deg = $skew_high"
-echo "skew_range_deg = $&skew_range_deg"
-echo "pin_skew_low_deg = $pin_low"
-echo "pin_skew_high_deg = $pin_high"
-echo "skew_mid_deg = $skew_mid"
-echo "duty_pct = $duty_mid"
-echo "tail_vce_min_v = $tail_vce"
-echo "tail_vce_max_v = $tail_vce_peak"
-echo "vbc_max_v = $tail_vbc"
-echo "i_qdiv_ma = $supply"
 rusage everything
 .endc
 .end

@@ -9,15 +9,26 @@ xc2 ck_n clock_n cap_cmim w=5u l=5u
 xr1 vdda clock_p vss rppd w=0.5u l=10u                 $ 5.3 kOhm, 0.2 ns high-pass with the coupling cap
 xr2 vdda clock_n vss rppd w=0.5u l=10u
 
+* TAIL BIAS
+* The tails take their base from a local diode with a quarter of the bias block's
+* degeneration, which puts them about 0.16 V below vbn. Tail, cascode and latch pair
+* need that room at slow and cold, where each base-collector junction must stay
+* within 0.3 V forward.
+xq23 reference vbn degen_reference vss npn13G2 Nx=1     $ copy of a unit tail, 0.25 mA
+xr14 degen_reference vss vss rppd w=1u l=3u
+xm38 reference reference vdda vdda sg13_hv_pmos w=200u l=2u ng=20   $ V_SG near 1.1 V at slow and cold keeps the copy out of saturation
+xm39 tail_bias reference vdda vdda sg13_hv_pmos w=200u l=2u ng=20
+xq24 tail_bias tail_bias degen_tail_bias vss npn13G2 Nx=1
+xr15 degen_tail_bias vss vss rppd w=1u l=0.5u           $ 200 Ohm, 50 mV
+xc5 tail_bias vss cap_cmim w=26u l=26u                  $ 1 pF, the tails kick it through Cbc
+
 * CASCODE BIAS
 * The cascode bases sit a fixed drop below vdda. That drop is the current of
-* two unit tails in 2.9 unit degenerations, so it holds over the corners and
-* keeps every tail's base-collector junction under 0.2 V forward at slow and
-* cold.
-xr3 vdda cascode_bias vss rppd w=2u l=8.7u              $ 1.2 kOhm, 0.58 V
+* two unit tails in an rppd, so it tracks the tails over the corners.
+xr3 vdda cascode_bias vss rppd w=2u l=12.25u            $ 1.62 kOhm, 0.81 V
 xq1 cascode_bias cascode_bias cascode_diode vss npn13G2 Nx=2
-xq2 cascode_diode vbn degen_cascode vss npn13G2 Nx=2
-xr4 degen_cascode vss vss rppd w=2u l=3u
+xq2 cascode_diode tail_bias degen_cascode vss npn13G2 Nx=2
+xr4 degen_cascode vss vss rppd w=2u l=0.5u
 xc3 cascode_bias vss cap_cmim w=26u l=26u              $ 1 pF
 
 * MASTER LATCH (I)
@@ -33,11 +44,11 @@ xq6 i_p i_n master_hold vss npn13G2 Nx=1
 xq7 vdda clock_n master_track vss npn13G2 Nx=1
 xq8 vdda clock_p master_hold vss npn13G2 Nx=1
 xq9 master_track cascode_bias tail_master_track vss npn13G2 Nx=3
-xq10 tail_master_track vbn degen_master_track vss npn13G2 Nx=3   $ three units, 0.75 mA
-xr7 degen_master_track vss vss rppd w=3u l=3u
-xq11 master_hold cascode_bias tail_master_hold vss npn13G2 Nx=2
-xq12 tail_master_hold vbn degen_master_hold vss npn13G2 Nx=2     $ two units, 0.5 mA before the corrector
-xr8 degen_master_hold vss vss rppd w=2u l=3u
+xq10 tail_master_track tail_bias degen_master_track vss npn13G2 Nx=3   $ three units, 0.75 mA
+xr7 degen_master_track vss vss rppd w=3u l=0.5u
+xq11 master_hold cascode_bias tail_master_hold vss npn13G2 Nx=4   $ carries up to 1.5 mA, four units hold its V_BE down
+xq12 tail_master_hold tail_bias degen_master_hold vss npn13G2 Nx=2     $ two units, 0.5 mA before the corrector
+xr8 degen_master_hold vss vss rppd w=2u l=0.5u
 
 * SLAVE LATCH (Q)
 * Tracks while ck_n is high and copies I, so Q lags I by a quarter period.
@@ -50,11 +61,11 @@ xq16 q_p q_n slave_hold vss npn13G2 Nx=1
 xq17 vdda clock_p slave_track vss npn13G2 Nx=1
 xq18 vdda clock_n slave_hold vss npn13G2 Nx=1
 xq19 slave_track cascode_bias tail_slave_track vss npn13G2 Nx=3
-xq20 tail_slave_track vbn degen_slave_track vss npn13G2 Nx=3
-xr11 degen_slave_track vss vss rppd w=3u l=3u
-xq21 slave_hold cascode_bias tail_slave_hold vss npn13G2 Nx=2
-xq22 tail_slave_hold vbn degen_slave_hold vss npn13G2 Nx=2
-xr12 degen_slave_hold vss vss rppd w=2u l=3u
+xq20 tail_slave_track tail_bias degen_slave_track vss npn13G2 Nx=3
+xr11 degen_slave_track vss vss rppd w=3u l=0.5u
+xq21 slave_hold cascode_bias tail_slave_hold vss npn13G2 Nx=4
+xq22 tail_slave_hold tail_bias degen_slave_hold vss npn13G2 Nx=2
+xr12 degen_slave_hold vss vss rppd w=2u l=0.5u
 
 * CORRECTOR REFERENCE
 * The cell gate is set by a resistor from vdda, so the steered current follows
@@ -107,7 +118,7 @@ xm36 iq0_n iq0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xm37 iq0_n iq0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * BIAS DECOUPLING
-xc4 vbn vss cap_cmim w=26u l=26u                       $ 1 pF, the tails kick vbn through Cbc
+xc4 vbn vss cap_cmim w=26u l=26u                       $ 1 pF, the reference copies what reaches vbn
 
 * WIRE ESTIMATES
 c_w1 clock_p vss 3f                                    $ 30 um of metal 2 to both latches, estimate
