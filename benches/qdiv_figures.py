@@ -41,7 +41,7 @@ def node(name):
 
 def read_waves(path):
     waves = read_wrdata(path)
-    wanted = ["time", *DIVIDER, *PINS, SUPPLY] + [node(name) for pins in DEVICES.values() for name in pins]
+    wanted = ["time", *DIVIDER, *PINS, SUPPLY] + [node(name) for terminals in DEVICES.values() for name in terminals]
     missing = [name for name in wanted if name not in waves]
     if missing:
         raise FigureError(f"{path}: no column {', '.join(missing)}")

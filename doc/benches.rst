@@ -287,3 +287,63 @@ vtune at release (loop-start in signoff/pending).
 Before the pump's charge into the filter and the filter's node loads were
 measured at the corner, the model disagreed with the settling run by 28.6 %
 and the drift read 2.72 ps over an 800 ns run (doc/failures/loop.rst).
+
+qdiv bench
+----------
+
+The deck ``benches/qdiv.sp`` clocks the divider at 8.448 GHz from two sines of
+0.5 V about vdda behind 50 Ohm and loads it as in the top: obuf on I and Q with
+the stated mixer-switch load on their pins, div4 on I, qload on Q, 30 fF for
+each detector input and 20 fF for each c2c follower. A 2 fF step on i_p starts
+the divider off its balanced operating point, and the other three outputs carry
+the same 2 fF to ground. Codes 0, 127 and 64 run in turn for 3 ns plus ten
+clock periods at 50 steps a clock period. Each run writes its waves with
+wrdata (``qdiv_code0.txt`` and so on), and ``benches/qdiv_figures.py`` reads
+them after the deck and prints the figures below.
+
+Every skew is the I/Q error of ``model/waveform.py`` (``iq_error``), which the
+iq bench uses too. It is the phase by which the fundamental of differential Q
+lags that of differential I, less 90 degrees, over the whole I periods from
+3 ns to the end of the run, positive when Q lags.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Meaning
+   * - skew_low_deg, skew_high_deg
+     - deg
+     - I/Q error at the divider outputs at codes 0 and 127
+   * - skew_range_deg
+     - deg
+     - the smaller of -skew_low_deg and skew_high_deg, negative when a code end has the wrong sign
+   * - pin_skew_low_deg, pin_skew_high_deg
+     - deg
+     - I/Q error at the obuf pins at codes 0 and 127
+   * - skew_mid_deg
+     - deg
+     - I/Q error at the divider outputs at code 64
+   * - skew_mid_rising_deg, skew_mid_falling_deg, skew_mid_edges_deg
+     - deg
+     - the same from rising edges, falling edges and their mean, printed beside it
+   * - duty_pct
+     - %
+     - duty cycle of differential I at the divider outputs at code 64, over the same periods
+   * - tail_vce_min_v, tail_vce_max_v, vbc_max_v
+     - V
+     - extremes from 3 ns over the three codes, taken over the four latch tails, their cascodes, the cascode bias's tail and the copy of a unit tail on vbn
+   * - tails_vce_min_v, tails_vbc_max_v, cascodes_vce_min_v, cascodes_vbc_max_v
+     - V
+     - the same for the tails and the cascodes apart
+   * - i_qdiv_ma
+     - mA
+     - mean current from vdda into qdiv at code 64
+   * - cpu_s
+     - s
+     - the ngspice run, from its log through ``benches/cpu.py``
+
+Reading the three wave files takes about 0.8 CPU-seconds besides, which cpu_s
+does not count. The deck also holds zero-valued capacitors that runs by hand
+set with ``--at`` to read the divider's layout sensitivities (Quadrature
+divider, Layout sensitivities).

@@ -261,7 +261,7 @@ def deck_columns(pattern):
 
 def test_deck_saves_and_writes_every_column():
     wanted = {*figures.DIVIDER, *figures.PINS, figures.SUPPLY}
-    wanted |= {figures.node(name) for nodes in figures.DEVICES.values() for name in nodes}
+    wanted |= {figures.node(name) for terminals in figures.DEVICES.values() for name in terminals}
     assert wanted <= deck_columns(r"^wrdata ")
     assert wanted <= deck_columns(r"^\.save ")
 

@@ -110,13 +110,74 @@ only. With the same 2 fF on every output the mid-code skew is -0.01 degrees at
 typ. The skew moves by about 0.3 degrees for each fF added to both I wires,
 so the drawn layout must route I and Q alike.
 
+Cascodes forward from base to collector
+---------------------------------------
+
+Once the tail rows took in the cascodes, the cascodes read 0.40 V forward from
+base to collector at typ, 0.44 V at fast and 0.47 V at slow and -40 C (qdiv
+bench, signoff sim, schematic, tails on vbn). Their bases sat 0.58 V below
+vdda, set by a current in an rppd. A latch pair with 1.5 mA at -40 C needs
+about 0.98 V from base to emitter, and while the latch regenerates its higher
+base sits 0.05 V below vdda. The cascode base could not come down, because the
+tails were already 0.20 V forward at slow and cold. Summed, the two junctions
+needed 0.67 V there against the 0.6 V that two 0.3 V limits allow.
+
+The tails now take their base from a local diode with 50 mV of degeneration,
+where vbn carries 0.2 V. An hv pmos mirror feeds that diode the current of a
+unit tail copied on vbn, so the tail currents still follow the bias block. The
+stack sits 0.16 V lower, the cascode drop went up to 0.81 V, and the hold
+cascodes, which carry up to 1.5 mA, went from two to four units. The first
+mirror (hv pmos 40/2 um) needed 1.58 V from source to gate at slow and cold,
+which left the copy on vbn 0.29 V forward. At 200/2 um it is 0.16 V reverse.
+qdiv draws 0.47 mA more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - V_BC, most forward (V)
+     - typ
+     - fast
+     - slow, -40 C
+   * - tails, before
+     - -0.024
+     - -0.060
+     - +0.202
+   * - cascodes, before
+     - +0.402
+     - +0.443
+     - +0.468
+   * - tails, now
+     - +0.007
+     - -0.014
+     - +0.229
+   * - cascodes, now
+     - +0.179
+     - +0.214
+     - +0.253
+
+I/Q error read on the fundamental
+---------------------------------
+
+The bench now reads the I/Q error from the fundamentals of differential I and
+Q over whole periods, as the specification's row does, through the function
+that the iq bench uses. At the code ends the divider outputs move about three
+times as far on the fundamental as on the mean of their rising and falling
+edges (-33.3 / +32.4 degrees against -10.6 / +10.3 at typ, from the waves of
+the results below). The latch with the larger hold current holds a larger
+swing than it tracks, which shifts the weight of each half period. The pins,
+behind the limiting buffer, read -16.9 / +16.2 degrees against -13.9 / +13.4 on
+edges. At mid code both latches carry the same currents, and the two readings
+agree within 0.04 degrees at every corner.
+
 Results
 -------
 
-qdiv bench under signoff (schematic, bias block from the work tree, obuf, div4
-and qload as loads, the detector inputs as 30 fF). The clock is 8.448 GHz with
-0.5 V on each side behind 50 Ohm. Skews are from differential zero crossings,
-rising and falling edges averaged, over three output periods after 3 ns.
+qdiv bench, ``signoff sim`` at commit 12451f5 (schematic, bias block from the
+work tree, obuf, div4 and qload as loads, the detector inputs as 30 fF). The
+clock is 8.448 GHz with 0.5 V on each side behind 50 Ohm. Each run pins the
+temperature of its corner (``--at temp=27`` at typ), and slow and -40 C is
+``--corner slow --at temp=-40``. Skews are on the fundamental over the whole I
+periods after 3 ns.
 
 .. list-table::
    :header-rows: 1
@@ -127,63 +188,72 @@ rising and falling edges averaged, over three output periods after 3 ns.
      - fast
      - slow, -40 C
    * - skew_low_deg / skew_high_deg (divider)
-     - -10.43 / +10.15
-     - -14.42 / +14.03
-     - -8.48 / +8.26
-     - -10.41 / +10.21
+     - -33.26 / +32.39
+     - -38.01 / +36.97
+     - -32.82 / +32.00
+     - -30.86 / +30.07
    * - pin_skew_low_deg / pin_skew_high_deg
-     - -13.67 / +13.19
-     - -21.31 / +20.63
-     - -9.48 / +9.12
-     - -13.51 / +13.05
+     - -16.90 / +16.23
+     - -28.16 / +27.21
+     - -10.95 / +10.45
+     - -16.30 / +15.71
    * - skew_mid_deg
+     - -0.019
+     - -0.028
      - -0.011
-     - -0.027
-     - -0.011
-     - +0.010
+     - -0.018
    * - duty_pct
      - 49.999
      - 49.994
      - 50.001
      - 49.998
-   * - tail_vce_min_v / tail_vce_max_v
-     - 0.842 / 0.898
-     - 0.765 / 0.831
-     - 0.931 / 0.980
-     - 0.679 / 0.726
-   * - vbc_max_v
-     - -0.024
-     - -0.030
-     - -0.060
-     - +0.202
+   * - tail_vce_min_v (tails / cascodes)
+     - 0.811 / 0.659
+     - 0.765 / 0.630
+     - 0.886 / 0.676
+     - 0.653 / 0.642
+   * - tail_vce_max_v
+     - 1.224
+     - 1.125
+     - 1.372
+     - 1.129
+   * - vbc_max_v (tails / cascodes)
+     - +0.007 / +0.179
+     - -0.032 / +0.126
+     - -0.014 / +0.214
+     - +0.229 / +0.253
    * - i_qdiv_ma
-     - 4.43
-     - 3.93
-     - 5.06
-     - 3.81
+     - 4.90
+     - 4.28
+     - 5.63
+     - 4.22
    * - cpu_s
-     - 35.6
-     - 40.8
+     - 39.7
+     - 42.5
      - 41.0
-     - 33.5
+     - 40.6
 
-A code step is 0.16 degrees at the divider and 0.21 degrees at the pins at
-typ, and 0.33 degrees at the pins at slow. The slow-and-cold run is ``signoff
-sim signoff/mahiq.toml qdiv --corner slow --at temp=-40``. None of these runs
-reported a V_CE or thin-oxide breach with warn=1. The fast corner at 125 C
-and vdda 2.375 V (``--corner fast --at temp=125 --at vdda=2.375``) gives
--14.75 / +14.27 degrees at the pins, tail V_CE of 0.80 V or more and the tails
-0.08 V reverse from base to collector.
+cpu_s is ngspice's elapsed time, read while the machine ran eight jobs. Runs
+of the same circuit with a window one clock period shorter read 23.5 to 26.6 s
+on a lighter load. None of these runs reported an HBT breach with warn=1, and
+the thin-oxide devices report none under the kit's settings. The runs at
+125 C print vmax warnings of the rppd model for resistors in qdiv, div4, qload
+and bias, as the circuit before the tail bias change did in the same run. The
+fast corner at 125 C and vdda 2.375 V
+(``--corner fast --at temp=125 --at vdda=2.375``) gives -19.77 / +19.01 degrees
+at the pins, -0.004 degrees at mid code, V_CE from 0.66 to 1.18 V and every
+tail and cascode within 0.08 V forward from base to collector.
 
-The iq bench's range run, by hand with the detector and comparator in place of
-the 30 fF, gives -13.20 / +12.72 degrees at typ, -21.01 / +20.33 at slow and
--9.10 / +8.79 at fast at the pins (schematic, 143 to 190 CPU-seconds a
-corner). This agrees with the qdiv bench within 0.4 degrees.
+The iq bench at typ with the same circuit (``signoff sim signoff/mahiq.toml iq
+--corner typ --samples 0``) reads -13.41 / +12.93 degrees at the pins on rising
+edges, as that bench still reads its range, and trims the planted skew to
+0.11 degrees with a duty cycle of 50.0 % (564.7 CPU-seconds).
 
 The division check at the ends of the oscillator's raw span is run by hand,
-because it would add about 20 CPU-seconds a corner. It is the same deck with
-the clock at 7.4 or 9.6 GHz and codes 0 and 127. Every case divides by
-exactly 2 (output period times input frequency between 1.99999 and 2.00003).
+because it would add about 50 CPU-seconds a corner. It is the same deck with
+``--at fin=7.4e9`` or ``--at fin=9.6e9``. Every case divides by exactly 2: the
+input frequency over the mean frequency of I, Q and the I pins after 3 ns lies
+between 1.99988 and 2.00014 at all three codes.
 
 .. list-table::
    :header-rows: 1
@@ -194,22 +264,29 @@ exactly 2 (output period times input frequency between 1.99999 and 2.00003).
      - fast
      - slow, -40 C
    * - 7.4 GHz, pin skew at codes 0 / 127
-     - -12.0 / +11.6
-     - -18.9 / +18.3
-     - -8.3 / +8.0
-     - -11.8 / +11.4
+     - -15.7 / +15.0
+     - -26.6 / +25.7
+     - -10.0 / +9.5
+     - -15.0 / +14.4
+   * - 7.4 GHz, skew_mid_deg
+     - -0.019
+     - -0.028
+     - -0.012
+     - -0.018
    * - 9.6 GHz, pin skew at codes 0 / 127
-     - -15.5 / +15.0
-     - -24.1 / +23.3
-     - -10.9 / +10.5
-     - -15.4 / +14.9
+     - -18.3 / +17.6
+     - -30.1 / +29.1
+     - -12.1 / +11.5
+     - -17.9 / +17.3
+   * - 9.6 GHz, skew_mid_deg
+     - -0.018
+     - -0.032
+     - -0.011
+     - -0.018
 
-Residual stress on devices other than the tails, from the same deck probed at
-code 0 (hand runs):
+Residual stress on devices outside the rows, from the deck of the earlier
+circuit probed at code 0 by hand and not rerun since the tail bias changed:
 
-- The cascodes are up to 0.47 V forward from base to collector at slow and
-  cold, and 0.44 V at fast, for a moment when the hold pair with 1.5 mA turns.
-  They are not tails, and their V_CE stays at 0.46 V or more.
 - The clock devices are up to 0.39 V forward from base to collector at the
   clock peak, because their bases swing 0.4 V above vdda.
 - At code 0 the Q pins swing 1.22 V differential peak-to-peak at slow, just
