@@ -53,5 +53,6 @@ echo "vdda_first_mv = $&vdda_first_mv"
 echo "vdd_first_mv = $&vdd_first_mv"
 echo "power_preset_mv = $&power_preset_mv"
 rusage everything
+shell python3 $ROOT/benches/cpu.py --ngspice
 .endc
 .end
