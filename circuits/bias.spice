@@ -15,12 +15,15 @@ xr_ptat emitter vss vss rppd w=1u l=25u                            $ 6.5 kOhm, s
 * iref is V/R of the same rppd as the filter's R2, so I_CP*R2 tracks the sheet resistance.
 * The output devices are degenerated to bound what xp_out can force into the base while
 * the operating point is sought. Without it the whole top found no operating point.
-xp_out bandgap drive out_source vdda sg13_hv_pmos w=40u l=1u ng=4
+* They run at a low current density because xp_tail's drain sits one V_BE above vbn,
+* within 0.2 V of its source at slow and cold with vdda at 2.35 V. At four times the
+* density it left saturation there, and vbn followed vdda at 43 mV/V.
+xp_out bandgap drive out_source vdda sg13_hv_pmos w=160u l=1u ng=16
 xr_out_source vdda out_source vss rppd w=2u l=38u                  $ 4.9 kOhm, 0.25 V at 50 uA
 xr_out bandgap vss vss rppd w=1u l=84.6u                           $ 21.8 kOhm, 50 uA
-xp_iref iref drive iref_source vdda sg13_hv_pmos w=40u l=1u ng=4
+xp_iref iref drive iref_source vdda sg13_hv_pmos w=160u l=1u ng=16
 xr_iref_source vdda iref_source vss rppd w=2u l=38u
-xp_tail replica_feed drive tail_source vdda sg13_hv_pmos w=200u l=1u ng=20  $ 250 uA into the replica
+xp_tail replica_feed drive tail_source vdda sg13_hv_pmos w=794u l=1u ng=80  $ 250 uA into the replica; 6 um under 5x xp_out holds the earlier typ current
 xr_tail_source vdda tail_source vss rppd w=10u l=38u               $ 0.98 kOhm, the same 0.25 V keeps the ratio
 
 * START-UP
@@ -36,7 +39,7 @@ xr_tail_source vdda tail_source vss rppd w=10u l=38u               $ 0.98 kOhm, 
 xm_start drive start_gate vss vss sg13_hv_nmos w=10u l=1u
 xr_start vdda start_gate vss rhigh w=0.5u l=15u                    $ 50 kOhm, about 50 uA
 xm_release start_gate sense vss vss sg13_hv_nmos w=8u l=1u
-xp_copy sense drive copy_source vdda sg13_hv_pmos w=8u l=1u
+xp_copy sense drive copy_source vdda sg13_hv_pmos w=32u l=1u ng=4
 xr_copy_source vdda copy_source vss rppd w=1u l=97u                $ 25 kOhm, as xr_out_source at 1/5
 xr_sense sense vss vss rppd w=1u l=582u                            $ 150 kOhm
 
