@@ -1,7 +1,7 @@
 .subckt vco tank_p tank_n vtune bank0 bank1 bank2 bank3 bank4 bank5 vbn vdda vss
 
 * CORE
-xq1 tank_p base_p tail vss npn13G2 Nx=4                 $ 5 mA peak, about 1.2 mA a unit
+xq1 tank_p base_p tail vss npn13G2 Nx=4                 $ 4 mA peak, about 1 mA a unit
 xq2 tank_n base_n tail vss npn13G2 Nx=4
 xc1 tank_n base_p cap_cmim w=11.4u l=11.4u              $ 0.2 pF, base swing 0.9 of the collector's
 xc2 tank_p base_n cap_cmim w=11.4u l=11.4u
@@ -10,7 +10,7 @@ xc2 tank_p base_n cap_cmim w=11.4u l=11.4u
 * The bases sit one PMOS V_SG below vdda and follow it, which keeps the pair's
 * peak V_CE near 1.5 V and the tail collectors above vbn. A divider of the same
 * low impedance would cost milliamps.
-xp_base base_bias base_bias vdda vdda sg13_lv_pmos w=160u l=0.5u ng=32  $ V_SG about 0.5 V at 0.25 mA
+xp_base base_bias base_bias vdda vdda sg13_lv_pmos w=320u l=0.5u ng=64  $ V_SG about 0.45 V at 0.25 mA
 xr_drop base_bias base_sink vss rppd w=1u l=7.6u        $ 2 kOhm keeps the sink's V_CE under 1.6 V
 xq_sink base_sink vbn sink_emitter vss npn13G2 Nx=1
 xr_sink sink_emitter vss vss rppd w=1u l=3u
@@ -19,13 +19,17 @@ xr1 base_bias base_p vss rppd w=2u l=3.8u               $ 0.5 kOhm
 xr2 base_bias base_n vss rppd w=2u l=3.8u
 
 * TAIL
-xq3 tail vbn tail_e1 vss npn13G2 Nx=10                  $ 10 units of vbn, 2.5 mA
-xr5 tail_e1 vss vss rppd w=10u l=3u
-xq4 tail vbn tail_e2 vss npn13G2 Nx=10
-xr6 tail_e2 vss vss rppd w=10u l=3u
+* The tail capacitor holds the emitters still at twice the carrier. Without it the
+* tail node swung 0.29 V there, riding on vdda, and under the divider's load that
+* gave about 7 MHz/V of pushing at slow and cold.
+xq3 tail vbn tail_e1 vss npn13G2 Nx=8                   $ 8 units of vbn, 2 mA
+xr5 tail_e1 vss vss rppd w=8u l=3u
+xq4 tail vbn tail_e2 vss npn13G2 Nx=8
+xr6 tail_e2 vss vss rppd w=8u l=3u
+xc_tail tail vss cap_cmim w=26u l=26u                   $ 1 pF, 10 Ohm at 17 GHz
 
 * FIXED TANK CAPACITANCE
-xc3 tank_p tank_n cap_cmim w=16.15u l=16.15u
+xc3 tank_p tank_n cap_cmim w=15.55u l=15.55u            $ 0.37 pF, puts 8.448 GHz near code 28 at typ
 
 * VARACTOR
 * Inversion-mode sg13_lv_nmos in two halves whose C-V edges sit about 0.27 V
@@ -60,6 +64,11 @@ xr_replica replica_emitter vss vss rppd w=1u l=3u
 xp_mirror replica_mirror replica_mirror vdda vdda sg13_hv_pmos w=80u l=1u ng=8
 xp_feed replica_high replica_mirror vdda vdda sg13_hv_pmos w=8u l=1u
 xr_offset replica_high replica_low vss rppd w=0.5u l=24.5u   $ edge offset of the high half
+* The replica taps sit at 18 and 31 kOhm, and their noise reaches the varactor
+* gates directly. 5 pF on each puts the corner near 1 MHz and keeps the gates
+* still while vtune moves.
+xc_replica_high replica_high vss cap_cmim w=57.7u l=57.7u   $ 5 pF
+xc_replica_low replica_low vss cap_cmim w=57.7u l=57.7u     $ 5 pF
 xm_replica replica_low replica_low replica_source vss sg13_lv_nmos w=10u l=0.5u ng=2
 xr_body replica_source body_tap vss rppd w=0.5u l=16.3u
 xr_body_tempco body_tap vss vss rhigh w=0.5u l=3u
