@@ -287,3 +287,76 @@ vtune at release (loop-start in signoff/pending).
 Before the pump's charge into the filter and the filter's node loads were
 measured at the corner, the model disagreed with the settling run by 28.6 %
 and the drift read 2.72 ps over an 800 ns run (doc/failures/loop.rst).
+
+Oscillator bench
+----------------
+
+The block bench ``benches/vco.sp`` runs the oscillator at one corner with its
+coil, the bias block on vdda and the quadrature divider at its mid code as the
+tank's load. vtune is driven through R3 and C3 of the loop filter, and each bank
+bit through 1 kOhm from a vdd level. The tank starts from a 4 mV imbalance, and
+every transient takes 2.37 ps steps (50 an oscillator cycle).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code
+     - vtune
+     - vdda
+     - Length, read after
+   * - 1
+     - 32
+     - 0.575 V
+     - nominal
+     - 2.2 ns, 1.2 ns
+   * - 2
+     - estimate from run 1 and a 19 MHz step
+     - 0.575 V
+     - nominal
+     - 2.2 ns, 1.2 ns
+   * - 3, 4
+     - the code of run 2, corrected by the local step between runs 1 and 2
+     - 0.575 V
+     - 25 mV below and above
+     - 3.35 ns, 1.8 ns
+   * - 5, 6
+     - the same
+     - 0.45 V and 0.70 V
+     - nominal
+     - 3.35 ns, 1.8 ns
+
+Frequencies come from 6 or 11 periods between rising zero crossings of the
+differential tank voltage, interpolated on the time grid, which leaves about
+0.2 MHz/V of error in the pushing. Every stress figure is the worst over runs 3 to 6 after their read
+time, so the start-up is never counted. The thin-oxide figures take the largest
+voltage between any two terminals of the group, bulk at vss included, because
+the kit's MOS models report no over-voltage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Meaning
+   * - lock_code, f_mid_ghz, vtune_lock_v
+     - , GHz, V
+     - code used, its frequency at 0.575 V, and the lock point from the secant
+   * - k_vco_mhz_per_v, k_vco_low_mhz_per_v, k_vco_high_mhz_per_v, k_vco_spread_pct
+     - MHz/V, %
+     - secant over 0.45 to 0.70 V, its two halves and their largest departure
+   * - pushing_mhz_per_v, pushing_magnitude_mhz_per_v
+     - MHz/V
+     - frequency change with vdda at 0.575 V
+   * - pair_vce_peak_v, pair_vcb_peak_v, pair_vbc_max_v, tail_vbc_max_v
+     - V
+     - stress of the pair and the tails
+   * - varactor_peak_v, bank_switch_peak_v, base_pmos_peak_v
+     - V
+     - thin-oxide groups: varactor and replica diode, six bank switches, base PMOS
+   * - i_vco_ma
+     - mA
+     - oscillator and coil current at 0.575 V after the read time, mean of runs 3 and 4
+
+A run costs about 35 to 40 CPU-seconds on this machine under load. The rows at the crossings run the same deck at slow
+with -40 C and at fast with 125 C and low supplies.

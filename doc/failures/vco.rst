@@ -213,3 +213,191 @@ The step across the carry from 31 to 32 is 11.5 MHz, against a mean of
 run of the vco bench). Scaled by those, the bottom code reaches about
 8.20 GHz at fast and the top code about 8.69 GHz at slow. This is an estimate
 until the model bench sweeps the codes at each corner.
+
+Pushing at slow and cold
+------------------------
+
+The vco bench at slow and cold (ss, -40 C, vdda 2.375 V, vdd 1.14 V) gave
+-26.1 MHz/V of pushing at code 9 against 10 MHz/V. The -9.1 MHz/V in the note
+on the replica above was run before the bias block's output stage changed. We
+split the figure by feeding one part at a time from a vdda source that does not
+step (hand runs of the bench's own deck at slow and cold, schematic, circuits of
+commit abde268):
+
+=========================================================  ===============
+Condition                                                  Pushing (MHz/V)
+=========================================================  ===============
+as in the bench                                            -26.1
+divider on a held vdda                                     -25.9
+no divider                                                 -25.8
+bias block on a held vdda (vbn held everywhere)            -9.3
+bias block and divider on a held vdda                      -9.1
+bias block held, no divider                                -3.0
+replica's unit tail alone on a held vbn                    -8.6
+oscillator's tails alone on a held vbn                     -20.5
+bias block and replica mirror held, divider as load        -7.2
+bias block and replica mirror held, 15 fF and 4 kOhm load  -0.4
+=========================================================  ===============
+
+The runs without a divider sit at code 10, the others at code 9. Two causes
+show.
+
+- The bias block. At ss and -40 C, vbn followed vdda at 43 mV/V between 2.35
+  and 2.40 V. The tail output xp_tail drives the replica's follower, whose base
+  sits one V_BE above vbn (1.94 V), while its source sits 0.25 V below vdda
+  behind its degeneration. At 2.35 V it had 0.175 V across and was out of
+  saturation, and its current rose 0.9 % over those 50 mV. The oscillator's
+  replica takes its 25 uA from a unit tail on vbn, and its taps (about 0.5 V of
+  that current times the replica's resistors) moved with it. At tt and 125 C
+  the follower's base sits at 1.61 V and vbn moved by less than 1 mV/V.
+- The oscillator under the divider's load. With the bias block and the
+  replica's mirror held, the divider still added about 7 MHz/V that a linear
+  load of the same size does not. The tail node swung 0.29 V peak to peak at
+  twice the carrier and rode on vdda.
+
+Fix in the bias block. The four degenerated PMOS outputs are four times wider
+at the same 0.25 V of degeneration, which lowers their V_SG and saturation
+voltage, so xp_tail stays saturated at 2.35 V. vbn then follows vdda at
+5.2 mV/V at ss and -40 C, and the first-cut oscillator gave -11.7 MHz/V there.
+At exactly four times its width the tail output carried 0.16 % more current at
+typ than before, which lifted every vpre level by about 1 mV. It is 794 um
+wide, which holds the typical tail current at 248.3 uA as before. Bias bench
+on the schematic after the change:
+
+====== ====== ======= ======= ======= ========== ==========
+Corner vbn    tail    iref    current start-up   iref drift
+====== ====== ======= ======= ======= ========== ==========
+typ    1.0265 248 uA  50.0 uA 0.59 mA 906 ns     0.41 %
+slow   0.9456 227 uA  45.8 uA 0.61 mA 905 ns     0.45 %
+fast   1.0794 274 uA  55.1 uA 0.63 mA 915 ns     0.63 %
+====== ====== ======= ======= ======= ========== ==========
+
+The vpre bench, which runs on the bias block, moved as follows (level error,
+before and after): typ 4.09 and 4.42 mV, slow 9.45 and 4.03 mV, fast 11.30 and
+11.10 mV. That bench also runs the slow corner's supplies at -40 C, where the
+old tail output left saturation.
+
+Fix in the oscillator. A capacitor from the tail node to vss holds the
+emitters still at twice the carrier. Its size was swept at slow and cold, code
+9, with the bias block and the replica's mirror held and the tails still at ten
+units a side (hand runs):
+
+=========  ===============  ===============
+Tail cap   Frequency shift  Pushing (MHz/V)
+=========  ===============  ===============
+none       0                -7.2
+50 fF      +87 MHz          -4.2
+120 fF     +75 MHz          +9.8
+210 fF     -46 MHz          +5.2
+470 fF     -177 MHz         +1.2
+1 pF       -221 MHz         0.0
+=========  ===============  ===============
+
+Between 50 and 210 fF the frequency and the pushing swung back and forth, so we
+took 1 pF, well past that range. The capacitor also raised the swing by 24 %
+at the same current. We then made these changes:
+
+- The tails went from ten to eight units a side (4 mA), which brings the swing
+  back to its old value.
+- The pair's peak V_CE rose to 1.59 V at slow and cold, because the tail no
+  longer lifts with the swing peaks. The base PMOS is twice as wide (V_SG about
+  0.45 V), which raises the bases and brings the peak back to 1.55 V.
+- Code 32 at 0.575 V fell by 150 to 250 MHz, more at fast than at slow. The
+  fixed tank capacitor went from 16.15 um to 15.55 um square.
+
+The model bench's rows moved as follows (before from the clean-clone CI run of
+commit a814d12, after from signoff sim of the model bench on these circuits,
+schematic):
+
+============================  ===============  ===============  ===============
+Row                           typ              slow             fast
+============================  ===============  ===============  ===============
+searched code                 28, 28           10, 12           51, 48
+bands cover, low end (GHz)    8.209, 8.199     8.217, 8.215     8.222, 8.221
+bands cover, high end (GHz)   8.681, 8.684     8.699, 8.707     8.692, 8.683
+smallest overlap (MHz)        29.5, 30.6       31.6, 32.3       34.3, 27.6
+bandwidth (MHz)               5.09, 4.83       4.20, 4.42       5.05, 5.16
+peaking (dB)                  0.90, 0.89       0.88, 0.91       0.96, 0.95
+relock (us)                   0.94, 0.94       0.88, 0.88       0.97, 0.94
+reference spur (dBc)          -74.1, -73.9     -72.8, -72.1     -75.3, -75.2
+supply ripple at I (ps)       1.40, 0.86       1.40, 0.86       1.49, 0.61
+============================  ===============  ===============  ===============
+
+The bench's code estimate from code 32 and a nominal 19 MHz step landed two
+codes off at slow (lock point 0.35 V). It now runs a second short run at the
+estimate and corrects it with the local step.
+
+Figures of the vco bench after both fixes (signoff run of a configuration
+holding only the vco rows, schematic, code nearest 8.448 GHz, vdda stepped
+25 mV either side for pushing):
+
+============================  ======  ======  ======  ==========  ==========
+Figure                        typ     slow    fast    slow, cold  fast, hot
+============================  ======  ======  ======  ==========  ==========
+code                          28      12      48      11          50
+lock point estimate (V)       0.618   0.619   0.556   0.604       0.595
+K_VCO, 0.45 to 0.70 V (MHz/V) 167     164     157     195         135
+pushing (MHz/V)               -2.2    -2.1    -1.9    -5.7        -2.7
+pair V_CE peak (V)            1.437   1.346   1.472   1.554       1.254
+tail V_BC, most forward (V)   -0.308  -0.327  -0.369  +0.014      -0.469
+pair V_BC, most forward (V)   0.251   0.178   0.356   0.136       0.365
+oscillator current (mA)       4.50    4.11    4.98    4.07        4.97
+============================  ======  ======  ======  ==========  ==========
+
+Before the fixes the same rows read -7.0, -8.9, -5.8, -26.1 and -6.5 MHz/V of
+pushing, with 5.45, 4.98, 6.01, 4.89 and 6.01 mA. The pair is driven a little
+further into saturation at fast (0.36 V forward against 0.29 V), which no row
+limits.
+
+K_VCO in MHz/V after both fixes, from central differences of the frequency at
+0.40, 0.45, 0.50, 0.575, 0.65, 0.70 and 0.75 V at the code the bench picks
+(hand runs of the vco bench's circuit, schematic):
+
+==========  ======  ======  ======  ======  ======  ============
+Corner      0.45 V  0.50 V  0.575 V 0.65 V  0.70 V  span (MHz)
+==========  ======  ======  ======  ======  ======  ============
+typ, 28     177     173     166     161     151     57.6
+slow, 12    187     178     164     150     134     56.7
+fast, 48    158     156     154     158     153     54.2
+==========  ======  ======  ======  ======  ======  ============
+
+At slow the gain still falls to -18 % of its value at 0.575 V by 0.70 V (it was
+-34 %), so the aim of +-15 % is met at typ and fast only.
+
+Varactor gate bias undecoupled
+------------------------------
+
+The replica's two taps sat at about 18 and 31 kOhm with nothing else on them.
+Their noise reached the gates at 58 to 102 nV/rtHz, and in the model bench's
+7 ns tuning ramp the gates moved with the channel by up to 150 mV, so the
+tuning curve read against the channel less the gate shift ended near 0.66 V.
+Each tap now has 5 pF of cap_cmim to vss. Their noise and its share of the
+phase noise are in the note on varactor gate noise. The model bench's tuning
+curve at the searched code now spans 0.355 to 0.763 V at typ (code 28), 0.355
+to 0.760 V at slow (code 12) and 0.356 to 0.769 V at fast (code 48), past both
+ends of the 0.40 to 0.75 V window (signoff sim of the model bench, schematic).
+
+Thin-oxide devices unguarded
+----------------------------
+
+The kit sets SWSOA = 0, so ngspice never reports a MOS over-voltage. The bank
+switches and the base PMOS had no row, and the varactor's row read only its
+gates against ground (1.447 V at slow and cold). The vco bench now reads, over the cycle after start-up,
+the largest voltage between any two terminals of each thin-oxide group: the
+varactor and its replica diode, the six bank switches (each on or off as the
+code sets it) and the base PMOS. Each is an own row held to 1.5 V at every
+corner and at both crossings (signoff run of a configuration holding only the
+vco rows, schematic):
+
+============================  ======  ======  ======  ==========  ==========
+Group, peak (V)               typ     slow    fast    slow, cold  fast, hot
+============================  ======  ======  ======  ==========  ==========
+varactor and replica          1.308   1.268   1.310   1.441       1.148
+bank switches                 1.304   1.214   1.399   1.229       1.248
+base PMOS                     0.443   0.427   0.428   0.510       0.341
+============================  ======  ======  ======  ==========  ==========
+
+The bank switches peak at fast, where the gates of the switches that are on
+sit at 1.26 V. A planted bug with the drain resistors of bit 3 returned to vdda
+in place of vss reads far above 1.5 V on the bank row in the bench's tests, and
+leaves the other two rows below it.
