@@ -358,5 +358,6 @@ the kit's MOS models report no over-voltage.
      - mA
      - oscillator and coil current at 0.575 V after the read time, mean of runs 3 and 4
 
-A run costs about 35 to 40 CPU-seconds on this machine under load. The rows at the crossings run the same deck at slow
+A run costs 30 to 50 CPU-seconds on this shared machine, depending on its load,
+about as much as the earlier deck of five runs when the two run side by side. The rows at the crossings run the same deck at slow
 with -40 C and at fast with 125 C and low supplies.
