@@ -17,7 +17,7 @@ lock: deps
 loop-corners: deps
 	mkdir -p build/loop_corners
 	set -o pipefail; for corner in slow fast; do \
-	  $(PYTHON) model/characterise.py loop --by-hand $$corner --closed $$corner --span 1e-6 \
+	  $(PYTHON) benches/loop.py --by-hand $$corner --closed $$corner --span 1e-6 \
 	    | tee build/loop_corners/$$corner.log || exit 1; \
 	done
 

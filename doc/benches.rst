@@ -1,10 +1,12 @@
 Model and loop benches
 ======================
 
-The command bench ``model/characterise.py`` serves the signoff benches
-``model`` and ``loop``. It measures the blocks at the corner through the header
-and netlist that signoff gives, so every block figure belongs to that corner's
-schematic (or to the extracted cell, once a block is drawn). The loop model in
+The signoff bench ``model`` is the command bench ``model/characterise.py``, and
+``loop`` is ``benches/loop.py``. Both measure the blocks at the corner through
+the header and netlist that signoff gives, with the block measurements of
+``model/blocks.py``, so every block figure belongs to that corner's schematic
+(or to the extracted cell, once a block is drawn). Each bench runs its own
+measurements and keeps no results for the other. The loop model in
 ``model/loop.py`` then works from those figures. Each bench prints its figures
 as ``name = value`` and ends with ``cpu_s``, the CPU seconds of the script and
 every ngspice run it started.

@@ -8,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import loop, spice, waveform  # noqa: E402
+from model.blocks import Corner  # noqa: E402
 
 T_I = 1 / loop.F_I
 STEP = 1 / (50 * loop.F_LOCK)                   # 50 steps an oscillator cycle
@@ -179,8 +180,6 @@ def pushing(setting, code, v_tune, step=PUSH_STEP):
     figure compares them. Each run then swaps to the other supply, and the frequency just after
     the swap gives the fast figure. The start-up drift is the same in both runs and cancels.
     """
-    from model.characterise import Corner
-
     swap_at = PUSH_START + PUSH_MEASURE
     after = (swap_at + PUSH_EDGE + PUSH_SETTLE, swap_at + PUSH_EDGE + PUSH_SETTLE + PUSH_MEASURE)
 

@@ -1,10 +1,18 @@
+import importlib.util
 import os
 import re
 import shutil
+import sys
+from pathlib import Path
 
 import pytest
 
-from model import characterise, spice
+from model import spice
+
+SPEC = importlib.util.spec_from_file_location("loop_bench", Path(__file__).resolve().parents[1] / "benches" / "loop.py")
+loop_bench = importlib.util.module_from_spec(SPEC)
+sys.dont_write_bytecode = True  # benches/ is no package
+SPEC.loader.exec_module(loop_bench)
 
 needs_kit = pytest.mark.skipif(shutil.which("ngspice") is None or "PDK_ROOT" not in os.environ,
                                reason="ngspice or the kit is not installed")
@@ -62,7 +70,7 @@ def test_pfd_rests_in_reset_under_shunts(corner, fb, tmp_path):
 # The plain operating point of the top, preset released, folded at slow and at typ.
 # It must be found by plain Newton or dynamic gmin stepping alone.
 def top_op_deck(setting):
-    deck = characterise.top_deck(setting, f"whole top op at {setting.corner}", 32, 8, 0.575, 2e-9, cp_en_at=0.0)
+    deck = loop_bench.top_deck(setting, f"whole top op at {setting.corner}", 32, 8, 0.575, 2e-9, cp_en_at=0.0)
     kept = [line for line in deck.split("\n")
             if not line.startswith((".ic", ".tran", ".save", "wrdata", "run", "set wr_"))]
     deck = "\n".join(kept)
