@@ -111,30 +111,55 @@ class Calibration(NamedTuple):
     count_high: int
     k_measured: float
     pump_code: int
+    cause: str = ""                             # "search" or "gain" when failed
+
+
+def nominal_levels():
+    """Voltage of every signed preset select as the logic assumes it."""
+    return {level: level_voltage(level) for level in range(-7, 8)}
+
+
+def gain_calibration(f_preset, tuning, levels, flat_fails):
+    """The logic's arithmetic on its counts. levels maps each signed select to the voltage the
+    preset really holds, while the logic itself works from the nominal levels."""
+    residual = count(f_preset, RESIDUAL_CYCLES) - RESIDUAL_CYCLES
+    failed = abs(residual) > RESIDUAL_LIMIT
+    cause = "search" if failed else ""
+    error = count(f_preset, RECOUNT_CYCLES) - RECOUNT_CYCLES
+    v_estimate = V_PRESET - error * (COUNT_HZ / RECOUNT_CYCLES) / K_NOMINAL
+    centre = clip(nearest((v_estimate - V_PRESET) / LEVEL_STEP), CENTRE_LEVELS)
+    low, high = centre - GAIN_LEVELS, centre + GAIN_LEVELS
+    v_low, v_high = levels[low], levels[high]
+    count_low, count_high = count(tuning(v_low), GAIN_CYCLES), count(tuning(v_high), GAIN_CYCLES)
+    k_measured = (count_high - count_low) * (COUNT_HZ / GAIN_CYCLES) / (level_voltage(high) - level_voltage(low))
+
+    if failed:
+        code = ICP_RESET
+    elif k_measured <= 0 and flat_fails:
+        failed, cause, code = True, "gain", ICP_RESET
+    elif k_measured <= 0:
+        code = PUMP_CODES[1]
+    else:
+        code = clip(nearest((K_NOMINAL * I_NOMINAL / k_measured - PUMP_BASE) / PUMP_STEP), PUMP_CODES)
+    return Calibration(residual, failed, error, v_estimate, centre, v_low, v_high, count_low, count_high,
+                       k_measured, code, cause)
 
 
 def calibrate(f_preset, tuning):
     """The logic's lock-point estimate and gain calibration at the searched code. f_preset is
     the frequency with the preset at V_PRESET, tuning(v) the frequency at a preset level v.
     Every count is an integer as the counters hold it."""
-    residual = count(f_preset, RESIDUAL_CYCLES) - RESIDUAL_CYCLES
-    failed = abs(residual) > RESIDUAL_LIMIT
-    error = count(f_preset, RECOUNT_CYCLES) - RECOUNT_CYCLES
-    v_estimate = V_PRESET - error * (COUNT_HZ / RECOUNT_CYCLES) / K_NOMINAL
-    centre = clip(nearest((v_estimate - V_PRESET) / LEVEL_STEP), CENTRE_LEVELS)
-    v_low, v_high = level_voltage(centre - GAIN_LEVELS), level_voltage(centre + GAIN_LEVELS)
-    count_low, count_high = count(tuning(v_low), GAIN_CYCLES), count(tuning(v_high), GAIN_CYCLES)
-    k_measured = (count_high - count_low) * (COUNT_HZ / GAIN_CYCLES) / (v_high - v_low)
-
     # A flat or falling count asks for the most current the pump has.
-    if failed:
-        code = ICP_RESET
-    elif k_measured <= 0:
-        code = PUMP_CODES[1]
-    else:
-        code = clip(nearest((K_NOMINAL * I_NOMINAL / k_measured - PUMP_BASE) / PUMP_STEP), PUMP_CODES)
-    return Calibration(residual, failed, error, v_estimate, centre, v_low, v_high, count_low, count_high,
-                       k_measured, code)
+    return gain_calibration(f_preset, tuning, nominal_levels(), flat_fails=False)
+
+
+def calibrate_levels(tuning, levels=None):
+    """The logic's search check, lock-point estimate and gain calibration at the searched code,
+    with each signed preset select at levels[select] (nominal if None) and tuning(v) the
+    frequency at a held v. A search residual over four counts, or a gain count that does not
+    rise, fails as the logic does: cal_fail, and the pump left at its reset code."""
+    levels = nominal_levels() if levels is None else levels
+    return gain_calibration(tuning(levels[0]), tuning, levels, flat_fails=True)
 
 
 def loop_gain(k_vco, i_cp):
@@ -517,6 +542,71 @@ class Corner:
                 self.pump_held[(v_out, code)] = (i_up, i_dn)
         return {code: self.pump_held[(v_out, code)] for code in codes}
 
+    def pump_iv(self, code, points=49):
+        """Held up and down currents of the pump at a code against its output voltage from 0 to
+        vdd, as (voltages, up currents, down currents), each side on its own bias block."""
+        s = self.setting
+        lines = [f"pump output characteristic at code {code}", f'.include "{s.header}"', f'.include "{s.netlist}"',
+                 "", "* SUPPLIES AND DRIVE", "vsup_a vdda 0 {vdda}", "vsup_d vdd 0 {vdd}", f"ven en 0 {s.vdd}",
+                 *[f"vicp{n} icp{n} 0 {level * s.vdd}" for n, level in enumerate(bits(code, 4))]]
+        for side, up, dn in (("up", 1, 0), ("dn", 0, 1)):
+            lines += ["", f"* {side.upper()} HELD ON",
+                      f"vup_{side} up_{side}_src 0 {up * s.vdd}", f"rup_{side} up_{side}_src up_{side} 100",
+                      f"vdn_{side} dn_{side}_src 0 {dn * s.vdd}", f"rdn_{side} dn_{side}_src dn_{side} 100",
+                      f"xbias_{side} vbn_{side} iref_{side} vdda vdd 0 bias",
+                      f"xcp_{side} up_{side} dn_{side} out_{side} icp0 icp1 icp2 icp3 en iref_{side} vdd 0 cp",
+                      f"vout_{side} out_{side} 0 0"]
+        step = s.vdd / (points - 1)
+        lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+        for side in ("up", "dn"):
+            lines += [f"dc vout_{side} 0 {s.vdd} {step:.6e}", f"wrdata pump_iv_{side}.txt i(vout_{side})"]
+        self.spice(f"pump_iv_{code}", "\n".join(lines + [".endc", ".end"]) + "\n")
+
+        sides = {}
+        for side in ("up", "dn"):
+            waves = waveform.read_wrdata(s.folder / f"pump_iv_{side}.txt")
+            if "v-sweep" not in waves or f"i(vout_{side})" not in waves or waves["v-sweep"].size != points:
+                raise SpiceError(f"the pump output sweep of the {side} side is not complete")
+            sides[side] = waves["v-sweep"], waves[f"i(vout_{side})"] * (1 if side == "up" else -1)
+        v = sides["up"][0]
+        if not np.allclose(v, sides["dn"][0]) or not np.allclose(v, np.linspace(0, s.vdd, points), atol=1e-6):
+            raise SpiceError("the pump output sweeps do not share their voltages")
+        return v, sides["up"][1], sides["dn"][1]
+
+    def preset_levels(self, levels=range(-7, 8)):
+        """Output of vpre at each signed preset select, from its operating point with the bias
+        block, the selects altered between operating points of one deck."""
+        s = self.setting
+        ports = subckt_ports(s.netlist_text, "vpre")
+        selects = sorted((name for name in ports if name.startswith("sel")), key=lambda name: int(name[3:]))
+        width = len(selects)
+        wiring = {"out": "out", "vbn": "vbn", "vdd": "vdd", "vss": "0"} | {name: f"p{name}" for name in selects}
+        lines = ["preset levels", f'.include "{s.header}"', f'.include "{s.netlist}"',
+                 "vsup_a vdda 0 {vdda}", "vsup_d vdd 0 {vdd}", "xbias vbn iref vdda vdd 0 bias",
+                 "xiref iref iref 0 0 sg13_lv_nmos w=32u l=2u ng=4",
+                 *[f"vp{name} p{name} 0 0" for name in selects],
+                 "xvpre " + " ".join(wiring[name] for name in ports) + " vpre", "c_w_out out 0 20f",
+                 ".control", "set num_threads=1"]
+        for level in levels:
+            select = level % 2 ** width
+            lines += [f"alter vp{name} dc = {bit * s.vdd}" for name, bit in zip(selects, bits(select, width))]
+            lines += ["op", f"let level_{select} = v(out)", f"let vbn_{select} = v(vbn)",
+                      f'echo "level_{select} = $&level_{select}"', f'echo "vbn_{select} = $&vbn_{select}"']
+        printed = spice.values(self.spice("preset_levels", "\n".join(lines + [".endc", ".end"]) + "\n"))
+
+        # Every operating point must find the bias in the same state, since a bias that
+        # starts from the previous solution can stay in its low state.
+        found, bias = {}, []
+        for level in levels:
+            select = level % 2 ** width
+            if f"level_{select}" not in printed or f"vbn_{select}" not in printed:
+                raise SpiceError(f"the preset deck printed no output at level {level}")
+            found[level] = printed[f"level_{select}"]
+            bias.append(printed[f"vbn_{select}"])
+        if max(bias) - min(bias) > 1e-3:
+            raise SpiceError(f"vbn moved by {(max(bias) - min(bias)) * 1e3:.1f} mV between the preset levels")
+        return found
+
     def pump_charge(self, v_out, code, error, cycles=12, kept=8):
         """Net charge a reference cycle from the PFD and pump into the filter, started with every
         capacitor at v_out and the divided clock `error` late (positive: into the filter)."""
@@ -595,19 +685,25 @@ class Corner:
 
 def measure_blocks(corner):
     """Filter, searched code, tuning curve, gain calibration and pump at this corner."""
+    return characterise_at(corner, nominal_levels(), lambda curve: calibrate(curve(V_PRESET), curve))
+
+
+def characterise_at(corner, levels, calibration_of):
+    """Filter, searched code, tuning curve, gain calibration and pump at this corner, with the
+    preset at levels[0] for the search and calibration_of(curve) for the calibration."""
     values, r_preset = corner.filter_values()
 
     measured = {}
 
     def at_preset(code):
         if code not in measured:
-            measured[code] = corner.bank_sweep(f"search_{code}", [code], V_PRESET, SEARCH_MEASURE)[code]
+            measured[code] = corner.bank_sweep(f"search_{code}", [code], levels[0], SEARCH_MEASURE)[code]
         return measured[code]
 
     code = search(at_preset)
     curve = corner.tuning_curve(code)
     # The logic recounts over 62 us, long after the start-up drift of the search runs.
-    calibration = calibrate(curve(V_PRESET), curve)
+    calibration = calibration_of(curve)
     v_lock = curve.voltage(F_TARGET)
 
     # PUMP AS THE LOOP SEES IT
@@ -624,7 +720,7 @@ def measure_blocks(corner):
     return {"values": loaded, "elements": values, "loads": loads, "r_preset": r_preset, "measured": measured,
             "code": code, "curve": curve, "calibration": calibration, "v_lock": v_lock, "k_vco": curve.slope(v_lock),
             "i_up": gain_up * i_up, "i_dn": gain_dn * i_dn, "gain_up": gain_up, "gain_dn": gain_dn,
-            "q_offset": q_offset}
+            "q_offset": q_offset, "levels": levels}
 
 
 def report_common(found):
@@ -640,7 +736,7 @@ def report_common(found):
     report("lock_v", found["v_lock"])
     report("k_vco_mhz_per_v", found["k_vco"] / 1e6)
     report("curve_fit_rms_mhz", found["curve"].residual / 1e6)
-    report("search_offset_mhz", (found["measured"][found["code"]] - found["curve"](V_PRESET)) / 1e6)
+    report("search_offset_mhz", (found["measured"][found["code"]] - found["curve"](found["levels"][0])) / 1e6)
     report("cal_fail", int(calibration.failed))
     report("cal_residual", calibration.residual)
     report("cal_centre_level", calibration.centre)

@@ -32,12 +32,9 @@ STOP = HIGH_WINDOW[1] + T_I
 PUSH_START = 1.5e-9
 PUSH_MEASURE = 1.5e-9
 PUSH_EDGE = 0.2e-9
-PUSH_SETTLE = 0.6e-9
-
-# After a step of vdda the oscillator moves by the fast pushing at once and then relaxes toward
-# the settled pushing. One 48 ns run at typ fitted 13 to 18 ns, and the value below is taken
-# for every corner because a run that long costs three minutes.
-PUSH_RELAX = 15e-9
+PUSH_WINDOW = 0.5e-9                            # read windows after the swap
+PUSH_FOLLOW = 12e-9                             # read after the swap
+RELAX_RANGE = (1e-9, 300e-9)
 
 
 class Ripple(NamedTuple):
@@ -173,15 +170,68 @@ class _Shifted:
 SUPPLY_LINE = "vsup_a vdda 0 {vdda}"
 
 
+def excess_pushing(low, high, settled, start, stop, window=PUSH_WINDOW, step=PUSH_STEP):
+    """Window centres (s after start) and the pushing above the settled figure (Hz/V) in each
+    window from start to stop, from the rising edges of the run swapped up (low) and the run
+    swapped down (high). Their common start-up drift cancels in the difference."""
+    low, high = np.asarray(low, float), np.asarray(high, float)
+    count = int(math.floor((stop - start) / window * (1 + 1e-9)))
+    if count < 1:
+        raise waveform.WaveformError("no read window after the swap")
+    centres, excess = [], []
+    for n in range(count):
+        begin, end = start + n * window, start + (n + 1) * window
+        difference = (edge_frequency(low[(low > begin) & (low < end)])
+                      - edge_frequency(high[(high > begin) & (high < end)]))
+        centres.append((n + 0.5) * window)
+        excess.append((difference - 2 * step * settled) / (4 * step))
+    return np.array(centres), np.array(excess)
+
+
+def relaxation(times, excess, span=RELAX_RANGE, points=400):
+    """Amplitude (Hz/V at the swap) and time constant (s) of the exponential that stands for the
+    excess pushing. The time constant is fitted to the windows from the excess's peak on, where
+    the fast part has stopped rising, and the amplitude gives the exponential the area of the
+    windows plus the fitted tail beyond them."""
+    times, excess = np.asarray(times, float), np.asarray(excess, float)
+    if times.size < 2 or times.shape != excess.shape or not np.all(np.isfinite(excess)):
+        raise waveform.WaveformError("the excess pushing needs two or more finite windows")
+
+    # The peak is taken on the side of the area, because the supply's edge leaves a short
+    # spike of the other sign in the first window.
+    sign = np.sign(np.sum(excess))
+    if sign == 0:
+        raise waveform.WaveformError("the excess pushing has no area to fit")
+    kept = times >= times[np.argmax(sign * excess)]
+    if np.count_nonzero(kept) < 4:
+        raise waveform.WaveformError(f"{np.count_nonzero(kept)} windows after the peak of the excess pushing, "
+                                     "too few to fit its relaxation")
+    constants = np.geomspace(span[0], span[1], points)
+    residuals, amplitudes = [], []
+    for tau in constants:
+        shape = np.exp(-times[kept] / tau)
+        amplitude = excess[kept] @ shape / (shape @ shape)
+        amplitudes.append(amplitude)
+        residuals.append(np.sum((excess[kept] - amplitude * shape) ** 2))
+    best = int(np.argmin(residuals))
+    if best in (0, points - 1):
+        raise waveform.WaveformError(f"the excess pushing does not relax within {span[0] * 1e9:g} to "
+                                     f"{span[1] * 1e9:g} ns of the swap")
+    tau, window = constants[best], times[1] - times[0]
+    area = np.sum(excess) * window + amplitudes[best] * tau * math.exp(-(times[-1] + window / 2) / tau)
+    return float(area / tau), float(tau)
+
+
 def pushing(setting, code, v_tune, step=PUSH_STEP):
-    """Settled and fast pushing (Hz/V) of the loaded oscillator at a bank code and held tuning voltage.
+    """Settled pushing, fast pushing at the swap (both Hz/V) and the fast part's time constant (s)
+    of the loaded oscillator at a bank code and held tuning voltage.
 
     Two runs start from their own operating points at vdda - step and vdda + step, and the settled
-    figure compares them. Each run then swaps to the other supply, and the frequency just after
-    the swap gives the fast figure. The start-up drift is the same in both runs and cancels.
+    figure compares them. Each run then swaps to the other supply, and the frequency difference of
+    the two runs over the windows after the swap gives the fast part and its relaxation.
     """
     swap_at = PUSH_START + PUSH_MEASURE
-    after = (swap_at + PUSH_EDGE + PUSH_SETTLE, swap_at + PUSH_EDGE + PUSH_SETTLE + PUSH_MEASURE)
+    start, stop = swap_at + PUSH_EDGE, swap_at + PUSH_EDGE + PUSH_FOLLOW
 
     class Swapped(Corner):
         def __init__(self, setting, change):
@@ -194,18 +244,16 @@ def pushing(setting, code, v_tune, step=PUSH_STEP):
                 raise spice.SpiceError(f"the oscillator deck has no line '{SUPPLY_LINE}' to step")
             return super().spice(name, deck.replace(SUPPLY_LINE, self.line))
 
-    found = {}
+    edges = {}
     for sign in (-1, 1):
         name = f"push_{'low' if sign < 0 else 'high'}"
         corner = Swapped(_Shifted(setting, setting.vdda + sign * step, name), -2 * sign * step)
-        waves = corner.oscillator(name, [(0.0, code)], [(0.0, v_tune)], after[1])
-        edges = waveform.crossings(waves["time"], waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, "rise")
-        found[sign] = [edge_frequency(edges[(edges > start) & (edges < stop)])
-                       for start, stop in ((PUSH_START, swap_at), after)]
-    (low, low_swapped), (high, high_swapped) = found[-1], found[1]
+        waves = corner.oscillator(name, [(0.0, code)], [(0.0, v_tune)], stop + 0.1e-9)
+        edges[sign] = waveform.crossings(waves["time"], waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, "rise")
+    low, high = (edge_frequency(edges[sign][(edges[sign] > PUSH_START) & (edges[sign] < swap_at)]) for sign in (-1, 1))
     settled = (high - low) / (2 * step)
-    fast = ((low_swapped - low) - (high_swapped - high)) / (4 * step)
-    return settled, fast
+    amplitude, relax = relaxation(*excess_pushing(edges[-1], edges[1], settled, start, stop, step=step))
+    return settled, settled + amplitude, relax
 
 
 # THROUGH THE LOOP
@@ -223,7 +271,7 @@ def feedback_pp(i_cp, k_vco, delay_step, values=None, f_ripple=F_RIPPLE, points=
     return float(np.max(shift) - np.min(shift))
 
 
-def pushing_pp(i_cp, k_vco, push, push_fast=None, relax=PUSH_RELAX, values=None, ripple_vpp=RIPPLE,
+def pushing_pp(i_cp, k_vco, push, push_fast=None, relax=0.0, values=None, ripple_vpp=RIPPLE,
                f_ripple=F_RIPPLE, points=4000, harmonics=2001):
     """Peak-to-peak movement (s) of the I edges for a square ripple through pushing in the closed loop.
 
@@ -233,6 +281,8 @@ def pushing_pp(i_cp, k_vco, push, push_fast=None, relax=PUSH_RELAX, values=None,
     t = np.arange(points) / (points * f_ripple)
     theta = loop.ripple_phase(t, i_cp, k_vco, push, values, ripple_vpp, f_ripple)
     if push_fast is not None and push_fast != push:
+        if not relax > 0:
+            raise ValueError(f"a fast pushing needs a positive relaxation, not {relax}")
         # Odd harmonics of the square, with the loop's rejection below f_ref / 2 and none above.
         order = np.arange(1, harmonics + 1, 2)
         f = order * f_ripple
@@ -244,28 +294,38 @@ def pushing_pp(i_cp, k_vco, push, push_fast=None, relax=PUSH_RELAX, values=None,
     return float(np.max(theta) - np.min(theta))
 
 
-def ripple_pp_ps(i_cp, k_vco, push, feedback_step, buffer_step, values=None, ripple_vpp=RIPPLE, push_fast=None):
+def ripple_pp_ps(i_cp, k_vco, push, feedback_step, buffer_step, values=None, ripple_vpp=RIPPLE, push_fast=None,
+                 relax=0.0):
     """Movement of the I edges at the pins (ps peak-to-peak) for a square ripple_vpp on vdda.
 
-    push and push_fast are the settled and fast oscillator pushing (Hz/V), feedback_step and
-    buffer_step the delay changes (s) for a 10 mV step of vdda. The parts are added, which bounds
-    the movement from above.
+    push and push_fast are the settled and fast oscillator pushing (Hz/V), relax the fast part's
+    time constant (s), feedback_step and buffer_step the delay changes (s) for a 10 mV step of
+    vdda. The parts are added, which bounds the movement from above.
     """
     figures = ((push, "pushing"), (feedback_step, "feedback delay step"), (buffer_step, "buffer delay step"),
-               (0.0 if push_fast is None else push_fast, "fast pushing"))
+               (0.0 if push_fast is None else push_fast, "fast pushing"), (relax, "relaxation"))
     for value, what in figures:
         if not math.isfinite(value):
             raise ValueError(f"the {what} is not a number")
-    parts = (pushing_pp(i_cp, k_vco, push, push_fast, values=values, ripple_vpp=ripple_vpp) * 1e12,
+    parts = (pushing_pp(i_cp, k_vco, push, push_fast, relax, values=values, ripple_vpp=ripple_vpp) * 1e12,
              feedback_pp(i_cp, k_vco, feedback_step * ripple_vpp / RIPPLE, values) * 1e12,
              abs(buffer_step) * ripple_vpp / RIPPLE * 1e12)
     return Ripple(sum(parts), *parts)
 
 
+class Supply(NamedTuple):
+    """The ripple at the pins and the bench figures behind it."""
+    ripple: Ripple
+    push: float                                 # Hz/V, settled
+    push_fast: float                            # Hz/V at the swap
+    relax: float                                # s
+    feedback_step: float                        # s for a 10 mV step of vdda
+    buffer_step: float
+
+
 def supply_ripple(setting, code, v_tune, i_cp, k_vco, values=None):
-    """Runs the pushing and delay benches at the setting's corner. Returns the Ripple (ps), and
-    beside it the settled and fast pushing (Hz/V) and both delay steps (s)."""
-    push, push_fast = pushing(setting, code, v_tune)
+    """Runs the pushing and delay benches at the setting's corner, and the ripple through the loop."""
+    push, push_fast, relax = pushing(setting, code, v_tune)
     feedback_step, buffer_step = delay_steps(setting)
-    result = ripple_pp_ps(i_cp, k_vco, push, feedback_step, buffer_step, values, push_fast=push_fast)
-    return result, push, push_fast, feedback_step, buffer_step
+    result = ripple_pp_ps(i_cp, k_vco, push, feedback_step, buffer_step, values, push_fast=push_fast, relax=relax)
+    return Supply(result, push, push_fast, relax, feedback_step, buffer_step)

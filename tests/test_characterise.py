@@ -98,6 +98,9 @@ def test_lock_span_is_half_the_largest_step_either_side_of_the_preset():
     low, high, half = ch.lock_span(curve, bands)
     assert half == pytest.approx(12e6)
     assert (low, high) == pytest.approx((0.575 - 12 / 170, 0.575 + 12 / 170), abs=1e-6)
+    # the search runs at vpre's own level 0
+    low, high, _ = ch.lock_span(curve, bands, 0.583)
+    assert (low, high) == pytest.approx((0.583 - 12 / 170, 0.583 + 12 / 170), abs=1e-6)
 
 
 def test_reference_spur_takes_the_corner_filter_and_the_tangent(tmp_path, monkeypatch):

@@ -193,33 +193,97 @@ def test_delay_steps_have_the_sign_of_the_planted_steps(tmp_path, monkeypatch):
     assert buffer == pytest.approx(-0.4e-12, abs=0.02e-12)
 
 
-def test_pushing_reads_the_settled_and_fast_figures(tmp_path, monkeypatch):
+def test_pushing_reads_the_settled_and_fast_figures_and_the_relaxation(tmp_path, monkeypatch):
     from model import characterise
 
     (tmp_path / "header.spice").write_text("* header\n")
     setting = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", vdda=2.5, vdd=1.2,
                               folder=tmp_path, standins=[])
-    headers, decks = [], []
+    headers, decks, spans = [], [], []
     swap = ripple.PUSH_START + ripple.PUSH_MEASURE + ripple.PUSH_EDGE
 
     def oscillator(corner, name, bank, tune, span, saves=None):
-        # -30 MHz/V settled, -50 MHz/V at the swap, and a start-up drift of -0.4 MHz/ns that both runs share
+        # -8 MHz/V settled, -48 MHz/V at the swap relaxing with 11 ns, and a start-up drift of
+        # -0.4 MHz/ns that both runs share
         corner.spice(name, "title\nvsup_a vdda 0 {vdda}\n.end\n")
         headers.append(corner.setting.header.read_text())
+        spans.append(span)
         shift = corner.setting.vdda - 2.5
         time = np.arange(0.0, span, 0.5e-12)
-        frequency = 8.448e9 - 0.4e15 * time - 30e6 * shift + np.where(time > swap, -50e6 * -2 * shift, 0.0)
+        after = np.maximum(time - swap, 0.0)
+        fast = np.where(time > swap, -2 * shift * (-8e6 - 40e6 * np.exp(-after / 11e-9)), 0.0)
+        frequency = 8.448e9 - 0.4e15 * time - 8e6 * shift + fast
         tank = 0.3 * np.sin(2 * np.pi * np.cumsum(frequency) * 0.5e-12)
         return {"time": time, "v(tank_p)": tank / 2, "v(tank_n)": -tank / 2}
 
     monkeypatch.setattr(characterise.Corner, "oscillator", oscillator)
     monkeypatch.setattr(characterise.Corner, "spice", lambda corner, name, deck: decks.append(deck) or "")
-    settled, fast = ripple.pushing(setting, 32, 0.575)
-    assert settled == pytest.approx(-30e6, abs=1e6)
-    assert fast == pytest.approx(-50e6, abs=2e6)
+    settled, fast, relax = ripple.pushing(setting, 32, 0.575)
+    assert settled == pytest.approx(-8e6, abs=0.5e6)
+    assert relax == pytest.approx(11e-9, rel=0.05)
+    assert fast == pytest.approx(-48e6, abs=2e6)
+    assert spans == [swap + ripple.PUSH_FOLLOW + 0.1e-9] * 2
     assert [text.split("\n")[1] for text in headers] == [".param vdda=2.475000", ".param vdda=2.525000"]
     assert "{vdda+0.050000}" in decks[0] and "{vdda-0.050000}" in decks[1]
     assert all("vsup_a vdda 0 {vdda}\n" not in deck for deck in decks)
+
+
+# RELAXATION OF THE FAST PUSHING
+
+def exponential_windows(amplitude, tau, rise=0.0, count=24, window=ripple.PUSH_WINDOW):
+    times = (np.arange(count) + 0.5) * window
+    return times, amplitude * (np.exp(-times / tau) - np.exp(-times / rise) if rise else np.exp(-times / tau))
+
+
+@pytest.mark.parametrize("amplitude, tau", [(-40e6, 9e-9), (-40e6, 18e-9), (25e6, 12e-9)])
+def test_relaxation_of_an_exponential(amplitude, tau):
+    fitted, relax = ripple.relaxation(*exponential_windows(amplitude, tau))
+    assert relax == pytest.approx(tau, rel=0.01)
+    assert fitted == pytest.approx(amplitude, rel=0.02)
+
+
+@pytest.mark.parametrize("rise, longer, larger", [(0.3e-9, 0.02, 0.02), (2e-9, 0.4, 0.25)])
+def test_a_slow_rise_is_fitted_from_its_peak_and_keeps_its_area(rise, longer, larger):
+    # The windows cover 12 ns, so much of the area of a 14 ns relaxation lies in the fitted tail.
+    # What is left of a slow rise after the peak lengthens the fit, which only adds area.
+    times, excess = exponential_windows(-40e6, 14e-9, rise=rise)
+    fitted, relax = ripple.relaxation(times, excess)
+    assert 14e-9 <= relax < 14e-9 * (1 + longer)
+    assert 1.0 <= fitted * relax / (-40e6 * (14e-9 - rise)) < 1 + larger
+
+
+def test_a_spike_of_the_other_sign_does_not_set_the_peak():
+    times, excess = exponential_windows(-40e6, 14e-9, rise=2e-9)
+    spiked = excess.copy()
+    spiked[0] = 60e6
+    assert ripple.relaxation(times, spiked)[1] == pytest.approx(ripple.relaxation(times, excess)[1], rel=1e-9)
+
+
+def test_an_excess_that_does_not_relax_fails():
+    times = (np.arange(24) + 0.5) * ripple.PUSH_WINDOW
+    with pytest.raises(WaveformError):
+        ripple.relaxation(times, np.full(24, -30e6))
+    with pytest.raises(WaveformError):
+        ripple.relaxation(times[:3], np.exp(-times[:3] / 10e-9))
+    with pytest.raises(WaveformError):
+        ripple.relaxation(times, 1 - np.exp(-times / 10e-9))
+    with pytest.raises(WaveformError):
+        ripple.relaxation(times, np.zeros(24))
+    with pytest.raises(WaveformError):
+        ripple.relaxation(times, np.where(times > 5e-9, np.nan, 1.0))
+
+
+def test_excess_pushing_from_the_two_runs():
+    # -10 MHz/V settled puts the high run 0.5 MHz below the low run before the swap. After it the
+    # low run is 0.8 MHz above the high run, so each moved 0.65 MHz for 50 mV, 13 MHz/V past settled.
+    high = np.arange(0, 6e-9, 1 / 8.448e9)
+    low = np.arange(0, 6e-9, 1 / (8.448e9 + 0.8e6))
+    times, excess = ripple.excess_pushing(low, high, -10e6, 1e-9, 5e-9)
+    assert times == pytest.approx((np.arange(8) + 0.5) * 0.5e-9)
+    assert excess == pytest.approx(np.full(8, 13e6), rel=1e-3)
+    assert ripple.excess_pushing(high, low, -10e6, 1e-9, 5e-9)[1] == pytest.approx(np.full(8, -3e6), rel=1e-3)
+    with pytest.raises(WaveformError):
+        ripple.excess_pushing(low, high, -10e6, 1e-9, 1.2e-9)
 
 
 def test_pushing_needs_the_supply_line(tmp_path, monkeypatch):
@@ -255,11 +319,13 @@ def test_fast_pushing_adds_movement_that_grows_with_the_relaxation():
 
 def test_fast_pushing_counts_in_the_total():
     settled = ripple.ripple_pp_ps(I_CP, K_VCO, -8e6, 0.8e-12, 0.3e-12)
-    both = ripple.ripple_pp_ps(I_CP, K_VCO, -8e6, 0.8e-12, 0.3e-12, push_fast=-50e6)
+    both = ripple.ripple_pp_ps(I_CP, K_VCO, -8e6, 0.8e-12, 0.3e-12, push_fast=-50e6, relax=12e-9)
     assert both.pushing > settled.pushing
+    with pytest.raises(ValueError):
+        ripple.ripple_pp_ps(I_CP, K_VCO, -8e6, 0.8e-12, 0.3e-12, push_fast=-50e6)
     assert both.total == pytest.approx(both.pushing + both.feedback + both.buffer, rel=1e-12)
     with pytest.raises(ValueError):
-        ripple.ripple_pp_ps(I_CP, K_VCO, -8e6, 0.8e-12, 0.3e-12, push_fast=float("nan"))
+        ripple.ripple_pp_ps(I_CP, K_VCO, -8e6, 0.8e-12, 0.3e-12, push_fast=float("nan"), relax=12e-9)
 
 
 # FIGURES OF THE MODEL BENCH
@@ -271,7 +337,7 @@ def test_model_bench_takes_the_ripple_at_the_lock_point_in_its_units(monkeypatch
 
     def supply_ripple(setting, code, v_tune, i_cp, k_vco, values=None):
         calls.append((setting, code, v_tune, i_cp, k_vco, values))
-        return ripple.Ripple(2.5, 1.5, 0.75, 0.25), -8e6, -45e6, -0.2e-12, 0.01e-12
+        return ripple.Supply(ripple.Ripple(2.5, 1.5, 0.75, 0.25), -8e6, -45e6, 11e-9, -0.2e-12, 0.01e-12)
 
     monkeypatch.setattr(characterise.ripple, "supply_ripple", supply_ripple)
     found = {"code": 28, "v_lock": 0.587, "k_vco": 158e6, "values": loop.NOMINAL}
@@ -282,8 +348,20 @@ def test_model_bench_takes_the_ripple_at_the_lock_point_in_its_units(monkeypatch
     assert parts == (1.5, 0.75, 0.25)
     assert figures["push_mhz_per_v"] == pytest.approx(-8.0)
     assert figures["push_fast_mhz_per_v"] == pytest.approx(-45.0)
+    assert figures["push_relax_ns"] == pytest.approx(11.0)
     assert figures["feedback_step_ps"] == pytest.approx(-0.2)
     assert figures["buffer_step_ps"] == pytest.approx(0.01)
+
+
+def test_supply_ripple_carries_the_fitted_relaxation(monkeypatch):
+    monkeypatch.setattr(ripple, "pushing", lambda setting, code, v_tune: (-8e6, -45e6, 30e-9))
+    monkeypatch.setattr(ripple, "delay_steps", lambda setting: (-0.2e-12, 0.01e-12))
+    supply = ripple.supply_ripple("typ", 28, 0.587, I_CP, K_VCO)
+    assert supply.relax == 30e-9
+    expected = ripple.ripple_pp_ps(I_CP, K_VCO, -8e6, -0.2e-12, 0.01e-12, push_fast=-45e6, relax=30e-9)
+    assert supply.ripple == expected
+    assert supply.ripple.pushing > ripple.ripple_pp_ps(I_CP, K_VCO, -8e6, -0.2e-12, 0.01e-12, push_fast=-45e6,
+                                                       relax=15e-9).pushing
 
 
 def test_a_ripple_bench_that_fails_stops_the_model_bench(monkeypatch):
