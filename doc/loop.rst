@@ -80,7 +80,7 @@ the gains by 1.6% at typ, and 40 ps moved the in-phase charge by a further
    * - in-phase charge into the filter, fC
      - +6.5
      - +8.2
-     - +3.6
+     - +3.7
    * - up gain
      - 1.04
      - 0.80
@@ -145,8 +145,8 @@ f_I), and refuses a spectrum that does not span that range. At the nominal
 values a -150 dBc/Hz reference floor gives 62 fs, and R2 and R3 at 125 C give
 29 fs (model).
 
-Relock and supply ripple
-~~~~~~~~~~~~~~~~~~~~~~~~
+Relock
+~~~~~~
 
 ``relock_time`` starts from the filter's voltages, holds the C1 and C2 nodes
 at the preset voltage through the switch resistance for the preset time (C3
@@ -156,11 +156,53 @@ the preset until every average of the divided clock over 8 reference cycles
 stays within 100 ppm of 264 MHz. A run whose last eight windows are not all in
 range gives infinity, and a run too short for eight windows is refused.
 
+The ``model`` bench relocks as the sequencer does after a loss of lock. The
+preset holds the level the calibration closed the loop at for eight ctrl_clk
+cycles (121 ns), at the voltage that vpre gives for that select at the corner.
+The pump acts through its output characteristic: up and down held on at the
+calibrated code, each swept from 0 V to vdd in 49 points and scaled by its
+charge gain, so that a long pulse that drives C1 toward a rail loses current
+as the pump does. The in-phase charge is added at every reference edge. The
+starting phase error runs from -0.99 to +0.99 of a reference period in 11
+steps, and the filter starts at the rail farther from the level, since the
+hold brings C1 and C2 to within a microvolt of it at the measured switch from
+either rail. ``relock_us`` is the worst of the 11, and ``relock_worst_share``
+the phase that gave it.
+
+A start of +0.99 of a period took longest at every corner. The up pulse then
+lasts almost a whole period and drives C1 toward vdd, where the pump's up
+side runs out of headroom, and the loop has to take back nearly a whole cycle
+of phase.
+
+.. list-table:: Relock from the stored code (model bench, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - ``relock_us``, starts of -0.99 to +0.99
+     - 1.58
+     - 1.76
+     - 1.48
+   * - worst start, share of a period
+     - +0.99
+     - +0.99
+     - +0.99
+   * - the same bench before, starts of -0.4 to +0.4, constant currents, nominal level
+     - 0.94
+     - 0.88
+     - 0.97
+
+The specification allows 3 us.
+
 With nominal elements, a linear oscillator and a 100 ns preset from 0.40 V to
 0.575 V, the worst relock over K_VCO of 150 and 188 MHz/V, lock points of
 0.50, 0.575 and 0.64 V and phase errors of -0.99 to +0.99 of a period was
-1.31 us (model), against 1.5 us budgeted and 3 us allowed. A phase error near
-a whole period takes longest.
+1.31 us (model), against 1.5 us budgeted and 3 us allowed.
+
+Supply ripple
+~~~~~~~~~~~~~
 
 ``ripple_pp`` gives the peak-to-peak movement of the I edges for a 10 mV,
 1 MHz square ripple on vdda. The open oscillator's triangle of phase is exact,
@@ -176,37 +218,301 @@ of three parts, which bounds the movement from above:
 
 - Pushing. Two runs of the loaded oscillator start at vdda - 25 mV and
   vdda + 25 mV and swap to the other supply after 3 ns. The settled pushing
-  comes from the two starts and the fast pushing from the frequency just
-  after the swap. ``ripple_pp`` takes the settled figure, and the fast one is
-  added as a step that relaxes with 15 ns (fitted once at typ).
+  comes from the two starts. After the swap the difference of the two runs,
+  read in 0.5 ns windows over 12 ns, gives the pushing above the settled
+  figure, and the start-up drift that both runs share drops out of it. That
+  excess rises for 2 to 6 ns and then relaxes. An exponential is fitted to
+  the windows from the excess's peak on, which gives the corner's time
+  constant (``push_relax_ns``), and its amplitude at the swap is chosen so
+  that its area equals the area of the windows plus the fitted tail
+  (``push_fast_mhz_per_v`` is the settled figure plus that amplitude).
+  ``ripple_pp`` takes the settled figure, and the exponential is added as a
+  high-pass step.
 - Feedback. The delay through div4 and c2c (loaded by tspc) from I to the
   1.056 GHz edge moves for a 10 mV step of vdda, and the loop copies that
   step onto the output through its reference transfer.
 - Buffer. The delay of obuf into the mixer-switch load reaches the pins
   directly.
 
-The figures below are from ``signoff sim`` runs of the ``model`` bench on the
-schematics. The three ripple runs take 47 to 66 CPU-seconds of a bench of 7 to
-8.5 CPU-minutes.
+The area is what moves the edges, because the excess dies out within a few
+tens of nanoseconds, well inside the ripple's 500 ns half period. Placing it
+all at the swap, where the loop has had no time to act, overstates the
+movement a little. We checked the read span on two runs of 25 ns by hand at
+each corner, at the model bench's code and lock voltage (schematic). The area
+read over 12 ns with its fitted tail came out 12 %, 18 % and 5 % above the
+area read over 20 ns at typ, slow and fast, because the relaxation speeds up
+as it goes (time constants 13.5, 15.8 and 9.8 ns over 12 ns against 11.4,
+12.6 and 9.2 ns over 20 ns). The pushing part therefore errs high. Reading
+12 ns rather than 20 saves about a minute of CPU a corner.
 
-============================== ============ ============ ============
-Ripple, model bench            typ          slow         fast
-============================== ============ ============ ============
-code, lock voltage             28, 0.587 V  10, 0.645 V  51, 0.556 V
-pump current                   558 uA       539 uA       649 uA
-settled pushing                -8.40 MHz/V  -10.13 MHz/V -5.51 MHz/V
-fast pushing                   -34.4 MHz/V  -9.18 MHz/V  -45.2 MHz/V
-feedback delay step            -0.201 ps    -0.289 ps    -0.137 ps
-buffer delay step              -0.004 ps    -0.009 ps    -0.0002 ps
-pushing part                   1.08 ps      1.03 ps      1.26 ps
-feedback part                  0.24 ps      0.36 ps      0.16 ps
-buffer part                    0.004 ps     0.009 ps     0.0002 ps
-``ripple_pp_ps``               1.33 ps      1.40 ps      1.42 ps
-============================== ============ ============ ============
+.. list-table:: Supply ripple (model bench, schematic)
+   :header-rows: 1
 
-The specification allows 5 ps. The fast pushing at slow is close to the
-settled one, while at typ and fast it is four to eight times larger, so the
-pushing part there rests on the 15 ns relaxation fitted at typ.
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - code, lock voltage
+     - 28, 0.587 V
+     - 10, 0.645 V
+     - 51, 0.556 V
+   * - pump current
+     - 570 uA
+     - 466 uA
+     - 638 uA
+   * - settled pushing
+     - -8.40 MHz/V
+     - -10.13 MHz/V
+     - -5.51 MHz/V
+   * - fast pushing at the swap, fitted
+     - -53.5 MHz/V
+     - -50.9 MHz/V
+     - -56.7 MHz/V
+   * - time constant of the fast part, fitted
+     - 13.5 ns
+     - 15.8 ns
+     - 10.0 ns
+   * - feedback delay step
+     - -0.201 ps
+     - -0.289 ps
+     - -0.137 ps
+   * - buffer delay step
+     - -0.004 ps
+     - -0.009 ps
+     - -0.0002 ps
+   * - pushing part
+     - 1.51 ps
+     - 1.76 ps
+     - 1.21 ps
+   * - feedback part
+     - 0.25 ps
+     - 0.35 ps
+     - 0.17 ps
+   * - ``ripple_pp_ps``
+     - 1.76 ps
+     - 2.12
+     - 1.37
+   * - ``ripple_pp_ps`` with 15 ns at every corner, before
+     - 1.40 ps
+     - 1.40 ps
+     - 1.49 ps
+
+The specification allows 5 ps. The review of the logic, model and corners
+estimated a relaxation of 60 ns at fast. The fitted fast corner relaxes in
+10.0 ns, and the slow corner, whose excess rises more slowly, in 15.8 ns.
+
+Gain calibration
+~~~~~~~~~~~~~~~~
+
+The logic counts divided edges (fb, 264 MHz) in gates of a whole number of
+reference cycles (ref_clk, 264 MHz) and hands each count to the 66 MHz logic
+once the gate has closed. The preset holds C1 and C2 at the selected level
+through every gate, with the pump off, and each new level is held for eight
+ctrl_clk cycles (121 ns) before its gate opens. The sequencer and the model
+use the same counts:
+
+.. list-table:: Counts of the search and calibration, as built
+   :header-rows: 1
+
+   * - Step
+     - Level
+     - Gate
+     - Rule
+   * - search trials
+     - 0
+     - 1024 reference cycles (3.9 us)
+     - a bit stays while the count is at least 1024
+   * - k against k + 1
+     - 0
+     - 2048 (7.8 us)
+     - the nearer is kept; more than 4 counts off is cal_fail
+   * - lock-point estimate
+     - 0
+     - 16384 (62 us)
+     - e = count - 16384, centre c = round(-33 e / 272), clipped to -3 .. +3
+   * - gain counts
+     - c - 2, c + 2
+     - 65536 each (248 us)
+     - D = difference; D of 0 or less is cal_fail
+   * - pump code
+     -
+     -
+     - k = round(43520 / (33 D)) - 3, clipped to 0 .. 15
+
+A level k is meant to be 0.575 + 0.025 k V, and the logic's arithmetic
+assumes exactly that. One count of a 65536-cycle gate is 128.9 kHz at the
+oscillator, so D is 107 at 138 MHz/V and 146 at 188 MHz/V. The 8192-cycle
+counts of the plan would have made a count 1.03 MHz, and two counts 15 % of D
+at 138 MHz/V. The two gain counts take 497 us, which keeps the cold start
+above the plan's 150 us (cold-start in signoff/pending).
+
+The bench emulates every count as an integer, truncated as a counter that
+starts on an edge holds it, at the voltages vpre gives at the corner
+(``preset_level_error_mv`` and ``preset_step_error_pct`` print the largest
+error of the levels -5 to +5 that the calibration and relock use, and of a
+0.1 V gain step). A search residual of more than 4 counts, or a gain count
+difference of 0 or less, gives cal_fail as the sequencer's FAILED state does.
+The bench then prints ``cal_fail = 1`` and stops with an error, so no corner
+can pass on a failed calibration. The loop bench still calibrates at the
+nominal levels through ``measure_blocks``, whose ``calibrate`` takes pump
+code 15 on a flat count.
+
+Error budget
+^^^^^^^^^^^^
+
+The loop gain that the calibration leaves, K_VCO at the lock voltage times
+150 + 50 k uA over 170 MHz/V times 500 uA, must stay within 0.85 to 1.13. The
+pump's own current against 150 + 50 k uA is outside the calibration and is
+listed apart. The terms over the lock span are these:
+
+- Count quantisation. The gate opens at any phase of the divided clock, so
+  each gain count can read one more than the truncated value, and D can be
+  one less or one more.
+- Pump step. The code rounds the wanted current to a 50 uA step, half a step
+  either way.
+- Secant. D measures the secant over the two levels 0.1 V apart about the
+  centre, and the centre lies up to one level step plus the estimate's error
+  from the lock voltage. The recount can read one more as well, which can
+  change the centre.
+- Preset levels. A step between the gain levels that is (1 + e) times 0.1 V
+  reads K_VCO (1 + e) times too high and sets the current as much too low.
+  A common offset of every level moves the level-0 count, the estimate and the
+  centre together. With K_VCO equal to 170 MHz/V they cancel, and otherwise
+  the centre moves by the offset times (1 - K_VCO / 170 MHz/V).
+- Settling of a level. The gate opens 121 ns after a level change and lasts
+  248 us, so a settling error e that decays with a time constant tau moves
+  the counted level by e tau / 248 us, 0.04 % of e for 100 ns.
+
+The bounds below are the worst over the lock span at vpre's own levels
+(model bench, schematic). The first sum adds each term at its own worst lock
+voltage and overstates the total. The bench also adds the terms linearly as
+they fall at each lock voltage: for 61 lock voltages it tries every centre
+the recount can give and every count difference the gain counts can read,
+rounds the pump code as the logic does, and keeps the lowest and highest
+gains. That worst case is what we hold to the window. An rss sum is not used,
+because the secant and pump-step terms of one lock voltage are fixed and do
+not average.
+
+.. list-table:: Calibration error budget (model bench, schematic)
+   :header-rows: 1
+
+   * - Term, %
+     - typ
+     - slow
+     - fast
+   * - count quantisation, two counts of D
+     - 2.1
+     - 2.1
+     - 2.0
+   * - pump step, half of 50 uA over the current wanted
+     - 5.2
+     - 5.1
+     - 4.7
+   * - secant against the tangent at lock
+     - -13.0 to +6.4
+     - -14.4 to +7.1
+     - -13.6 to +5.1
+   * - farthest centre from the lock voltage, mV
+     - 22.7
+     - 23.5
+     - 24.1
+   * - window left after the bounds, summed on the tighter side
+     - -5.3
+     - -6.6
+     - -5.3
+   * - gain extremes, terms added at each lock voltage
+     - 0.840 to 1.099
+     - 0.844 to 1.109
+     - 0.845 to 1.033
+   * - margin inside 0.85 to 1.13, vpre's levels
+     - -1.2
+     - -0.7
+     - -0.5
+   * - margin inside 0.85 to 1.13, ideal levels
+     - -1.1
+     - -0.7
+     - +5.8
+   * - pump's own current against 150 + 50 k uA, not calibrated
+     - +3.7
+     - -22.3
+     - +16.0
+
+The lowest gains fall near the top of the span (0.649 V at typ), where K_VCO
+falls from 145 to 119 MHz/V over 30 mV and the centre 0.625 V can sit 24 mV
+below lock. Its upper gain level (0.675 V) lies past the end of the tuning
+curve (0.66 V at typ), on its end tangent (tuning-curve-end in
+signoff/pending), so that part of the secant term is uncertain. Even with
+ideal levels the worst case leaves the window at typ and slow, and the
+secant term (K_VCO's slope across the window, vco-linearity) and the 50 uA
+pump step are what spend it. A pump step of 25 uA would halve the second term.
+
+Limits of the preset rows
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The limits of the four vpre rows follow from what the gain window and the
+relock row leave. The bench derives them at each corner from ideal levels
+(0.575 + 0.025 k V exactly), with the lock span about 0.575 V:
+
+- ``vpre_step_allowance_pct`` is the largest step error, of either sign, for
+  which the gain extremes stay in the window. The error stretches the ladder
+  about level 0, every level k at 0.575 + 0.025 k (1 + e) V, in steps of
+  0.05 %.
+- ``vpre_level_allowance_mv`` is the largest offset of every level, of either
+  sign, that keeps the extremes in the window, in steps of 0.5 mV. The lock
+  span moves with level 0, because the search runs there.
+- ``relock_offset_allowance_mv`` is the largest offset of the relock's preset,
+  of either sign and up to 400 mV, at which starts of -0.99 and +0.99 of a
+  period still relock within 3 us. A settling error at the release adds to the
+  start in the same way.
+- ``preset_switch_allowance_ohm`` is the switch resistance at which the
+  121 ns hold still brings C1 and C2 within that offset of the level from
+  either rail.
+
+Each allowance takes the whole of what is left, and errors that act
+together must share it.
+
+.. list-table:: Limits of the preset rows derived from the model (model bench, schematic)
+   :header-rows: 1
+
+   * - Row (limit now)
+     - typ
+     - slow
+     - fast
+     - Derived limit
+   * - vpre_step_error (1 %), from the gain window, %
+     - 0
+     - 0
+     - 4.25
+     - none left at typ and slow
+   * - vpre_level_error (5 mV), from the gain window, mV
+     - 0
+     - 0
+     - 10
+     - none left at typ and slow
+   * - vpre_level_error and preset_settle, from the relock row, mV
+     - 400 or more
+     - 400 or more
+     - 400 or more
+     - 400 mV or more
+   * - preset_switch (50 Ohm), from the relock row, Ohm
+     - 6018
+     - 5213
+     - 5293
+     - 5200 Ohm or more
+   * - preset_settle (1 mV), from the calibration's gates, for 0.1 % of the step and a 100 ns settling time constant
+     -
+     -
+     -
+     - 250 mV
+
+No row can be loosened. The gain window gives no positive limit for the step
+and level errors at typ and slow, where the calibration's own terms already
+spend it, and at fast it allows 4.25 % of step error or 10 mV of offset alone,
+both looser than today's 1 % and 5 mV. The relock row allows offsets and
+settling errors of 400 mV and switches of several kOhm, far beyond 5 mV,
+1 mV and 50 Ohm. The rows therefore stay as they are, and vpre still misses
+them at slow and fast. At fast, vpre's own levels (10.5 mV and 1.6 %) move the
+calibration's low gain from 5.8 % inside the window to 0.5 % outside it.
 
 Checks
 ~~~~~~
@@ -225,7 +531,112 @@ Checks
   ``ripple_phase`` against the sampled loop stepped through the square and
   against ``settle`` with the same ripple.
 
-A 1200-cycle ``settle`` takes 1 to 2 CPU-seconds.
+``tests/test_calibration.py`` holds the calibration, the budget and the relock
+of the model bench:
+
+- A flat and a falling gain count and a search residual of 5 counts fail
+  with their cause and the reset code, and the bench prints ``cal_fail = 1``
+  and exits 1.
+- A 0.1 V step read 2 % long reads K_VCO 2 % high (and 2 % short, 2 % low),
+  the residual is counted at vpre's own level 0, and the centres and pump
+  codes of both readings of each count come out as the sequencer's integer
+  rule gives them.
+- The budget of a straight curve has no secant term, and a parabola's secant
+  is its slope at the centre. The window margin takes the tighter side in
+  either order, and the step and level allowances stop exactly where the
+  margin turns negative, and are 0 when it starts negative.
+- The relock reports its worst phase in either order of the phases, starts
+  from the measured level, and slows down with a pump that clips. The offset
+  and switch allowances give known answers.
+
+``tests/test_ripple.py`` holds the relaxation: exponentials of both signs and
+9 to 18 ns come back within 1 %, a slow rise is fitted from its peak and keeps
+its area within 25 % above, a spike of the other sign does not move the fit,
+and an excess that does not relax, or is too short or garbled, fails.
+
+A 1200-cycle ``settle`` takes 1 to 2 CPU-seconds, and a relock of 900 cycles
+about 1 CPU-second.
+
+Model bench results
+~~~~~~~~~~~~~~~~~~~
+
+The figures below are from ``signoff sim`` runs of the ``model`` bench on the
+schematics, one a corner, on the loaded shared machine.
+
+.. list-table:: Model bench (schematic, ``signoff sim``)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - Limit
+   * - preset level error, gain step error (vpre, levels -5 to +5)
+     - 2.0 mV, 0.42 %
+     - 1.5 mV, 0.90 %
+     - 10.5 mV, 1.61 %
+     -
+   * - lock code, lock voltage, calibrated pump code
+     - 28, 0.587 V, 8
+     - 10, 0.645 V, 9
+     - 51, 0.556 V, 8
+     -
+   * - ``bandwidth_mhz``, ``peaking_db`` at the searched lock point
+     - 5.09, 0.90
+     - 3.68, 0.89
+     - 5.05, 0.96
+     - 3 to 6, at most 1.5
+   * - lock span
+     - 0.494 to 0.661 V
+     - 0.501 to 0.663 V
+     - 0.518 to 0.658 V
+     -
+   * - ``bandwidth_worst_low_mhz``, ``bandwidth_worst_high_mhz`` over the span
+     - 4.26, 5.29
+     - 3.63, 4.58
+     - 4.28, 5.21
+     - at least 3, at most 6
+   * - ``peaking_worst_db`` over the span
+     - 0.92
+     - 0.94
+     - 1.04
+     - at most 1.5
+   * - loop gain over the span, with the pump's own currents
+     - 0.876 to 1.108
+     - 0.668 to 0.863
+     - 0.981 to 1.197
+     -
+   * - ``relock_us``
+     - 1.58
+     - 1.76
+     - 1.48
+     - at most 3
+   * - ``ripple_pp_ps``
+     - 1.76
+     - 2.12
+     - 1.37
+     - at most 5
+   * - ``cpu_s``
+     - 456
+     - 615
+     - 524
+     -
+
+The span rows take every pump code that the calibration can set at each of 15
+lock voltages, with the pump's currents at that code (five codes at typ). The
+loop gain over the span at slow stays below the window because the pump gives
+about 78 % of 150 + 50 k uA there, which the calibration does not see (design
+review, Review of the logic, model and corners, L10). The bandwidth still
+holds, because R2 is 12 % higher at slow.
+
+The bench took 7.6, 10.3 and 8.7 CPU-minutes at typ, slow and fast. A run of
+the earlier bench at typ the same morning took 4.9, but the same decks ran 25
+to 35 % slower in the final runs because more runs shared the machine, so at
+equal load the bench costs about a fifth more than before. The two pushing
+runs last 15.3 ns each in place of 5.3 ns (92 CPU-seconds at typ against 31),
+the preset levels and the pump sweep take 8 s, and the relock and the
+allowances about 20 s of Python, some 10 s more than the relock before. The plan allows 27 CPU-minutes for the three
+corners, and these runs took 26.6.
 
 CPU
 ---

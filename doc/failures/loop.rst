@@ -698,3 +698,56 @@ the settling step, and the closed-cycle step by analysis), and only the first
 was kept. The settling run (430 to 470 CPU-seconds) and the ten closed cycles
 (650 to 930) are what remains.
 
+Calibration went on after a flat gain count
+-------------------------------------------
+
+The model's calibration took pump code 15 when the two gain counts did not
+differ, and the bench carried on, where the sequencer goes to FAILED with
+cal_fail set and leaves the pump table alone. A stopped or unresponsive
+varactor would then have shown a normal relock and bandwidth at the top code.
+The model bench now calibrates with ``calibrate_levels``, which fails on a
+search residual of more than 4 counts and on a count difference of 0 or less,
+as the sequencer does, keeps the reset code, and the bench prints
+``cal_fail = 1`` and exits 1. Run: the model tests with a flat and a falling
+count, and the bench's exit code on cal_fail.
+
+Relock judged from small starting phases
+----------------------------------------
+
+The relock row took the worst of starting phases of -0.4 to +0.4 of a period
+with the pump as constant currents and the preset at the nominal level, and
+gave 0.94, 0.88 and 0.97 us at typ, slow and fast. Starts of -0.99 to +0.99,
+the pump's output characteristic, its in-phase charge and vpre's own level
+give 1.58, 1.76 and 1.48 us, all at +0.99 of a period, where the long up pulse
+drives C1 toward vdd and the pump's up side clips. The row is still met.
+Run: model bench at the three corners (schematic).
+
+Ripple relaxation fitted at one corner
+--------------------------------------
+
+The pushing part of the ripple took the fast pushing 0.8 to 2.3 ns after the
+swap and let it relax with 15 ns, fitted once from a 48 ns run at typ, at
+every corner. At slow the fast pushing read -9.18 MHz/V in that window,
+close to the settled figure, because the excess there rises over several
+nanoseconds, so the short window missed most of it. The bench now reads the
+excess over 12 ns after the swap, fits its time constant at the corner and
+gives the exponential the area it has. The ripple figure moved from 1.40,
+1.40 and 1.49 ps to 1.76, 2.12 and 1.37 ps (typ, slow, fast), with time
+constants of 13.5, 15.8 and 10.0 ns. Run: model bench at the three corners,
+and two 25 ns pushing runs by hand at each corner (schematic).
+
+Calibration window spent by its own terms
+-----------------------------------------
+
+With every count emulated at both of its possible readings, the calibration
+leaves loop gains of 0.840 to 1.099 at typ, 0.844 to 1.109 at slow and 0.845
+to 1.033 at fast (pump at 150 + 50 k uA), against the 0.85 to 1.13 the plan
+sets. The low
+end falls near the top of the lock span, where K_VCO drops by a fifth over
+30 mV and the secant's centre can sit 24 mV below lock, with its upper level
+past the end of the tuning curve. Ideal preset levels leave the window at
+typ and slow as well, so vpre's rows get no positive limit from it there.
+This is not mended. The bandwidth and peaking rows over the lock span are
+met at every corner with the pump's own currents, and the fix belongs to the
+varactor's linearity or the pump step (vco-linearity in signoff/pending).
+Run: model bench at the three corners (schematic).
