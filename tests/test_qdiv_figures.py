@@ -88,7 +88,7 @@ def write_run(folder, low=None, high=None, mid=None, low_skew=-10.0, high_skew=8
     # mid code: I high for 52 % of each period, pins with their own skew
     write(folder, 64, waves(mid_skew, -0.25, duty_offset=math.sin(0.02 * math.pi), supply=4.5e-3,
                             dips=merged(EARLY, mid or {})))
-    (folder / "run.log").write_text((CASES / "ngspice_rusage.log").read_text())
+    (folder / "run.log").write_text((CASES / "ngspice_cpu.log").read_text())
 
 
 def post(folder, environment=None):
