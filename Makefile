@@ -4,7 +4,7 @@ CORNER ?= typ
 CONFIG := signoff/mahiq.toml
 BENCHES := vco qdiv cp cp_offset pfd bias lpf vpre vmon tspc comp div4 obuf iqdet obuf_load
 
-.PHONY: deps lock loop-corners model iq logic synth test benches signoff cpu plots clean
+.PHONY: deps lock model iq logic synth test benches signoff cpu plots clean
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -12,14 +12,6 @@ deps:
 # MAIN JOB
 lock: deps
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-
-# The closed loop at slow and fast, which CI leaves out for its CPU (about 50 CPU-minutes).
-loop-corners: deps
-	mkdir -p build/loop_corners
-	set -o pipefail; for corner in slow fast; do \
-	  $(PYTHON) benches/loop.py --by-hand $$corner --closed $$corner --span 1e-6 \
-	    | tee build/loop_corners/$$corner.log || exit 1; \
-	done
 
 model: deps
 	signoff sim $(CONFIG) model --corner $(CORNER)

@@ -10,19 +10,19 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import loop, spice, waveform  # noqa: E402
-from model.blocks import (F_TARGET, IQ_CODE, KICK, LEVEL_STEP, STEP, T_CTRL, T_REF, V_PRESET, WINDOW,  # noqa: E402
-                          Corner, bits, clip, cpu_seconds, measure_blocks, level_voltage, nearest, report,
-                          report_common, subckt_ports, varactor_nodes)
+from model.blocks import (F_TARGET, IQ_CODE, KICK, STEP, T_CTRL, T_REF, WINDOW, Corner, bits,  # noqa: E402
+                          cpu_seconds, measure_blocks, report, report_common, subckt_ports, varactor_nodes)
 from model.spice import ROOT, SpiceError  # noqa: E402
 
-TOP_STEP = 1 / (40 * F_TARGET)                  # the ten closed cycles read no frequency
+TOP_STEP = 1 / (40 * F_TARGET)                  # 40 steps an oscillator cycle, see top_lock_voltage
 START_ERROR = 0.025 * T_REF
 PROBE_ERROR = 30e-12                            # divided clock late in the transistor run
 PROBE_CYCLES = 10
-PRESET_EDGES = 3                                # reference edges with the preset still held
-DIVIDED_FROM = 4e-9                             # the divided clock's period is read after its first
-DIVIDED_SEEN = 12e-9                            # and has risen twice more by then
-PRESET_LEVELS = (-7, 7)                         # select -8 gives the 0.575 V level, as 0 does
+QUIET_EDGES = 2                                 # reference edges before the pump is enabled
+DIVIDED_FROM = 4e-9                             # the divided clock's phase is read on its first edge after this
+DIVIDED_SEEN = DIVIDED_FROM + T_REF + 0.2e-9    # and that edge has risen by then
+END_CYCLES = 8                                  # last settling cycles, whose mean state starts the ten cycles
+HELD_WINDOW = (9e-9, 14e-9)                     # about where the ten cycles read their start frequency
 
 
 # CLOSED-LOOP FIGURES
@@ -138,12 +138,12 @@ def top_ports(text=None):
 
 
 def top_deck(setting, title, code, pump_code, v_start, stop, cp_en_at=None, ref_pulses=(), saves=(), kick="", ports=None,
-             preset_until=None, preset_level=0, reference=None, commands=("run",)):
-    """The analog top with its stated loads, held codes, a reference through 50 Ohm and the
-    filter capacitors preset to v_start. The pump is off until cp_en_at (never if None), and
-    the preset input is asserted until preset_until (never if None) with the signed preset
-    select at preset_level. reference replaces the reference source line, and commands the
-    control lines that run the transient."""
+             reference=None, commands=("run",)):
+    """The analog top with its stated loads, held codes, a reference through 50 Ohm, the preset
+    released and the filter capacitors started at v_start: one voltage on C2, which C1 and C3
+    then share, or the three of C1, C2 and C3. The pump is off until cp_en_at (never if None).
+    reference replaces the reference source line, and commands the control lines that run the
+    transient."""
     vdd = setting.vdd
     ports = ports or top_ports()
     lines = [title, f'.include "{setting.header}"', f'.include "{setting.netlist}"',
@@ -157,18 +157,9 @@ def top_deck(setting, title, code, pump_code, v_start, stop, cp_en_at=None, ref_
     held = {f"bank{n}": level for n, level in enumerate(bits(code, 6))}
     held |= {f"icp{n}": level for n, level in enumerate(bits(pump_code, 4))}
     held |= {f"iq{n}": level for n, level in enumerate(bits(IQ_CODE, 7))}
-    selects = sorted((port for port in ports if port.startswith("psel")), key=lambda port: int(port[4:]))
-    span = 2 ** len(selects)
-    if preset_level != 0 and not -span // 2 <= preset_level < span // 2:
-        raise SpiceError(f"preset level {preset_level} does not fit {len(selects)} select bits")
-    held |= dict(zip(selects, bits(preset_level % span, len(selects))))
+    held |= {port: 0 for port in ports if port.startswith("psel")} | {"preset": 0}
     for name, level in held.items():
         lines += [f"v{name} {name}_src 0 {level * vdd}", f"r{name} {name}_src {name} 1k"]
-    if preset_until is None:
-        lines += ["vpreset preset_src 0 0"]
-    else:
-        lines += [f"vpreset preset_src 0 pwl(0 {vdd} {preset_until:.6e} {vdd} {preset_until + 50e-12:.6e} 0)"]
-    lines += ["rpreset preset_src preset 1k"]
     if cp_en_at is None or cp_en_at <= 0:
         lines += [f"vcp_en cp_en_src 0 {0 if cp_en_at is None else vdd}"]
     else:
@@ -176,14 +167,24 @@ def top_deck(setting, title, code, pump_code, v_start, stop, cp_en_at=None, ref_
     lines += ["rcp_en cp_en_src cp_en 1k", "",
               "xtop " + " ".join("0" if port == "vss" else port for port in ports) + " mahiq_top",
               "", "* MIXER SWITCH LOADS", *spice.mixer_load(), "",
-              "* PRESET FILTER AND START THE TANK",
-              "* Held on C2 alone, the operating point carries no current through R2 and R3, so C1",
-              "* and C3 start at the same voltage. Holding their nodes as well stops the operating point.",
-              f".ic v(xtop.xlpf.nz)={v_start}", kick, f".tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}",
+              "* START THE FILTER AND THE TANK", filter_start(v_start, "xtop."), kick,
+              f".tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}",
               ".save " + " ".join(saves) + " i(vsup_a) i(vsup_d)",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *commands,
               "wrdata waves.txt " + " ".join(saves) + " i(vsup_a) i(vsup_d)", "rusage totcputime", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def filter_start(v_start, prefix=""):
+    """Initial condition on the filter: v_start on C2 alone, or on C1, C2 and C3 in that order."""
+    # Held on C2 alone, the operating point carries no current through R2 and R3, so C1
+    # and C3 come out at the same voltage.
+    nodes = ("cp_out", "xlpf.nz", "vtune")
+    if np.ndim(v_start) == 0:
+        return f".ic v({prefix}xlpf.nz)={float(v_start):.6f}"
+    if np.shape(v_start) != (3,):
+        raise ValueError(f"{np.size(v_start)} filter voltages, one or three expected")
+    return ".ic " + " ".join(f"v({prefix}{node})={float(v):.6f}" for node, v in zip(nodes, v_start))
 
 
 def curve_expression(curve, node):
@@ -289,7 +290,8 @@ def settling_anchor(waves, vdd, curve):
 # SETTLING RUN
 
 def settling_run(corner, found, q_offset, span):
-    """The settling run, with a behavioural oscillator and dividers fitted at the corner."""
+    """The settling run, with a behavioural oscillator and dividers fitted at the corner. Returns
+    its figures and its end state on C1, C2 and C3."""
     s = corner.setting
     first_reference = 1e-9
     stop = first_reference + span
@@ -307,15 +309,10 @@ def settling_run(corner, found, q_offset, span):
     figures |= {"port_c_ff": c_port * 1e15, "start_error_ps": start.start_error * 1e12,
                 "v_start_offset_mv": (start.v_close[2] - found["v_lock"]) * 1e3,
                 "vtune_peak_v": float(np.max(v_transistor)), "step_error_pct": step_error, "settling_cpu_s": cpu}
-    return figures
+    return figures, end_state(waves, s.vdd)
 
 
 # TEN TRANSISTOR CYCLES
-
-def preset_level(v_lock):
-    """Signed preset select nearest the lock voltage."""
-    return clip(nearest((v_lock - V_PRESET) / LEVEL_STEP), PRESET_LEVELS)
-
 
 def trapezoidal_ratio(steps):
     """Frequency of a lossless LC tank integrated by the trapezoidal rule at `steps` equal
@@ -329,132 +326,135 @@ def top_lock_voltage(curve, step=TOP_STEP, curve_step=STEP):
     """Tuning voltage at which the oscillator runs at F_TARGET with the run's step, from the
     tuning curve read at curve_step, on its end tangent beyond the fitted range."""
     ratio = trapezoidal_ratio(1 / (step * F_TARGET)) / trapezoidal_ratio(1 / (curve_step * F_TARGET))
-    return curve.voltage(F_TARGET / ratio, *(level_voltage(level) for level in PRESET_LEVELS))
+    return curve.voltage(F_TARGET / ratio, *WINDOW)
 
 
-def preset_outputs(corner, levels):
-    """Output of vpre at each signed preset select, from its operating point with the bias."""
-    s = corner.setting
-    ports = subckt_ports(s.netlist_text, "vpre")
-    selects = sorted((name for name in ports if name.startswith("sel")), key=lambda name: int(name[3:]))
-    outputs = {}
-    for level in levels:
-        held = dict(zip(selects, bits(level % 2 ** len(selects), len(selects))))
-        wiring = {"out": "out", "vbn": "vbn", "vdd": "vdd", "vss": "0"} | {name: f"p{name}" for name in selects}
-        lines = [f"preset level {level}", f'.include "{s.header}"', f'.include "{s.netlist}"',
-                 "vsup_a vdda 0 {vdda}", "vsup_d vdd 0 {vdd}", "xbias vbn iref vdda vdd 0 bias",
-                 "xiref iref iref 0 0 sg13_lv_nmos w=32u l=2u ng=4"]
-        lines += [f"vp{name} p{name} 0 {held[name] * s.vdd}" for name in selects]
-        lines += ["xvpre " + " ".join(wiring[name] for name in ports) + " vpre", "c_w_out out 0 20f",
-                  ".control", "set num_threads=1", "op", 'echo "v_preset = $&v(out)"', ".endc", ".end"]
-        found = spice.values(corner.spice(f"preset_{level % 2 ** len(selects)}", "\n".join(lines) + "\n")).get("v_preset")
-        if found is None:
-            raise SpiceError(f"the preset deck printed no output at level {level}")
-        outputs[level] = found
-    return outputs
+def secant_lock_voltage(v_lock, v_held, f_held, ratio):
+    """Tuning voltage at which the top runs at F_TARGET, on the secant through the searched lock
+    voltage, where the top runs at F_TARGET times ratio, and a held run at v_held giving f_held."""
+    g_lock = F_TARGET * ratio
+    slope = (f_held - g_lock) / (v_held - v_lock)
+    if not 20e6 < slope < 1e9:
+        raise ValueError(f"the held run gives {slope / 1e6:.1f} MHz/V between {v_lock:.3f} V and {v_held:.3f} V")
+    return v_lock + (F_TARGET - g_lock) / slope
 
 
-def held_level(corner, v_lock):
-    """The preset select whose vpre output is nearest v_lock, among the nominal level and its
-    neighbours, and that output."""
-    # vpre's levels stray from their nominal values by up to 23 mV (fast).
-    nominal = preset_level(v_lock)
-    outputs = preset_outputs(corner, sorted({clip(nominal + shift, PRESET_LEVELS) for shift in (-1, 0, 1)}))
-    level = min(outputs, key=lambda level: abs(outputs[level] - v_lock))
-    return level, outputs[level]
+def held_frequency(corner, code, v_tune, window=HELD_WINDOW):
+    """Frequency of the loaded oscillator at the ten cycles' step, held at v_tune, over the window."""
+    waves = corner.oscillator(f"top_held_{code}", [(0.0, code)], [(0.0, v_tune)], window[1], step=TOP_STEP)
+    edges = waveform.crossings(waves["time"], waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, "rise")
+    inside = edges[(edges >= window[0]) & (edges <= window[1])]
+    if inside.size < 10:
+        raise waveform.WaveformError(f"{inside.size} oscillator edges in the held window")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def end_state(waves, vdd, cycles=END_CYCLES):
+    """Mean of the C1, C2 and C3 voltages over the last `cycles` whole reference periods."""
+    # Each pump pulse lifts C1 and C3 above C2, and R2 pulls them back within the period, so
+    # their values at any one point of the cycle sit off the voltage they settle to with the
+    # pump off. Over whole periods no net current flows through R2 or R3.
+    time = waves["time"]
+    edges = waveform.crossings(time, waves["v(ref_clk)"], vdd / 2, "rise")
+    if edges.size < cycles + 1:
+        raise waveform.WaveformError(f"{edges.size} reference edges, {cycles + 1} needed for the end state")
+    return np.array([waveform.mean_between(time, waves[name], edges[-cycles - 1], edges[-1])
+                     for name in ("v(cp_out)", "v(xlpf.nz)", "v(vtune)")])
 
 
 def closing_commands(vdd):
     """Control lines of the ten closed cycles: run until the divided clock has started, place
-    the reference PROBE_ERROR ahead of its edges, hold the preset for PRESET_EDGES reference
-    edges, release it mid-cycle and stop PROBE_CYCLES cycles later."""
+    the reference PROBE_ERROR ahead of its edges, enable the pump mid-cycle after QUIET_EDGES
+    reference edges and stop PROBE_CYCLES cycles later."""
     # The divided clock starts high or low and its first period is up to 30 ps long, so
-    # the period is read on two edges after DIVIDED_FROM. Without them the run stops at
-    # the first stop. Breakpoints of a source altered at a stop are not honoured, so the
-    # edges rely on the run's largest step (under 3 ps against 50 ps edges). The PWL edge
-    # crosses mid-rail 25 ps after it starts.
+    # its phase is read on its first edge after DIVIDED_FROM. The run starts in lock, so
+    # the reference period serves for the divided one. Breakpoints of a source altered at
+    # a stop are not honoured, so the edges rely on the run's largest step (under 3 ps
+    # against 50 ps edges). The PWL edge crosses mid-rail 25 ps after it starts.
     lead = PROBE_ERROR + 25e-12
-    return [f"stop when time = {DIVIDED_SEEN:.6e}", "run", "let fb_one = 0", "let fb_two = 0",
+    return [f"stop when time = {DIVIDED_SEEN:.6e}", "run", "let fb_one = 0",
             f"meas tran fb_one when v(fb)={vdd / 2} rise=1 td={DIVIDED_FROM:.6e}",
-            f"meas tran fb_two when v(fb)={vdd / 2} rise=2 td={DIVIDED_FROM:.6e}",
-            "if fb_two gt fb_one",
-            "let period = fb_two - fb_one",
-            f"let ahead = ceil(({DIVIDED_SEEN + 0.2e-9:.6e} + {lead:.6e} - fb_two) / period)",
-            f"let reference_start = fb_two + ahead * period - {lead:.6e}",
-            f"let release = reference_start + {25e-12 + (PRESET_EDGES - 0.5) * T_REF:.6e}",
-            "let release_end = release + 50p",
-            f"let finish = reference_start + {25e-12 + (PRESET_EDGES + PROBE_CYCLES) * T_REF:.6e}",
+            "if fb_one gt 0",
+            f"let ahead = ceil(({DIVIDED_SEEN + 0.2e-9:.6e} + {lead:.6e} - fb_one) / {T_REF:.9e})",
+            f"let reference_start = fb_one + ahead * {T_REF:.9e} - {lead:.6e}",
+            f"let enable = reference_start + {25e-12 + (QUIET_EDGES - 0.5) * T_REF:.6e}",
+            "let enable_end = enable + 50p",
+            f"let finish = reference_start + {25e-12 + (QUIET_EDGES + PROBE_CYCLES) * T_REF:.6e}",
             f"alter @vref[pulse] = [ 0 {vdd} $&reference_start 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e} ]",
-            f"alter @vpreset[pwl] = [ 0 {vdd} $&release {vdd} $&release_end 0 ]",
+            f"alter @vcp_en[pwl] = [ 0 0 $&enable 0 $&enable_end {vdd} ]",
             "stop when time = $&finish", "resume",
-            'echo "reference_start = $&reference_start"', 'echo "release = $&release"', 'echo "finish = $&finish"',
+            'echo "reference_start = $&reference_start"', 'echo "enable = $&enable"', 'echo "finish = $&finish"',
             "end"]
 
 
-def transistor_run(corner, found):
-    """Ten reference cycles on the whole transistor top, started from the preset select whose
-    output is nearest the lock voltage, with the divided clock PROBE_ERROR late."""
+def transistor_run(corner, found, v_end):
+    """Ten reference cycles on the whole transistor top, started from the settling run's end
+    state moved to the top's own lock voltage, with the divided clock PROBE_ERROR late."""
     s = corner.setting
     code, pump_code = found["code"], found["calibration"].pump_code
     kick = "" if corner.standin_vco else KICK.format(p="xtop.tank_p", n="xtop.tank_n")
-    # Trapezoidal integration lengthens the tank's period by 0.074% more at 40 steps a
-    # cycle than at the 50 of the tuning curve, so the run locks about 40 mV higher.
-    v_top = top_lock_voltage(found["curve"])
     before = cpu_seconds()
 
-    level, v_preset = held_level(corner, v_top)
+    # THE TOP'S OWN LOCK VOLTAGE
+    # Trapezoidal integration lengthens the tank's period by 0.074% more at 40 steps a
+    # cycle than at the 50 of the tuning curve, so the top locks about 40 mV higher than
+    # the settling run's oscillator. At slow that is beyond the fitted curve, whose end
+    # tangent put the top 360 ppm fast, so a held run of the loaded oscillator at the
+    # run's step sets the slope.
+    ratio = trapezoidal_ratio(1 / (TOP_STEP * F_TARGET)) / trapezoidal_ratio(1 / (STEP * F_TARGET))
+    v_held = top_lock_voltage(found["curve"])
+    f_held = held_frequency(corner, code, v_held)
+    v_top = secant_lock_voltage(found["v_lock"], v_held, f_held, ratio)
+    v_start = v_end + (v_top - found["v_lock"])
 
     # ONE RUN, REFERENCE PLACED AT A STOP
-    # The pump is enabled from the start, because its up side needs about 30 ns to
-    # deliver its full charge. Until the reference runs, every divided edge sets a
-    # down pulse that drags the preset, so the reference is placed as soon as the
-    # divided clock has shown its phase and the preset is held for three of its edges.
-    bound = DIVIDED_SEEN + 0.2e-9 + 2 * T_REF + (PRESET_EDGES + PROBE_CYCLES + 1) * T_REF
+    # The filter holds its start while the pump is off. Until the reference runs, every
+    # divided edge sets a down pulse, so the pump is enabled only once the reference has
+    # been placed and has run for QUIET_EDGES edges.
+    bound = DIVIDED_SEEN + 0.2e-9 + 2 * T_REF + (QUIET_EDGES + PROBE_CYCLES + 1) * T_REF
     reference = f"vref ref_src 0 pulse(0 {s.vdd} {2 * bound:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})"
     nodes = ("v(xtop.cp_out)", "v(xtop.xlpf.nz)", "v(xtop.vtune)")
     saves = ["v(fb)", "v(ref_clk)", *nodes, "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"]
-    deck = top_deck(s, "ten reference cycles closed from the preset", code, pump_code, level_voltage(level), bound,
-                    cp_en_at=0.0, saves=saves, kick=kick, preset_until=2 * bound, preset_level=level,
-                    reference=reference, commands=closing_commands(s.vdd))
+    deck = top_deck(s, "ten reference cycles closed in lock", code, pump_code, v_start, bound, cp_en_at=2 * bound,
+                    saves=saves, kick=kick, reference=reference, commands=closing_commands(s.vdd))
     printed = spice.values(corner.spice("transistor", with_step(deck, TOP_STEP)))
-    missing = [name for name in ("reference_start", "release", "finish") if name not in printed]
+    missing = [name for name in ("reference_start", "enable", "finish") if name not in printed]
     if missing:
         raise SpiceError(f"the closed run printed no {', '.join(missing)}")
     cpu = cpu_seconds() - before
     waves = waveform.read_wrdata(s.folder / "waves.txt")
-    figures = transistor_figures(waves, s, found, printed["release"], printed["finish"], v_top)
-    return ({"top_lock_v": v_top, "preset_level": level, "preset_v": v_preset} | figures
-            | {"transistor_cpu_s": cpu})
+    figures = transistor_figures(waves, s, found, printed["enable"], printed["finish"], v_top)
+    return ({"top_held_v": v_held, "top_held_ppm": (f_held / F_TARGET - 1) * 1e6, "top_lock_v": v_top,
+             "top_start_v": float(v_start[2])} | figures | {"transistor_cpu_s": cpu})
 
 
-def transistor_figures(waves, s, found, release, stop, v_lock=None):
+def transistor_figures(waves, s, found, enable, stop, v_top):
     """Count, correction, swing and power of the ten closed cycles, from the saved waves, with
-    the start's offsets from lock: vtune at the first counted edge against v_lock (the searched
-    lock voltage if None), and the divided clock's frequency against the reference's while the
-    preset holds the filter with the reference running."""
+    the start's offsets from lock: the divided clock's frequency against the reference's while
+    the reference runs before the pump is enabled, and vtune at the first counted edge against v_top."""
     nodes = ("v(xtop.cp_out)", "v(xtop.xlpf.nz)", "v(xtop.vtune)")
     time = waves["time"]
     fb_edges = waveform.crossings(time, waves["v(fb)"], s.vdd / 2, "rise")
     ref_edges = waveform.crossings(time, waves["v(ref_clk)"], s.vdd / 2, "rise")
-    counted = ref_edges[ref_edges > release]
+    counted = ref_edges[ref_edges > enable]
     if counted.size < PROBE_CYCLES:
         raise waveform.WaveformError(f"{counted.size} reference edges with the pump on, {PROBE_CYCLES} needed")
+    if ref_edges.size == counted.size:
+        raise waveform.WaveformError("no reference edge before the pump is enabled")
     error = count_error(counted, fb_edges, end=time[-1])
-    after = fb_edges[fb_edges > release]
+    after = fb_edges[fb_edges > enable]
     phase_error = float(after[0] - counted[0])
-    held = ref_edges[ref_edges < release]
-    held = fb_edges[(fb_edges > held[0]) & (fb_edges < release)] if held.size else held
+    held = fb_edges[(fb_edges > ref_edges[0] - T_REF / 2) & (fb_edges < enable)]
     if held.size < 2:
-        raise waveform.WaveformError("fewer than two divided edges with the reference running before the release")
+        raise waveform.WaveformError("fewer than two divided edges with the reference running before the enable")
     start_ppm = ((held.size - 1) / (held[-1] - held[0]) / loop.F_REF - 1) * 1e6
-    v_lock = found["v_lock"] if v_lock is None else v_lock
     end = stop - 20e-12
     charge = filter_charge(waves, found["values"], counted[0] - 20e-12, end, nodes)
     power = -(s.vdda * waveform.mean_between(time, waves["i(vsup_a)"], counted[0], end)
               + s.vdd * waveform.mean_between(time, waves["i(vsup_d)"], counted[0], end))
     return {"count_error": error, "correction_sign": correction_sign(charge, phase_error, found["k_vco"]),
             "correction_fc": charge * 1e15, "probe_error_ps": phase_error * 1e12,
-            "v_release_offset_mv": (float(np.interp(counted[0], time, waves["v(xtop.vtune)"])) - v_lock) * 1e3,
+            "enable_offset_mv": (float(np.interp(counted[0], time, waves["v(xtop.vtune)"])) - v_top) * 1e3,
             "start_ppm": start_ppm, **pin_figures(waves, stop), "power_mw": power * 1e3}
 
 
@@ -475,11 +475,12 @@ def loop_bench(corner, span):
 
     print("note: lock_ppm, phase_drift_ps, step_error_pct and vtune_peak_v come from the settling run with a "
           f"behavioural oscillator and dividers fitted at {s.corner}")
-    for name, value in settling_run(corner, found, q_offset, span).items():
+    figures, v_end = settling_run(corner, found, q_offset, span)
+    for name, value in figures.items():
         report(name, value)
-    print("note: swing_vpp, power_mw, count_error and correction_sign come from ten reference cycles on transistors "
-          f"at {s.corner}")
-    for name, value in transistor_run(corner, found).items():
+    print("note: start_ppm, count_error, correction_sign, swing_vpp and power_mw come from ten reference cycles on "
+          f"transistors at {s.corner}")
+    for name, value in transistor_run(corner, found, v_end).items():
         report(name, value)
     report("cpu_s", cpu_seconds())
 
@@ -488,19 +489,13 @@ def main():
     parser = argparse.ArgumentParser(description="Closed loop in the two-run form at one corner.")
     parser.add_argument("--by-hand", metavar="CORNER", help="run outside signoff at this corner of the limits")
     parser.add_argument("--standin", default="", help="cells to take from benches/standins.spice (by hand only)")
-    parser.add_argument("--span", type=float, default=440e-9, help="settling run, seconds")
-    parser.add_argument("--closed", default="typ,slow,fast", help="corners at which the bench closes the loop")
+    parser.add_argument("--span", type=float, default=1e-6, help="settling run, seconds")
     arguments = parser.parse_args()
     standins = [name for name in arguments.standin.split(",") if name]
-    closed = arguments.closed.split(",")
     try:
         setting = spice.Setting(arguments.by_hand, standins)
         if setting.standins:
             print(f"note: behavioural stand-ins for {', '.join(setting.standins)}")
-        if setting.corner not in closed:
-            print(f"note: the closed transistor loop runs at {', '.join(closed)} only, so nothing is run at {setting.corner}")
-            report("cpu_s", cpu_seconds())
-            return 0
         loop_bench(Corner(setting), arguments.span)
     except (SpiceError, waveform.WaveformError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

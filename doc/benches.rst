@@ -196,96 +196,112 @@ Printed figures
      - dBc
      - spur at I at 264 MHz offset
 
-Results
-~~~~~~~
+Loop bench
+----------
 
-Loop bench on the schematic, run by ``signoff sim`` on the working tree of
-2026-12-21 at each corner with the loop closed there (CI closes it at typ
-only). The settling run lasts 1 us (``--span 1e-6`` in the bench's command).
-The ten transistor cycles start from the preset select nearest the lock
-voltage at the closed cycles' own time step (top_lock_v), with the reference
-placed 30 ps ahead of the divided clock in the same transient.
+The whole transistor top costs about 23.5 ms a time step, so a closed loop of
+440 ns would take about 73 CPU-minutes a corner. The loop bench therefore takes
+the specification's two-run form, and CI runs it at typ, slow and fast. Each
+figure names its run in the bench's notes.
 
-.. list-table::
+The bench first measures what its runs use: the filter, the search, the
+tuning curve and the emulated calibration, the held pump currents and the
+pump's charge into the filter at the calibrated code, the filter's node loads
+and the oscillator's tuning-port capacitance. The bands, the lock span,
+relock, the spur and the ripple runs are the model bench's alone.
+
+#. Settling run. The PFD, pump, filter, vpre, vmon and bias are transistors.
+   The oscillator and dividers are a phase integral that follows the corner's
+   tuning curve through the oscillator's own tuning port, with the divided
+   clock 95 ps late at the start and every filter capacitor at the lock
+   voltage. The run lasts 1 us (``--span 1e-6`` in the bench's command) at
+   steps of at most 25 ps. It cannot be shorter, because the phase-drift row
+   reads the last 64 reference cycles and the loop's slow settling through R2
+   and C2 keeps that drift near its limit at 800 ns (loop bench failure
+   notes, Drift row marginal at 800 ns). The event model, started from the
+   same filter voltages and phase error, gives the agreement.
+#. Ten cycles on the whole transistor top, at 40 steps an oscillator cycle.
+   The filter starts from the settling run's mean C1, C2 and C3 over its last
+   eight reference periods, moved to the top's own lock voltage (below), with
+   the preset released and the pump off. The transient stops once the divided
+   clock has shown a steady edge after 4 ns, and the control script places the
+   reference 30 ps ahead of the divided edges and resumes. After two reference
+   edges the pump is enabled mid-cycle, and ten reference cycles are counted
+   from the next edge.
+
+The trapezoidal rule makes the tank 737 ppm slower at 40 steps a cycle than at
+the 50 of the tuning curve, so the top locks about 40 mV above the searched
+lock voltage, at slow beyond the end of the fitted curve. A held run of
+the loaded oscillator at 40 steps a cycle, at the voltage where the slowed
+curve reaches 8.448 GHz, is read from 9 to 14 ns, about where the ten cycles
+read their start. The top's lock voltage (``top_lock_v``) lies on the secant
+through that point and the searched lock point.
+
+.. list-table:: Figures the loop bench adds to the model bench's first ones
    :header-rows: 1
 
    * - Figure
+     - Unit
      - Run
-     - typ
-     - slow
-     - fast
-     - Limit
-   * - lock_v (code)
-     - search and tuning curve
-     - 0.587 (28)
-     - 0.645 (10)
-     - 0.556 (51)
-     -
+     - Meaning
+   * - q_offset_fc, pump_gain_up, pump_gain_dn, load_c1_ff, load_c3_ff
+     - fC, , , fF, fF
+     - characterisation
+     - pump and filter as the loop sees them (loop model notes)
    * - lock_ppm
+     - ppm
      - settling
-     - 7.46
-     - 6.18
-     - 6.92
-     - at most 100
-   * - phase_drift_ps
+     - worst mean frequency error of the divided clock over each 8 reference
+       cycles of the last 64
+   * - phase_drift_ps, static_phase_ps
+     - ps
      - settling
-     - 1.50
-     - 1.28
-     - 1.32
-     - at most 2
-   * - step_error_pct
+     - phase drift over the last 64 cycles, mean phase over the last 16
+   * - step_error_pct, vtune_peak_v
+     - %, V
      - settling
-     - 15.3
-     - 11.0
-     - 13.0
-     - at most 20
-   * - static_phase_ps, vtune_peak_v
+     - largest difference from the event model's vtune as a share of its
+       peak excursion, peak vtune
+   * - port_c_ff, start_error_ps, v_start_offset_mv
+     - fF, ps, mV
      - settling
-     - -16.9, 0.672
-     - -18.9, 0.735
-     - -9.0, 0.637
-     -
-   * - v_release_offset_mv, start_ppm
-     - transistor
-     - +12.2, -276
-     - +6.2, -329
-     - +39.0, +214
-     -
+     - tuning-port capacitance of the behavioural oscillator, first phase
+       error, starting vtune less the lock voltage
+   * - top_held_v, top_held_ppm
+     - V, ppm
+     - held oscillator
+     - voltage of the held run and its frequency error at 40 steps a cycle
+   * - top_lock_v, top_start_v
+     - V
+     - ten cycles
+     - the top's lock voltage, starting vtune
+   * - start_ppm
+     - ppm
+     - ten cycles
+     - frequency error of the divided clock over its edges while the reference
+       runs before the pump is enabled
+   * - enable_offset_mv, probe_error_ps
+     - mV, ps
+     - ten cycles
+     - vtune less top_lock_v and the divided edge less the reference edge, at
+       the first counted edge
    * - count_error
-     - transistor
-     - 0
-     - 0
-     - 0
-     - exactly 0
-   * - correction_sign (correction_fc)
-     - transistor
-     - +1 (319 fC)
-     - +1 (469 fC)
-     - +1 (222 fC)
-     - at least 1
-   * - swing_vpp
-     - transistor
-     - 1.685
-     - 1.611
-     - 1.695
-     - at least 1.2
-   * - power_mw
-     - transistor
-     - 62.6
-     - 54.4
-     - 73.4
-     - at most 98
+     - 
+     - ten cycles
+     - divided edges less reference edges over the ten cycles
+   * - correction_sign, correction_fc
+     - , fC
+     - ten cycles
+     - sign of the net charge into the filter against the phase error, and
+       that charge
+   * - swing_vpp, lo_skew_deg, lo_duty_pct, power_mw
+     - V, deg, %, mW
+     - ten cycles
+     - pins over the last 3 ns, both rails over the ten cycles
    * - settling_cpu_s, transistor_cpu_s, cpu_s
+     - s
      -
-     - 468, 776, 1456
-     - 431, 653, 1299
-     - 469, 932, 1653
-     -
+     - CPU of the two runs and of the whole bench
 
-At fast the ten cycles still start 39 mV above the lock voltage, because vpre
-ends the hold above its own operating point and the preset switches lift
-vtune at release (loop-start in signoff/pending).
-
-Before the pump's charge into the filter and the filter's node loads were
-measured at the corner, the model disagreed with the settling run by 28.6 %
-and the drift read 2.72 ps over an 800 ns run (doc/failures/loop.rst).
+The figures of the three corners and the bench's CPU are in the loop model
+notes (Closed loop on transistors).

@@ -3,8 +3,8 @@ Loop model
 
 The loop model in ``model/loop.py`` is what the ``model`` bench runs with the
 figures it measures on the transistor blocks at each corner. How the benches
-measure those figures, and how the closed loop is run on transistors, is in
-doc/benches.rst.
+measure those figures, and how the ``loop`` bench runs the closed loop on
+transistors, is in the notes on the model and loop benches.
 
 The model advances one reference cycle at a time.
 Between reference edges the filter (C1 at node in, R2 and C2 to ground, R3 to
@@ -227,57 +227,150 @@ Checks
 
 A 1200-cycle ``settle`` takes 1 to 2 CPU-seconds.
 
-CPU
----
+Closed loop on transistors
+--------------------------
 
 The whole top holds 95 npn13G2, 180 MOS devices, 119 kit resistors and 55 MIM
-capacitors. In a 3 ns run of the whole top by hand at typ, at 2.4 ps steps, it took
-about 3.8 Newton iterations a time point.
-The whole transistor top costs about 23.5 ms a time step, so a closed
-transistor loop of 440 ns would take about 73 CPU-minutes a corner. The loop
-bench therefore takes the specification's two-run form at every corner.
+capacitors. In a 3 ns run of the whole top by hand at typ, at 2.4 ps steps, it
+took about 3.8 Newton iterations a time point, and a time point costs about
+23.5 ms. A closed transistor loop of 440 ns would therefore take about 73
+CPU-minutes a corner, so the ``loop`` bench takes the specification's two-run
+form, and CI runs it at typ, slow and fast. The two runs, and how the ten
+cycles start in lock from the settling run's end state, are described in the
+notes on the model and loop benches (Loop bench).
 
-- The settling run has the PFD, pump, filter, vmon, vpre and bias on
-  transistors around a behavioural oscillator and divider chain that follows
-  the corner's tuning curve, with the divided clock 95 ps late. It runs for
-  1 us at steps of at most 25 ps. The oscillator is a phase integral, so the
-  step is set by the pump's edges and not by an oscillator cycle.
-- The ten closed cycles run on the whole top at 40 steps an oscillator cycle,
-  in one deck. The transient stops at 12 ns, once the divided clock has run,
-  and the control script places the reference 30 ps ahead of the divided
-  edges and resumes. The preset holds the filter for three reference edges
-  at the select whose vpre output is nearest the lock voltage at this step,
-  and is released mid-cycle. The cycles give a count, a sign, a swing and a
-  power, and no frequency.
+The figures below are from ``signoff sim`` runs of the ``loop`` bench on the
+schematics, one a corner, on the working tree of 2026-12-21.
 
-The characterisation is the same as the model bench's, because benches share
-no results.
+.. list-table:: Loop bench, two-run form (schematic, ``signoff sim``)
+   :header-rows: 1
 
-.. list-table:: Loop bench under ``signoff sim`` (CPU-seconds, shared machine)
+   * - Figure
+     - Run
+     - typ
+     - slow
+     - fast
+     - Limit
+   * - lock_v (code)
+     - search and tuning curve
+     - 0.587 (28)
+     - 0.645 (10)
+     - 0.556 (51)
+     -
+   * - lock_ppm
+     - settling
+     - 7.46
+     - 6.18
+     - 6.92
+     - at most 100
+   * - phase_drift_ps
+     - settling
+     - 1.50
+     - 1.28
+     - 1.32
+     - at most 2
+   * - step_error_pct
+     - settling against the model
+     - 15.3
+     - 11.0
+     - 13.0
+     - at most 20
+   * - static_phase_ps, vtune_peak_v
+     - settling
+     - -16.9, 0.672
+     - -18.9, 0.735
+     - -9.0, 0.637
+     -
+   * - top_held_v, top_held_ppm
+     - held oscillator
+     - 0.629, +29
+     - 0.703, +322
+     - 0.597, +20
+     -
+   * - top_lock_v, top_start_v
+     - ten cycles
+     - 0.627, 0.627
+     - 0.686, 0.685
+     - 0.596, 0.596
+     -
+   * - start_ppm
+     - ten cycles
+     - +14.7
+     - +59.2
+     - +36.4
+     - -100 to 100
+   * - enable_offset_mv, probe_error_ps
+     - ten cycles
+     - +1.35, 29.6
+     - +1.56, 29.2
+     - +1.15, 29.2
+     -
+   * - count_error
+     - ten cycles
+     - 0
+     - 0
+     - 0
+     - exactly 0
+   * - correction_sign (correction_fc)
+     - ten cycles
+     - +1 (284 fC)
+     - +1 (300 fC)
+     - +1 (250 fC)
+     - at least 1
+   * - swing_vpp, V
+     - ten cycles
+     - 1.685
+     - 1.612
+     - 1.695
+     - at least 1.2
+   * - power_mw
+     - ten cycles
+     - 62.6
+     - 54.4
+     - 73.4
+     - at most 98 (typ)
+
+The start is not exactly in lock. C2 ends the settling run 1.5 to 3.5 mV
+above the mean of C1 and C3, because the slow settling through R2 and C2 has
+not died out at 1 us. C1 and C3 follow C2 while the pump is off, and vtune
+stands 1.2 to 1.6 mV above ``top_lock_v`` at the first counted edge
+(``enable_offset_mv``). At slow the held run finds the top 322 ppm fast at the
+voltage that the curve's end tangent gives, which is why the bench measures
+the top's lock voltage and does not take it from the curve alone.
+
+.. list-table:: Loop bench CPU (CPU-seconds, ``signoff sim``, the runs above)
    :header-rows: 1
 
    * - Part
      - typ
      - slow
      - fast
-   * - characterisation with the pump's charge and the node loads
-     - 209
-     - 212
-     - 249
-   * - settling run, 1 us
-     - 468
-     - 431
-     - 470
-   * - preset levels and ten closed cycles
-     - 776
-     - 653
-     - 932
+   * - characterisation (filter, search, tuning ramp, pump, node loads)
+     - 169
+     - 221
+     - 220
+   * - settling run, 1 us, with the tuning port
+     - 446
+     - 401
+     - 423
+   * - held oscillator run, 14 ns
+     - 42
+     - 57
+     - 52
+   * - ten cycles on the whole top, about 54 ns
+     - 546
+     - 514
+     - 631
    * - whole bench
-     - 1456
-     - 1299
-     - 1653
+     - 1205
+     - 1196
+     - 1326
 
-CI closes the loop at every corner. The closed cycles take about 21600 time
-points against 32200 for the earlier phase probe and closed run, and the
-settling run about 44500. The bench stays above the 18 CPU-minutes a corner
-that its share of the signoff run allows (loop bench failure notes).
+The three corners took 62.1 CPU-minutes with the machine's 8 cores loaded,
+against the 50 that the plan gives the loop bench. The ten cycles take about
+19000 time points, against 21600 for the start from a preset level, and the
+settling run about 44500. A typ run of an earlier cut of this form, without
+the held run, took 853 CPU-seconds in all (134, 313 and 404 for the three
+parts) while the machine was less loaded, so the figures move by a third with
+the load. What
+was tried on the CPU is in the loop bench failure notes.

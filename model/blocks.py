@@ -366,7 +366,7 @@ class Corner:
         print(f"note: cpu {name} {cpu:.1f} s")
         return log
 
-    def oscillator(self, name, bank, tune, span, saves=("v(tank_p)", "v(tank_n)")):
+    def oscillator(self, name, bank, tune, span, saves=("v(tank_p)", "v(tank_n)"), step=STEP):
         """One oscillator run loaded as in the top (the quadrature divider with both buffers,
         their pin loads, div4, c2c and qload). bank and tune are (time, value) schedules."""
         s = self.setting
@@ -387,7 +387,7 @@ class Corner:
                   "xqload q_p q_n vbn vdda 0 qload", "xdiv4 i_p i_n d4_p d4_n vbn vdda 0 div4",
                   "xc2c d4_p d4_n f1056 vbn vdda vdd 0 c2c", *spice.mixer_load(),
                   "" if self.standin_vco else KICK.format(p="tank_p", n="tank_n"),
-                  f".tran {STEP:.4e} {span:.6e} 0 {STEP:.4e}", ".save " + " ".join(saves),
+                  f".tran {step:.4e} {span:.6e} 0 {step:.4e}", ".save " + " ".join(saves),
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
                   "wrdata waves.txt " + " ".join(saves), ".endc", ".end"]
         self.spice(name, "\n".join(lines) + "\n")

@@ -31,25 +31,24 @@ TOP_PORTS = ("vdda vdd vss ref_clk ctrl_clk bank0 bank1 bank2 bank3 bank4 bank5 
              "iq4 iq5 iq6 cp_en preset psel0 psel1 psel2 psel3 fb iq_d above below lo_ip lo_in lo_qp lo_qn").split()
 
 
-# PRESET LEVEL
+# TOP DECK
 
-@pytest.mark.parametrize("v_lock, level", [(0.587, 0), (0.645, 3), (0.556, -1), (0.5625, 0), (0.5624, -1),
-                                           (0.700, 5), (0.45, -5), (0.40, -7), (0.20, -7), (0.95, 7)])
-def test_preset_level_is_the_nearest_signed_step(v_lock, level):
-    assert lb.preset_level(v_lock) == level
-
-
-@pytest.mark.parametrize("level, selects", [(0, "0000"), (3, "1100"), (-1, "1111"), (-8, "0001"), (7, "1110")])
-def test_top_deck_sets_the_signed_preset_select(tmp_path, level, selects):
-    deck = lb.top_deck(Folder(tmp_path), "top", 32, 7, 0.6, 1e-9, ports=TOP_PORTS, preset_level=level)
-    for bit, held in enumerate(selects):
-        assert f"vpsel{bit} psel{bit}_src 0 {int(held) * 1.2}" in deck
+def test_filter_start_on_c2_alone_or_on_every_capacitor():
+    assert lb.filter_start(0.6, "xtop.") == ".ic v(xtop.xlpf.nz)=0.600000"
+    expected = ".ic v(cp_out)=0.612000 v(xlpf.nz)=0.603000 v(vtune)=0.609000"
+    assert lb.filter_start(np.array([0.612, 0.603, 0.609])) == expected
+    with pytest.raises(ValueError):
+        lb.filter_start([0.6, 0.6])
 
 
-@pytest.mark.parametrize("level", [8, -9])
-def test_top_deck_refuses_a_level_outside_the_selects(tmp_path, level):
-    with pytest.raises(SpiceError):
-        lb.top_deck(Folder(tmp_path), "top", 32, 7, 0.6, 1e-9, ports=TOP_PORTS, preset_level=level)
+def test_top_deck_starts_every_capacitor_with_the_preset_released(tmp_path):
+    deck = lb.top_deck(Folder(tmp_path), "top", 32, 7, np.array([0.61, 0.6, 0.605]), 1e-9, cp_en_at=2e-9,
+                       ports=TOP_PORTS)
+    lines = deck.split("\n")
+    assert ".ic v(xtop.cp_out)=0.610000 v(xtop.xlpf.nz)=0.600000 v(xtop.vtune)=0.605000" in lines
+    assert "vpreset preset_src 0 0.0" in lines
+    assert all(f"vpsel{bit} psel{bit}_src 0 0.0" in lines for bit in range(4))
+    assert "vcp_en cp_en_src 0 pwl(0 0 2.000000e-09 0 2.050000e-09 1.2)" in lines
 
 
 def test_top_deck_runs_the_given_commands_and_keeps_one_transient(tmp_path):
@@ -63,7 +62,7 @@ def test_top_deck_runs_the_given_commands_and_keeps_one_transient(tmp_path):
 
 # REFERENCE PLACED AT A STOP
 # The control lines of the closed run act on a stand-in for the top: a divided clock from a
-# pulse source and the run's own reference and preset sources, each through a resistor.
+# pulse source and the run's own reference and pump enable sources, each through a resistor.
 
 def stand_in(divided_start, divided_period, stop=80e-9):
     return "\n".join([
@@ -72,14 +71,16 @@ def stand_in(divided_start, divided_period, stop=80e-9):
         "rfb fb_src fb 100", "cfb fb 0 5f",
         f"vref ref_src 0 pulse(0 1.2 {2 * stop:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})",
         "rref ref_src ref_clk 50", "cref ref_clk 0 5f",
-        f"vpreset preset_src 0 pwl(0 1.2 {2 * stop:.6e} 1.2 {2 * stop + 50e-12:.6e} 0)",
-        "rpreset preset_src preset 1k", "cpreset preset 0 5f",
+        f"vcp_en cp_en_src 0 pwl(0 0 {2 * stop:.6e} 0 {2 * stop + 50e-12:.6e} 1.2)",
+        "rcp_en cp_en_src cp_en 1k", "ccp_en cp_en 0 5f",
         f".tran 2p {stop:.6e} 0 3p", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        *lb.closing_commands(1.2), "wrdata waves.txt v(fb) v(ref_clk) v(preset)", ".endc", ".end"]) + "\n"
+        *lb.closing_commands(1.2), "wrdata waves.txt v(fb) v(ref_clk) v(cp_en)", ".endc", ".end"]) + "\n"
 
 
 @needs_ngspice
-@pytest.mark.parametrize("divided_start, divided_period", [(1.3e-9, T_REF + 6e-12), (3.2e-9, T_REF - 6e-12), (4.5e-9, T_REF)])
+@pytest.mark.parametrize("divided_start, divided_period", [(1.3e-9, T_REF * (1 + 100e-6)),
+                                                           (3.2e-9, T_REF * (1 - 100e-6)), (4.5e-9, T_REF),
+                                                           (0.3e-9, T_REF)])
 def test_reference_is_placed_ahead_of_the_divided_clock(tmp_path, divided_start, divided_period):
     setting = Folder(tmp_path)
     log, _ = spice.run(setting, "placed", stand_in(divided_start, divided_period))
@@ -88,19 +89,19 @@ def test_reference_is_placed_ahead_of_the_divided_clock(tmp_path, divided_start,
     time = waves["time"]
     reference = waveform.crossings(time, waves["v(ref_clk)"], 0.6, "rise")
     divided = waveform.crossings(time, waves["v(fb)"], 0.6, "rise")
-    release = waveform.crossings(time, waves["v(preset)"], 0.6, "fall")
+    enable = waveform.crossings(time, waves["v(cp_en)"], 0.6, "rise")
 
     # First reference edge just after the stop, ahead of a divided edge by the probe error
-    assert lb.DIVIDED_SEEN < reference[0] < lb.DIVIDED_SEEN + divided_period + 0.3e-9
+    assert lb.DIVIDED_SEEN < reference[0] < lb.DIVIDED_SEEN + T_REF + 0.3e-9
     lead = divided[np.argmin(np.abs(divided - reference[0]))] - reference[0]
-    assert lead == pytest.approx(lb.PROBE_ERROR, abs=1.5e-12)
+    assert lead == pytest.approx(lb.PROBE_ERROR, abs=2e-12)
 
-    # Preset released mid-cycle after its edges, run stopped ten cycles on
-    assert release.size == 1 and reference[lb.PRESET_EDGES - 1] < release[0] < reference[lb.PRESET_EDGES]
-    # The preset's 50 ps edge and its 5 ps source delay put the crossing 30 ps after its start.
-    assert release[0] - reference[lb.PRESET_EDGES - 1] == pytest.approx(T_REF / 2 + 30e-12, abs=3e-12)
-    assert printed["release"] == pytest.approx(release[0] - 30e-12, abs=3e-12)
-    counted = reference[reference > printed["release"]]
+    # Pump enabled mid-cycle after the quiet edges, run stopped ten cycles on
+    assert enable.size == 1 and reference[lb.QUIET_EDGES - 1] < enable[0] < reference[lb.QUIET_EDGES]
+    # The enable's 50 ps edge and its 5 ps source delay put the crossing 30 ps after its start.
+    assert enable[0] - reference[lb.QUIET_EDGES - 1] == pytest.approx(T_REF / 2 + 30e-12, abs=3e-12)
+    assert printed["enable"] == pytest.approx(enable[0] - 30e-12, abs=3e-12)
+    counted = reference[reference > printed["enable"]]
     assert counted.size == lb.PROBE_CYCLES
     assert time[-1] == pytest.approx(counted[0] + lb.PROBE_CYCLES * T_REF, abs=2e-12)
     assert printed["finish"] == pytest.approx(time[-1], abs=1e-12)
@@ -114,24 +115,108 @@ def test_a_divided_clock_that_never_rises_stops_the_run(tmp_path):
 
 # TRANSISTOR RUN
 
-def test_transistor_run_fails_when_the_run_prints_no_release(tmp_path, monkeypatch):
+def transistor_found():
+    v = np.linspace(0.35, 0.8, 40)
+    curve = blocks.TuningCurve(v, 8.37e9 + 220e6 * (v - 0.35))
+    return {"code": 30, "calibration": blocks.calibrate(curve(blocks.V_PRESET), curve),
+            "v_lock": curve.voltage(lb.F_TARGET), "k_vco": 220e6, "values": loop.NOMINAL, "curve": curve}
+
+
+def tank_at(frequency, step=1e-12, early=None):
+    """A fake ngspice run of the held oscillator that writes a tank wave at one frequency over
+    the deck's span, or at `early` before the held window."""
     def run(setting, name, deck):
-        if name.startswith("preset_"):
-            return preset_runs(0.0)(setting, name, deck)
-        assert "stop when time" in deck and "alter @vref[pulse]" in deck
+        span = float(next(line for line in deck.split("\n") if line.startswith(".tran")).split()[2])
+        time = np.arange(0, span, step)
+        f = np.where(time < lb.HELD_WINDOW[0], frequency if early is None else early, frequency)
+        tank = np.sin(2 * np.pi * np.cumsum(f) * step)
+        rows = "\n".join(f"{t:.6e} {x:.6e} 0" for t, x in zip(time, tank))
+        (setting.folder / "waves.txt").write_text(" time v(tank_p) v(tank_n)\n" + rows + "\n")
+        return "", 0.0
+    return run
+
+
+def test_transistor_run_starts_from_the_end_state_moved_to_the_top_lock_voltage(tmp_path, monkeypatch):
+    found = transistor_found()
+    ratio = lb.trapezoidal_ratio(40) / lb.trapezoidal_ratio(50)
+    v_held = lb.top_lock_voltage(found["curve"])
+    assert v_held - found["v_lock"] == pytest.approx(737e-6 * lb.F_TARGET / 220e6, rel=0.01)
+
+    # The top runs 330 MHz/V from its point at the searched lock voltage, not the curve's 220.
+    f_held = lb.F_TARGET * ratio + 330e6 * (v_held - found["v_lock"])
+    shift = lb.F_TARGET * (1 - ratio) / 330e6
+    decks = {}
+
+    def run(setting, name, deck):
+        decks[name] = deck
+        if name.startswith("top_held"):
+            return tank_at(f_held)(setting, name, deck)
         return "reference_start = 1.2e-08\nfinish = 6e-08\n", 0.0
 
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(lb, "top_ports", lambda text=None: list(TOP_PORTS))
-    v = np.linspace(0.35, 0.8, 40)
-    curve = blocks.TuningCurve(v, 8.37e9 + 220e6 * (v - 0.35))
-    found = {"code": 30, "calibration": blocks.calibrate(curve(blocks.V_PRESET), curve), "v_lock": 0.59, "k_vco": 220e6,
-             "values": loop.NOMINAL, "curve": curve}
-    setting = Folder(tmp_path)
-    setting.netlist_text = VPRE_PORTS
-    corner = blocks.Corner(setting)
-    with pytest.raises(SpiceError, match="release"):
-        lb.transistor_run(corner, found)
+    with pytest.raises(SpiceError, match="enable"):
+        lb.transistor_run(blocks.Corner(Folder(tmp_path)), found, np.array([0.612, 0.603, 0.609]))
+    assert f".tran {lb.TOP_STEP:.4e} " in decks["top_held_30"] and f"vtune tune_src 0 {v_held}" in decks["top_held_30"]
+    expected = ".ic " + " ".join(f"v(xtop.{node})={v + shift:.6f}" for node, v in
+                                 (("cp_out", 0.612), ("xlpf.nz", 0.603), ("vtune", 0.609)))
+    assert expected in decks["transistor"].split("\n")
+    assert "stop when time" in decks["transistor"] and "alter @vcp_en[pwl]" in decks["transistor"]
+
+
+@pytest.mark.parametrize("early", [None, 8.452e9, 8.444e9])
+def test_held_run_reads_the_oscillator_in_its_window(tmp_path, monkeypatch, early):
+    monkeypatch.setattr(spice, "run", tank_at(8.4485e9, early=early))
+    assert lb.held_frequency(blocks.Corner(Folder(tmp_path)), 30, 0.63) == pytest.approx(8.4485e9, rel=3e-6)
+
+
+@pytest.mark.parametrize("text", [None, " time v(tank_p) v(tank_n)\n 0 0.1 0\n 1e-12 x 0\n"])
+def test_held_run_fails_without_its_waves(tmp_path, monkeypatch, text):
+    def run(setting, name, deck):
+        if text is not None:
+            (setting.folder / "waves.txt").write_text(text)
+        return "", 0.0
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(WaveformError):
+        lb.held_frequency(blocks.Corner(Folder(tmp_path)), 30, 0.63)
+
+
+@pytest.mark.parametrize("slope", [110e6, 160e6, 330e6])
+def test_secant_lock_voltage_of_a_straight_tuning_line(slope):
+    ratio = 0.99926
+    g_lock = lb.F_TARGET * ratio
+    for v_held in (0.64, 0.70):
+        v_top = lb.secant_lock_voltage(0.6, v_held, g_lock + slope * (v_held - 0.6), ratio)
+        assert v_top == pytest.approx(0.6 + lb.F_TARGET * (1 - ratio) / slope, abs=1e-9)
+
+
+@pytest.mark.parametrize("f_held", [8.448e9 * 0.99926, 8.448e9 * 0.99926 - 1e6])
+def test_secant_lock_voltage_refuses_a_flat_or_falling_oscillator(f_held):
+    with pytest.raises(ValueError):
+        lb.secant_lock_voltage(0.6, 0.64, f_held, 0.99926)
+
+
+# END STATE OF THE SETTLING RUN
+
+def test_end_state_is_the_mean_over_the_last_whole_periods():
+    step = 1e-12
+    time = np.arange(0, 40 * T_REF, step)
+    edges = 1e-9 + np.arange(39) * T_REF
+    start = edges[-9]
+    ramp = np.clip((time - start) / (edges[-1] - start), 0, 1)
+    sawtooth = np.mod(time - edges[0], T_REF) / T_REF
+    waves = {"time": time, "v(ref_clk)": clock(edges, time), "v(cp_out)": 0.61 + 0.008 * ramp - 0.002 * sawtooth,
+             "v(xlpf.nz)": np.full_like(time, 0.603), "v(vtune)": 0.609 - 0.004 * ramp}
+    assert lb.end_state(waves, 1.2) == pytest.approx([0.61 + 0.004 - 0.001, 0.603, 0.609 - 0.002], abs=2e-6)
+
+
+def test_end_state_needs_the_edges():
+    time = np.arange(0, 10 * T_REF, 2e-12)
+    waves = {"time": time, "v(ref_clk)": clock(1e-9 + np.arange(8) * T_REF, time),
+             "v(cp_out)": time * 0, "v(xlpf.nz)": time * 0, "v(vtune)": time * 0}
+    with pytest.raises(WaveformError):
+        lb.end_state(waves, 1.2)
 
 
 # LOCK VOLTAGE AT THE RUN'S STEP
@@ -157,23 +242,24 @@ def test_top_lock_voltage_rises_by_the_slower_tank():
 # FIGURES OF THE TEN CYCLES
 
 def ten_cycle_waves(late=30e-12, divided_ppm=0.0, rise_mv=10.0, step=2e-12, first=0):
-    """Reference edges from 2 ns (the first `first` of them left out), preset released mid-way
-    after the third, divided edges `late` at the first counted edge and `divided_ppm` fast,
-    vtune rising by rise_mv over the cycles."""
-    reference = 2e-9 + np.arange(14) * T_REF
-    release = reference[2] + T_REF / 2
-    stop = reference[3] + 10 * T_REF
+    """Reference edges from 10 ns (the first `first` of them left out), pump enabled mid-way after
+    the quiet edges, divided edges from 2.4 ns, `late` at the first counted edge and `divided_ppm`
+    fast, vtune rising by rise_mv over the counted cycles."""
+    reference = 10e-9 + np.arange(lb.QUIET_EDGES + 11) * T_REF
+    enable = reference[lb.QUIET_EDGES - 1] + T_REF / 2
+    counted = reference[lb.QUIET_EDGES]
+    stop = counted + 10 * T_REF
     time = np.arange(0, stop + step / 2, step)
-    divided = reference[3] + late + (np.arange(-3, 11)) * T_REF / (1 + divided_ppm * 1e-6)
+    divided = counted + late + np.arange(-4, 11) * T_REF / (1 + divided_ppm * 1e-6)
     omega = np.pi * blocks.F_TARGET
-    ramp = np.clip((time - reference[3]) / (stop - reference[3]), 0, 1)
+    ramp = np.clip((time - counted) / (stop - counted), 0, 1)
     waves = {"time": time, "v(ref_clk)": clock(reference[first:], time), "v(fb)": clock(divided, time),
              "v(xtop.cp_out)": 0.6 + 1e-3 * rise_mv * ramp, "v(xtop.xlpf.nz)": 0.6 + 1e-3 * rise_mv * ramp,
              "v(xtop.vtune)": 0.6 + 1e-3 * rise_mv * ramp,
              "v(lo_ip)": 0.6 + 0.4 * np.sin(omega * time), "v(lo_in)": 0.6 - 0.4 * np.sin(omega * time),
              "v(lo_qp)": 0.6 - 0.4 * np.cos(omega * time), "v(lo_qn)": 0.6 + 0.4 * np.cos(omega * time),
              "i(vsup_a)": np.full_like(time, -20e-3), "i(vsup_d)": np.full_like(time, -3e-3)}
-    return waves, release, stop
+    return waves, enable, stop
 
 
 FOUND = {"values": loop.FilterValues(2e-12, 8e3, 60e-12, 1e3, 1.4e-12), "k_vco": 160e6, "v_lock": 0.59}
@@ -182,95 +268,56 @@ FOUND = {"values": loop.FilterValues(2e-12, 8e3, 60e-12, 1e3, 1.4e-12), "k_vco":
 @pytest.mark.parametrize("late, divided_ppm, sign", [(30e-12, 0.0, 1), (-30e-12, 0.0, -1), (30e-12, 200.0, 1),
                                                      (30e-12, -200.0, 1)])
 def test_ten_cycle_figures(late, divided_ppm, sign):
-    waves, release, stop = ten_cycle_waves(late, divided_ppm)
-    figures = lb.transistor_figures(waves, Folder(Path(".")), FOUND, release, stop, v_lock=0.595)
+    waves, enable, stop = ten_cycle_waves(late, divided_ppm)
+    figures = lb.transistor_figures(waves, Folder(Path(".")), FOUND, enable, stop, 0.595)
     assert figures["count_error"] == 0
     assert figures["probe_error_ps"] == pytest.approx(late * 1e12, abs=0.5)
     assert figures["correction_sign"] == sign
     assert figures["correction_fc"] == pytest.approx(63.4 * 10 * 1e-3 * 1e3, rel=0.01)
     assert figures["start_ppm"] == pytest.approx(divided_ppm, abs=2.0)
-    assert figures["v_release_offset_mv"] == pytest.approx(5.0, abs=0.01)
+    assert figures["enable_offset_mv"] == pytest.approx(5.0, abs=0.01)
     assert figures["swing_vpp"] == pytest.approx(1.6, abs=0.01)
     assert figures["power_mw"] == pytest.approx(2.5 * 20 + 1.2 * 3, rel=1e-6)
 
 
-def test_release_offset_defaults_to_the_searched_lock_voltage():
-    waves, release, stop = ten_cycle_waves(rise_mv=0.0)
-    figures = lb.transistor_figures(waves, Folder(Path(".")), FOUND, release, stop)
-    assert figures["v_release_offset_mv"] == pytest.approx(10.0, abs=0.01)
-
-
 def test_ten_cycle_figures_fail_on_a_run_stopped_early():
-    waves, release, stop = ten_cycle_waves()
+    waves, enable, stop = ten_cycle_waves()
     kept = waves["time"] < stop - 2 * T_REF
     short = {name: wave[kept] for name, wave in waves.items()}
     with pytest.raises(waveform.WaveformError):
-        lb.transistor_figures(short, Folder(Path(".")), FOUND, release, stop)
+        lb.transistor_figures(short, Folder(Path(".")), FOUND, enable, stop, 0.595)
 
 
-def test_top_lock_voltage_follows_the_end_tangent_within_the_preset_levels():
+def test_top_lock_voltage_follows_the_end_tangent_inside_the_window():
     v = np.linspace(0.35, 0.66, 40)
     curve = blocks.TuningCurve(v, blocks.F_TARGET - 1e6 + 100e6 * (v - 0.65))
     assert lb.top_lock_voltage(curve) == pytest.approx(0.65 + (6.229e6 + 1e6) / 100e6, abs=5e-4)
-    assert lb.preset_level(lb.top_lock_voltage(curve)) == 6
     far = blocks.TuningCurve(v, blocks.F_TARGET - 12e6 + 100e6 * (v - 0.65))
     with pytest.raises(ValueError):
         lb.top_lock_voltage(far)
 
 
-def test_start_frequency_is_read_while_the_preset_holds():
-    waves, release, stop = ten_cycle_waves(divided_ppm=300.0)
-    late = ten_cycle_waves(divided_ppm=0.0)[0]
-    held = waves["time"] < release
+@pytest.mark.parametrize("before, after", [(300.0, 0.0), (-80.0, 40.0)])
+def test_start_frequency_is_read_before_the_pump_is_enabled(before, after):
+    waves, enable, stop = ten_cycle_waves(divided_ppm=before)
+    late = ten_cycle_waves(divided_ppm=after)[0]
+    held = waves["time"] < enable
     mixed = {name: np.where(held, waves[name], late[name]) for name in waves}
-    figures = lb.transistor_figures(mixed, Folder(Path(".")), FOUND, release, stop)
-    assert figures["start_ppm"] == pytest.approx(300.0, abs=2.0)
+    figures = lb.transistor_figures(mixed, Folder(Path(".")), FOUND, enable, stop, 0.595)
+    assert figures["start_ppm"] == pytest.approx(before, abs=2.0)
 
 
-def test_start_frequency_needs_the_reference_before_the_release():
-    waves, release, stop = ten_cycle_waves(first=3)
+def test_ten_cycle_figures_need_a_reference_edge_before_the_enable():
+    waves, enable, stop = ten_cycle_waves(first=lb.QUIET_EDGES)
     with pytest.raises(waveform.WaveformError):
-        lb.transistor_figures(waves, Folder(Path(".")), FOUND, release, stop)
+        lb.transistor_figures(waves, Folder(Path(".")), FOUND, enable, stop, 0.595)
 
 
-# PRESET LEVEL HELD
-
-VPRE_PORTS = ".subckt vpre sel0 sel1 sel2 sel3 vbn out vdd vss\n.ends\n"
-
-
-def preset_runs(error, printed=True):
-    """spice.run for the preset decks: vpre's output is the nominal level plus error."""
-    def run(setting, name, deck):
-        selects = [float(line.split()[-1]) > 0.6 for line in deck.split("\n") if line.startswith("vpsel")]
-        code = sum(bit << n for n, bit in enumerate(selects))
-        level = code - 16 if code >= 8 else code
-        return (f"v_preset = {blocks.level_voltage(level) + error:.6f}\n" if printed else "no value\n"), 0.0
-    return run
-
-
-@pytest.mark.parametrize("error, level", [(0.0, 1), (0.022, 0), (-0.022, 2), (0.008, 1)])
-def test_held_level_is_the_nearest_output(tmp_path, monkeypatch, error, level):
-    monkeypatch.setattr(spice, "run", preset_runs(error))
-    setting = Folder(tmp_path)
-    setting.netlist_text = VPRE_PORTS
-    held, output = lb.held_level(blocks.Corner(setting), 0.597)
-    assert held == level
-    assert output == pytest.approx(blocks.level_voltage(level) + error, abs=1e-6)
-
-
-def test_held_level_stays_inside_the_selects(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "run", preset_runs(-0.03))
-    setting = Folder(tmp_path)
-    setting.netlist_text = VPRE_PORTS
-    assert lb.held_level(blocks.Corner(setting), 0.76) == (7, pytest.approx(0.72, abs=1e-6))
-
-
-def test_held_level_fails_without_an_output(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "run", preset_runs(0.0, printed=False))
-    setting = Folder(tmp_path)
-    setting.netlist_text = VPRE_PORTS
-    with pytest.raises(SpiceError):
-        lb.held_level(blocks.Corner(setting), 0.597)
+def test_start_frequency_needs_two_divided_edges_before_the_enable():
+    waves, enable, stop = ten_cycle_waves()
+    waves["v(fb)"] = np.where(waves["time"] < enable - 0.6 * T_REF, 0.0, waves["v(fb)"])
+    with pytest.raises(waveform.WaveformError):
+        lb.transistor_figures(waves, Folder(Path(".")), FOUND, enable, stop, 0.595)
 
 
 # CLOSED LOOP FIGURES
@@ -540,15 +587,29 @@ def test_top_deck_holds_every_preset_select_bit_low(tmp_path, bits):
     assert "vicp0 icp0_src 0 1.2" in deck and "vicp3 icp3_src 0 0" in deck
 
 
-def test_loop_bench_runs_nothing_at_a_corner_it_does_not_close(tmp_path, monkeypatch, capsys):
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* empty\n")
+def test_loop_bench_fails_on_a_failed_deck_and_still_reports_its_cpu(tmp_path, monkeypatch, capsys):
+    (tmp_path / "header.spice").write_text("* empty\n")
+    (tmp_path / "cells.spice").write_text(LPF_TEXT)
     environment = {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
                    "SIGNOFF_DIR": tmp_path, "SIGNOFF_CORNER": "slow", "SIGNOFF_VDD": "1.14", "SIGNOFF_VDDA": "2.375"}
     for name, value in environment.items():
         monkeypatch.setenv(name, str(value))
-    monkeypatch.setattr(spice, "run", lambda *arguments: pytest.fail("a simulation was started"))
-    monkeypatch.setattr("sys.argv", ["loop.py", "--closed", "typ"])
-    assert lb.main() == 0
-    figures = [line for line in capsys.readouterr().out.split("\n") if " = " in line]
+
+    def run(setting, name, deck):
+        raise SpiceError(f"ngspice exited 1 on {name}")
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr("sys.argv", ["loop.py"])
+    assert lb.main() == 1
+    captured = capsys.readouterr()
+    figures = [line for line in captured.out.split("\n") if " = " in line]
     assert len(figures) == 1 and figures[0].startswith("cpu_s = ")
+    assert "error: ngspice exited 1 on filter" in captured.err
+
+
+def test_loop_bench_fails_outside_signoff_without_a_corner(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setattr("sys.argv", ["loop.py"])
+    assert lb.main() == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err

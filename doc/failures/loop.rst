@@ -13,6 +13,11 @@ now holds nz alone. The direct operating-point iteration also fails on the
 whole top, so the decks set ``.option noopiter`` and give the bandgap a
 ``.nodeset`` near its working point.
 
+Since the bias and PFD repairs (Operating-point hints dropped, below) the whole
+top finds its operating point with all three nodes held, by dynamic gmin
+stepping, at typ, slow and fast, and the ten closed cycles now start that way
+(Ten cycles started from the settling run).
+
 Behavioural oscillator stalled the transient
 --------------------------------------------
 
@@ -697,4 +702,120 @@ against the 18 we aimed for. Three things were tried on the CPU (one deck,
 the settling step, and the closed-cycle step by analysis), and only the first
 was kept. The settling run (430 to 470 CPU-seconds) and the ten closed cycles
 (650 to 930) are what remains.
+
+
+Message at the first stop
+-------------------------
+
+ngspice printed "doAnalyses: Too many iterations without convergence" at the
+first stop of the whole-top transient, where the reference is placed, and
+"pause requested" at the second. The waves ran on across the stop without a
+break. The message is left over from the operating point. The whole top needs
+dynamic gmin stepping, and the Newton runs that fail inside it leave their
+message behind, which ngspice then prints at the next pause in place of its
+own. We checked this by hand at typ (schematic). A 20 ps run of the whole top
+with a stop at 20 ps printed the message, and so did the same run with
+``.option noopiter``, whose operating point goes straight to gmin stepping.
+The stand-in deck of the stop test, whose operating point needs no stepping,
+prints "pause requested" at both stops. The message is a leftover and not a
+failed time point, so nothing in the bench changed.
+
+Ten cycles started from the settling run
+----------------------------------------
+
+The ten closed cycles started from the preset select nearest the lock voltage
+and ran 276 ppm slow at typ, 329 ppm slow at slow and 214 ppm fast at fast
+while the preset held (start_ppm). vpre's levels are 25 mV apart and stray by
+up to 23 mV, the divided clock dragged the preset while the reference was
+quiet, and the switches lifted vtune at release, so part of the correction's
+sign was the start's (design review, Review of the logic, model and corners,
+L5).
+
+The cycles now start from the settling run's end state, moved to the top's own
+lock voltage, with ``.ic`` on C1, C2 and C3. The preset stays released and the
+pump stays off while the oscillator starts and the reference is placed, so the
+filter holds its start. The pump is enabled mid-cycle after two reference
+edges, and ``start_ppm`` reads the divided clock over those edges. The preset
+level decks went with the preset. Three cuts were run (schematic,
+``signoff sim``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cut
+     - typ
+     - slow
+     - fast
+   * - end state read 20 ps before the last reference edge, moved along the
+       tuning curve by the trapezoidal shift
+     - +79.8 ppm
+     -
+     -
+   * - end state as the mean over the last eight periods, the same move
+     - +41.4 ppm
+     - +360 ppm
+     - +82.1 ppm
+   * - the same, with the top's lock voltage from a held oscillator run
+     - +14.7 ppm
+     - +59.2 ppm
+     - +36.4 ppm
+
+Read 20 ps before a reference edge, C1 and C3 sit at the bottom of their ripple
+and rose toward C2 once the pump was off. Their mean over whole periods is the
+voltage they hold with the pump off. At slow the divided clock ran a steady
+357 to 362 ppm fast over the whole hold. The top's lock voltage there lies
+58 mV above the searched one, beyond the end of the fitted curve (near
+0.66 V), and on the curve's end tangent that is 107 MHz/V on average where
+the top has about 154. A run of the loaded oscillator held at that voltage at
+40 steps a cycle read +322 ppm over 9 to 14 ns, where the whole top, with
+vtune about 1 mV higher, read +357 to +362, so the loaded oscillator stands
+for the top's tank. The bench now runs it at every
+corner and takes the top's lock voltage on the secant through its point and
+the searched lock point. It costs 42 to 57 CPU-seconds a corner.
+
+What is left of ``start_ppm`` is the settling run's unfinished slow tail (C2
+ends 1.5 to 3.5 mV above C1 and C3, and they follow it while the pump is off)
+and the oscillator's own start, which still drifts down by about 20 ppm over
+the hold. The count is 0 and the correction +1 at every corner, with 250 to
+300 fC of charge against the 30 ps error.
+
+Loop bench at every corner in CI
+--------------------------------
+
+The loop bench took 1429 CPU-seconds at typ in CI (characterisation about 220,
+settling run 491, ten cycles 716), so CI closed it at typ only (design review,
+Review of the logic, model and corners, L6). The changes for every corner, each
+run at one corner with ``signoff sim``:
+
+- The ten cycles start in lock, so the divided clock's phase is read on one
+  edge after 4 ns and the reference period stands for the divided one. The
+  transient stops at 8 ns in place of 12 ns, the pump is enabled after two
+  reference edges in place of the preset's three, and the three preset level
+  decks are gone. The cycles take about 19000 time points against 21600.
+- The held oscillator run adds 14 ns of the loaded oscillator at 40 steps a
+  cycle.
+- The characterisation is what the two runs use (filter, search, tuning ramp,
+  calibration, pump currents and charge, node loads), which the loop bench
+  already ran. The model bench's bands, lock span, relock, spur and ripple runs
+  were never part of it.
+- The settling run keeps 1 us, because the drift row reads the last 64
+  reference cycles (Drift row marginal at 800 ns) and it reads 1.50, 1.28 and
+  1.32 ps at 1 us.
+
+The three corners took 1205, 1196 and 1326 CPU-seconds (62.1 CPU-minutes) with
+the machine's 8 cores loaded, against the plan's 50. An earlier cut at typ took
+853 CPU-seconds on a less loaded machine. The settling run (400 to 450) and the
+ten cycles (510 to 630) are what remains, and neither was cut further:
+
+- A settling run with fewer points needs a larger step, and 50 ps steps let
+  the phase creep by 8 ps (Loop bench CPU at every corner).
+- Starting the settling run with C2 offset from C1 and C3 removes most of the
+  slow tail. In the event model with values near typ (570 uA, 160 MHz/V, the
+  typ node loads and in-phase charge), C2 10 mV below the others left 0.14 ps
+  of drift over the last 64 of 132 cycles (500 ns), against 2.51 ps with all
+  three equal. That is a start the preset cannot make and not the phase step
+  that the model agreement is judged on, so it was not taken.
+- One quiet reference edge in place of two would leave a single divided edge
+  to read ``start_ppm`` on, and the drift of the oscillator's start is larger
+  there.
 
