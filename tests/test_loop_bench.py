@@ -1,5 +1,4 @@
 import importlib.util
-import shutil
 import sys
 from pathlib import Path
 
@@ -17,7 +16,6 @@ sys.dont_write_bytecode = True  # benches/ is no package
 SPEC.loader.exec_module(lb)
 
 T_REF = blocks.T_REF
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 class Folder:
@@ -77,7 +75,6 @@ def stand_in(divided_start, divided_period, stop=80e-9):
         *lb.closing_commands(1.2), "wrdata waves.txt v(fb) v(ref_clk) v(cp_en)", ".endc", ".end"]) + "\n"
 
 
-@needs_ngspice
 @pytest.mark.parametrize("divided_start, divided_period", [(1.3e-9, T_REF * (1 + 100e-6)),
                                                            (3.2e-9, T_REF * (1 - 100e-6)), (4.5e-9, T_REF),
                                                            (0.3e-9, T_REF)])
@@ -107,7 +104,6 @@ def test_reference_is_placed_ahead_of_the_divided_clock(tmp_path, divided_start,
     assert printed["finish"] == pytest.approx(time[-1], abs=1e-12)
 
 
-@needs_ngspice
 def test_a_divided_clock_that_never_rises_stops_the_run(tmp_path):
     with pytest.raises(SpiceError):
         spice.run(Folder(tmp_path), "quiet", stand_in(20e-9, T_REF))
