@@ -53,13 +53,17 @@ def crossings(time, value, level=0.0, edge="rise"):
 def duty_pct(time, value, level=0.0):
     """Share of each whole period that value spends above level, averaged, in percent."""
     rises, falls = crossings(time, value, level, "rise"), crossings(time, value, level, "fall")
+    return 100.0 * float(np.mean(high_shares(rises, falls)))
+
+
+def high_shares(rises, falls):
+    """Share of each period from one rise to the next that lies before its falling edge."""
     if rises.size < 2:
         raise WaveformError("fewer than two rising edges, so no whole period")
     high = [falls[(falls > start) & (falls < end)] for start, end in zip(rises[:-1], rises[1:])]
     if any(len(fall) != 1 for fall in high):
         raise WaveformError("a period without exactly one falling edge")
-    shares = [(fall[0] - start) / (end - start) for fall, start, end in zip(high, rises[:-1], rises[1:])]
-    return 100.0 * float(np.mean(shares))
+    return [(fall[0] - start) / (end - start) for fall, start, end in zip(high, rises[:-1], rises[1:])]
 
 
 def frequency(time, value, level=0.0, after=0.0):
@@ -178,7 +182,7 @@ class IqError(NamedTuple):
 
 def whole_periods(time, i_diff, start, stop):
     """First and last rising edge of I inside start to stop, and the periods between them.
-    Every period must hold exactly one falling edge."""
+    Every period must hold exactly one falling edge and lie within 20 % of the median period."""
     rises, falls = crossings(time, i_diff, 0.0, "rise"), crossings(time, i_diff, 0.0, "fall")
     rises = rises[(rises >= start) & (rises <= stop)]
     if rises.size < 3:
@@ -186,6 +190,13 @@ def whole_periods(time, i_diff, start, stop):
     for first, last in zip(rises[:-1], rises[1:]):
         if np.count_nonzero((falls > first) & (falls < last)) != 1:
             raise WaveformError(f"the period of I from {first:.4g} s holds other than one falling edge")
+    # A glitch adds a rise and a fall, so each piece of the split period still holds one
+    # fall. Only its length shows it.
+    periods = np.diff(rises)
+    odd = np.nonzero(np.abs(periods / np.median(periods) - 1) > 0.2)[0]
+    if odd.size:
+        raise WaveformError(f"the period of I from {rises[odd[0]]:.4g} s is {periods[odd[0]]:.4g} s long, against a "
+                            f"median of {np.median(periods):.4g} s, so an edge is extra or missing")
     return rises[0], rises[-1], rises.size - 1
 
 
@@ -213,6 +224,24 @@ def edge_skew_deg(time, i_diff, q_diff, start, stop, edge):
     return float(np.mean(values))
 
 
+def detrended(time, value, first, last, periods):
+    """value less its mean over each of the periods from first to last, drawn as a line through
+    the periods' middles. A drifting mean, such as a pin offset that decays, would otherwise
+    leak into the fundamental over a window of a few periods."""
+    edges = np.linspace(first, last, periods + 1)
+    means = np.diff(integral_to(time, value, edges)) / np.diff(edges)
+    return value - np.interp(time, 0.5 * (edges[:-1] + edges[1:]), means)
+
+
+def integral_to(time, value, points):
+    """Trapezoid integral of value from the first sample to each point, with the point's own
+    value interpolated."""
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))])
+    index = np.clip(np.searchsorted(time, points, side="right") - 1, 0, time.size - 2)
+    at = np.interp(points, time, value)
+    return area[index] + 0.5 * (value[index] + at) * (points - time[index])
+
+
 def iq_error(time, i_p, i_n, q_p, q_n, start, stop):
     """I/Q error of differential pins over the whole periods of I between start and stop:
     the phase by which the fundamental of Q lags that of I, less 90 degrees, beside the
@@ -224,12 +253,18 @@ def iq_error(time, i_p, i_n, q_p, q_n, start, stop):
     if not all(np.all(np.isfinite(pin)) for pin in pins):
         raise WaveformError("a pin sample is not a number")
     time, i_p, i_n, q_p, q_n = pins
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError("time does not rise at every sample")
     if not time[0] <= start < stop <= time[-1]:
         raise WaveformError(f"the window {start:.4g} to {stop:.4g} s is not inside the run")
     i_diff, q_diff = i_p - i_n, q_p - q_n
     first, last, periods = whole_periods(time, i_diff, start, stop)
     f = periods / (last - first)
-    lag = np.angle(fundamental(time, i_diff, first, last, f) / fundamental(time, q_diff, first, last, f), deg=True)
+    amplitude_i = fundamental(time, detrended(time, i_diff, first, last, periods), first, last, f)
+    amplitude_q = fundamental(time, detrended(time, q_diff, first, last, periods), first, last, f)
+    if min(abs(amplitude_i), abs(amplitude_q)) < 1e-6 * max(np.ptp(i_diff), np.ptp(q_diff)):
+        raise WaveformError("I or Q has no fundamental in the window")
+    lag = np.angle(amplitude_i / amplitude_q, deg=True)
     error = (lag - 90.0 + 180.0) % 360.0 - 180.0
     rising = edge_skew_deg(time, i_diff, q_diff, first, last, "rise")
     falling = edge_skew_deg(time, i_diff, q_diff, first, last, "fall")
@@ -238,7 +273,13 @@ def iq_error(time, i_p, i_n, q_p, q_n, start, stop):
 
 def held_duty_pct(time, pin_p, pin_n, start, stop):
     """Duty cycle of a differential pin pair over the whole periods between start and stop."""
-    time, difference = np.asarray(time, float), np.asarray(pin_p, float) - np.asarray(pin_n, float)
+    time, pin_p, pin_n = (np.asarray(wave, float) for wave in (time, pin_p, pin_n))
+    if not time.shape == pin_p.shape == pin_n.shape or not np.all(np.isfinite(pin_p - pin_n)):
+        raise WaveformError("time and both pins need the same length, and every sample a number")
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError("time does not rise at every sample")
+    difference = pin_p - pin_n
     first, last, _ = whole_periods(time, difference, start, stop)
-    keep = (time >= first) & (time <= last)
-    return duty_pct(time[keep], difference[keep])
+    # The edges are taken from the whole trace, because a trace cut at an edge loses it.
+    rises, falls = crossings(time, difference, 0.0, "rise"), crossings(time, difference, 0.0, "fall")
+    return 100.0 * float(np.mean(high_shares(rises[(rises >= first) & (rises <= last)], falls)))
