@@ -5,6 +5,7 @@ import resource
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -18,33 +19,45 @@ from model.waveform import WaveformError  # noqa: E402
 F_CLOCK = 8.448e9                 # VCO tank, into qdiv
 F_CTRL = 66e6                     # ctrl_clk, ref_clk / 4
 T_CTRL = 1 / F_CTRL
-# First ctrl_clk rise and first decision of the trim. It lies a whole number of I periods
-# after 2 ns, where earlier runs placed it, so that the comparator samples the detector's
-# 8.448 GHz ripple at the same phase.
-CLOCK_DELAY = 2e-9 + 42 * 2 / F_CLOCK
+I_PERIOD = 2 / F_CLOCK
+# First ctrl_clk rise and first decision of the trim, once the detector has come within about
+# 1 LSB of its settled output at every corner. It lies a whole number of I periods after 2 ns,
+# where earlier runs placed it, so that the comparator samples the detector's 8.448 GHz ripple
+# at the same phase.
+CLOCK_DELAY = 2e-9 + 13 * I_PERIOD
 RELEASE = CLOCK_DELAY + 0.25 * T_CTRL  # rst_n rises between a rising and a falling edge
 FIRST_UPDATE = CLOCK_DELAY + 0.5 * T_CTRL  # the integrator takes the first decision
-DECISIONS = 14                    # eight approximation steps, then six tracking
+DECISIONS = 12                    # nine approximation steps, then three tracking
 SETTLED_SPAN = 4                  # last decisions that must bracket the target
-STEPS = 50                        # time steps an input cycle in the range runs
-TRIM_STEPS = 30
-SETTLE = 6e-9
+STEPS = 20                        # time steps an oscillator cycle, in every run
+SETTLE = 6e-9                     # start of the range and untrimmed readings
+RANGE_PERIODS = 16
+HELD_PERIODS = 16                 # each held code is read over this many I periods
+TRIM_SETTLE = 3e-9                # pins after an update, before the held code is read
 FIXED_SETTLE = 60e-9              # pins of a fixed-code run by hand, past the coupling's start transient
-WINDOW = T_CTRL                   # range runs, one comparator period
-MEASURE_WINDOW = T_CTRL / 2       # trimmed code on the pins, half a comparator period
 PLANT = 7.5e-15                   # on each side of Q, corner runs only
 CODE_BITS = 7
 REQUIRED = ("qdiv", "obuf", "iqdet", "comp", "div4", "qload")
 SOURCES = [ROOT / "rtl" / "iq_cosim.sv", ROOT / "rtl" / "iq_integrator.sv"]
-PIN_SAVES = ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)", "i(vsup_a)", "i(vsup_d)"]
+PINS = ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"]
+PIN_SAVES = PINS + ["i(vsup_a)", "i(vsup_d)"]
 
-# The integrator holds mid code until its first update, so the untrimmed skew is read from
+# The integrator holds mid code until its first update, so the untrimmed error is read from
 # SETTLE to 0.5 ns before that update. Under mismatch the pins' coupling capacitors are still
-# recharging from the operating point then, which can move this reading by a degree.
+# recharging from the operating point then.
 UNTRIMMED = (SETTLE, FIRST_UPDATE - 0.5e-9)
 LAST_UPDATE = FIRST_UPDATE + (DECISIONS - 1) * T_CTRL
-TRIM_SETTLE = 4e-9                # pins after the last update, before the trimmed code is read on them
+HELD_SPAN = (HELD_PERIODS + 1) * I_PERIOD  # holds at least HELD_PERIODS whole periods
 SECOND_STAGE = re.compile(r"^(m2|s2)_|^out_[pn]$", re.I)  # div4 nets beyond the second stage's clock followers
+
+
+class HeldCode(NamedTuple):
+    code: int
+    start: float
+    stop: float
+    error: waveform.IqError
+    duty_i: float
+    duty_q: float
 
 
 class BenchError(RuntimeError):
@@ -253,21 +266,51 @@ def sign_times(count=DECISIONS):
     return FIRST_UPDATE + np.arange(count) * T_CTRL - 0.5e-9
 
 
-def pin_figures(columns, after, before=None):
-    """Skew in degrees and duty cycle of I in percent at the pins, between two times."""
-    time = columns["time"]
-    keep = (time >= after) & (time <= (before if before is not None else time[-1]))
-    time = time[keep]
-    i_diff = columns["v(lo_ip)"][keep] - columns["v(lo_in)"][keep]
-    q_diff = columns["v(lo_qp)"][keep] - columns["v(lo_qn)"][keep]
-    skew = waveform.skew_deg(time, i_diff, q_diff, after=after)
-    duty = waveform.duty_pct(time, i_diff)
-    return skew, duty
+def pin_figures(columns, start, stop):
+    """I/Q error of the pins and duty cycles of I and Q in percent, over the whole I periods
+    between two times."""
+    time, i_p, i_n, q_p, q_n = (columns[name] for name in ["time", *PINS])
+    error = waveform.iq_error(time, i_p, i_n, q_p, q_n, start, stop)
+    return error, waveform.held_duty_pct(time, i_p, i_n, start, stop), waveform.held_duty_pct(time, q_p, q_n, start, stop)
+
+
+def held_windows(codes, span=SETTLED_SPAN):
+    """Each code held over the last `span` decisions, with the window in which the pins show it:
+    from TRIM_SETTLE after the update that set it, over HELD_SPAN. The integrator dithers
+    between these codes once it has settled."""
+    updates = FIRST_UPDATE + np.arange(len(codes)) * T_CTRL
+    windows = []
+    for code in sorted(set(codes[-span:])):
+        index = len(codes) - 1 - codes[::-1].index(code)
+        while index > 0 and codes[index - 1] == code:
+            index -= 1
+        start = updates[index] + TRIM_SETTLE
+        windows.append((code, start, start + HELD_SPAN))
+    return windows
+
+
+def held_figures(columns, codes):
+    """pin_figures of every code the integrator dithers between at the end of the trim."""
+    held = []
+    for code, start, stop in held_windows(codes):
+        stop = min(stop, columns["time"][-1])  # the run ends within a picosecond of the last window's end
+        held.append(HeldCode(code, start, stop, *pin_figures(columns, start, stop)))
+    return held
+
+
+def worst_held(held):
+    """The held code with the largest I/Q error on the fundamental, and the duty cycle of I
+    farthest from 50 % over the held codes."""
+    if not held:
+        raise WaveformError("no held code to judge")
+    worst = max(held, key=lambda each: abs(each.error.fundamental_deg))
+    duty = max((each.duty_i for each in held), key=lambda value: abs(value - 50.0))
+    return worst, duty
 
 
 def read_run(path, tstop):
     columns = waveform.read_wrdata(path)
-    if columns["time"][-1] < tstop * 0.999:
+    if columns["time"][-1] < tstop - 1e-12:
         raise WaveformError(f"{path.name} ends at {columns['time'][-1]:.4g} s, before {tstop:.4g} s")
     return columns
 
@@ -278,43 +321,38 @@ def write_line(name, columns):
 
 # RUNS
 def range_run(setting, steps):
-    tstop = SETTLE + WINDOW
+    tstop = SETTLE + (RANGE_PERIODS + 1) * I_PERIOD
     control = ["run", write_line("range_low.txt", PIN_SAVES)]
     control += [f"alterparam bit{bit}=1" for bit in range(CODE_BITS)]
-    control += ["reset", "run", write_line("range_high.txt", PIN_SAVES)]
+    control += ["reset", "run", write_line("range_high.txt", PIN_SAVES), "rusage everything"]
     text = deck("iq corrector range, codes 0 and 127", setting, tstop, steps, fixed_code_lines(0), PIN_SAVES, control)
     _, cpu = spice.run(setting, "iq_range", text)
-    low = pin_figures(read_run(setting.folder / "range_low.txt", tstop), SETTLE)[0]
-    high = pin_figures(read_run(setting.folder / "range_high.txt", tstop), SETTLE)[0]
-    return low, high, cpu
+    low, high = (read_run(setting.folder / name, tstop) for name in ("range_low.txt", "range_high.txt"))
+    return pin_figures(low, SETTLE, low["time"][-1])[0], pin_figures(high, SETTLE, high["time"][-1])[0], cpu
 
 
-def trim_run(setting, plant):
+def trim_run(setting, plant, steps):
     vvp = setting.folder / "iq_cosim.vvp"
     built = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *map(str, SOURCES)], capture_output=True, text=True)
     if built.returncode != 0:
         raise BenchError(f"iverilog failed: {built.stderr.strip()}")
 
-    # The run ends before the falling edge after the last update, so the pins show the
-    # trimmed code for the rest of it.
-    trimmed_window = (LAST_UPDATE + TRIM_SETTLE, LAST_UPDATE + TRIM_SETTLE + MEASURE_WINDOW)
-    tstop = trimmed_window[1]
+    # The run ends before the rising edge after the last update, once the code it set has
+    # been on the pins for a held window.
+    tstop = LAST_UPDATE + TRIM_SETTLE + HELD_SPAN
     bits = [f"v(iq{bit})" for bit in range(CODE_BITS)]
-    pins = PIN_SAVES
     digital = bits + ["v(d)"]
-    control = ["run", write_line("trim_pins.txt", pins), "linearize " + " ".join(digital),
-               write_line("trim.txt", digital)]
-    text = deck("iq background trim with the integrator in Icarus", setting, tstop, TRIM_STEPS, cosim_code_lines(vvp),
-                digital + pins, control, plant=plant, tstep=0.5e-9)
+    control = ["run", write_line("trim_pins.txt", PIN_SAVES), "linearize " + " ".join(digital),
+               write_line("trim.txt", digital), "rusage everything"]
+    text = deck("iq background trim with the integrator in Icarus", setting, tstop, steps, cosim_code_lines(vvp),
+                digital + PIN_SAVES, control, plant=plant, tstep=0.5e-9)
     _, cpu = spice.run(setting, "iq_trim", text)
 
-    columns = read_run(setting.folder / "trim_pins.txt", tstop)
-    untrimmed = pin_figures(columns, *UNTRIMMED)[0]
-    held = (*pin_figures(columns, *trimmed_window), *supply_currents(columns, *trimmed_window))
+    pins = read_run(setting.folder / "trim_pins.txt", tstop)
     columns = read_run(setting.folder / "trim.txt", tstop - 0.5e-9)  # linearized on a 0.5 ns grid
     codes = code_trace(columns["time"], [columns[name] for name in reversed(bits)], setting.vdd, decision_times())
     decisions = decision_signs(columns["time"], columns["v(d)"], setting.vdd, sign_times())
-    return untrimmed, codes, decisions, held, cpu
+    return pins, codes, decisions, cpu
 
 
 def supply_currents(columns, after, before):
@@ -326,15 +364,14 @@ def supply_currents(columns, after, before):
 
 
 def measure_run(setting, code, steps, plant):
-    """Skew, duty and currents at a fixed code, read once the pins' coupling has settled."""
-    tstop = FIXED_SETTLE + MEASURE_WINDOW
+    """Pins at a fixed code, read once the coupling has settled."""
+    tstop = FIXED_SETTLE + HELD_SPAN
     control = ["run", write_line("measure.txt", PIN_SAVES)]
-    text = deck(f"iq skew and duty at code {code}", setting, tstop, steps, fixed_code_lines(code), PIN_SAVES,
+    text = deck(f"iq error and duty at code {code}", setting, tstop, steps, fixed_code_lines(code), PIN_SAVES,
                 control, plant=plant)
     _, cpu = spice.run(setting, "iq_measure", text)
     columns = read_run(setting.folder / "measure.txt", tstop)
-    skew, duty = pin_figures(columns, FIXED_SETTLE)
-    return (skew, duty, *supply_currents(columns, FIXED_SETTLE, tstop), cpu)
+    return [HeldCode(code, FIXED_SETTLE, tstop, *pin_figures(columns, FIXED_SETTLE, tstop))], columns, cpu
 
 
 def children_cpu():
@@ -344,7 +381,7 @@ def children_cpu():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="I/Q trim bench, run under signoff")
-    parser.add_argument("--steps", type=int, default=STEPS, help="time steps an input cycle in the range and fixed-code runs")
+    parser.add_argument("--steps", type=int, default=STEPS, help="time steps an oscillator cycle")
     parser.add_argument("--code", type=int, help="measure at this fixed code and skip the trim (runs by hand)")
     args = parser.parse_args(argv)
     start = children_cpu()
@@ -358,39 +395,51 @@ def main(argv=None):
     # Its rows are judged at the corners alone, and a mismatch sample would only repeat them.
     if corner_run:
         low, high, cpu_range = range_run(setting, args.steps)
-        print(f"skew_low_deg = {low:.4f}")
-        print(f"skew_high_deg = {high:.4f}")
+        print(f"skew_low_deg = {low.fundamental_deg:.4f}")
+        print(f"skew_high_deg = {high.fundamental_deg:.4f}")
+        print(f"range edges: rising {low.rising_deg:+.4f} and {high.rising_deg:+.4f} deg, "
+              f"falling {low.falling_deg:+.4f} and {high.falling_deg:+.4f} deg")
         print(f"cpu_s_range = {cpu_range:.1f}")
     else:
         print(f"note: no range run in mismatch sample {setting.sample}, as the range rows are judged at the corners")
 
     # TRIM
     if args.code is None:
-        untrimmed, codes, decisions, held, cpu_trim = trim_run(setting, plant=corner_run)
-        print(f"skew_untrimmed_deg = {untrimmed:.4f}")
+        pins, codes, decisions, cpu_trim = trim_run(setting, corner_run, args.steps)
+        untrimmed = pin_figures(pins, *UNTRIMMED)[0]
+        print(f"skew_untrimmed_deg = {untrimmed.fundamental_deg:.4f}")
         print(f"cpu_s_trim = {cpu_trim:.1f}")
         print("code trace: " + " ".join(map(str, codes)))
         print("decisions: " + " ".join(map(str, decisions)))
         print(f"last {SETTLED_SPAN} codes: " + " ".join(map(str, codes[-SETTLED_SPAN:])))
         print(f"last {SETTLED_SPAN} decisions: " + " ".join(map(str, decisions[-SETTLED_SPAN:])))
         print(f"trim_decisions = {len(decisions)}")
-        code = trimmed_code(codes, decisions)
-        print(f"trim_code = {code}")
-        skew, duty, current_a, current_d = held
+        print(f"trim_code = {trimmed_code(codes, decisions)}")
+        held = held_figures(pins, codes)
     else:
-        code = args.code
-        print(f"note: trim skipped, code {code} given")
-        skew, duty, current_a, current_d, cpu_measure = measure_run(setting, code, args.steps, plant=corner_run)
+        print(f"note: trim skipped, code {args.code} given")
+        held, pins, cpu_measure = measure_run(setting, args.code, args.steps, plant=corner_run)
         print(f"cpu_s_measure = {cpu_measure:.1f}")
 
-    # TRIMMED CODE ON THE PINS
-    # The trim run reads the pins after its last update, 200 ns into the run. A short
-    # fixed-code run would read them while the output coupling still recharges from the
-    # operating point, which moved one mismatch sample by 1.6 degrees.
-    print(f"skew_trimmed_deg = {skew:.4f}")
-    print(f"phase_error_deg = {abs(skew):.4f}")
+    # HELD CODES ON THE PINS
+    # The held codes come late in a trim run, and a fixed-code run waits 60 ns, because the
+    # output coupling recharges from the operating point at the start of a run.
+    for each in held:
+        error = each.error
+        print(f"held code {each.code} from {each.start * 1e9:.2f} to {each.stop * 1e9:.2f} ns: fundamental "
+              f"{error.fundamental_deg:+.4f} deg, rising {error.rising_deg:+.4f}, falling {error.falling_deg:+.4f}, "
+              f"midpoint {error.midpoint_deg:+.4f}, duty of I {each.duty_i:.3f} %, of Q {each.duty_q:.3f} %")
+    worst, duty = worst_held(held)
+    last = max(held, key=lambda each: each.start)
+    current_a, current_d = supply_currents(pins, last.start, last.stop)
+    print(f"judged_code = {worst.code}")
+    print(f"skew_trimmed_deg = {worst.error.fundamental_deg:.4f}")
+    print(f"skew_rising_deg = {worst.error.rising_deg:.4f}")
+    print(f"skew_falling_deg = {worst.error.falling_deg:.4f}")
+    print(f"skew_midpoint_deg = {worst.error.midpoint_deg:.4f}")
+    print(f"phase_error_deg = {abs(worst.error.fundamental_deg):.4f}")
     if corner_run:
-        print(f"planted_error_deg = {abs(skew):.4f}")
+        print(f"planted_error_deg = {abs(worst.error.fundamental_deg):.4f}")
     print(f"duty_pct = {duty:.3f}")
     print(f"i_vdda_ma = {current_a * 1e3:.3f}")
     print(f"i_vdd_ma = {current_d * 1e3:.3f}")

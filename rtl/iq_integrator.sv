@@ -13,16 +13,16 @@ module iq_integrator (
   // so a high decision lowers the code.
 
   localparam logic [6:0] CODE_MID  = 7'd64;
-  localparam logic [2:0] LAST_STEP = 3'd7;
+  localparam logic [3:0] LAST_STEP = 4'd8;
 
   // APPROXIMATION AND TRACKING STATE
-  logic [2:0] index;      // approximation step taken next
+  logic [3:0] index;      // approximation step taken next
   logic       done;       // approximation finished, tracking
   logic       pending;    // one tracking decision of the sign in previous is waiting
   logic       previous;   // sign of the waiting decision
 
-  // The 32 and 16 LSB steps are each taken twice, so a decision made before the detector
-  // has settled from a large step can be undone by the next one.
+  // The 32, 4 and 1 LSB steps are each taken twice, so a later decision can undo one made
+  // before the detector had settled, from the start or from the step before.
   logic [5:0] size;
   logic [6:0] base;
   logic [5:0] step;
@@ -30,15 +30,15 @@ module iq_integrator (
 
   always_comb begin
     case (index)
-      3'd0, 3'd1: size = 6'd32;
-      3'd2, 3'd3: size = 6'd16;
-      3'd4:       size = 6'd8;
-      3'd5:       size = 6'd4;
-      3'd6:       size = 6'd2;
+      4'd0, 4'd1: size = 6'd32;
+      4'd2:       size = 6'd16;
+      4'd3:       size = 6'd8;
+      4'd4, 4'd5: size = 6'd4;
+      4'd6:       size = 6'd2;
       default:    size = 6'd1;
     endcase
     advance = pending && (decision == previous);
-    base    = (!done && index == 3'd0) ? CODE_MID : code;
+    base    = (!done && index == 4'd0) ? CODE_MID : code;
     step    = done ? {5'd0, advance} : size;
   end
 
@@ -53,7 +53,7 @@ module iq_integrator (
   always_ff @(negedge ctrl_clk or negedge rst_n)
     if (!rst_n) begin
       code     <= CODE_MID;
-      index    <= 3'd0;
+      index    <= 4'd0;
       done     <= 1'b0;
       pending  <= 1'b0;
       previous <= 1'b0;
@@ -61,7 +61,7 @@ module iq_integrator (
       if (decision) code <= lowered[7] ? 7'd0 : lowered[6:0];
       else          code <= raised[7] ? 7'd127 : raised[6:0];
       if (!done) begin
-        index <= index + 3'd1;
+        index <= index + 4'd1;
         done  <= index == LAST_STEP;
       end else begin
         pending  <= !advance;
@@ -70,7 +70,7 @@ module iq_integrator (
     end else begin
       // An approximation cut short starts again from mid code, because the code it left
       // can be far from the target. Tracking resumes from the held code.
-      if (!done) index <= 3'd0;
+      if (!done) index <= 4'd0;
       pending <= 1'b0;
     end
 

@@ -1,5 +1,9 @@
+import contextlib
+import functools
 import importlib.util
+import io
 import sys
+import types
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -10,7 +14,8 @@ from model import waveform
 from model.spice import SpiceError
 from model.waveform import WaveformError
 
-SPEC = importlib.util.spec_from_file_location("iq_bench", Path(__file__).resolve().parents[1] / "benches" / "iq.py")
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "iq.py"
+SPEC = importlib.util.spec_from_file_location("iq_bench", BENCH)
 iq = importlib.util.module_from_spec(SPEC)
 sys.dont_write_bytecode = True  # benches/ is no package
 SPEC.loader.exec_module(iq)
@@ -53,7 +58,8 @@ def test_code_trace_refuses_a_sample_outside_the_run_and_a_missing_bit():
         iq.code_trace(time, bits, VDD, [])
 
 
-# A trim toward a target of 48.6 with an ideal detector: eight approximation steps, then tracking.
+# A trim toward a target of 48.6 with an ideal detector and an earlier approximation of eight
+# steps, then tracking.
 BRACKETING_CODES = [32, 64, 48, 64, 56, 52, 50, 49, 49, 48, 48, 49, 49, 48]
 BRACKETING_DECISIONS = [1, 0, 1, 0, 1, 1, 1, 1, 1, 1, 0, 0, 1, 1]
 
@@ -122,34 +128,6 @@ def test_decision_signs_refuse_a_level_between_or_a_sample_outside():
         iq.decision_signs(time, d, VDD, [])
 
 
-def pin_columns(skew_deg, duty, span=6e-9, step=0.2e-12):
-    period = 1 / 4.224e9
-    time = np.arange(0.0, span, step)
-
-    def square(delay, share):
-        """Clipped sine with its rising zero crossing at delay and share of each period high."""
-        offset = np.sin(np.pi * (0.5 - share))
-        rising = np.arcsin(offset) / (2 * np.pi) * period
-        return 0.4 * np.clip(5 * (np.sin(2 * np.pi * (time - delay + rising) / period) - offset), -1, 1)
-
-    i_diff = square(0.1e-9, duty / 100)
-    q_diff = square(0.1e-9 + period * (0.25 + skew_deg / 360), 0.5)
-    return {"time": time, "v(lo_ip)": 1.0 + i_diff / 2, "v(lo_in)": 1.0 - i_diff / 2,
-            "v(lo_qp)": 1.0 + q_diff / 2, "v(lo_qn)": 1.0 - q_diff / 2}
-
-
-@pytest.mark.parametrize("skew", [2.0, -3.0])
-def test_pin_figures_keep_the_sign_of_a_late_q(skew):
-    measured, duty = iq.pin_figures(pin_columns(skew, 50.0), after=1e-9)
-    assert measured == pytest.approx(skew, abs=0.02)
-    assert duty == pytest.approx(50.0, abs=0.01)
-
-
-def test_pin_figures_see_an_unequal_duty():
-    _, duty = iq.pin_figures(pin_columns(0.0, 48.0), after=1e-9)
-    assert duty == pytest.approx(48.0, abs=0.01)
-
-
 def test_bench_fails_without_its_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SpiceError):
@@ -203,7 +181,15 @@ def test_the_deck_places_the_cut_div4_at_its_own_step(tmp_path):
 
 
 # SIGNALS BEHIND THE FIGURES
+# Each known answer takes a copy of the bench, so that the mutants further down can be run
+# through the same checks.
 PERIOD = 1 / 4.224e9
+KNOWN_ANSWERS = []
+
+
+def known_answer(check):
+    KNOWN_ANSWERS.append(check)
+    return check
 
 
 def edge_wave(time, rises, falls, edge=30e-12):
@@ -226,44 +212,90 @@ def pins(i_edges, q_edges, span=4e-9, step=0.25e-12):
     return columns
 
 
-def test_skew_comes_from_differential_crossings():
-    # lo_in falls 6 ps after lo_ip rises, so I crosses 3 ps late and Q leads by 4.56 deg. Single-ended
-    # crossings of lo_ip would read 0.
+@functools.lru_cache(maxsize=16)
+def cached_pins(segments, span, step, swing_q):
+    return held_pins(list(segments), span, step, swing_q)
+
+
+def held_pins(segments, span, step=1e-12, swing_q=0.4):
+    """Pins whose I/Q error and duty of I change at given times: segments of (from, error in
+    degrees, duty of I as a share), each holding from its time to the next. Q keeps 50 %."""
+    time = np.arange(0.0, span, step)
+    centres = (np.arange(-1, int(span / PERIOD) + 2) + 0.3) * PERIOD
+    starts = np.array([segment[0] for segment in segments])
+    index = np.searchsorted(starts, centres, side="right") - 1
+    error = np.array([segments[max(each, 0)][1] for each in index])
+    duty = np.array([segments[max(each, 0)][2] for each in index])
+    q_centres = centres + PERIOD * (0.25 + error / 360)
+    i_diff = 0.4 * (edge_wave(time, centres - duty * PERIOD / 2, centres + duty * PERIOD / 2) - 0.5)
+    q_diff = swing_q * (edge_wave(time, q_centres - PERIOD / 4, q_centres + PERIOD / 4) - 0.5)
+    return {"time": time, "v(lo_ip)": 0.7 + i_diff / 2, "v(lo_in)": 0.7 - i_diff / 2,
+            "v(lo_qp)": 0.7 + q_diff / 2, "v(lo_qn)": 0.7 - q_diff / 2,
+            "i(vsup_a)": np.full(time.size, -0.017), "i(vsup_d)": np.full(time.size, -5e-5)}
+
+
+@known_answer
+def pin_figures_read_the_fundamental_and_the_duty_of_each_side(module, tmp_path):
+    # I is high 2 % of a period longer or shorter than Q, so edges alone would be 3.6 deg off.
+    for error, duty_i in ((2.0, 0.48), (-3.0, 0.52)):
+        read, duty, duty_q = module.pin_figures(held_pins([(0.0, error, duty_i)], 4e-9), 0.5e-9, 3.5e-9)
+        assert read.fundamental_deg == pytest.approx(error, abs=0.02)
+        assert read.rising_deg == pytest.approx(error + (duty_i - 0.5) * 180, abs=0.02)
+        assert duty == pytest.approx(100 * duty_i, abs=0.01) and duty_q == pytest.approx(50.0, abs=0.01)
+
+
+@known_answer
+def pin_figures_ignore_unequal_swings(module, tmp_path):
+    for swing_q in (0.2, 0.8):
+        read, _, _ = module.pin_figures(held_pins([(0.0, 1.2, 0.48)], 4e-9, swing_q=swing_q), 0.5e-9, 3.5e-9)
+        assert read.fundamental_deg == pytest.approx(1.2, abs=0.02)
+
+
+@known_answer
+def pins_are_read_differentially(module, tmp_path):
+    # lo_in falls 6 ps after lo_ip rises, so I crosses 3 ps late and Q leads by 4.56 deg.
     late = 6e-12 / PERIOD
     columns = pins((0.1, 0.6, 0.1 + late, 0.6 + late), (0.35, 0.85, 0.35, 0.85))
-    skew, duty = iq.pin_figures(columns, after=0.5e-9)
-    assert skew == pytest.approx(-3e-12 / PERIOD * 360, abs=0.05)
-    assert duty == pytest.approx(50.0, abs=0.05)
-
-
-def test_duty_comes_from_differential_crossings():
+    read, duty, _ = module.pin_figures(columns, 0.5e-9, 3.5e-9)
+    assert read.fundamental_deg == pytest.approx(-3e-12 / PERIOD * 360, abs=0.02)
+    assert duty == pytest.approx(50.0, abs=0.02)
     # lo_ip is high for 52 % of a period and lo_in low for 48 %, so the difference is high for 50 %.
-    columns = pins((0.1, 0.62, 0.1, 0.58), (0.35, 0.85, 0.35, 0.85))
-    assert iq.pin_figures(columns, after=0.5e-9)[1] == pytest.approx(50.0, abs=0.05)
+    _, duty, _ = module.pin_figures(pins((0.1, 0.62, 0.1, 0.58), (0.35, 0.85, 0.35, 0.85)), 0.5e-9, 3.5e-9)
+    assert duty == pytest.approx(50.0, abs=0.02)
 
 
-@pytest.mark.parametrize("i_share, q_share", [(0.46, 0.50), (0.50, 0.46)])
-def test_duty_is_that_of_i_not_q(i_share, q_share):
-    columns = pins((0.1, 0.1 + i_share, 0.1, 0.1 + i_share), (0.35, 0.35 + q_share, 0.35, 0.35 + q_share))
-    assert iq.pin_figures(columns, after=0.5e-9)[1] == pytest.approx(100 * i_share, abs=0.05)
+@known_answer
+def pin_figures_are_q_against_i(module, tmp_path):
+    # Swapping I and Q would read 180 - error, wrapped into a half turn, and a factor of two is
+    # beyond the tolerance.
+    for error in (5.5, -1.2):
+        columns = held_pins([(0.0, error, 0.5)], 4e-9)
+        assert module.pin_figures(columns, 0.5e-9, 3.5e-9)[0].fundamental_deg == pytest.approx(error, abs=0.02)
+        swapped = columns | {"v(lo_ip)": columns["v(lo_qp)"], "v(lo_in)": columns["v(lo_qn)"],
+                             "v(lo_qp)": columns["v(lo_ip)"], "v(lo_qn)": columns["v(lo_in)"]}
+        read = module.pin_figures(swapped, 0.5e-9, 3.5e-9)[0].fundamental_deg
+        assert read == pytest.approx((360 - error) % 360 - 180, abs=0.02)
 
 
-@pytest.mark.parametrize("skew", [5.5, -1.2])
-def test_skew_is_q_against_i_in_degrees(skew):
-    # Swapping I and Q would read 180 - skew, and a factor of two is beyond the tolerance.
-    q_rise = 0.1 + 0.25 + skew / 360
-    columns = pins((0.1, 0.6, 0.1, 0.6), (q_rise, q_rise + 0.5, q_rise, q_rise + 0.5))
-    assert iq.pin_figures(columns, after=0.5e-9)[0] == pytest.approx(skew, abs=0.02)
-    swapped = columns | {"v(lo_ip)": columns["v(lo_qp)"], "v(lo_in)": columns["v(lo_qn)"],
-                         "v(lo_qp)": columns["v(lo_ip)"], "v(lo_qn)": columns["v(lo_in)"]}
-    assert iq.pin_figures(swapped, after=0.5e-9)[0] == pytest.approx(180 - skew, abs=0.02)
+@known_answer
+def pin_figures_read_their_window_alone(module, tmp_path):
+    columns = held_pins([(0.0, 3.6, 0.48), (2e-9, 0.0, 0.5)], 4e-9)
+    assert module.pin_figures(columns, 0.3e-9, 1.9e-9)[0].fundamental_deg == pytest.approx(3.6, abs=0.02)
+    assert module.pin_figures(columns, 0.3e-9, 1.9e-9)[1] == pytest.approx(48.0, abs=0.01)
+    assert module.pin_figures(columns, 2.1e-9, 3.9e-9)[0].fundamental_deg == pytest.approx(0.0, abs=0.02)
 
 
-def test_untrimmed_window_ignores_what_follows_it():
-    early, late = pins((0.1, 0.6, 0.1, 0.6), (0.36, 0.86, 0.36, 0.86)), pins((0.1, 0.6, 0.1, 0.6), (0.35, 0.85, 0.35, 0.85))
-    joined = {name: np.where(early["time"] < 2e-9, early[name], late[name]) for name in early}
-    assert iq.pin_figures(joined, after=0.3e-9, before=1.9e-9)[0] == pytest.approx(3.6, abs=0.02)
-    assert iq.pin_figures(joined, after=2.1e-9)[0] == pytest.approx(0.0, abs=0.02)
+@known_answer
+def pin_figures_refuse_a_missing_or_garbled_pin(module, tmp_path):
+    columns = held_pins([(0.0, 1.0, 0.5)], 4e-9)
+    with pytest.raises(KeyError):
+        module.pin_figures({name: wave for name, wave in columns.items() if name != "v(lo_qn)"}, 0.5e-9, 3.5e-9)
+    broken = columns["v(lo_ip)"].copy()
+    broken[2000] = np.nan
+    with pytest.raises(WaveformError):
+        module.pin_figures(columns | {"v(lo_ip)": broken}, 0.5e-9, 3.5e-9)
+    with pytest.raises(WaveformError):
+        module.pin_figures(columns | {"v(lo_qn)": columns["v(lo_qp)"]}, 0.5e-9, 3.5e-9)
 
 
 def test_codes_and_decisions_are_read_where_they_hold():
@@ -276,7 +308,9 @@ def test_codes_and_decisions_are_read_where_they_hold():
     assert iq.FIRST_UPDATE == pytest.approx(iq.CLOCK_DELAY + iq.T_CTRL / 2)
     assert iq.CLOCK_DELAY < iq.RELEASE < iq.FIRST_UPDATE
     start, stop = iq.UNTRIMMED
-    assert start >= iq.SETTLE and stop < iq.FIRST_UPDATE and stop - start > iq.T_CTRL / 2
+    assert start >= iq.SETTLE and stop < iq.FIRST_UPDATE and stop - start > iq.HELD_SPAN
+    # Every held window ends before the next rising edge, where the comparator kicks the detector.
+    assert iq.TRIM_SETTLE + iq.HELD_SPAN < iq.T_CTRL / 2
 
 
 # CODE TRACE OF A TRIM RUN
@@ -318,64 +352,206 @@ def test_a_trace_with_a_bit_missing_or_garbled_fails():
         iq.code_trace(columns["time"], bits, VDD, SAMPLE5_TIMES)
 
 
+# HELD CODES
+def trim_waves(codes, errors, duties, untrimmed=3.2, moving=5.0):
+    return cached_trim_waves(tuple(codes), tuple(errors.items()), tuple(duties.items()), untrimmed, moving)
+
+
+@functools.lru_cache(maxsize=8)
+def cached_trim_waves(codes, errors, duties, untrimmed, moving):
+    """Pins of a trim run: the untrimmed error before the first update, `moving` for 2 ns after
+    each update that changes the code, then the error and duty of I of the code held, or 9 deg
+    and 50 % for a code not given."""
+    errors, duties = dict(errors), dict(duties)
+    updates = iq.FIRST_UPDATE + np.arange(len(codes)) * iq.T_CTRL
+    segments, previous = [(0.0, untrimmed, 0.5)], None
+    for update, code in zip(updates, codes):
+        if code != previous:
+            segments += [(update, moving, 0.5), (update + 2e-9, errors.get(code, 9.0), duties.get(code, 0.5))]
+        previous = code
+    return held_pins(segments, iq.LAST_UPDATE + iq.TRIM_SETTLE + iq.HELD_SPAN + 1e-9)
+
+
+# A trim toward 48.6 that dithers between 48 and 49 at its end.
+DITHER_CODES = BRACKETING_CODES[-iq.DECISIONS:]
+DITHER_DECISIONS = BRACKETING_DECISIONS[-iq.DECISIONS:]
+
+
+@known_answer
+def the_held_codes_are_read_after_their_last_update(module, tmp_path):
+    windows = module.held_windows(DITHER_CODES)
+    updates = iq.FIRST_UPDATE + np.arange(iq.DECISIONS) * iq.T_CTRL
+    assert [window[0] for window in windows] == [48, 49]
+    assert windows[0][1] == pytest.approx(updates[-1] + iq.TRIM_SETTLE)
+    assert windows[1][1] == pytest.approx(updates[-3] + iq.TRIM_SETTLE)
+    for _, start, stop in windows:
+        assert stop - start == pytest.approx(17 * PERIOD)
+    assert module.held_windows([50, 51, 51, 51, 51]) == [(51, pytest.approx(iq.FIRST_UPDATE + iq.T_CTRL + iq.TRIM_SETTLE),
+                                                      pytest.approx(iq.FIRST_UPDATE + iq.T_CTRL + iq.TRIM_SETTLE + 17 * PERIOD))]
+
+
+@known_answer
+def the_worse_held_code_is_judged_in_either_order(module, tmp_path):
+    for errors, duties, code, error, duty in (({48: -0.3, 49: 0.6}, {48: 0.492, 49: 0.505}, 49, 0.6, 49.2),
+                                              ({48: -0.7, 49: 0.2}, {48: 0.503, 49: 0.489}, 48, -0.7, 48.9)):
+        held = module.held_figures(trim_waves(DITHER_CODES, errors, duties), DITHER_CODES)
+        worst, worst_duty = module.worst_held(held)
+        assert [each.code for each in held] == [48, 49]
+        assert worst.code == code and worst.error.fundamental_deg == pytest.approx(error, abs=0.02)
+        assert worst_duty == pytest.approx(duty, abs=0.01)
+
+
+@known_answer
+def no_held_code_fails(module, tmp_path):
+    with pytest.raises(WaveformError):
+        module.worst_held([])
+
+
 # CORNER AND SAMPLE RUNS
-def fake_runs(monkeypatch, tmp_path, sample):
+ERRORS, DUTIES = {48: 0.6, 49: -0.3}, {48: 0.505, 49: 0.492}
+
+
+def fake_runs(module, tmp_path, sample, codes=DITHER_CODES, decisions=DITHER_DECISIONS):
+    """Stands in for the ngspice runs of a copy of the bench, and returns the plant flags it was given."""
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(f".subckt {cell} a\n.ends\n" for cell in iq.REQUIRED))
     setting = SimpleNamespace(netlist=netlist, netlist_text=netlist.read_text(), sample=sample, vdd=VDD)
+    low, high = cached_pins(((0.0, -13.1, 0.54),), 10e-9, 1e-12, 0.4), cached_pins(((0.0, 13.0, 0.46),), 10e-9, 1e-12, 0.4)
     planted = []
-    monkeypatch.setattr(iq.spice, "Setting", lambda: setting)
-    monkeypatch.setattr(iq, "range_run", lambda setting, steps: (-13.1, 13.0, 140.0))
-    monkeypatch.setattr(iq, "trim_run", lambda setting, plant: planted.append(plant)
-                        or (3.2, BRACKETING_CODES, BRACKETING_DECISIONS, (-0.2, 50.01, 0.017, 5e-5), 500.0))
-    monkeypatch.setattr(iq, "measure_run", lambda setting, code, steps, plant: planted.append(plant) or (-0.16, 50.0, 0.017, 5e-5, 80.0))
+    module.spice = SimpleNamespace(Setting=lambda: setting)
+    module.range_run = lambda setting, steps: (module.pin_figures(low, 1e-9, 9e-9)[0],
+                                               module.pin_figures(high, 1e-9, 9e-9)[0], 140.0)
+    module.trim_run = lambda setting, plant, steps: planted.append(plant) or (
+        trim_waves(codes, ERRORS, DUTIES), codes, decisions, 500.0)
+    fixed = cached_pins(((0.0, -0.16, 0.5),), iq.FIXED_SETTLE + iq.HELD_SPAN + 1e-9, 1e-12, 0.4)
+    module.measure_run = lambda setting, code, steps, plant: planted.append(plant) or (
+        [iq.HeldCode(code, iq.FIXED_SETTLE, iq.FIXED_SETTLE + iq.HELD_SPAN,
+                     *module.pin_figures(fixed, iq.FIXED_SETTLE, iq.FIXED_SETTLE + iq.HELD_SPAN))], fixed, 80.0)
     return planted
 
 
-def printed(capsys):
-    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+def printed(module, argv):
+    output = io.StringIO()
+    with contextlib.redirect_stdout(output):
+        module.main(argv)
+    return dict(line.split(" = ") for line in output.getvalue().splitlines() if " = " in line)
 
 
-def test_a_corner_run_carries_the_plant_and_the_range(monkeypatch, tmp_path, capsys):
-    planted = fake_runs(monkeypatch, tmp_path, None)
-    iq.main([])
-    figures = printed(capsys)
+@known_answer
+def a_corner_run_carries_the_plant_and_the_range(module, tmp_path):
+    planted = fake_runs(module, tmp_path, None)
+    figures = printed(module, [])
     assert planted == [True]
-    assert float(figures["skew_low_deg"]) == -13.1 and float(figures["skew_high_deg"]) == 13.0
-    assert float(figures["planted_error_deg"]) == float(figures["phase_error_deg"]) == 0.2
-    assert float(figures["skew_trimmed_deg"]) == -0.2 and float(figures["duty_pct"]) == 50.01
+    assert float(figures["skew_low_deg"]) == pytest.approx(-13.1, abs=0.02)
+    assert float(figures["skew_high_deg"]) == pytest.approx(13.0, abs=0.02)
+    assert float(figures["planted_error_deg"]) == float(figures["phase_error_deg"]) == pytest.approx(0.6, abs=0.02)
+    assert float(figures["skew_trimmed_deg"]) == pytest.approx(0.6, abs=0.02) and int(figures["judged_code"]) == 48
+    assert float(figures["skew_rising_deg"]) == pytest.approx(0.6 + 0.9, abs=0.02)
+    assert float(figures["skew_falling_deg"]) == pytest.approx(0.6 - 0.9, abs=0.02)
+    assert float(figures["duty_pct"]) == pytest.approx(49.2, abs=0.01)
     assert float(figures["i_vdda_ma"]) == 17.0 and float(figures["i_vdd_ma"]) == 0.05
-    assert float(figures["skew_untrimmed_deg"]) == 3.2 and int(figures["trim_code"]) == 48
-    assert int(figures["trim_decisions"]) == 14 and "cpu_s" in figures
+    assert float(figures["skew_untrimmed_deg"]) == pytest.approx(3.2, abs=0.02) and int(figures["trim_code"]) == 48
+    assert int(figures["trim_decisions"]) == iq.DECISIONS and "cpu_s" in figures
 
 
-def test_a_fixed_code_by_hand_skips_the_trim_and_measures(monkeypatch, tmp_path, capsys):
-    planted = fake_runs(monkeypatch, tmp_path, None)
-    iq.main(["--code", "70"])
-    figures = printed(capsys)
+@known_answer
+def a_sample_run_has_no_plant_range_or_planted_figure(module, tmp_path):
+    planted = fake_runs(module, tmp_path, 3)
+    figures = printed(module, [])
+    assert planted == [False]
+    assert not {"skew_low_deg", "skew_high_deg", "planted_error_deg"} & figures.keys()
+    assert float(figures["phase_error_deg"]) == pytest.approx(0.6, abs=0.02) and "cpu_s" in figures
+
+
+@known_answer
+def the_worse_code_is_judged_when_it_is_negative(module, tmp_path):
+    fake_runs(module, tmp_path, 3)
+    errors = {48: -0.7, 49: 0.2}
+    module.trim_run = lambda setting, plant, steps: (trim_waves(DITHER_CODES, errors, {48: 0.503, 49: 0.489}),
+                                                     DITHER_CODES, DITHER_DECISIONS, 500.0)
+    figures = printed(module, [])
+    assert float(figures["phase_error_deg"]) == pytest.approx(0.7, abs=0.02)
+    assert float(figures["skew_trimmed_deg"]) == pytest.approx(-0.7, abs=0.02) and int(figures["judged_code"]) == 48
+    assert float(figures["duty_pct"]) == pytest.approx(48.9, abs=0.01)
+
+
+@known_answer
+def a_fixed_code_by_hand_skips_the_trim_and_measures(module, tmp_path):
+    planted = fake_runs(module, tmp_path, None)
+    figures = printed(module, ["--code", "70"])
     assert planted == [True]
-    assert float(figures["phase_error_deg"]) == 0.16 and float(figures["duty_pct"]) == 50.0
+    assert float(figures["phase_error_deg"]) == pytest.approx(0.16, abs=0.02)
+    assert float(figures["duty_pct"]) == pytest.approx(50.0, abs=0.01)
     assert "trim_code" not in figures and "cpu_s" in figures
 
 
-def test_a_sample_run_has_no_plant_range_or_planted_figure(monkeypatch, tmp_path, capsys):
-    planted = fake_runs(monkeypatch, tmp_path, 3)
-    iq.main([])
-    figures = printed(capsys)
-    assert planted == [False]
-    assert not {"skew_low_deg", "skew_high_deg", "planted_error_deg"} & figures.keys()
-    assert float(figures["phase_error_deg"]) == 0.2 and "cpu_s" in figures
-
-
-def test_an_unsettled_trim_fails_the_bench_with_its_trace(monkeypatch, tmp_path, capsys):
-    fake_runs(monkeypatch, tmp_path, None)
-    walking = ([32, 64, 48, 56, 52, 50, 49, 48, 48, 47, 47, 46, 46, 45], [1, 0, 1, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1])
-    monkeypatch.setattr(iq, "trim_run", lambda setting, plant: (3.2, *walking, (-0.2, 50.01, 0.017, 5e-5), 500.0))
-    with pytest.raises(WaveformError, match="not settled"):
-        iq.main([])
-    out = capsys.readouterr().out
+@known_answer
+def an_unsettled_trim_fails_the_bench_with_its_trace(module, tmp_path):
+    walking = [32, 64, 48, 56, 52, 50, 49, 48, 48, 47, 47, 46, 46, 45][-iq.DECISIONS:]
+    fake_runs(module, tmp_path, None, walking, [1, 0, 1, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1][-iq.DECISIONS:])
+    output = io.StringIO()
+    with pytest.raises(WaveformError, match="not settled"), contextlib.redirect_stdout(output):
+        module.main([])
+    out = output.getvalue()
     assert "last 4 codes: 47 46 46 45" in out and "last 4 decisions: 1 1 1 1" in out
     assert "trim_code" not in out and "phase_error_deg" not in out
+
+
+@pytest.mark.parametrize("check", KNOWN_ANSWERS, ids=lambda check: check.__name__)
+def test_known_answer(check, tmp_path):
+    check(bench_copy(), tmp_path)
+
+
+# MUTANTS
+# Deliberate test bugs. Each mutant below is applied to a copy of benches/iq.py and must fail at
+# least one known answer of this file's pin_figures, held code or run tests.
+MUTANTS = {
+    "worse code, min for max": ("worst = max(held, key=", "worst = min(held, key="),
+    "duty, nearest 50 % for farthest": ("duty = max((each.duty_i for each in held)", "duty = min((each.duty_i for each in held)"),
+    "last code only": ("for code in sorted(set(codes[-span:])):", "for code in [codes[-1]]:"),
+    "held window ignored": ("        windows.append((code, start, start + HELD_SPAN))",
+                            "        windows.append((code, SETTLE, updates[-1] + TRIM_SETTLE + HELD_SPAN))"),
+    "held window from the update": ("        start = updates[index] + TRIM_SETTLE", "        start = updates[index]"),
+    "held window from the code's first hold": ("index = len(codes) - 1 - codes[::-1].index(code)", "index = codes.index(code)"),
+    "duty of Q for I": ("return error, waveform.held_duty_pct(time, i_p, i_n, start, stop), waveform.held_duty_pct(time, q_p, q_n, start, stop)",
+                        "return error, waveform.held_duty_pct(time, q_p, q_n, start, stop), waveform.held_duty_pct(time, i_p, i_n, start, stop)"),
+    "single-ended": ("error = waveform.iq_error(time, i_p, i_n, q_p, q_n, start, stop)",
+                     "error = waveform.iq_error(time, i_p, 0 * i_n + np.mean(i_p), q_p, 0 * q_n + np.mean(q_p), start, stop)"),
+    "window dropped": ("error = waveform.iq_error(time, i_p, i_n, q_p, q_n, start, stop)",
+                       "error = waveform.iq_error(time, i_p, i_n, q_p, q_n, time[0], time[-1])"),
+    "rising edges judged": ("worst = max(held, key=lambda each: abs(each.error.fundamental_deg))",
+                            "worst = max(held, key=lambda each: abs(each.error.rising_deg))"),
+    "range on rising edges": ('print(f"skew_low_deg = {low.fundamental_deg:.4f}")', 'print(f"skew_low_deg = {low.rising_deg:.4f}")'),
+    "signed error judged": ('print(f"phase_error_deg = {abs(worst.error.fundamental_deg):.4f}")',
+                            'print(f"phase_error_deg = {worst.error.fundamental_deg:.4f}")'),
+    "planted row from the last code": ('print(f"planted_error_deg = {abs(worst.error.fundamental_deg):.4f}")',
+                                       'print(f"planted_error_deg = {abs(held[-1].error.fundamental_deg):.4f}")'),
+    "untrimmed read across the first update": ("UNTRIMMED = (SETTLE, FIRST_UPDATE - 0.5e-9)",
+                                               "UNTRIMMED = (SETTLE, FIRST_UPDATE + 0.5 * T_CTRL)"),
+}
+
+
+def bench_copy(original=None, replacement=None):
+    source = BENCH.read_text()
+    if original is not None:
+        assert source.count(original) == 1, f"the mutant's original text occurs {source.count(original)} times"
+        source = source.replace(original, replacement)
+    module = types.ModuleType("iq_bench_copy")
+    module.__file__ = str(BENCH)
+    exec(compile(source, "iq_bench_copy", "exec"), module.__dict__)
+    return module
+
+
+@pytest.mark.parametrize("name", MUTANTS)
+def test_each_mutant_fails_a_known_answer(name, tmp_path):
+    module = bench_copy(*MUTANTS[name])
+    failed = []
+    for check in KNOWN_ANSWERS:
+        try:
+            check(module, tmp_path)
+        except (AssertionError, pytest.fail.Exception, ValueError, ArithmeticError, IndexError, KeyError):
+            failed.append(check.__name__)
+    assert failed, f"mutant '{name}' passes every known answer"
 
 
 def test_the_integrator_is_named_from_the_run_folder():
@@ -388,8 +564,8 @@ def test_the_integrator_is_named_from_the_run_folder():
 # A TRIM RUN OF MISMATCH SAMPLE 1
 # Bits and comparator output written by ngspice in a trim run of mismatch sample 1 at typ, with
 # the bench's schedule and integrator, on a 0.5 ns grid.
-SAMPLE1_CODES = [96, 64, 80, 64, 72, 68, 66, 65, 65, 66, 66, 65, 65, 66]
-SAMPLE1_DECISIONS = [0, 1, 0, 1, 0, 1, 1, 1, 0, 0, 1, 1, 0, 0]
+SAMPLE1_CODES = [96, 64, 80, 72, 68, 64, 66, 65, 66, 66, 65, 65]
+SAMPLE1_DECISIONS = [0, 1, 0, 1, 1, 1, 0, 1, 0, 1, 1, 0]
 
 
 def sample1_columns():
@@ -401,7 +577,8 @@ def test_a_trim_run_gives_its_codes_decisions_and_trimmed_code():
     codes = iq.code_trace(columns["time"], trim_bits(columns), VDD, iq.decision_times())
     decisions = iq.decision_signs(columns["time"], columns["v(d)"], VDD, iq.sign_times())
     assert codes == SAMPLE1_CODES and decisions == SAMPLE1_DECISIONS
-    assert iq.trimmed_code(codes, decisions) == 66
+    assert iq.trimmed_code(codes, decisions) == 65
+    assert [window[0] for window in iq.held_windows(codes)] == [65, 66]
 
 
 def test_decisions_read_a_period_late_do_not_match_the_codes():
@@ -421,3 +598,18 @@ def test_supply_currents_are_averaged_over_their_window_only():
     assert current_a == pytest.approx(0.017, rel=1e-3) and current_d == pytest.approx(5e-5, rel=1e-3)
     with pytest.raises((WaveformError, KeyError, ValueError)):
         iq.supply_currents({"time": time, "i(vsup_a)": columns["i(vsup_a)"]}, 10e-9, 20e-9)
+
+
+# PINS OF MISMATCH SAMPLE 8
+# 16 I periods of the pins written by ngspice in the trim run of mismatch sample 8 at typ, on the
+# circuits and bench of commit 100c1ca (30 steps a cycle), while the integrator held code 58.
+def test_a_duty_difference_of_i_and_q_is_not_read_as_phase():
+    columns = waveform.read_wrdata(Path(__file__).resolve().parent / "cases" / "iq_pins_sample8.txt")
+    read, duty_i, duty_q = iq.pin_figures(columns, 200e-9, 200e-9 + 17 * PERIOD)
+    assert read.periods == 16
+    assert read.fundamental_deg == pytest.approx(-1.179, abs=0.005)
+    assert duty_i == pytest.approx(50.348, abs=0.005) and duty_q == pytest.approx(49.601, abs=0.005)
+    # Q is high 0.75 % of a period less than I, so its rise comes 1.34 deg late and its fall 1.34 deg early.
+    shift = (duty_i - duty_q) / 100 * 180
+    assert read.rising_deg == pytest.approx(read.fundamental_deg + shift, abs=0.01)
+    assert read.falling_deg == pytest.approx(read.fundamental_deg - shift, abs=0.01)
