@@ -287,3 +287,134 @@ vtune at release (loop-start in signoff/pending).
 Before the pump's charge into the filter and the filter's node loads were
 measured at the corner, the model disagreed with the settling run by 28.6 %
 and the drift read 2.72 ps over an 800 ns run (doc/failures/loop.rst).
+
+I/Q trim bench
+--------------
+
+The command bench ``benches/iq.py`` serves the signoff bench ``iq``. Its deck
+holds qdiv, fed by an 8.448 GHz sine through 50 Ohm on each side, both output
+buffers with the stated mixer-switch load on their pins, iqdet, comp, qload on
+Q, the bias block, and on I the first stage of div4 with the followers that
+clock its second stage. The integrator runs in Icarus through ngspice's
+d_cosim, and its code drives the corrector through 500 Ohm. Every transient
+takes 20 steps an oscillator cycle.
+
+A corner run has a range run and a trim run, and a mismatch sample the trim
+run alone:
+
+#. Range. Codes 0 and 127, each read over 16 whole I periods from 6 ns.
+#. Trim. The integrator starts from code 64. ctrl_clk (66 MHz) first rises
+   at 5.08 ns, and the integrator takes each decision at the falling edge that
+   follows. The run holds 12 decisions: the approximation in steps of 32, 32,
+   16, 8, 4, 4, 2, 1 and 1 LSB, then three of tracking. In the corner runs
+   7.5 fF on each side of Q plant a skew of about 3° that the trim must
+   remove.
+
+The codes are read from the bit voltages 1 ns before each rising edge, and
+the decisions from the comparator output 0.5 ns before each falling edge. The
+trim counts as settled when every code moves against the sign of its
+decision, and the last four decisions include both signs with codes within
+1 LSB. Otherwise the bench fails and prints the trace.
+
+Each code held over those last four decisions is then read on the pins from
+3 ns after the update that set it, over 17 I periods, which ends before the
+next rising edge of ctrl_clk. The run ends with the window of the last update,
+at 186 ns. The I/Q error is the phase of the fundamental of differential Q
+against differential I, less 90°, over the whole I periods of the window,
+positive when Q lags. Each period's mean is taken out first, so that an offset
+still decaying on the coupling capacitors does not leak into it. The rows
+judge the held code with the larger error, and the duty cycle of I farthest
+from 50 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Meaning
+   * - skew_low_deg, skew_high_deg
+     - deg
+     - error at codes 0 and 127, corner runs only
+   * - skew_untrimmed_deg
+     - deg
+     - error at code 64, from 6 ns to 0.5 ns before the first update
+   * - trim_decisions, trim_code
+     -
+     - decisions in the run, code after the last one
+   * - judged_code
+     -
+     - held code with the larger error
+   * - skew_trimmed_deg, phase_error_deg
+     - deg
+     - error of the judged code, signed and its magnitude
+   * - skew_rising_deg, skew_falling_deg, skew_midpoint_deg
+     - deg
+     - the same from rising edges, falling edges and their mean, for the record
+   * - planted_error_deg
+     - deg
+     - phase_error_deg in the corner runs, which carry the plant
+   * - duty_pct
+     - %
+     - duty cycle of I farthest from 50 % over the held codes
+   * - i_vdda_ma, i_vdd_ma
+     - mA
+     - supply currents over the last held window
+   * - cpu_s_range, cpu_s_trim, cpu_s
+     - s
+     - CPU of each ngspice run, and of the whole bench with its children
+
+The run also prints each held code with its window, fundamental, edge skews
+and the duty cycles of I and Q. ``--code N`` replaces the trim by a run at a
+fixed code, read 60 ns in, and ``--steps`` sets the steps a cycle for every
+run (runs by hand).
+
+Results
+~~~~~~~
+
+I/Q bench on the schematic, run by ``signoff sim`` on the circuits of commit
+100c1ca, typ with the ten mismatch samples and slow and fast alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - Ten samples at typ
+     - Limit
+   * - skew_low_deg, skew_high_deg
+     - -16.51, +15.83
+     - -25.61, +24.74
+     - -11.19, +10.64
+     -
+     - at most -6, at least +6
+   * - codes held, judged_code
+     - 46 and 47, 46
+     - 52 and 53, 52
+     - 41 and 42, 41
+     - 55 to 73
+     -
+   * - phase_error_deg
+     - 0.301
+     - 0.791
+     - 0.406
+     - 0.173 to 1.184
+     - at most 1.5 (stretch 0.5)
+   * - duty_pct
+     - 49.999
+     - 50.001
+     - 49.999
+     - 49.492 to 50.372
+     - 49 to 51
+   * - cpu_s
+     - 324
+     - 307
+     - 454
+     - 267 to 305
+     -
+
+The corner runs carry the plant, so their phase_error_deg is also
+planted_error_deg. The runs, the re-read of the bench before this reading and
+the CPU are in the I/Q trim loop design failures, sections "I/Q error read on
+rising edges" to "CPU of the bench".

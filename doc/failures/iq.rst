@@ -701,3 +701,483 @@ The untrimmed skew is still read in the period before the first decision,
 inside the coupling's start transient, so in a mismatch sample it can be off
 by as much as the 1.6° seen in sample 8. It is printed for the record and
 judges nothing.
+
+I/Q error read on rising edges
+------------------------------
+
+The bench judged the trimmed error on the rising zero crossings of the
+differential pins. When I and Q have different duty cycles, their rising edges
+move apart by half the difference, while the centres of their high halves, and
+with them the fundamentals that the mixer's switches and the detector respond
+to, stay where they are. The bench now judges the phase of the fundamental of
+differential Q against differential I, less 90°, over the whole I periods of a
+held window, and prints the rising, falling and midpoint skews beside it. The
+range runs and the planted row use the same reading.
+
+We read the trim waves of the ten mismatch samples again (``signoff sim``,
+schematic, typ, the circuits and bench of commit 100c1ca at 30 steps a cycle).
+The columns up to the duty of Q come from the window that the bench used,
+4 ns after the last update (220.5 to 228 ns, 31 whole I periods). The last
+column is the other code of the dither, held from the update at 186.2 ns to
+the one at 216.5 ns and read from 190.2 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Last code
+     - Fundamental
+     - Rising
+     - Falling
+     - Midpoint
+     - Duty of I
+     - Duty of Q
+     - Other code, fundamental
+   * - typ with plant
+     - 46
+     - -0.264°
+     - -0.096°
+     - -0.096°
+     - -0.096°
+     - 50.000 %
+     - 50.000 %
+     - 45, -0.440°
+   * - sample 1
+     - 66
+     - +0.347°
+     - +0.233°
+     - +0.361°
+     - +0.297°
+     - 49.972 %
+     - 50.007 %
+     - 65, +0.200°
+   * - sample 2
+     - 64
+     - +0.890°
+     - +0.361°
+     - +1.469°
+     - +0.915°
+     - 49.937 %
+     - 50.243 %
+     - 63, +0.694°
+   * - sample 3
+     - 71
+     - +0.302°
+     - +0.394°
+     - -0.106°
+     - +0.144°
+     - 50.354 %
+     - 50.215 %
+     - 70, +0.147°
+   * - sample 4
+     - 69
+     - +0.233°
+     - +0.221°
+     - +0.148°
+     - +0.185°
+     - 50.071 %
+     - 50.051 %
+     - 68, +0.071°
+   * - sample 5
+     - 67
+     - -0.764°
+     - -0.381°
+     - -1.437°
+     - -0.909°
+     - 49.860 %
+     - 49.566 %
+     - 68, -0.616°
+   * - sample 6
+     - 73
+     - -0.290°
+     - -0.382°
+     - -0.378°
+     - -0.380°
+     - 50.345 %
+     - 50.346 %
+     - 72, -0.451°
+   * - sample 7
+     - 55
+     - +0.016°
+     - -0.528°
+     - +0.346°
+     - -0.091°
+     - 49.504 %
+     - 49.746 %
+     - 56, +0.198°
+   * - sample 8
+     - 59
+     - -1.010°
+     - +0.324°
+     - -2.373°
+     - -1.024°
+     - 50.351 %
+     - 49.601 %
+     - 58, -1.178°
+   * - sample 9
+     - 64
+     - -0.424°
+     - -0.223°
+     - -0.492°
+     - -0.357°
+     - 49.916 %
+     - 49.841 %
+     - 63, -0.602°
+   * - sample 10
+     - 72
+     - -0.373°
+     - -0.546°
+     - +0.045°
+     - -0.251°
+     - 49.697 %
+     - 49.861 %
+     - 73, -0.213°
+
+The figures that the design review gives for sample 8 (-1.18° on the
+fundamental, +0.17° on rising and -2.51° on falling edges) are those of code
+58, the other code of its dither, where we read -1.178°, +0.166° and -2.525°.
+At its last code 59 the same run reads -1.010°, +0.324° and -2.373°. I is high
+0.75 % of a period longer than Q there, which moves the rising and falling
+skews 1.34° either side of the fundamental. On the fundamental and the worse
+code of each dither the worst sample is 8 at 1.18°, where the bench had
+reported 0.55° (sample 10) on rising edges at the last code. The midpoint of
+the two edges follows the fundamental within 0.15° in every sample. In the
+typ run the duty cycles are equal, yet the fundamental lies 0.17° from both
+edges, because Q's third harmonic sits at another phase than I's.
+
+Two faults of the shared measurements came out of the tests written for this
+change. ``held_duty_pct`` cut the trace at the window's first and last rising
+edges and so lost both of those periods. A glitch that pulls the difference
+across zero adds a rise and a fall, which leaves one fall in each piece of the
+split period, so the check for one fall a period never fired. The duty is now
+read from the whole trace's edges, and a period more than 20 % off the median
+raises. ``iq_error`` also takes out each period's mean before the fundamental
+is taken, because a pin offset that decays leaked into it (0.04° at a 30 mV
+offset decaying over 8 ns, 0.001° with the mean taken out).
+
+The integrator dithers between two codes once it has settled, and the bench
+read only the last one. It now reads every code held over the last four
+decisions, from 3 ns after the update that set it, over 17 I periods (16 whole
+periods at least), ending before the next rising edge of ctrl_clk. The run
+ends with the window of the last update. The rows judge the code with the
+larger error on the fundamental, and the duty cycle of I farthest from 50 %.
+
+Trim at 20 steps a cycle
+------------------------
+
+The clean-clone CI run of commit 100c1ca spent 105 to 117 CPU-minutes in the
+iq bench, 13 trims of 228 ns at 30 steps a cycle and three range runs over a
+comparator period at 50. Before the step was changed we ran the bench of
+commit 100c1ca with 20 steps a cycle in the trim, on the same schedule
+(``signoff sim``, schematic, typ and samples 1 and 2), and read both runs with
+the held windows above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Codes held, 30 steps
+     - Codes held, 20 steps
+     - Fundamental, 30 steps
+     - Fundamental, 20 steps
+   * - typ with plant
+     - 45, 46
+     - 46, 47
+     - -0.441°, -0.265°
+     - code 46 -0.301°, code 47 -0.114°
+   * - sample 1
+     - 65, 66
+     - 65, 66
+     - +0.201°, +0.348°
+     - +0.211°, +0.360°
+   * - sample 2
+     - 63, 64
+     - 63, 64
+     - +0.694°, +0.888°
+     - +0.676°, +0.868°
+
+Both samples follow the same trace decision for decision. At typ the trace
+parts after the sixth decision and the dither settles 1 LSB higher. At the
+code both runs hold (46) the fundamental moves by 0.036°, and in the samples
+by at most 0.020°. The duty cycle of I moves by at most 0.004 %. Every code
+therefore lies within 1 LSB and every fundamental within 0.05°, and the trim
+now runs at 20 steps a cycle.
+
+The range now runs at 20 steps over 16 I periods from 6 ns. At typ it reads
+-16.485° and +15.807° against -16.267° and +15.592° at 50 steps over a
+comparator period. Over 16 periods from 6 ns the 50-step waves read -16.235°
+and +15.560°, so the step moves the fundamental at the end codes by about
+0.25°, where the edges move by 0.05°. The rows hold ±6° with about 10° to
+spare, at every corner.
+
+Decisions from a model of the integrator
+-----------------------------------------
+
+The trim must end settled and with both codes of its dither on the pins. We
+took the integrator's reference model from its tests and closed it around a
+detector of two equal poles behind 1 ns of corrector delay, fitted so that a
+code step leaves a given share of itself at the next decision. The iqdet
+bench measures that share (step_residual_pct, 0.71 %, 2.62 % and 0.12 % at
+typ, slow and fast), and its row allows 5 %. Over targets from 0.305 to 126.695
+in steps of 0.01 LSB we counted the targets that fail the settle check, end
+1 LSB or more from their target, or hold a single code over the last four
+decisions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Approximation steps
+     - Decisions
+     - Worst from -5 % to +5 %
+     - At -10 %
+     - At +8 %
+     - At +15 %
+   * - 32, 32, 16, 16, 8, 4, 2, 1
+     - 12
+     - 1440
+     - 2230
+     - 2288
+     - 4076
+   * - 32, 32, 16, 16, 8, 4, 2, 1
+     - 13
+     - 0
+     - 300
+     - 216
+     - 1206
+   * - 32, 32, 16, 8, 4, 4, 2, 1, 1
+     - 11
+     - 920
+     - 1190
+     - 1456
+     - 2758
+   * - 32, 32, 16, 8, 4, 4, 2, 1, 1
+     - 12
+     - 0
+     - 0
+     - 0
+     - 0
+
+The integrator now approximates in nine steps, 32, 32, 16, 8, 4, 4, 2, 1 and
+1 LSB, and the trim stops after 12 decisions. The repeated 4 LSB step undoes a
+decision that still saw part of the 8 LSB step, and the repeated 1 LSB step
+one that saw part of the 2 LSB step. The first three steps are those of the
+earlier sequence, so the logic's own tests keep their codes. In the same model
+every target ends within 1 LSB and settled from -10 % to +15 % of a step left
+at the decision, and with 5 % left and a start error of 32 LSB at the first
+decision. With 20 % left, 536 targets fail, so the check still sees a
+detector that is too slow. Eight steps can do it in 11 decisions (32, 16, 16,
+8, 4, 2, 1, 1), but that changes the code after the third step, which the
+logic bench checks when it cuts the approximation short.
+
+The first decision waits for the detector to settle from the start of the
+run. With the code held at 64, the comparator input read over an I period
+(runs by hand with the bench's deck at 20 steps, schematic) stood this far
+from its settled value:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - 4 ns
+     - 5 ns
+     - 6 ns
+     - Settled
+   * - typ with plant
+     - 3.3 mV
+     - 1.6 mV
+     - 0.75 mV
+     - 41.95 mV
+   * - slow with plant
+     - 7.1 mV
+     - 4.0 mV
+     - 2.2 mV
+     - 41.50 mV
+   * - fast with plant
+     - 3.6 mV
+     - 1.4 mV
+     - 0.56 mV
+     - 35.41 mV
+   * - sample 8
+     - 3.6 mV
+     - 1.7 mV
+     - 0.76 mV
+     - 13.19 mV
+
+The trim settles about 17.5, 11.5 and 22.5 LSB below code 64 at typ, slow and
+fast with the plant, so 1 LSB is about 2.4, 3.6 and 1.6 mV at the comparator.
+At 5 ns every run lies within about 1 LSB, and the first decision is now taken
+at the ctrl_clk rise at 5.08 ns, 13 I periods after 2 ns, so that the
+comparator still samples the detector's ripple at the phase of the earlier
+runs. The untrimmed error is read from 6 ns to 0.5 ns before the first update.
+
+The trim against the ten samples
+--------------------------------
+
+With these changes (``signoff sim``, schematic, the circuits of commit 100c1ca,
+20 steps a cycle, 12 decisions) the corner runs with the plant and the ten
+mismatch samples at typ read as follows. The fundamental and the edges are
+those of the judged code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Codes held
+     - Judged code
+     - Fundamental
+     - Rising
+     - Falling
+     - Duty of I, farthest
+   * - typ with plant
+     - 46, 47
+     - 46
+     - -0.301°
+     - -0.113°
+     - -0.115°
+     - 49.999 %
+   * - slow with plant
+     - 52, 53
+     - 52
+     - -0.791°
+     - -0.453°
+     - -0.454°
+     - 50.001 %
+   * - fast with plant
+     - 41, 42
+     - 41
+     - -0.406°
+     - -0.158°
+     - -0.154°
+     - 49.999 %
+   * - sample 1
+     - 65, 66
+     - 66
+     - +0.359°
+     - +0.261°
+     - +0.377°
+     - 49.972 %
+   * - sample 2
+     - 63, 64
+     - 64
+     - +0.868°
+     - +0.420°
+     - +1.486°
+     - 49.929 %
+   * - sample 3
+     - 70, 71
+     - 71
+     - +0.306°
+     - +0.450°
+     - -0.121°
+     - 50.372 %
+   * - sample 4
+     - 68, 69
+     - 69
+     - +0.241°
+     - +0.233°
+     - +0.143°
+     - 50.076 %
+   * - sample 5
+     - 67, 68
+     - 67
+     - -0.756°
+     - -0.399°
+     - -1.497°
+     - 49.850 %
+   * - sample 6
+     - 72, 73
+     - 72
+     - -0.425°
+     - -0.556°
+     - -0.555°
+     - 50.356 %
+   * - sample 7
+     - 55, 56
+     - 56
+     - +0.173°
+     - -0.390°
+     - +0.528°
+     - 49.492 %
+   * - sample 8
+     - 58, 59
+     - 58
+     - -1.184°
+     - +0.157°
+     - -2.604°
+     - 50.369 %
+   * - sample 9
+     - 63, 64
+     - 63
+     - -0.593°
+     - -0.263°
+     - -0.822°
+     - 49.902 %
+   * - sample 10
+     - 71, 72
+     - 71
+     - -0.502°
+     - -0.724°
+     - -0.099°
+     - 49.677 %
+
+Every sample settles on the codes of its re-read dither above, and sample 8
+reads -1.184° at code 58 against -1.178° there. The worst of the ten is 1.18°,
+inside the 1.5° of iq_phase and over the 0.5° of the stretch row in five
+samples, and the duty cycle of I lies between 49.49 % and 50.37 %. The
+detector's and comparator's offsets set where the trim nulls, and these
+figures will move when those blocks are sized for matching. With the plant the
+corners read 0.30°, 0.79° and 0.41°. The range reads -16.51° and +15.83° at
+typ, -25.61° and +24.74° at slow and -11.19° and +10.64° at fast.
+
+CPU of the bench
+----------------
+
+These are CPU-seconds of the runs above, on the machine shared by about eight
+runs (load near 9 on 8 cores). ngspice's own count of Newton iterations does
+not depend on the load, so it is given beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Range
+     - Trim
+     - Total
+     - Trim iterations
+   * - typ with plant
+     - 26 s
+     - 298 s
+     - 324 s
+     - 150 926
+   * - slow with plant
+     - 33 s
+     - 274 s
+     - 307 s
+     - 139 349
+   * - fast with plant
+     - 46 s
+     - 408 s
+     - 454 s
+     - 248 968
+   * - samples 1 to 10
+     - none
+     - 267 to 305 s
+     - 267 to 305 s
+     - 150 974 to 155 783
+
+The 13 runs come to 65.0 CPU-minutes, against the 60 we aimed at. To compare
+the bench with the one before on equal terms, we ran the trim decks of sample 1
+of both by hand at the same time on a quieter machine (load 3 to 5). The deck
+of commit 100c1ca (30 steps a cycle, 228 ns) took 244 222 iterations and
+427.6 CPU-seconds, the present one 155 783 iterations and 264.2 CPU-seconds,
+0.62 of it. At those 1.7 ms an iteration the 13 runs above, about 2.1 million
+iterations, would sum 59 CPU-minutes. The CPU-seconds of one deck moved by up
+to a fifth with the load over the day (the present sample 1 trim took 264 s in
+the comparison, 305 s and 317 s in two ``signoff sim`` runs), so the CPU of a
+CI run follows the load on its machine.
+
+The fast trim rejects 7533 time points, against 1 at slow and 661 at typ, and
+costs 1.6 times as many iterations. Over the first 60 ns of that deck
+``trtol=14`` left its 2229 rejections as they were, and a fixed-code run at
+fast, which has no integrator, rejects 3 in 30 ns. We take the rejections for
+the co-simulation's events and not for the truncation error of the step.
