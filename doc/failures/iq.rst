@@ -841,9 +841,11 @@ At its last code 59 the same run reads -1.010°, +0.324° and -2.373°. I is hig
 skews 1.34° either side of the fundamental. On the fundamental and the worse
 code of each dither the worst sample is 8 at 1.18°, where the bench had
 reported 0.55° (sample 10) on rising edges at the last code. The midpoint of
-the two edges follows the fundamental within 0.15° in every sample. In the
+the two edges follows the fundamental within 0.16° in every sample. In the
 typ run the duty cycles are equal, yet the fundamental lies 0.17° from both
-edges, because Q's third harmonic sits at another phase than I's.
+edges, because I and Q differ in shape (their third and fifth harmonics
+differ in size and phase), which moves the crossings against the
+fundamentals.
 
 Two faults of the shared measurements came out of the tests written for this
 change. ``held_duty_pct`` cut the trace at the window's first and last rising
@@ -852,8 +854,9 @@ across zero adds a rise and a fall, which leaves one fall in each piece of the
 split period, so the check for one fall a period never fired. The duty is now
 read from the whole trace's edges, and a period more than 20 % off the median
 raises. ``iq_error`` also takes out each period's mean before the fundamental
-is taken, because a pin offset that decays leaked into it (0.04° at a 30 mV
-offset decaying over 8 ns, 0.001° with the mean taken out).
+is taken, because a pin offset that decays leaked into it. On test signals
+with offsets of 30 and -40 mV decaying over 8 ns on a 0.4 V swing, the reading
+over 17 periods was 0.04° off, and 0.001° with the mean taken out.
 
 The integrator dithers between two codes once it has settled, and the bench
 read only the last one. It now reads every code held over the last four
@@ -865,9 +868,9 @@ larger error on the fundamental, and the duty cycle of I farthest from 50 %.
 Trim at 20 steps a cycle
 ------------------------
 
-The clean-clone CI run of commit 100c1ca spent 105 to 117 CPU-minutes in the
-iq bench, 13 trims of 228 ns at 30 steps a cycle and three range runs over a
-comparator period at 50. Before the step was changed we ran the bench of
+Two clean-clone CI runs before this change spent 105 and 117 CPU-minutes in
+the iq bench, 13 trims of 228 ns at 30 steps a cycle and three range runs over
+a comparator period at 50. Before the step was changed we ran the bench of
 commit 100c1ca with 20 steps a cycle in the trim, on the same schedule
 (``signoff sim``, schematic, typ and samples 1 and 2), and read both runs with
 the held windows above.
@@ -896,8 +899,8 @@ the held windows above.
      - +0.694°, +0.888°
      - +0.676°, +0.868°
 
-Both samples follow the same trace decision for decision. At typ the trace
-parts after the sixth decision and the dither settles 1 LSB higher. At the
+Both samples follow the same trace decision for decision. At typ the traces
+part at the eighth decision and the dither settles 1 LSB higher. At the
 code both runs hold (46) the fundamental moves by 0.036°, and in the samples
 by at most 0.020°. The duty cycle of I moves by at most 0.004 %. Every code
 therefore lies within 1 LSB and every fundamental within 0.05°, and the trim
@@ -907,8 +910,8 @@ The range now runs at 20 steps over 16 I periods from 6 ns. At typ it reads
 -16.485° and +15.807° against -16.267° and +15.592° at 50 steps over a
 comparator period. Over 16 periods from 6 ns the 50-step waves read -16.235°
 and +15.560°, so the step moves the fundamental at the end codes by about
-0.25°, where the edges move by 0.05°. The rows hold ±6° with about 10° to
-spare, at every corner.
+0.25°, where the edges move by 0.05°. The rows ask for ±6°, which the range
+exceeds by 4.6° at fast and by more at typ and slow.
 
 Decisions from a model of the integrator
 -----------------------------------------
@@ -918,10 +921,10 @@ took the integrator's reference model from its tests and closed it around a
 detector of two equal poles behind 1 ns of corrector delay, fitted so that a
 code step leaves a given share of itself at the next decision. The iqdet
 bench measures that share (step_residual_pct, 0.71 %, 2.62 % and 0.12 % at
-typ, slow and fast), and its row allows 5 %. Over targets from 0.305 to 126.695
-in steps of 0.01 LSB we counted the targets that fail the settle check, end
-1 LSB or more from their target, or hold a single code over the last four
-decisions.
+typ, slow and fast in the CI run of commit a814d12), and its row allows 5 %.
+Over targets from 0.305 to 126.695 in steps of 0.01 LSB we counted the targets
+that fail the settle check, end 1 LSB or more from their target, or hold a
+single code over the last four decisions.
 
 .. list-table::
    :header-rows: 1
@@ -981,7 +984,7 @@ from its settled value:
      - 4 ns
      - 5 ns
      - 6 ns
-     - Settled
+     - At 11.5 ns
    * - typ with plant
      - 3.3 mV
      - 1.6 mV
@@ -1004,7 +1007,8 @@ from its settled value:
      - 13.19 mV
 
 The trim settles about 17.5, 11.5 and 22.5 LSB below code 64 at typ, slow and
-fast with the plant, so 1 LSB is about 2.4, 3.6 and 1.6 mV at the comparator.
+fast with the plant and 5.5 LSB below it in sample 8, so 1 LSB is about 2.4,
+3.6, 1.6 and 2.4 mV at the comparator.
 At 5 ns every run lies within about 1 LSB, and the first decision is now taken
 at the ctrl_clk rise at 5.08 ns, 13 I periods after 2 ns, so that the
 comparator still samples the detector's ripple at the phase of the earlier
@@ -1120,8 +1124,9 @@ those of the judged code.
      - -0.099°
      - 49.677 %
 
-Every sample settles on the codes of its re-read dither above, and sample 8
-reads -1.184° at code 58 against -1.178° there. The worst of the ten is 1.18°,
+Every sample but 10 settles on the codes of its re-read dither above (sample
+10 on 71 and 72 against 72 and 73), and sample 8 reads -1.184° at code 58
+against -1.178° there. The worst of the ten is 1.18°,
 inside the 1.5° of iq_phase and over the 0.5° of the stretch row in five
 samples, and the duty cycle of I lies between 49.49 % and 50.37 %. The
 detector's and comparator's offsets set where the trim nulls, and these
