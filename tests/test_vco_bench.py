@@ -85,10 +85,11 @@ CASES = {
 
 
 def control_section(bench=BENCH):
+    """The deck's .control section, with $ROOT as signoff writes it."""
     match = re.search(r"^\.control\n.*?^\.endc\n", bench.read_text(), re.M | re.S)
     if match is None:
         raise ValueError(f"{bench} has no .control section")
-    return match.group(0)
+    return match.group(0).replace("$ROOT", str(ROOT))
 
 
 def deck(case, tmp_path):
@@ -197,7 +198,7 @@ def test_planted_bank_over_voltage(tmp_path):
     setting = spice.Setting(by_hand="typ", folder=tmp_path)
     netlist = planted_netlist(setting, tmp_path)
     lines = BENCH.read_text().split("\n")
-    body = [line for line in lines[1:] if not line.startswith(".include ../circuits/")]
+    body = [line.replace("$ROOT", str(ROOT)) for line in lines[1:] if not line.startswith(".include ../circuits/")]
     deck = "\n".join([lines[0], f'.include "{setting.header}"', f'.include "{netlist}"'] + body)
     log, _ = spice.run(setting, "vco_planted", deck)
     found = spice.values(log)
