@@ -197,12 +197,17 @@ def relaxation(times, excess, span=RELAX_RANGE, points=400):
     if times.size < 2 or times.shape != excess.shape or not np.all(np.isfinite(excess)):
         raise waveform.WaveformError("the excess pushing needs two or more finite windows")
 
-    # The peak is taken on the side of the area, because the supply's edge leaves a short
-    # spike of the other sign in the first window.
+    # The peak is taken on the side of the area, after the last window of the other sign,
+    # because the supply's edge leaves a short spike that can ring through zero before the
+    # slow part (the varactor's decoupled gate bias) takes over.
     sign = np.sign(np.sum(excess))
     if sign == 0:
         raise waveform.WaveformError("the excess pushing has no area to fit")
-    kept = times >= times[np.argmax(sign * excess)]
+    other = np.nonzero(sign * excess <= 0)[0]
+    first = other[-1] + 1 if other.size else 0
+    if first >= times.size:
+        raise waveform.WaveformError("the excess pushing ends on the other sign of its area")
+    kept = times >= times[first + np.argmax(sign * excess[first:])]
     if np.count_nonzero(kept) < 4:
         raise waveform.WaveformError(f"{np.count_nonzero(kept)} windows after the peak of the excess pushing, "
                                      "too few to fit its relaxation")

@@ -259,6 +259,20 @@ def test_a_spike_of_the_other_sign_does_not_set_the_peak():
     assert ripple.relaxation(times, spiked)[1] == pytest.approx(ripple.relaxation(times, excess)[1], rel=1e-9)
 
 
+def test_a_fast_spike_that_rings_through_zero_leaves_the_slow_tail_to_the_fit():
+    # A -80 MHz/V spike of 0.5 ns that swings through zero, then a -8 MHz/V part relaxing with
+    # 30 ns, as the oscillator shows with its decoupled gate bias. Fitted from the first window
+    # the time constant would be the spike's.
+    times, tail = exponential_windows(-8e6, 30e-9)
+    spike = -80e6 * np.exp(-times / 0.5e-9) + 25e6 * np.exp(-((times - 1.75e-9) / 0.4e-9) ** 2)
+    excess = tail + spike
+    assert np.any(excess[:6] > 0)
+    fitted, relax = ripple.relaxation(times, excess)
+    assert relax == pytest.approx(30e-9, rel=0.25)
+    area = np.sum(excess) * (times[1] - times[0]) + fitted * relax * np.exp(-(times[-1] + 0.25e-9) / relax)
+    assert fitted * relax == pytest.approx(area, rel=0.05)
+
+
 def test_an_excess_that_does_not_relax_fails():
     times = (np.arange(24) + 0.5) * ripple.PUSH_WINDOW
     with pytest.raises(WaveformError):

@@ -872,3 +872,16 @@ ten cycles (510 to 630) are what remains, and neither was cut further:
   to read ``start_ppm`` on, and the drift of the oscillator's start is larger
   there.
 
+
+Pushing relaxation with a decoupled gate bias
+---------------------------------------------
+
+Once the varactor's gate-bias taps carried 5 pF each, the model bench stopped at
+typ with "the excess pushing does not relax within 1 to 300 ns of the swap". The
+excess after the supply swap is now a spike of -78 MHz/V that swings through
+zero within 2.5 ns, followed by a slow part of about -5 MHz/V from the gate-bias
+nodes. The fit started at the spike's peak, so no single time constant matched
+both. The fit now starts at the peak after the last window of the other sign,
+which gives 33 ns and -7.9 MHz/V of excess at typ on the same windows (pushing
+runs by hand at code 28 and 0.628 V, schematic). A known-answer test with such
+a spike holds it.
