@@ -204,7 +204,7 @@ slow and fast unless stated.
      - VCO tails saturated and the pair's V_CE reached 1.92 V, with bases fed from about 4 kOhm
      - serious
      - Bases one PMOS V_SG below vdda, 0.84 kOhm at DC, tracking vdda. Pair peak V_CE 1.44, 1.34 and 1.48 V (1.55 V at slow and cold), tail V_BC at most -0.11 V (+0.20 V at slow and cold)
-     - vco bench rows vco_tail_vbc and vco_pair_vce at every corner; crossings by hand (doc/failures/vco.rst)
+     - vco bench rows vco_tail_vbc and vco_pair_vce at every corner, and at slow and -40 C and at fast with 125 C and low supplies in CI
    * - F2
      - Replica followed vdda and temperature, giving -30 MHz/V of pushing and 0.19 V of lock-point drift
      - serious
@@ -254,7 +254,7 @@ slow and fast unless stated.
      - Model anchored on one divided period
      - serious
      - Anchors over 8 divided periods with the pump off. The model also takes the pump's up and down charge into the real filter and the filter's node loads, both measured at the corner
-     - loop bench rows model_agreement and agreement_typ (typ in CI; slow and fast by hand, doc/failures/loop.rst)
+     - loop bench row model_agreement at typ, slow and fast in CI
    * - F12
      - vpre levels followed vdd
      - moderate
@@ -273,8 +273,8 @@ slow and fast unless stated.
    * - F15, P1
      - CI did not fit a 2-core machine
      - serious
-     - Range at the corners only, range and measure at 50 steps a cycle, trim at 30 steps and stopped after 22 decisions, div4's first stage as I's load in the iq deck, loop in the two-run form at typ. Each saving compared against the full bench (doc/failures/iq.rst)
-     - summed CPU printed by .ci/run: 252 CPU-minutes in the last whole signoff run (iq 171), down from 291 but still over 200 (ci-cpu in signoff/pending)
+     - Range at the corners only, div4's first stage as I's load in the iq deck, the trim stopped by decision count, the loop in the two-run form. Each saving compared against the full bench (I/Q trim design failures). The later savings of L3, L6 and L14 follow below
+     - summed CPU printed by .ci/run (README's results)
    * - F16
      - ngspice run two ways, mixer load written three times
      - minor
@@ -289,7 +289,7 @@ slow and fast unless stated.
      - Pending rows hid regressions at typ
      - moderate
      - Own rows at typ for swing and skew, and a phase-drift row
-     - rows skew_low_typ, skew_high_typ, swing_typ, phase_drift
+     - rows skew_low_typ, skew_high_typ, phase_drift; the swing row runs at every corner now
    * - F19
      - Block benches ran by hand at typ only
      - moderate
@@ -299,7 +299,7 @@ slow and fast unless stated.
      - qdiv tails near 0.15 V at slow and cold
      - serious
      - Tails at 0.68 V or more at the crossing (0.76 V at slow)
-     - qdiv bench row qdiv_tail_vce; the crossing run by hand
+     - qdiv bench row qdiv_tail_vce at every corner and at slow and -40 C in CI
    * - P6
      - Drift and loss of lock fired on the same samples
      - moderate
@@ -470,3 +470,110 @@ and cold.
      - minor
      - Leave the four rows as they are and add each derived figure as a new row where it is tighter
      - the new rows
+
+Findings on the logic, model and corners
+----------------------------------------
+
+The plan's fourth review table (L1 to L18) was taken into the design as below.
+Figures are from the schematic, at typ, slow and fast unless stated, from the
+clean-clone CI run named in README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - L1
+     - The I/Q error was read on rising edges, so a duty difference read as phase. Sample 8 of 100c1ca's ten read +0.17 deg on rising edges, -2.51 on falling edges and -1.18 on the fundamental
+     - serious
+     - One function (waveform.iq_error) reads the fundamental of differential Q against differential I over whole periods of the held window, with rising, falling and midpoint skews beside it, for the iq and qdiv benches. The iq rows judge the worse of the two dither codes, both held on the pins. Duty is read in the held window
+     - known-answer tests in tests/test_waveform.py and tests/test_iq_bench.py; the re-read of 100c1ca's ten samples (I/Q trim design failures): worst 1.18 deg at sample 8, code 58, against 0.55 reported then
+   * - L2
+     - Detector offsets of -0.70 to +0.81 deg and about 6 mV (1 sigma) of comparator threshold under mismatch, against 0.15 deg each in the budget
+     - serious
+     - iqdet and comp sized for matching (I/Q detector and comparator design failures). Cancellation by correlated double sampling comes with the drawn divider
+     - own rows on the detector's offset and the comparator's threshold over ten samples at typ; the ten-sample trim
+   * - L3
+     - The iq bench took 120 CPU-minutes
+     - serious
+     - Trim at 20 steps a cycle after a recorded comparison with 30 (codes within 1 LSB, fundamental within 0.036 deg), nine approximation steps (32, 32, 16, 8, 4, 4, 2, 1, 1) and 12 decisions chosen from the integrator's model against the detector's settling, first decision at 5.08 ns, range over 16 I periods
+     - summed CPU of the iq bench in CI against 60 CPU-minutes (iq-cpu in signoff/pending while it is over)
+   * - L4
+     - No row saw an asymmetry of the drawn divider, which the trim hides
+     - serious
+     - Own row qdiv_skew_mid (fundamental, code 64, within 0.3 deg) at every corner and at slow and cold; sensitivities and matched groups for the layout in the divider notes; cascodes join the tail rows, with a local tail bias that gives the stack room at slow and cold
+     - qdiv bench rows at every corner and the crossing rows at slow and -40 C
+   * - L5
+     - The ten transistor cycles started -276, -329 and +214 ppm off
+     - serious
+     - They start from the settling run's end state on C1, C2 and C3, moved to the whole top's lock voltage, which a 14 ns held run of the loaded oscillator at the cycles' time step finds
+     - own row loop_start (start_ppm within 100) at every corner
+   * - L6
+     - The loop was closed at typ only in CI
+     - serious
+     - Loop bench in its own file (benches/loop.py), block measurements shared with the model bench in model/blocks.py, every corner in CI
+     - lock_corners, model_agreement, output_swing and the loop's own rows at typ, slow and fast in CI
+   * - L7
+     - Pushing of -26.1 MHz/V at slow and cold
+     - serious
+     - Split by hand runs: vbn followed vdda at 43 mV/V because the bias block's tail output left saturation at ss and -40 C, and the tail node rode on vdda under the divider's load. Bias outputs at a quarter of the current density (5 mV/V), 1 pF on the oscillator's tail, tails at 4 mA, base PMOS twice as wide, fixed tank capacitor recentred
+     - vco rows at slow and -40 C and at fast with 125 C and low supplies (pushing, pair V_CE, tail V_BC)
+   * - L8
+     - The varactor's gate-bias nodes carried no capacitor: -103 dBc/Hz at 1 MHz at slow by estimate and a 150 mV lag of the tuning curve
+     - serious
+     - 5 pF of cap_cmim on each tap. The gate noise's share at 1 MHz at slow is -109.0 dBc/Hz by estimate from .noise and the simulated gate sensitivity (oscillator noise notes), still above the plan's -112 for the whole oscillator; 20 pF a tap would give -118.5. The tuning curve now reaches 0.76 V at every corner
+     - .noise at slow by hand (estimate); model bench tuning curve; vco-gate-noise in signoff/pending
+   * - L9
+     - A stopped oscillator held lock, because the count window kept an old seen flag
+     - serious
+     - freq_counter takes a window's count only when seen rose after the window opened, through a synchroniser, and otherwise reads zero
+     - cocotb case stopped_fb (fb stopped at five places around the gate's close, lock dropped within two windows)
+   * - L10
+     - Gain and bandwidth judged at one lock point, and the logic bench's plant on the superseded varactor
+     - moderate
+     - Own rows on the bandwidth at both ends of the searched lock span and the worst peaking over it, with every pump code the calibration can set; the logic bench's plant takes the measured K(v)
+     - model rows span_bandwidth_low, span_bandwidth_high, span_peaking at every corner; cocotb case lock_span_ends
+   * - L11
+     - Relock was run from starting phases within 0.4 of a period, with constant pump currents
+     - moderate
+     - Starting phases from -0.99 to +0.99 of a period through the pump's measured I-V
+     - relock row at every corner
+   * - L12
+     - The model's calibration went on after a flat gain count
+     - moderate
+     - The model fails as the sequencer does and the bench exits non-zero on cal_fail
+     - tests/test_calibration.py
+   * - L13
+     - 15 of 20 mutants of the pin measurements survived
+     - serious
+     - Known-answer cases for each, and each mutant applied to a copy in the tests
+     - tests/test_waveform.py and tests/test_iq_bench.py (41 mutants killed, one listed as equivalent with its reason)
+   * - L14
+     - Block decks were counted by elapsed time
+     - moderate
+     - Each deck ends with a line that reads ngspice's own user and system time from /proc, and cpu.py refuses a log without it
+     - tests/test_cpu.py; CI's summed CPU
+   * - L15
+     - Thin-oxide device voltages were never reported, because the kit sets SWSOA = 0
+     - moderate
+     - Own peak-voltage rows for the varactor and its replica, the bank switches, the base PMOS, the pump switches and the thin-oxide devices of vpre; lpf's preset switches are now thick-oxide
+     - those rows at every corner; a planted over-voltage on a copy of the oscillator in tests/test_vco_bench.py
+   * - L16
+     - vpre's errors were not in the model, the vpre rows' limits were never derived, and the thin-oxide preset switches read 330 Ohm at slow and cold
+     - moderate
+     - The model bench measures vpre's levels at the corner and calibrates on them. The derivation (loop model notes) leaves no positive level or step allowance at typ and slow, so the rows stand. Thick-oxide preset switches gated from vdda, read 100 ns after release, with upward and downward cases (the preset-switch review above)
+     - preset_switch, preset_settle and preset_release rows at every corner and at the crossings; vpre rows (pending)
+   * - L17
+     - The ripple's pushing relaxation was a typed-in 15 ns
+     - minor
+     - Fitted at each corner from that corner's pushing runs, after the supply spike has swung through zero
+     - supply_ripple row at every corner; tests/test_ripple.py
+   * - L18
+     - Notes contradicted the runs, and two operating-point tests skipped without ngspice
+     - minor
+     - Notes rewritten from the CI run; the operating-point tests fail when ngspice or the kit is missing
+     - tests/test_bias_op.py and tests/test_top_op.py
