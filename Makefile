@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= typ
 CONFIG := signoff/mahiq.toml
-BENCHES := vco qdiv cp cp_offset pfd bias lpf vpre vmon tspc comp div4 obuf iqdet obuf_load
+BENCHES := vco qdiv cp cp_offset pfd bias lpf lpf_power vpre vmon tspc comp div4 obuf iqdet obuf_load
 
 .PHONY: deps lock model iq logic synth test benches signoff cpu plots clean
 
