@@ -101,6 +101,37 @@ meas tran ripple_min min output from=$&ripple_start to=$&third
 let ripple_mv = (ripple_max - ripple_min) * 1e3
 let ripple_deg = ripple_mv / 2 / gain_mv_per_deg
 
+* SKEW AT THE DETECTOR INPUTS
+* The phase of the fundamental of differential Q against differential I, less
+* 90 deg, over the four I periods before the first and the last decision. Under
+* mismatch the buffers add a skew of their own, which the detector rightly
+* reports, so its own offset is the output offset over the gain of the step it
+* saw, less the mean of the two.
+let omega = 2 * pi / 236.742e-12
+let i_diff = v(i_p) - v(i_n)
+let q_diff = v(q_p) - v(q_n)
+let i_cos = i_diff * cos(omega * time)
+let i_sin = i_diff * sin(omega * time)
+let q_cos = q_diff * cos(omega * time)
+let q_sin = q_diff * sin(omega * time)
+let window_end = first
+let window_start = first - 4 * 236.742e-12
+meas tran i_cos_before integ i_cos from=$&window_start to=$&window_end
+meas tran i_sin_before integ i_sin from=$&window_start to=$&window_end
+meas tran q_cos_before integ q_cos from=$&window_start to=$&window_end
+meas tran q_sin_before integ q_sin from=$&window_start to=$&window_end
+let window_end = third
+let window_start = third - 4 * 236.742e-12
+meas tran i_cos_after integ i_cos from=$&window_start to=$&window_end
+meas tran i_sin_after integ i_sin from=$&window_start to=$&window_end
+meas tran q_cos_after integ q_cos from=$&window_start to=$&window_end
+meas tran q_sin_after integ q_sin from=$&window_start to=$&window_end
+let skew_before = ph((q_cos_before + j(q_sin_before)) / (i_cos_before + j(i_sin_before))) * 180 / pi - 90
+let skew_after = ph((q_cos_after + j(q_sin_after)) / (i_cos_after + j(i_sin_after))) * 180 / pi - 90
+let input_skew_deg = (skew_before + skew_after) / 2
+let input_step_deg = skew_after - skew_before
+let detector_offset_deg = offset_mv / (average_after - average_before) / 1e3 * input_step_deg - input_skew_deg
+
 * LEVELS AND CURRENT
 meas tran i_avg avg i(vi_det) from=$&start to=$&third
 meas tran out_p_avg avg v(out_p) from=$&start to=$&third
@@ -113,6 +144,9 @@ echo "offset_deg = $&offset_deg"
 echo "step_residual_pct = $&step_residual_pct"
 echo "ripple_mv = $&ripple_mv"
 echo "ripple_deg = $&ripple_deg"
+echo "input_skew_deg = $&input_skew_deg"
+echo "input_step_deg = $&input_step_deg"
+echo "detector_offset_deg = $&detector_offset_deg"
 echo "out_cm_v = $&out_cm"
 echo "iqdet_ma = $&iqdet_ma"
 rusage everything
