@@ -1,16 +1,19 @@
-.subckt comp in_p in_n clk d vdd vss pair_w=16u pair_l=1u pair_ng=4
+.subckt comp in_p in_n clk d vdd vss pair_w=32u pair_l=1u pair_ng=8
 
 * INPUT PAIR
-* Pelgrom estimate at the default size: sqrt(2) * 3.9 mV um / sqrt(16 um * 1 um) = 1.4 mV for the pair
+* Pelgrom estimate at the default size: sqrt(2) * 3.9 mV um / sqrt(32 um * 1 um) = 1.0 mV for the pair
 xm1 fall_p in_p tail vss sg13_lv_nmos w={pair_w} l={pair_l} ng={pair_ng}   $ long channel for matching, see estimate above
 xm2 fall_n in_n tail vss sg13_lv_nmos w={pair_w} l={pair_l} ng={pair_ng}
-xm0 tail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+* The tail is starved on purpose. The pair then runs at a lower overdrive and
+* builds more gain on fall_p and fall_n before the latch pairs turn on, which
+* divides their offset. It costs delay, up to 1.9 ns from clk to d at slow.
+xm0 tail clk vss vss sg13_lv_nmos w=2u l=0.5u
 
 * REGENERATION
-xm3 latch_p latch_n fall_p vss sg13_lv_nmos w=2u l=0.13u
-xm4 latch_n latch_p fall_n vss sg13_lv_nmos w=2u l=0.13u
-xm5 latch_p latch_n vdd vdd sg13_lv_pmos w=2u l=0.13u
-xm6 latch_n latch_p vdd vdd sg13_lv_pmos w=2u l=0.13u
+xm3 latch_p latch_n fall_p vss sg13_lv_nmos w=8u l=0.5u ng=2   $ 4 um2 a device for matching
+xm4 latch_n latch_p fall_n vss sg13_lv_nmos w=8u l=0.5u ng=2
+xm5 latch_p latch_n vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2      $ same size as the nmos, so neither side rules the regeneration
+xm6 latch_n latch_p vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 
 * PRECHARGE
 xm7 latch_p clk vdd vdd sg13_lv_pmos w=1u l=0.13u

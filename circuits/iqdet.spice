@@ -57,22 +57,28 @@ xqb_tail b_tail vbn b_emitter vss npn13G2 Nx=1
 xrb_tail b_emitter vss vss rppd w=1u l=3u
 
 * LOAD AND AVERAGING
-xr_load_p vdda sum_p vss rppd w=1u l=12u                $ 3.2 kOhm, sums near 1.77 V
-xr_load_n vdda sum_n vss rppd w=1u l=12u
+* The sums carry the whole DC drop of the loads, so 0.1 % between the loads is
+* already 0.8 mV, about 0.05 deg. The loads are wide and long for matching.
+xr_load_p vdda sum_p vss rppd w=4u l=48u                $ 3.1 kOhm, sums near 1.73 V
+xr_load_n vdda sum_n vss rppd w=4u l=48u
 xc_average sum_p sum_n cap_cmim w=11.5u l=11.5u         $ 0.2 pF across, 1.3 ns with the loads
 
 * OUTPUT FOLLOWERS
 * The comparator's input pair kicks its gates by up to 0.9 V at each clock
-* edge, so the outputs are driven by followers into 0.5 pF. A thick-oxide
-* follower is used because an npn13G2 follower on vdda would see 1.8 V V_CE.
-* The load is no larger because at ss and 125 C the follower pole then sets
-* the settling of a code step within the half clock period before a decision.
-xm_follow_p vdda sum_p out_p vss sg13_hv_nmos w=6u l=0.45u $ Vgs near 1.07 V, 0.7 V out
-xm_follow_n vdda sum_n out_n vss sg13_hv_nmos w=6u l=0.45u
-xq_sink_p out_p vbn sink_p vss npn13G2 Nx=1
-xr_sink_p sink_p vss vss rppd w=1u l=8.7u               $ 100 uA from vbn
-xq_sink_n out_n vbn sink_n vss npn13G2 Nx=1
-xr_sink_n sink_n vss vss rppd w=1u l=8.7u
+* edge, so the outputs are driven by followers. A thick-oxide follower is used
+* because an npn13G2 follower on vdda would see 1.8 V V_CE. The followers are
+* 48 um2 each for matching. They pass much more of the 8.448 GHz ripple of the
+* sums than the small ones did, so 500 Ohm and 0.5 pF filter it ahead of the
+* comparator. No DC flows in the filter resistors, so their mismatch adds no
+* offset.
+xm_follow_p vdda sum_p follow_p vss sg13_hv_nmos w=48u l=1u ng=4 $ 0.74 V out at typ
+xm_follow_n vdda sum_n follow_n vss sg13_hv_nmos w=48u l=1u ng=4
+xq_sink_p follow_p vbn sink_p vss npn13G2 Nx=1
+xr_sink_p sink_p vss vss rppd w=4u l=34.8u              $ 100 uA from vbn, wide for matching
+xq_sink_n follow_n vbn sink_n vss npn13G2 Nx=1
+xr_sink_n sink_n vss vss rppd w=4u l=34.8u
+xr_out_p follow_p out_p vss rppd w=2u l=3.6u            $ 500 Ohm
+xr_out_n follow_n out_n vss rppd w=2u l=3.6u
 xc_out_p out_p vss cap_cmim w=18.2u l=18.2u             $ 0.5 pF
 xc_out_n out_n vss cap_cmim w=18.2u l=18.2u
 

@@ -287,3 +287,62 @@ vtune at release (loop-start in signoff/pending).
 Before the pump's charge into the filter and the filter's node loads were
 measured at the corner, the model disagreed with the settling run by 28.6 %
 and the drift read 2.72 ps over an 800 ns run (doc/failures/loop.rst).
+
+Detector and comparator benches
+-------------------------------
+
+The iqdet bench (``benches/iqdet.sp``) drives both output buffers with their
+pin loads from ideal I and Q sources, feeds the detector from the buffer side
+and loads it with the comparator, clocked in step with I. The skew steps
+from -5 to +5 deg at a falling edge of the comparator clock, as a code step
+does. The comp bench (``benches/comp.sp``) drives the comparator through
+5 kOhm and 1 pF a side at 0.7 V, and loads d with a logic input.
+
+Both run at every corner, and over ten mismatch samples at typ for their
+spread rows. Under mismatch each sample keeps its own buffers, so the
+detector's own offset is taken against the skew that actually reaches its
+inputs. The comparator's threshold is found by halving from +-25.6 mV in
+trials that each hold one input for two decisions, and the decisions are
+then tested about that threshold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Meaning
+   * - gain_mv_per_deg
+     - mV/deg
+     - output change over the 10 deg step, from the last nanosecond before the first and the last decision
+   * - offset_deg
+     - deg
+     - mean of those two outputs over the gain
+   * - input_skew_deg, input_step_deg
+     - deg
+     - mean and difference of the fundamental's skew at the detector inputs over the same two windows
+   * - detector_offset_deg
+     - deg
+     - output offset over the gain of the step the inputs saw, less input_skew_deg
+   * - step_residual_pct
+     - %
+     - share of the step left 20 ps before the decision after the step
+   * - ripple_mv, ripple_deg
+     - mV, deg
+     - peak-to-peak 8.448 GHz ripple before the last decision, and half of it over the gain
+   * - out_cm_v, iqdet_ma
+     - V, mA
+     - output common mode and current from vdda
+   * - threshold_mv
+     - mV
+     - comparator input threshold, to 0.05 mV
+   * - decision_*, decision_changes_*
+     -
+     - last decision and changes among the last three, 1 and 10 mV either side of the threshold
+   * - clk_to_d_ps_*, input_kick_mv_pp_*, idd_ua_*
+     - ps, mV, uA
+     - delay from the clock to d when d changes, kick at in_p, current from vdd
+
+The figures at each corner and over the samples are in I/Q detector design
+failures (Offset under mismatch) and Comparator design failures (Threshold
+spread under mismatch). The iqdet bench costs about 40 CPU-seconds a run
+and the comp bench 4 to 7.

@@ -61,6 +61,7 @@ c2c out, tspc out, fb       1.2 V CMOS
 ref_clk, up, dn, clk        1.2 V CMOS
 vtune                       0.40 to 0.75 V window, lock point near 0.575 V
 pin_p, pin_n                AC-coupled, biased near 1.0 V from vdd inside obuf
+iqdet out_p, out_n          common mode 0.62 V (slow) to 0.88 V (fast), about 14 mV/deg
 =========================== ============================================================
 
 Each receiving block shifts the level of its own inputs where its stack needs it.
