@@ -286,3 +286,8 @@ it at its peak. The spread is still about twice the budget, and most of it
 comes from the npn13G2 quads and tails. Correlated double sampling, as
 planned for the stretch row, should take it out, because the quads' offsets
 do not change sign when the lower pair's inputs are swapped.
+
+With the resized detector and comparator, the iq bench at typ without
+mismatch trimmed the planted 3.09 deg to 0.10 deg in 14 decisions (code 46),
+and the range ran -13.20 to +12.73 deg (signoff sim, schematic, typ, 485
+CPU-seconds). The ten mismatch samples were not trimmed again.
