@@ -1,8 +1,8 @@
-Model and loop benches
-======================
+Benches
+=======
 
-The signoff bench ``model`` is the command bench ``model/characterise.py``, and
-``loop`` is ``benches/loop.py``. Both measure the blocks at the corner through
+The model and loop benches come first. The signoff bench ``model`` is the
+command bench ``model/characterise.py``, and ``loop`` is ``benches/loop.py``. Both measure the blocks at the corner through
 the header and netlist that signoff gives, with the block measurements of
 ``model/blocks.py``, so every block figure belongs to that corner's schematic
 (or to the extracted cell, once a block is drawn). Each bench runs its own
