@@ -2,6 +2,7 @@ vpre preset levels over temperature and supply
 .include ../circuits/vpre.spice
 .include ../circuits/lpf.spice
 .include ../circuits/bias.spice
+.include ../circuits/cp.spice
 .option warn=1 method=trap
 
 * SUPPLIES
@@ -10,7 +11,6 @@ vsupa vdda 0 {vdda}
 
 * BIAS
 xbias vbn iref vdda vdd 0 bias
-xpump iref iref 0 0 sg13_lv_nmos w=32u l=2u ng=4
 
 * SELECT
 * The code is 0 (0.575 V) until 1.5 us and then counts up every 0.5 us, through every
@@ -28,8 +28,13 @@ xdut sel0 sel1 sel2 sel3 vbn vpre vdd 0 vpre
 
 * FILTER
 * The filter is the load that vpre sees in the top, with its preset switches off.
+* The idle pump holds the filter's input and takes iref as in the top. With both
+* thick-oxide switches off the filter's nodes have no other DC path, and without
+* the pump the operating point fails at fast.
 vpreset preset 0 0
 xlpf in vtune preset vpre vdd vdda 0 lpf
+vidle idle 0 0
+xcp idle idle in idle idle idle idle idle iref vdd 0 cp
 
 .control
 set num_threads=1

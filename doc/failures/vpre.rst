@@ -175,3 +175,13 @@ A fourth attempt on the supply term, holding the npn's collector at a fixed
 voltage, was not made. vpre has no node that sits well above vbn and does not
 follow vdd, and a cascode biased from vbn would leave xq_ref with almost no
 collector-emitter voltage, so the attempt needs a new reference port.
+
+Filter nodes without a DC path in the vpre bench
+------------------------------------------------
+
+With both thick-oxide switches off, the filter that loads vpre in its bench had
+no DC path on C1 and C2, and the CI run of the merged circuits (commit 2af8597)
+found no operating point at fast, so the vpre rows gave no value there. The
+bench now holds the filter's input with the idle pump, which also takes iref,
+as in the top. At fast the operating point is found and the levels read 11.0 mV
+and 1.59 % worst (signoff sim, schematic), as before the switch change.
