@@ -219,10 +219,12 @@ of three parts, which bounds the movement from above:
 - Pushing. Two runs of the loaded oscillator start at vdda - 25 mV and
   vdda + 25 mV and swap to the other supply after 3 ns. The settled pushing
   comes from the two starts. After the swap the difference of the two runs,
-  read in 0.5 ns windows over 12 ns, gives the pushing above the settled
+  read in 0.5 ns windows over 20 ns, gives the pushing above the settled
   figure, and the start-up drift that both runs share drops out of it. That
-  excess rises for 2 to 6 ns and then relaxes. An exponential is fitted to
-  the windows from the excess's peak on, which gives the corner's time
+  excess starts with a spike that can swing through zero within about 6 ns,
+  and a slower part from the varactor's decoupled gate bias then peaks and
+  relaxes. An exponential is fitted to the windows from that part's peak on
+  (after the last window of the other sign), which gives the corner's time
   constant (``push_relax_ns``), and its amplitude at the swap is chosen so
   that its area equals the area of the windows plus the fitted tail
   (``push_fast_mhz_per_v`` is the settled figure plus that amplitude).
@@ -237,13 +239,14 @@ of three parts, which bounds the movement from above:
 The area is what moves the edges, because the excess dies out within a few
 tens of nanoseconds, well inside the ripple's 500 ns half period. Placing it
 all at the swap, where the loop has had no time to act, overstates the
-movement a little. We checked the read span on two runs of 25 ns by hand at
-each corner, at the model bench's code and lock voltage (schematic). The area
-read over 12 ns with its fitted tail came out 12 %, 18 % and 5 % above the
-area read over 20 ns at typ, slow and fast, because the relaxation speeds up
-as it goes (time constants 13.5, 15.8 and 9.8 ns over 12 ns against 11.4,
-12.6 and 9.2 ns over 20 ns). The pushing part therefore errs high. Reading
-12 ns rather than 20 saves about a minute of CPU a corner.
+movement a little. With the gate-bias taps decoupled (5 pF each), the slow part
+peaks about 14 ns after the swap at slow, so a 12 ns read left one window past
+the peak and the bench stopped there (CI run of commit 2af8597). Runs of 60 ns
+by hand at the model bench's code and lock voltage at each corner (schematic)
+show the fit over 20 ns within 2 % of the 60 ns area at typ (26.4 against
+26.0 ns), 21 % long at slow (42 against 34 ns) and 21 % short at fast (7.5
+against 9.7 ns). The read is 20 ns, about a minute of CPU a corner more than
+12 ns.
 
 .. list-table:: Supply ripple (model bench, schematic)
    :header-rows: 1

@@ -33,7 +33,7 @@ PUSH_START = 1.5e-9
 PUSH_MEASURE = 1.5e-9
 PUSH_EDGE = 0.2e-9
 PUSH_WINDOW = 0.5e-9                            # read windows after the swap
-PUSH_FOLLOW = 12e-9                             # read after the swap
+PUSH_FOLLOW = 20e-9                             # read after the swap, past the slow peak at slow
 RELAX_RANGE = (1e-9, 300e-9)
 
 
