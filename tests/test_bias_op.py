@@ -1,41 +1,7 @@
-import os
-import shutil
-from pathlib import Path
 
 import pytest
 
 from model import spice
-
-KIT_INIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-
-
-def require_kit():
-    """These tests are the only check that the decks find their operating point without hints,
-    so a missing simulator or kit fails them instead of skipping them."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    root = os.environ.get("PDK_ROOT")
-    if not root or not (Path(root) / KIT_INIT).is_file():
-        pytest.fail(f"the IHP SG13G2 kit is not under PDK_ROOT ({root or 'unset'})")
-
-
-@pytest.fixture
-def kit():
-    require_kit()
-
-
-def test_a_missing_simulator_or_kit_fails(monkeypatch, tmp_path):
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(pytest.fail.Exception, match="ngspice"):
-        require_kit()
-    monkeypatch.undo()
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(pytest.fail.Exception, match="kit"):
-        require_kit()
-    monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(pytest.fail.Exception, match="unset"):
-        require_kit()
-
 
 # DECKS WITHOUT HINTS
 # The pump-current deck at fast and the bias block alone at fast stopped at a fold of

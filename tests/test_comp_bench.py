@@ -1,8 +1,9 @@
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import decks
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "comp.sp"
 
@@ -37,27 +38,12 @@ rd {output} 0 1meg
 """
 
 
-def control_section(bench=BENCH):
-    match = re.search(r"^\.control\n.*?^\.endc\n", bench.read_text(), re.M | re.S)
-    if match is None:
-        raise ValueError(f"{bench} has no .control section")
-    return match.group(0)
-
 
 def figures(tmp_path, threshold_mv, polarity=1, output="d"):
     path = tmp_path / "known.sp"
     netlist = STAND_IN.format(threshold=threshold_mv * 1e-3, polarity=polarity, output=output)
-    path.write_text(netlist + control_section() + ".end\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path,
-                            timeout=300)
-    log = result.stdout + result.stderr
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.M):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            pass
-    return log, found
+    path.write_text(netlist + decks.control_section(BENCH) + ".end\n")
+    return decks.run_deck(path)
 
 
 @pytest.mark.parametrize("threshold_mv", [2.7, -7.3])
@@ -97,4 +83,4 @@ def test_bench_without_control_section_fails(tmp_path):
     broken = tmp_path / "comp.sp"
     broken.write_text(BENCH.read_text().replace(".control", "* control"))
     with pytest.raises(ValueError):
-        control_section(broken)
+        decks.control_section(broken)

@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -7,7 +6,7 @@ import pytest
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "cp.sp"
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+needs_ngspice = pytest.mark.usefixtures("ngspice")
 
 # STAND-IN PUMP
 # The bench's own sources stay. The pump is two ideal currents into vout and sources on

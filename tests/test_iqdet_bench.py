@@ -1,8 +1,9 @@
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import decks
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "iqdet.sp"
 
@@ -33,26 +34,11 @@ bout_n out_n 0 v = 0.7 - (v(level) + ripple * sin(4 * pi * time / period)) / 2
 CASE = dict(gain=14e-3, null=-0.12, skew=0.3, residual=0.03, ripple=1e-3, current=0.8e-3)
 
 
-def control_section(bench=BENCH):
-    match = re.search(r"^\.control\n.*?^\.endc\n", bench.read_text(), re.M | re.S)
-    if match is None:
-        raise ValueError(f"{bench} has no .control section")
-    return match.group(0)
-
 
 def figures(tmp_path, i_p="i_p", **changes):
     path = tmp_path / "known.sp"
-    path.write_text(STAND_IN.format(i_p=i_p, **dict(CASE, **changes)) + control_section() + ".end\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path,
-                            timeout=300)
-    log = result.stdout + result.stderr
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.M):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            pass
-    return log, found
+    path.write_text(STAND_IN.format(i_p=i_p, **dict(CASE, **changes)) + decks.control_section(BENCH) + ".end\n")
+    return decks.run_deck(path)
 
 
 @pytest.mark.parametrize("skew, null", [(0.3, -0.12), (-0.6, 0.25)])
@@ -89,4 +75,4 @@ def test_bench_without_control_section_fails(tmp_path):
     broken = tmp_path / "iqdet.sp"
     broken.write_text(BENCH.read_text().replace(".control", "* control"))
     with pytest.raises(ValueError):
-        control_section(broken)
+        decks.control_section(broken)

@@ -1,20 +1,14 @@
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import decks
+
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+needs_ngspice = pytest.mark.usefixtures("ngspice")
 
-
-def control_section(bench):
-    match = re.search(r"^\.control\n.*?^\.endc\n", bench.read_text(), re.M | re.S)
-    if match is None:
-        raise ValueError(f"{bench} has no .control section")
-    return match.group(0)
 
 
 def figures(tmp_path, stand_in, bench, drop=None):
@@ -22,16 +16,8 @@ def figures(tmp_path, stand_in, bench, drop=None):
     if drop:
         text = re.sub(rf"(?m)^{drop} .*\n", "", text)
     path = tmp_path / bench.name
-    path.write_text(text + control_section(bench) + ".end\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
-    log = result.stdout + result.stderr
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.M):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            pass
-    return log, found
+    path.write_text(text + decks.control_section(bench) + ".end\n")
+    return decks.run_deck(path)
 
 
 # PRESET AND RELEASE
@@ -144,4 +130,4 @@ def test_a_bench_without_control_section_fails(tmp_path):
     broken = tmp_path / "lpf.sp"
     broken.write_text((BENCHES / "lpf.sp").read_text().replace(".control", "* control"))
     with pytest.raises(ValueError):
-        control_section(broken)
+        decks.control_section(broken)

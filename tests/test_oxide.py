@@ -1,6 +1,5 @@
 import importlib.util
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -15,7 +14,7 @@ oxide = importlib.util.module_from_spec(SPEC)
 sys.dont_write_bytecode = True  # benches/ is no package
 SPEC.loader.exec_module(oxide)
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+needs_ngspice = pytest.mark.usefixtures("ngspice")
 
 # STAND-IN CELLS
 # cell holds two thin-oxide devices, a thick-oxide one that must not count, and a nested

@@ -1,9 +1,9 @@
 import re
-import shutil
 from types import SimpleNamespace
 
 import pytest
 
+import decks
 from model import spice
 from model.spice import SpiceError
 
@@ -48,7 +48,7 @@ def test_a_plain_line_is_no_error(line):
 
 
 # RUNS
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+needs_ngspice = pytest.mark.usefixtures("ngspice")
 
 
 @needs_ngspice
@@ -93,3 +93,24 @@ def test_setting_needs_the_signoff_environment(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_NETLIST")
     with pytest.raises(SpiceError):
         spice.Setting()
+
+
+# TESTS THAT NEED THE SIMULATOR
+def test_a_missing_simulator_or_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match="ngspice"):
+        decks.require_kit()
+    monkeypatch.undo()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match="kit"):
+        decks.require_kit()
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(pytest.fail.Exception, match="unset"):
+        decks.require_kit()
+
+
+def test_a_deck_without_a_control_section_fails(tmp_path):
+    broken = tmp_path / "broken.sp"
+    broken.write_text("title\n.end\n")
+    with pytest.raises(ValueError):
+        decks.control_section(broken)

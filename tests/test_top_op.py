@@ -1,7 +1,5 @@
 import importlib.util
-import os
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -13,37 +11,6 @@ SPEC = importlib.util.spec_from_file_location("loop_bench", Path(__file__).resol
 loop_bench = importlib.util.module_from_spec(SPEC)
 sys.dont_write_bytecode = True  # benches/ is no package
 SPEC.loader.exec_module(loop_bench)
-
-KIT_INIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-
-
-def require_kit():
-    """These tests are the only check that the decks find their operating point without hints,
-    so a missing simulator or kit fails them instead of skipping them."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    root = os.environ.get("PDK_ROOT")
-    if not root or not (Path(root) / KIT_INIT).is_file():
-        pytest.fail(f"the IHP SG13G2 kit is not under PDK_ROOT ({root or 'unset'})")
-
-
-@pytest.fixture
-def kit():
-    require_kit()
-
-
-def test_a_missing_simulator_or_kit_fails(monkeypatch, tmp_path):
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(pytest.fail.Exception, match="ngspice"):
-        require_kit()
-    monkeypatch.undo()
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(pytest.fail.Exception, match="kit"):
-        require_kit()
-    monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(pytest.fail.Exception, match="unset"):
-        require_kit()
-
 
 # The first Newton steps from zero bias print NaN warnings in every top deck, also in
 # those that converge, so a NaN counts only in the printed values.

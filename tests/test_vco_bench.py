@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+import decks
+
 from model import spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -84,31 +86,14 @@ CASES = {
 }
 
 
-def control_section(bench=BENCH):
-    """The deck's .control section, with $ROOT as signoff writes it."""
-    match = re.search(r"^\.control\n.*?^\.endc\n", bench.read_text(), re.M | re.S)
-    if match is None:
-        raise ValueError(f"{bench} has no .control section")
-    return match.group(0).replace("$ROOT", str(ROOT))
-
-
 def deck(case, tmp_path):
     path = tmp_path / "known.sp"
-    path.write_text(STAND_IN.format(**case) + ".tran 2.37p 3.65n 0 2.37p\n" + control_section() + ".end\n")
+    path.write_text(STAND_IN.format(**case) + ".tran 2.37p 3.65n 0 2.37p\n" + decks.control_section(BENCH) + ".end\n")
     return path
 
 
 def figures(path):
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=path.parent,
-                            timeout=300)
-    log = result.stdout + result.stderr
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.M):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            pass
-    return log, found
+    return decks.run_deck(path)
 
 
 def expected(case):
@@ -211,4 +196,4 @@ def test_bench_without_control_section_fails(tmp_path):
     broken = tmp_path / "vco.sp"
     broken.write_text(BENCH.read_text().replace(".control", "* control"))
     with pytest.raises(ValueError):
-        control_section(broken)
+        decks.control_section(broken)

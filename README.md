@@ -109,7 +109,7 @@ ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog and
 Python 3.11. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
 off.
 
-Lock the loop at the typical corner, in the two-run form (about 24 minutes of CPU):
+Lock the loop at the typical corner, in the two-run form (about 20 minutes of CPU):
 
     make lock
 
@@ -131,9 +131,9 @@ find_libpython, pinned in requirements.txt).
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the analog top `mahiq_top.spice` |
-| benches/ | one ngspice bench a block, run by signoff at every corner, the iq command bench, the CPU figure of a deck (`cpu.py`), behavioural stand-ins for runs by hand |
-| model/ | the command bench `characterise.py`, the sampled loop model `loop.py`, the spur and ripple estimates, waveform measurements, the ngspice runner |
+| benches/ | one ngspice bench a block, run by signoff at every corner, the loop and iq command benches, the qdiv bench's post script, the thin-oxide peaks of the preset decks (`oxide.py`), the CPU figure of a deck (`cpu.py`), behavioural stand-ins for runs by hand |
+| model/ | the model's command bench `characterise.py`, the block measurements that the model and loop benches share (`blocks.py`), the sampled loop model `loop.py`, the spur and ripple estimates, waveform measurements, the ngspice runner |
 | rtl/ | the control logic (`mahiq_logic` and one module a file), the I/Q integrator and its co-simulation wrapper |
 | signoff/ | the configuration, its fragments in `parts/`, the locked limits and the open items |
-| doc/ | block interfaces, the loop benches, the design review, design failures and plots |
+| doc/ | block interfaces, the benches, the loop model, the divider's layout groups, the varactor's gate noise, the design review, design failures and plots |
 | tests/ | tests of the measurements, the model and the benches' glue, the logic's cocotb bench and reset test (`logic/`), planted faults (`faults/`) |
