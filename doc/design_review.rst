@@ -406,6 +406,11 @@ T5 and T6 stand as written: the chop rate belongs to the offset cancellation,
 and iqdet prints its ripple at the comparator input (1.26, 0.76 and 2.04 mV,
 0.043°, 0.026° and 0.070°).
 
+Since then the integrator's approximation has become nine steps (32, 32, 16, 8,
+4, 4, 2, 1, 1) in a 12-decision run, chosen from its model against the
+detector's measured settling (L3 in the last table).
+
+
 Review of the preset-switch change
 ----------------------------------
 

@@ -120,17 +120,20 @@ is high and the host's trim override is off, and holds its code otherwise.
 After reset it approximates from mid code 64, one step a decision in the
 direction of the decision:
 
-========= === === === === === === === ===
-Decision  1   2   3   4   5   6   7   8
-========= === === === === === === === ===
-Step, LSB 32  32  16  16  8   4   2   1
-========= === === === === === === === ===
+========= === === === === === === === === ===
+Decision  1   2   3   4   5   6   7   8   9
+========= === === === === === === === === ===
+Step, LSB 32  32  16  8   4   4   2   1   1
+========= === === === === === === === === ===
 
-The steps of 32 and 16 are taken twice, so the second of each can undo a
-decision made before the detector had settled from a large step. The codes
-saturate at 0 and 127. The last step sets a done flag, which only a reset
-clears. The integrator then tracks, one LSB for every two decisions of one
-sign, which leaves a limit cycle of 1 LSB around the target.
+The steps of 32, 4 and 1 are taken twice, so the second of each can undo a
+decision made before the detector had settled from a larger step, and every
+target from 0.3 to 126.7 LSB ends within 1 LSB with -10 to +15 % of a step
+left at the next decision (the integrator's model against the detector's settling,
+I/Q trim loop design failures). The codes saturate at 0 and 127. The last step
+sets a done flag, which only a reset clears. The integrator then tracks, one LSB
+for every two decisions of one sign, which leaves a limit cycle of 1 LSB around
+the target.
 
 An enable that falls before the approximation has finished restarts it from
 code 64 at the next enable, because the code it left can be far from the
