@@ -476,6 +476,17 @@ and cold.
      - Leave the four rows as they are and add each derived figure as a new row where it is tighter
      - the new rows
 
+The change was built with the review's fixes. The C2 switch is a 120 um by
+0.45 um thick-oxide NMOS and the C1 switch 10 um, both driven through an
+hv-only level shifter whose output sits at vss while vdd is absent, with
+dummies of 0.7 of each switch on an inverted gate. In the CI run of commit
+2af8597 (schematic) the C2 switch reads 23.2, 42.1 and 14.5 Ohm at typ, slow
+and fast and 23.2 Ohm at slow and cold, C2 lies within 0.03 mV of the level
+100 ns into a preset, and release leaves C2 within 0.28 mV. The hold stays 8
+ctrl_clk cycles, the sequencer enables the pump one cycle after release, and a
+power-up bench (lpf_power) covers both rail orders. The model's derivation left
+no preset-row limit tighter than today's, so no row was added under R-P7.
+
 Findings on the logic, model and corners
 ----------------------------------------
 
