@@ -487,6 +487,76 @@ ctrl_clk cycles, the sequencer enables the pump one cycle after release, and a
 power-up bench (lpf_power) covers both rail orders. The model's derivation left
 no preset-row limit tighter than today's, so no row was added under R-P7.
 
+Review of the offset-cancellation change
+----------------------------------------
+
+The change cancels the detector's and the comparator's offsets by correlated
+double sampling. A new logic output chop is high for the first quarter of each
+ctrl_clk period after its falling edge (3.79 ns). While it is high each of
+iqdet's multipliers takes its lower pair crossed, so the product term changes
+sign while the offsets after the lower pairs keep theirs, and comp stores its
+new preamp's output on series capacitors whose latch-side plates are held. For
+the rest of the clk-low half period the latch inputs move by the preamp's gain
+times the difference of the two phases, and the latch decides at clk's rising
+edge as before. The integrator still updates on the falling edge, so both
+phases of a decision see one code. One reviewer who had no part in the change
+read only the specification and the change, worked the cases by arithmetic and
+by a small behavioural model of the trim (one pole a phase, the gear-shift and
+tracking rules), and ran single kit devices in ngspice. No iqdet or comp circuit
+was simulated in the review.
+
+We found the cancellation exact in the linear case whatever the settling, the
+sign kept through a saturating preamp, d ready 1.9 ns after the rising edge
+against 7.58 ns to the update, an NMOS preamp input pair with 0.19 V left for
+its tail at slow and cold, every thin-oxide device under 1.26 V, and about
+280 CPU-s a trim against 250 today (estimate). With the present averager the
+trim's endpoint moves by at most 0.1 LSB (behavioural model, slow).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - C1
+     - With the present averager a phase leaves 16 % at slow (one pole of 2.08 ns fitted to iqdet_step_settling), so the settling row read across phases B and A fails its 5 %: the memory of the previous code is 6.8 % of a step at slow, and the whole residue 23 %
+     - moderate
+     - The row reads the memory part (a step onto the endpoint). Averaging sized for at most 11 % a phase at slow (1.74 ns), the 500 Ohm and 0.5 pF stage shrunk first since the preamp now shields it from the latch, and the 8.448 GHz ripple checked again
+     - iqdet_step_settling at every corner
+   * - C2
+     - The swap's glitch has opposite signs at the two boundaries, so the two residues add in the difference. About 2.8 fC from the emitter nodes gives up to 0.085 deg at slow and 0.045 at typ, and a hold that opens 100 ps after the A swap arrives adds about 0.08 deg (estimates)
+     - moderate
+     - Steering edge spread over about 1 ns, a keep-alive current of about 5 % in the off pair, chop delayed inside iqdet so the hold opens before the swap reaches comp, and the residue at a fixed code measured at slow as its own figure
+     - iqdet offset row without mismatch at every corner
+   * - C3
+     - The hold switch's type is open, and an NMOS cannot reset a plate near 0.74 V at vdd 1.14 V: 1u/0.13u reads 119 MOhm at ss and -40 C, a transmission gate 68 kOhm at 0.6 V, leaving 69 % of the last decision on the plate. In the behavioural model 69 % left misses by up to 4.4 LSB (0.41 deg) and an NMOS hold by 12.6 LSB
+     - serious
+     - A PMOS hold with its reference near the latch's input common mode (4u/0.13u resets 150 fF from 0.80 V to within 4.5 mV in 1 ns at ss and -40 C), at most 10 % left at slow and cold
+     - comp bench case of two back-to-back decisions with opposite inputs
+   * - C4
+     - The hold's charge injection and the latch's kickback land on the floating plates after the B sample, so their mismatch is divided by the preamp's gain, not removed: about 15 mV of injection on 150 fF at 10 % mismatch, up to 0.07 deg at a gain of 2
+     - minor
+     - Preamp gain at least 4, storage capacitors at least twice the latch's input, a switch between the two plates opened after the reference switches
+     - comp_threshold_spread over ten samples
+   * - C5
+     - The lower pair's drive DC times the quads' duty DC changes sign with the crossing and stays in full: 0.036 to 0.057 deg at 51 % duty on I and Q
+     - minor
+     - Carried in the I/Q budget as uncancelled, sized from the divider's duty
+     - the ten-sample row
+   * - C6
+     - With chop running comp has no DC threshold, so the threshold row cannot be read by a DC ramp
+     - minor
+     - Drive an input that changes sign with chop on a common offset, and a known-answer case in which 20 mV of DC difference in both phases leaves the threshold in place
+     - comp bench
+   * - C7
+     - chop registered on the state 00 would rise in state 01, and XSPICE bridges default to 1 ns delays, which can move phase A by up to 1 ns (16 % to 26 % left at slow)
+     - minor
+     - chop registered so that it rises on the reference edge where ctrl_clk falls, checked in the logic bench, and its bridge given ctrl_clk's delay and edges
+     - logic bench case; iq bench deck
+
 Findings on the logic, model and corners
 ----------------------------------------
 
