@@ -653,10 +653,10 @@ form, and CI runs it at typ, slow and fast. The two runs, and how the ten
 cycles start in lock from the settling run's end state, are described in the
 notes on the model and loop benches (Loop bench).
 
-The figures below are from ``signoff sim`` runs of the ``loop`` bench on the
-schematics, one a corner, on the working tree of 2026-12-21.
+The figures below are from the clean-clone CI run of commit dd53d6c, a whole
+``signoff run`` on the schematics with the loop bench at each corner.
 
-.. list-table:: Loop bench, two-run form (schematic, ``signoff sim``)
+.. list-table:: Loop bench, two-run form (schematic, CI run of dd53d6c)
    :header-rows: 1
 
    * - Figure
@@ -667,58 +667,58 @@ schematics, one a corner, on the working tree of 2026-12-21.
      - Limit
    * - lock_v (code)
      - search and tuning curve
-     - 0.587 (28)
-     - 0.645 (10)
-     - 0.556 (51)
-     -
+     - 0.628 (28)
+     - 0.627 (12)
+     - 0.569 (48)
+     - 
    * - lock_ppm
      - settling
-     - 7.46
-     - 6.18
-     - 6.92
+     - 7.23
+     - 5.88
+     - 9.18
      - at most 100
    * - phase_drift_ps
      - settling
-     - 1.50
-     - 1.28
-     - 1.32
+     - 1.30
+     - 1.26
+     - 1.94
      - at most 2
    * - step_error_pct
      - settling against the model
-     - 15.3
-     - 11.0
-     - 13.0
+     - 16.1
+     - 13.1
+     - 13.8
      - at most 20
    * - static_phase_ps, vtune_peak_v
      - settling
-     - -16.9, 0.672
-     - -18.9, 0.735
-     - -9.0, 0.637
-     -
+     - -25.9, 0.708
+     - -21.9, 0.704
+     - -10.5, 0.650
+     - 
    * - top_held_v, top_held_ppm
      - held oscillator
-     - 0.629, +29
-     - 0.703, +322
-     - 0.597, +20
-     -
+     - 0.666, +53
+     - 0.668, +49
+     - 0.608, +11
+     - 
    * - top_lock_v, top_start_v
      - ten cycles
-     - 0.627, 0.627
-     - 0.686, 0.685
-     - 0.596, 0.596
-     -
+     - 0.663, 0.663
+     - 0.665, 0.665
+     - 0.607, 0.607
+     - 
    * - start_ppm
      - ten cycles
-     - +14.7
-     - +59.2
-     - +36.4
+     - +34.7
+     - +13.5
+     - +28.5
      - -100 to 100
    * - enable_offset_mv, probe_error_ps
      - ten cycles
-     - +1.35, 29.6
-     - +1.56, 29.2
-     - +1.15, 29.2
-     -
+     - +1.16, 29.4
+     - +1.18, 29.4
+     - +1.09, 29.2
+     - 
    * - count_error
      - ten cycles
      - 0
@@ -727,32 +727,34 @@ schematics, one a corner, on the working tree of 2026-12-21.
      - exactly 0
    * - correction_sign (correction_fc)
      - ten cycles
-     - +1 (284 fC)
-     - +1 (300 fC)
-     - +1 (250 fC)
+     - +1 (276 fC)
+     - +1 (271 fC)
+     - +1 (252 fC)
      - at least 1
    * - swing_vpp, V
      - ten cycles
-     - 1.685
-     - 1.612
-     - 1.695
+     - 1.673
+     - 1.560
+     - 1.697
      - at least 1.2
    * - power_mw
      - ten cycles
-     - 62.6
+     - 62.8
      - 54.4
-     - 73.4
+     - 73.8
      - at most 98 (typ)
 
-The start is not exactly in lock. C2 ends the settling run 1.5 to 3.5 mV
-above the mean of C1 and C3, because the slow settling through R2 and C2 has
-not died out at 1 us. C1 and C3 follow C2 while the pump is off, and vtune
-stands 1.2 to 1.6 mV above ``top_lock_v`` at the first counted edge
-(``enable_offset_mv``). At slow the held run finds the top 322 ppm fast at the
-voltage that the curve's end tangent gives, which is why the bench measures
-the top's lock voltage and does not take it from the curve alone.
+The start is not exactly in lock. C2 ends the settling run a few mV above the
+mean of C1 and C3, because the slow settling through R2 and C2 has not died
+out at 1 us. C1 and C3 follow C2 while the pump is off, and vtune stands 1.1 to
+1.2 mV above ``top_lock_v`` at the first counted edge (``enable_offset_mv``).
+The held run, at the voltage that the tuning curve gives for the ten cycles'
+time step, finds the whole top 11 to 53 ppm fast, and the secant through it
+puts the top's lock voltage 35 to 39 mV above the settling run's. That is why
+the bench measures the top's lock voltage and does not take it from the
+tuning curve alone.
 
-.. list-table:: Loop bench CPU (CPU-seconds, ``signoff sim``, the runs above)
+.. list-table:: Loop bench CPU (CPU-seconds, CI run of dd53d6c)
    :header-rows: 1
 
    * - Part
@@ -760,31 +762,28 @@ the top's lock voltage and does not take it from the curve alone.
      - slow
      - fast
    * - characterisation (filter, search, tuning ramp, pump, node loads)
-     - 169
-     - 221
-     - 220
+     - 257
+     - 265
+     - 286
    * - settling run, 1 us, with the tuning port
-     - 446
-     - 401
-     - 423
+     - 442
+     - 473
+     - 464
    * - held oscillator run, 14 ns
-     - 42
+     - 58
      - 57
-     - 52
+     - 59
    * - ten cycles on the whole top, about 54 ns
-     - 546
-     - 514
-     - 631
+     - 584
+     - 576
+     - 722
    * - whole bench
-     - 1205
-     - 1196
-     - 1326
+     - 1343
+     - 1373
+     - 1534
 
-The three corners took 62.1 CPU-minutes with the machine's 8 cores loaded,
-against the 50 that the plan gives the loop bench. The ten cycles take about
-19000 time points, against 21600 for the start from a preset level, and the
-settling run about 44500. A typ run of an earlier cut of this form, without
-the held run, took 853 CPU-seconds in all (134, 313 and 404 for the three
-parts) while the machine was less loaded, so the figures move by a third with
-the load. What
+The three corners took 70.8 CPU-minutes in that run, which shared the machine
+with other simulations, against 57.3 in the quiet CI run of commit 2af8597 and
+the 50 that the plan gives the loop bench. The ten cycles take about 19000
+time points and the settling run about 44500. What
 was tried on the CPU is in the loop bench failure notes.
