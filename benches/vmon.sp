@@ -41,8 +41,8 @@ set num_threads=1
 * once. The comparator inputs lag vtune through vmon's isolation, whose time
 * constant runs from 1.5 us (fast, hot) to 4.5 us (slow, cold). Each level is held
 * until, for any time constant from 1 to 5 us, the inputs would have come nearer
-* to it than its distance from the nearest tap less 5 mV, and then for the four
-* decisions that are read.
+* to it than its distance from the nearest tap less 5 mV, and then for eight more
+* cycles, whose last four decisions are read.
 * Every vector that outlives an analysis is made before the first one, because
 * let writes a new vector into the plot of the last run.
 let levels = vector(7)

@@ -377,6 +377,29 @@ device.
 The figures at every corner are in Loop filter and preset design failures
 (Results) and Preset level design failures (Levels after the buffer change).
 
+vmon bench
+----------
+
+``benches/vmon.sp`` drives vtune through R3 and C3 of the filter and clocks
+vmon at 66 MHz through 300 Ohm with 20 fF on the pin. Both outputs drive the
+logic's input stand-ins. The taps are read from the operating point at 0.575 V.
+vtune then steps to 0.40 V, 15 mV under and over the low tap, 0.575 V, 0.75 V,
+and 15 mV over and under the high tap, so each output is set and cleared once
+after the start.
+
+vmon's inputs follow vtune with a time constant of 1.5 to 4.5 us over the
+corners and crossings. Each level is therefore held until, for any time
+constant from 1 to 5 us, the comparator inputs would have come nearer to it
+than its distance from the nearest tap less 5 mV. A level approached across
+its tap is thus read with the inputs at least 5 mV past the tap. The last
+four decisions of each level are read 0.3 ns before a falling clock edge, and
+``vmon_wrong_decisions`` counts those that differ from the level's side of
+each tap (56 in all). ``vtune_kick_mv_pp`` is the largest peak-to-peak
+of vtune over those four cycles. A read that fails, or taps that are not
+found, print an error and no figure. The levels take 31.6 to 33.8 us in all.
+The rows run at every corner, at slow with -40 C and at fast with 125 C and
+vdd 1.14 V.
+
 
 
 qdiv bench

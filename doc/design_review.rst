@@ -663,3 +663,21 @@ clean-clone CI run named in README's results.
      - minor
      - Notes rewritten from the CI run; the operating-point tests fail when ngspice or the kit is missing
      - tests/test_bias_op.py and tests/test_top_op.py
+
+Findings at the crossings
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - X1
+     - below missed decisions at ss, -40 C and 1.14 V, its nmos pair under threshold at the 0.43 V tap
+     - moderate
+     - pmos-input low comparator
+     - vmon_decisions rows with levels stepped across the taps, every corner and both crossings

@@ -29,9 +29,8 @@ the filter under 50 nA a side for a 0.4 V jump. To keep the time constant
 near 2 us the capacitors were cut to 0.25 pF, and that needs a smaller
 kickback, so vmon's comparators take a 2 um by 0.5 um input pair through new
 parameters of comp (the detector's comparator keeps its 16 um by 1 um pair).
-Note that the lag from vtune to the comparator inputs is now about 2 us, so
-the logic must wait about 10 us after a preset or a code change before it
-trusts above and below.
+R and C alone put the lag from vtune to the comparator inputs at about 2 us.
+The rhigh's own capacitance makes it longer (next section).
 
 =========== ============== ============= =================
 Corner      vmon pull      wrong         kick on vtune
@@ -48,6 +47,84 @@ therefore tests the comparators 15 mV either side of the taps themselves and
 at 0.40, 0.575 and 0.75 V. vmon has no reference input, so thresholds from
 the bandgap need a port from the bias block.
 
-At the slow and cold crossing (ss, -40 C, 1.14 V, run by hand) the vmon bench
-makes no wrong decision and the lpf bench gives a pull of 0.04 mV, although
-the preset itself falls short there (see the loop filter notes).
+At the slow and cold crossing (ss, -40 C, 1.14 V, run by hand) the lpf bench
+gives a pull of 0.04 mV, although the preset itself falls short there (see
+the loop filter notes). The vmon bench of that time made no wrong decision
+there, but it held each level from an operating point (next section).
+
+Low comparator at slow and cold
+-------------------------------
+
+The vmon bench held each level from an operating point, where the SR latch
+can already sit in the expected state without any decision being made. It now
+steps vtune from 0.575 V across each tap so that each output is set and
+cleared once, and its rows run at the corners and at both crossings. On the
+first cut of vmon (signoff sim of the vmon bench as in commit 0f512d5,
+schematic) it made no
+wrong decision at typ, slow and fast, but 4 at ss, -40 C and vdd 1.14 V. There
+below dropped at the first read 15 mV under the low tap and stayed set for
+three of the four reads 15 mV over it. At ff, 125 C and vdd 1.14 V ngspice
+stopped 7.6 us in, at a rising clock edge during the 0.40 V level, with a time
+step too small on the clock node, although both comparators were still
+deciding normally. We did not trace that stop further.
+
+The low comparator was comp with its 2u/0.5u nmos pair on a clocked tail, and
+both of its gates sit at the low tap, 0.427 V at vdd 1.14 V. At ss and -40 C
+that is below the pair's threshold, so the pair barely conducts in the half
+cycle in which the latch must regenerate. Alone, with inputs 2 and 5 mV either
+side of common modes from 0.38 to 0.52 V (runs by hand), that comparator held
+its old decision at 0.38 and 0.427 V at slow and cold and at 0.38 V at slow,
+and missed one decision at 0.38 V at typ.
+
+The low comparator is now a latch with a 2u/0.5u pmos pair on a clocked pmos
+tail from vdd, written into vmon. Its nodes reset low, two inverters a side
+drive the same SR latch as comp, and below is still set when the tuning
+voltage is under the tap. In the same hand runs it decided every input correctly at every common mode, at the corners
+and at both crossings, in at most 3.9 ns from clk (slow and cold, 0.52 V). In
+slow ramps across each tap (runs by hand) both comparators switched, with some
+chatter, where the difference of their inputs averaged over a cycle was within
+0.3 mV of zero at typ and at slow and cold, and within 1.5 mV at fast and hot. The same ramps put the time constant of the
+isolation at 2.8 us at typ, 4.5 us at slow and cold and 1.55 us at fast and
+hot. vmon draws 34.8 uA at typ against 38.6 uA before, ladder included (1.5 us
+run by hand).
+
+The vmon bench on the mended vmon (signoff sim, schematic, nine runs sharing
+the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - slow, -40 C
+     - fast, 125 C, 1.14 V
+   * - vmon_wrong_decisions, first cut
+     - 0
+     - 0
+     - 0
+     - 4
+     - none, ngspice stopped
+   * - vmon_wrong_decisions, now
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - vtune_kick_mv_pp, now
+     - 0.0012
+     - 0.0013
+     - 0.0013
+     - 0.0009
+     - 0.0024
+   * - cpu_s, now
+     - 228
+     - 225
+     - 246
+     - 251
+     - 230
+
+The stepped levels take 31.6 to 33.8 us of simulated time, so a run costs about
+40 times the 8 CPU-seconds of the bench that held each level. The lpf bench
+at typ gives a pull of 0.42 mV on the mended vmon, as before.
