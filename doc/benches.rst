@@ -388,16 +388,17 @@ and 15 mV over and under the high tap, so each output is set and cleared once
 after the start.
 
 vmon's inputs follow vtune with a time constant of 1.5 to 4.5 us over the
-corners and crossings. Each level is therefore held until, for any time
-constant from 1 to 5 us, the comparator inputs would have come nearer to it
-than its distance from the nearest tap less 5 mV. A level approached across
-its tap is thus read with the inputs at least 5 mV past the tap. The last
+corners and crossings (hand runs on the schematic, Tuning-voltage monitor
+design failures). Each level is therefore held until, for any time constant
+from 1 to 5 us, the comparator inputs would have come nearer to it than its
+distance from the nearest tap less 5 mV, so a level approached across its tap
+is read with the inputs at least 5 mV past the tap. The last
 four decisions of each level are read 0.3 ns before a falling clock edge, and
 ``vmon_wrong_decisions`` counts those that differ from the level's side of
 each tap (56 in all). ``vtune_kick_mv_pp`` is the largest peak-to-peak
 of vtune over those four cycles. A read that fails, or taps that are not
-found, print an error and no figure. The levels take 31.6 to 33.8 us in all.
-The rows run at every corner, at slow with -40 C and at fast with 125 C and
+found, print an error and no figure. The levels take 31.6 to 33.8 us in all
+(signoff sim runs at the corners and crossings). The rows run at every corner, at slow with -40 C and at fast with 125 C and
 vdd 1.14 V.
 
 

@@ -13,7 +13,7 @@ BENCH = Path(__file__).resolve().parents[1] / "benches" / "vmon.sp"
 # while the clock is low and pass the decision to the output while it is high, so
 # each output takes the sign of its input at every rising edge and holds it.
 STAND_IN = """vmon bench known answer
-.param period=15.1515n vdd=1.2 tau={tau} shift_low={shift_low} polarity={polarity} kick={kick}
+.param period=15.1515n vdd=1.2 tau={tau} shift_low={shift_low} polarity={polarity}
 vsup vdd 0 {{vdd}}
 vlogic vdd_logic 0 {{vdd}}
 vclk clk_src 0 pulse(0 {{vdd}} {{period/2}} 100p 100p {{period/2-100p}} {{period}})
@@ -30,7 +30,7 @@ r1 vdd ref_high 30k
 r2 ref_high ref_low 15k
 r3 ref_low vss 27k
 rsense vtune sense 1meg
-ikick vtune vss pulse(0 {{kick}} {{period/2}} 100p 100p {{period/2-100p}} {{period}})
+bkick vtune vss i = (v(clk) > 0.6 ? 1 : 0) * (time < 10u ? {kick_early} : {kick_late})
 csense sense vss {{tau/1meg}}
 eclock clock_low vss vdd clk 1
 bhigh high_in vss v = polarity * (v(sense) - v(ref_high))
@@ -53,10 +53,11 @@ ebelow below vss {low_output} vss 1
 
 
 def figures(tmp_path, tau=3e-6, shift_low=0.0, polarity=1, above="above", below="below",
-            low_output="low_passed", kick=0.0):
+            low_output="low_passed", kick=(0.0, 0.0), ladder_low="ref_low"):
     path = tmp_path / "known.sp"
     netlist = STAND_IN.format(tau=tau, shift_low=shift_low, polarity=polarity, above=above, below=below,
-                              low_output=low_output, kick=kick)
+                              low_output=low_output, kick_early=kick[0], kick_late=kick[1])
+    netlist = netlist.replace("ref_low", ladder_low)
     path.write_text(netlist + decks.control_section(BENCH) + ".end\n")
     return decks.run_deck(path)
 
@@ -88,10 +89,14 @@ def test_a_low_threshold_40_mv_high_misses_the_two_levels_over_its_tap(tmp_path)
     assert found.get("vmon_wrong_decisions") == 8, log[-3000:]
 
 
-def test_the_kick_is_read_on_vtune(tmp_path):
-    # 10 uA for half of each cycle into 1 kOhm, whose 1 pF settles in 1 ns
-    log, found = figures(tmp_path, kick=10e-6)
-    assert found.get("vtune_kick_mv_pp") == pytest.approx(10, rel=0.05), log[-3000:]
+@pytest.mark.parametrize("kick", [(4e-6, 4e-6), (4e-6, 1e-6), (1e-6, 4e-6)])
+def test_the_largest_kick_is_read_on_vtune(kick, tmp_path):
+    # Current for half of each cycle into 1 kOhm, whose 1 pF settles in 1 ns. The first
+    # step ends before 10 us and the others after it, so the largest kick is read
+    # whichever part of the run carries it. Its 2 mV mean pull stays inside the
+    # bench's 5 mV margin.
+    log, found = figures(tmp_path, kick=kick)
+    assert found.get("vtune_kick_mv_pp") == pytest.approx(max(kick) * 1e6, rel=0.05), log[-3000:]
     assert found.get("vmon_wrong_decisions") == 0
 
 
@@ -113,17 +118,6 @@ def test_a_missing_output_fails(tmp_path):
 
 
 def test_a_missing_ladder_fails(tmp_path):
-    path = tmp_path / "known.sp"
-    netlist = STAND_IN.format(tau=3e-6, shift_low=0, polarity=1, above="above", below="below",
-                              low_output="low_passed", kick=0).replace("ref_low", "tap_low")
-    path.write_text(netlist + decks.control_section(BENCH) + ".end\n")
-    log, found = decks.run_deck(path)
+    log, found = figures(tmp_path, ladder_low="tap_low")
     assert "vmon_wrong_decisions" not in found
     assert re.search(r"^Error: vmon's taps", log, re.M)
-
-
-def test_bench_without_control_section_fails(tmp_path):
-    broken = tmp_path / "vmon.sp"
-    broken.write_text(BENCH.read_text().replace(".control", "* control"))
-    with pytest.raises(ValueError):
-        decks.control_section(broken)

@@ -55,41 +55,33 @@ there, but it held each level from an operating point (next section).
 Low comparator at slow and cold
 -------------------------------
 
-The vmon bench held each level from an operating point, where the SR latch can
-already sit in the expected state without any decision being made. It now
-steps vtune from 0.575 V across each tap so that each output is set and
-cleared once, and its rows run at the corners and at both crossings. On the
-first cut of vmon (signoff sim of the vmon bench as in commit 0f512d5,
-schematic) it made no wrong decision at typ, slow and fast, but 4 at ss, -40 C
-and vdd 1.14 V. There the output below dropped at the first read 15 mV under the low tap
-and stayed set for three of the four reads 15 mV over it. At ff, 125 C and vdd
-1.14 V ngspice stopped 7.6 us in, at a rising clock edge during the 0.40 V
-level, with a time step too small on the clock node, although both comparators
-were still deciding normally. We did not trace that stop further.
+The vmon bench held each level from an operating point, where the SR latch
+can already sit in the expected state without a decision. Stepped across each
+tap instead (signoff sim of the vmon bench as in commit 0f512d5, schematic),
+the first cut of vmon made 4 wrong decisions at ss, -40 C and vdd 1.14 V, all
+in below. At ff, 125 C and vdd 1.14 V ngspice stopped 7.6 us in with a time
+step too small on the clock node while both comparators still decided
+normally, so that row gave no figure. We did not trace that stop.
 
-The low comparator was comp with its 2u/0.5u nmos pair on a clocked tail, and
-both of its gates sit at the low tap, 0.427 V at vdd 1.14 V. At ss and -40 C
-that is below the pair's threshold, so the pair barely conducts in the half
-cycle in which the latch must regenerate. Alone, with inputs 2 and 5 mV either
-side of common modes from 0.38 to 0.52 V (runs by hand), that comparator held
-its old decision at 0.38 and 0.427 V at slow and cold and at 0.38 V at slow,
-and missed one decision at 0.38 V at typ.
+Cause: the low comparator was comp with its 2u/0.5u nmos pair, and both of its
+gates sit at the low tap, 0.427 V at vdd 1.14 V. At ss and -40 C that is below
+the pair's threshold, and the pair barely conducts while the latch must
+regenerate.
 
-The low comparator is now a latch with a 2u/0.5u pmos pair on a clocked pmos
-tail from vdd, written into vmon. Its nodes reset low, two inverters a side
-drive the same SR latch as comp, and below is still set when the tuning
-voltage is under the tap. In the same hand runs it decided every input
-correctly at every common mode, at the corners and at both crossings, in at
-most 3.9 ns from clk (slow and cold, 0.52 V). In slow ramps across each tap
-(runs by hand) both comparators switched, with some chatter, where the
-difference of their inputs averaged over a cycle was within 0.3 mV of zero at
-typ and at slow and cold, and within 1.5 mV at fast and hot. The same ramps
-put the time constant of the isolation at 2.8 us at typ, 4.5 us at slow and
-cold and 1.55 us at fast and hot. vmon draws 34.8 uA at typ against 38.6 uA
-before, ladder included (1.5 us run by hand).
+Fix: the low comparator is a latch with a 2u/0.5u pmos pair on a clocked pmos
+tail from vdd, written into vmon, with comp's buffers and SR latch. Alone, with
+inputs 2 mV either side of 0.38 to 0.52 V (runs by hand, schematic), it
+decided every input at the corners and both crossings, where the nmos pair held
+its old decision at 0.38 and 0.427 V at slow and cold. Slow ramps by hand put
+the isolation's time constant at 2.8 us at typ, 4.5 us at slow and cold and
+1.55 us at fast and hot.
 
-The vmon bench on the mended vmon (signoff sim, schematic, nine runs sharing
-the machine):
+A first draft of the stepped bench started each step on a falling clock edge
+and stopped with a time step too small at slow and cold, 16.7 us in, at the
+start of a step (first cut of vmon). Each step now starts 3 ns after the edge.
+That draft's stop and the one at fast and hot above were not traced further.
+
+The vmon bench (signoff sim, schematic, nine runs sharing the machine):
 
 .. list-table::
    :header-rows: 1
@@ -125,10 +117,7 @@ the machine):
      - 251
      - 230
 
-The stepped levels take 31.6 to 33.8 us of simulated time, so a run costs
-about 40 times the 8 CPU-seconds of the bench that held each level. The lpf
-bench at typ gives a pull of 0.42 mV on the mended vmon, as before.
-
 In the clean-clone CI run of commit b5afec3 the five vmon runs made no wrong
-decision and took 214 to 239 CPU-seconds each, 18.7 CPU-minutes in all, and
-the pull read 0.42, 0.42 and 0.50 mV at typ, slow and fast.
+decision and took 214 to 239 CPU-seconds each, 18.7 CPU-minutes in all. The
+pull read 0.42, 0.42 and 0.50 mV at typ, slow and fast, and vmon draws 34.8 uA
+at typ against 38.6 uA before (1.5 us run by hand).
