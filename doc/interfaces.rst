@@ -60,7 +60,10 @@ CML between blocks          high near vdda, single-ended swing 0.25 to 0.4 V pea
 c2c out, tspc out, fb       1.2 V CMOS
 ref_clk, up, dn, clk        1.2 V CMOS
 vtune                       0.40 to 0.75 V window, lock point near 0.575 V
-pin_p, pin_n                AC-coupled, biased near 1.0 V from vdd inside obuf
+pin_p, pin_n                AC-coupled, biased near 1.0 V from vdd inside obuf; each
+                            pin drives the gates of two sg13_lv_nmos mixer switches
+                            (W = 20 um, L = 0.13 um, ng = 10, drain and source at
+                            0.6 V) and 10 fF of wire
 iqdet out_p, out_n          common mode 0.62 V (slow) to 0.88 V (fast), about 14 mV/deg
 =========================== ============================================================
 

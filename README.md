@@ -48,7 +48,7 @@ is `benches/loop.py`, `iq` is `benches/iq.py`, the others are decks in
 | Phase drift over the last 64 cycles (own row) | ≤ 2 ps | 1.30 | 1.26 | 1.94 | loop (settling run) |
 | Model against transistors | ≤ 20 % | 16.1 | 13.1 | 13.8 | loop (settling run) |
 | Start of the ten cycles (own row) | ±100 ppm | +34.7 | +13.5 | +28.5 | loop (ten transistor cycles) |
-| Output swing at the pins | ≥ 1.2 V | 1.67 | 1.56 | 1.70 | loop (ten transistor cycles) |
+| Output swing at the pins, into the mixer-switch load of Block interfaces (Signal levels) | ≥ 1.2 V | 1.67 | 1.56 | 1.70 | loop (ten transistor cycles) |
 | Power, both rails | ≤ 98 mW | 62.8 | | | loop (ten transistor cycles) |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
 
