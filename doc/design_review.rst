@@ -664,7 +664,7 @@ clean-clone CI run named in README's results.
      - Notes rewritten from the CI run; the operating-point tests fail when ngspice or the kit is missing
      - tests/test_bias_op.py and tests/test_top_op.py
    * - L19
-     - Swing given without its load; 150 fF a pin reads 1.20 V at slow
+     - The swing row named no load, and no document stated the benches' mixer-switch load
      - minor
      - Load stated in Block interfaces (Signal levels), named in the README swing row
      - loop bench, ten transistor cycles, into that load
